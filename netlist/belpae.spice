@@ -1,0 +1,12 @@
+* belpae top level
+.subckt belpae RFIN RFOUT EN VDDPA VDDD VBAT VSS
+xinput RFIN carrier EN ENB VDDD VSS rf_input
+xtaper carrier drive VDDD VSS drv_taper
+xcore drive D VG2 X VBAT VDDD VSS pa_core
+xbias EN ENB VG2 VDDD VBAT VSS bias
+xmatch D RFOUT VDDPA VSS out_match
+
+* M2's isolated p-well on X, its deep n-well on VBAT
+* Magic does not extract well junctions, so they stay here, sized from the drawn well.
+xwell X VBAT VSS isolbox l=60u w=60u
+.ends

@@ -1,0 +1,38 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Finite DC feed, z = 1.3 at 35 mW: Xdc = 1.3 Rdc} 20 -260 0 0 0.3 0.3 {}
+C {ind_q10.sym} 100 -150 0 0 {name=XLDC l=3.47n}
+T {XLDC: 3.47 nH, z Rdc / omega} 130 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 -180 0 0 {name=l1 lab=VDDPA}
+C {devices/lab_pin.sym} 100 -120 0 0 {name=l2 lab=D}
+T {Drain capacitance: the calculator's 1.015 pF less the switch's own} 20 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CP model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+T {CP: 0.3 pF, tuned at tt for zero-voltage switching} 130 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 -30 0 0 {name=l3 lab=D}
+C {devices/lab_pin.sym} 100 30 0 0 {name=l4 lab=VSS}
+T {Series arm: 36 ohm net, from 50 ohm and the trap up to R + jX} 400 -260 0 0 0.3 0.3 {}
+C {ind_q10.sym} 400 -150 0 0 {name=XLS l=3.05n}
+T {XLS: 3.05 nH against Cs} 430 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -180 0 0 {name=l5 lab=D}
+C {devices/lab_pin.sym} 400 -120 0 0 {name=l6 lab=arm}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CS model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
+T {CS: 6 pF, large for a low loaded Q, and the DC block} 430 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 lab=arm}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l8 lab=RFOUT}
+T {Second-harmonic trap, series resonant at 4.9 GHz} 700 -260 0 0 0.3 0.3 {}
+C {ind_q10.sym} 700 -150 0 0 {name=XLT l=3n}
+T {XLT: 3 nH, small susceptance at the carrier} 730 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 700 -180 0 0 {name=l9 lab=RFOUT}
+C {devices/lab_pin.sym} 700 -120 0 0 {name=l10 lab=trap}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CT model=cap_cmim w=15.3e-6 l=15.3e-6 m=1 spiceprefix=X}
+T {CT: 0.352 pF with 3 nH at 4.9 GHz} 730 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=l11 lab=trap}
+C {devices/lab_pin.sym} 700 30 0 0 {name=l12 lab=VSS}
+C {devices/iopin.sym} 1000 -150 0 0 {name=p1 lab=D}
+C {devices/iopin.sym} 1000 -110 0 0 {name=p2 lab=RFOUT}
+C {devices/iopin.sym} 1000 -70 0 0 {name=p3 lab=VDDPA}
+C {devices/iopin.sym} 1000 -30 0 0 {name=p4 lab=VSS}

@@ -1,0 +1,81 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Last driver stage: drives about 1 pF of M1 gate with 30 ps edges} 20 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MP l=0.13u w=100u ng=20 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.5p ad=19p ps=118u pd=108u}
+T {MP: twice MN for equal edges} 140 -130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 -130 0 1 {name=l1 lab=VDDD}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=IN}
+C {devices/lab_pin.sym} 120 -70 0 1 {name=l3 lab=gate}
+C {devices/lab_pin.sym} 120 -100 0 1 {name=l4 lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MN l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.5p ad=19p ps=118u pd=108u}
+T {MN: 100 um, a taper of about 6 into M1's gate} 140 30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l5 lab=gate}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l6 lab=IN}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l8 lab=VSS}
+T {Switch: 1.1 ohm lv plus 1.9 ohm hv, 3 ohm in all at tt} 320 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M2 l=0.45u w=70u ng=14 m=32 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=14.8p ad=13.3p ps=85.9u pd=75.3u}
+T {M2: 2240 um for 1.9 ohm at VG2 1.25 V, body on X in its isolated p-well.
+The model puts one fixed gate resistance (35 ohm) on each instance, so the device is
+split into 32 gate strips, as drawn, or its channel takes 200 ps to turn on.} 440 -230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 -230 0 1 {name=l9 lab=D}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l10 lab=VG2}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l11 lab=X}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l12 lab=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1 l=0.13u w=80u ng=16 m=8 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.7p ad=15.2p ps=96.7u pd=86.1u}
+T {M1: 640 um in 8 gate strips for 1.1 ohm at 1.2 V, gate about 1 pF} 440 30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l13 lab=X}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=gate}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l16 lab=VSS}
+T {VG2 decoupling: 51 pF, ten times M2's gate capacitance} 700 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CG1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=l17 lab=VG2}
+C {devices/lab_pin.sym} 700 30 0 0 {name=l18 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=CG2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 -30 0 0 {name=l19 lab=VG2}
+C {devices/lab_pin.sym} 760 30 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 820 0 0 0 {name=CG3 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l21 lab=VG2}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l22 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 880 0 0 0 {name=CG4 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -30 0 0 {name=l23 lab=VG2}
+C {devices/lab_pin.sym} 880 30 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 940 0 0 0 {name=CG5 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 -30 0 0 {name=l25 lab=VG2}
+C {devices/lab_pin.sym} 940 30 0 0 {name=l26 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CG6 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l27 lab=VG2}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=CG7 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=l29 lab=VG2}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=l30 lab=VSS}
+T {Estimated wire loads, removed once the core is drawn} 700 120 0 0 0.3 0.3 {}
+C {devices/capa.sym} 700 250 0 0 {name=CWD value=60f m=1}
+T {CWD: drain straps to the match} 720 290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 700 220 0 0 {name=l31 lab=D}
+C {devices/lab_pin.sym} 700 280 0 0 {name=l32 lab=VSS}
+C {devices/capa.sym} 820 250 0 0 {name=CWX value=40f m=1}
+C {devices/lab_pin.sym} 820 220 0 0 {name=l33 lab=X}
+C {devices/lab_pin.sym} 820 280 0 0 {name=l34 lab=VSS}
+C {devices/capa.sym} 940 250 0 0 {name=CWG value=40f m=1}
+C {devices/lab_pin.sym} 940 220 0 0 {name=l35 lab=gate}
+C {devices/lab_pin.sym} 940 280 0 0 {name=l36 lab=VSS}
+C {devices/capa.sym} 1060 250 0 0 {name=CWV value=20f m=1}
+C {devices/lab_pin.sym} 1060 220 0 0 {name=l37 lab=VG2}
+C {devices/lab_pin.sym} 1060 280 0 0 {name=l38 lab=VSS}
+C {devices/ipin.sym} 1300 -200 0 0 {name=p1 lab=IN}
+C {devices/iopin.sym} 1300 -160 0 0 {name=p2 lab=D}
+C {devices/iopin.sym} 1300 -120 0 0 {name=p3 lab=VG2}
+C {devices/iopin.sym} 1300 -80 0 0 {name=p4 lab=X}
+C {devices/iopin.sym} 1300 -40 0 0 {name=p5 lab=NISO}
+C {devices/iopin.sym} 1300 0 0 0 {name=p6 lab=VDDD}
+C {devices/iopin.sym} 1300 40 0 0 {name=p7 lab=VSS}
