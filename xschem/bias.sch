@@ -68,14 +68,14 @@ T {MPT: holds T at VDDD when disabled, where the well leakage would lift it abov
 C {sg13g2_pr/cap_cmim.sym} 460 100 0 0 {name=CK model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 70 0 0 {name=p33 lab=G}
 C {devices/lab_pin.sym} 460 130 0 0 {name=p34 lab=ENI}
-T {CK: ENI kicks G down 0.7 V before MNL pulls T low, so MNH never sees VBAT} 490 90 0 0 0.2 0.2 {}
+T {CK: ENI kicks G down about 1 V before MNL pulls T low, so MNH never sees VBAT} 490 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 0 0 0 {name=MNH l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.6p ad=3.6p ps=7.2u pd=7.2u}
 C {devices/lab_pin.sym} 240 -30 0 1 {name=p35 lab=G}
 C {devices/lab_pin.sym} 200 0 0 0 {name=p36 lab=VDDD}
 C {devices/lab_pin.sym} 240 30 0 1 {name=p37 lab=T}
 C {devices/lab_pin.sym} 240 0 0 1 {name=p38 lab=T}
-T {MNH: long channel sets the translation current, 20 to 80 uA} 280 -20 0 0 0.2 0.2 {}
+T {MNH: long channel sets the translation current, 25 to 75 uA} 280 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 220 240 0 0 {name=IWT model=isolbox l=5u w=5u spiceprefix=X}
 C {devices/lab_pin.sym} 220 180 0 0 {name=p39 lab=T}
 C {devices/lab_pin.sym} 220 240 0 0 {name=p40 lab=VBAT}
@@ -88,14 +88,14 @@ C {devices/lab_pin.sym} 740 -30 0 1 {name=p42 lab=VBAT}
 C {devices/lab_pin.sym} 700 0 0 0 {name=p43 lab=G}
 C {devices/lab_pin.sym} 740 30 0 1 {name=p44 lab=G}
 C {devices/lab_pin.sym} 740 0 0 1 {name=p45 lab=VBAT}
-T {MPU: mirror input, holds G within 1.1 V of VBAT and returns it to VBAT when disabled} 780 -20 0 0 0.2 0.2 {}
+T {MPU: mirror input, holds G within 1.5 V of VBAT} 780 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 140 0 0 {name=MPS l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=36p ad=30p ps=27.2u pd=6u}
 C {devices/lab_pin.sym} 740 110 0 1 {name=p46 lab=VBAT}
 C {devices/lab_pin.sym} 700 140 0 0 {name=p47 lab=G}
 C {devices/lab_pin.sym} 740 170 0 1 {name=p48 lab=P}
 C {devices/lab_pin.sym} 740 140 0 1 {name=p49 lab=VBAT}
-T {MPS: switch, mirrors MPU by 50 and limits the inrush to about 1 mA} 780 120 0 0 0.2 0.2 {}
+T {MPS: switch, mirrors MPU by 50, so the inrush stays within 1 to 2.6 mA} 780 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 280 0 0 {name=MPP l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=36p ad=30p ps=27.2u pd=6u}
 C {devices/lab_pin.sym} 740 250 0 1 {name=p50 lab=P}
@@ -115,7 +115,7 @@ T {Threshold replica} 1200 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1220 0 0 0 {name=RR w=0.5e-6 l=48e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=p58 lab=VS}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=p59 lab=VREF}
-T {RR: about 6 uA into the replica stack} 1250 -10 0 0 0.2 0.2 {}
+T {RR: 4 to 18 uA into the replica stack} 1250 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 120 0 0 {name=MNF l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6p ad=6p ps=11.2u pd=11.2u}
 C {devices/lab_pin.sym} 1220 90 0 1 {name=p60 lab=VREF}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 2120 210 0 1 {name=p81 lab=VG2}
 C {devices/lab_pin.sym} 2080 240 0 0 {name=p82 lab=NG2}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=p83 lab=VSS}
 C {devices/lab_pin.sym} 2120 240 0 1 {name=p84 lab=VSS}
-T {MNS, RT2, RB2: MNR, RT, RB scaled by 5, sink of MNO; it pulls hard once VG2 passes N1} 2160 220 0 0 0.2 0.2 {}
+T {MNS, RT2, RB2: MNR, RT, RB scaled by 5, sink of MNO; it pulls hard once VG2 passes N1, 17 to 90 uA} 2160 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2320 160 0 0 {name=RT2 w=0.5e-6 l=30e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2320 130 0 0 {name=p85 lab=VG2}
 C {devices/lab_pin.sym} 2320 190 0 0 {name=p86 lab=NG2}
@@ -180,7 +180,7 @@ T {MND: VG2 below 0.3 V in 10 ns against 55 pF at VDDD 1.1 V} 1860 360 0 0 0.2 0
 C {sg13g2_pr/cap_cmim.sym} 1500 120 0 0 {name=CSU model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 90 0 0 {name=p95 lab=VREF}
 C {devices/lab_pin.sym} 1500 150 0 0 {name=p96 lab=VS}
-T {CSU: VREF follows VS on both edges, so MNO conducts and keeps VS within 1.3 V of VG2} 1530 110 0 0 0.2 0.2 {}
+T {CSU: VREF follows VS on both edges, so MNO conducts and VS never runs up to VBAT ahead of VG2} 1530 110 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2100 460 0 0 {name=CWV m=1 value=50f}
 C {devices/lab_pin.sym} 2100 430 0 0 {name=p97 lab=VG2}
 C {devices/lab_pin.sym} 2100 490 0 0 {name=p98 lab=VSS}

@@ -15,11 +15,11 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=9.2e-6 l=9.2e-6 m=1
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=GATE}
 T {C1: 35 fF, so about 0.4 V peak reaches the gate at 0 dBm} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R1 w=0.5e-6 l=28.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R1 w=0.5e-6 l=8.35e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l3 lab=OUT}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l4 lab=GATE}
 T {R1: 150 kohm, Rf (C1 + Cin) near 11 ns} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R3 w=0.5e-6 l=258.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R3 w=0.5e-6 l=76e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l5 lab=RAIL}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l6 lab=GATE}
 T {R3: 900 kohm} 40 580 0 0 0.2 0.2 {}
@@ -72,8 +72,8 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l30 lab=EN}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l31 lab=HEADER}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l32 lab=VDDD}
 T {M4: opens the header at once on disable} 1860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=l33 lab=VDDD}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l34 lab=EN}
 C {devices/lab_pin.sym} 2220 30 0 1 {name=l35 lab=RAIL}

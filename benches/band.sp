@@ -1,0 +1,30 @@
+belpae output power across the band
+.include netlist/belpae.spice
+.option method=gear reltol=1e-4
+.param frequency=2.40e9
+
+vrf source 0 sin(0 0.6325 {frequency})
+rsource source rfin 50
+
+xdut rfin rfout en vddpa vddd vbat 0 belpae
+rload rfout 0 50
+
+vpa vddpa 0 {vdd}
+vdd vddd 0 {vdd}
+vbat vbat 0 {vbat}
+ven en 0 {vdd}
+
+.save v(rfout) i(vpa) i(vdd) i(vbat) v(vddpa) v(vddd) v(vbat)
+.control
+tran 2p 60n 0 4p
+write band_2p40.raw v(rfout)
+alterparam frequency=2.44e9
+reset
+tran 2p 60n 0 4p
+write band_2p44.raw v(rfout)
+alterparam frequency=2.48e9
+reset
+tran 2p 60n 0 4p
+write band_2p48.raw v(rfout)
+.endc
+.end

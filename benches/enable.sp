@@ -1,0 +1,44 @@
+belpae enable and disable with the carrier on
+.include netlist/belpae.spice
+.option method=gear reltol=1e-4
+
+* carrier on throughout, EN high from 30 ns to 330 ns
+vrf source 0 sin(0 0.6325 2.45e9)
+rsource source rfin 50
+
+xdut rfin rfout en vddpa vddd vbat 0 belpae
+rload rfout 0 50
+
+vpa vddpa 0 {vdd}
+vdd vddd 0 {vdd}
+vbat vbat 0 {vbat}
+ven en_source 0 pwl(0 0 30n 0 30.1n {vdd} 330n {vdd} 330.1n 0)
+rdrive en_source en 100
+
+.save v(rfout) i(vpa) v(xdut.vg2) v(xdut.x) v(xdut.d) all
+.control
+tran 5p 650n 0 8p
+write enable.raw all
+
+* turn-on: output amplitude within 1 dB of its level before EN falls
+meas tran final_v max v(rfout) from=300n to=330n
+let threshold = final_v * 0.8913
+meas tran on_at when v(rfout)=$&threshold rise=1 from=30n
+let turn_on = (on_at - 30.1e-9) * 1e9
+echo "turn_on_ns = $&turn_on"
+
+* disable: feed current and VG2 fall
+meas tran feed_peak max i(vpa) from=330n to=650n
+meas tran feed_min min i(vpa) from=330n to=650n
+let feed_peak_ma = -feed_min * 1e3
+echo "feed_peak_after_disable_ma = $&feed_peak_ma"
+meas tran vg2_low when v(xdut.vg2)=0.3 fall=1 from=330n
+let vg2_fall = (vg2_low - 330.1e-9) * 1e9
+echo "vg2_fall_ns = $&vg2_fall"
+
+* peaks of X and of D less X
+meas tran x_peak_v max v(xdut.x)
+let drain_to_x = v(xdut.d) - v(xdut.x)
+meas tran drain_to_x_peak_v max drain_to_x
+.endc
+.end

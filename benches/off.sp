@@ -1,0 +1,33 @@
+belpae disabled with the carrier on
+.include netlist/belpae.spice
+.option method=gear reltol=1e-4
+
+vrf source 0 sin(0 0.6325 2.45e9)
+rsource source rfin 50
+
+xdut rfin rfout en vddpa vddd vbat 0 belpae
+rload rfout 0 50
+
+vpa vddpa 0 {vdd}
+vdd vddd 0 {vdd}
+vbat vbat 0 {vbat}
+ven en_source 0 0
+rdrive en_source en 100
+
+.save i(vpa) i(vdd) i(vbat)
+.control
+tran 5p 200n 0 8p
+* 245 whole carrier cycles at the end
+meas tran ipa avg i(vpa) from=100n to=200n
+meas tran idd avg i(vdd) from=100n to=200n
+meas tran ibat avg i(vbat) from=100n to=200n
+let total = -(ipa + idd + ibat) * 1e6
+echo "current_ua = $&total"
+let ipa_ua = -ipa * 1e6
+let idd_ua = -idd * 1e6
+let ibat_ua = -ibat * 1e6
+echo "vddpa_ua = $&ipa_ua"
+echo "vddd_ua = $&idd_ua"
+echo "vbat_ua = $&ibat_ua"
+.endc
+.end

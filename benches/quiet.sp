@@ -1,0 +1,25 @@
+belpae enabled with no carrier
+.include netlist/belpae.spice
+.option method=gear reltol=1e-4
+
+* silent 50 ohm source
+rsource rfin 0 50
+
+xdut rfin rfout en vddpa vddd vbat 0 belpae
+rload rfout 0 50
+
+vpa vddpa 0 {vdd}
+vdd vddd 0 {vdd}
+vbat vbat 0 {vbat}
+ven en_source 0 pwl(0 0 10n 0 10.1n {vdd})
+rdrive en_source en 100
+
+.save i(vpa) i(vdd) v(xdut.drive)
+.control
+tran 50p 800n 0 1n
+meas tran ipa avg i(vpa) from=700n to=800n
+meas tran drive_v avg v(xdut.drive) from=700n to=800n
+let vddpa_ma = -ipa * 1e3
+echo "vddpa_ma = $&vddpa_ma"
+.endc
+.end
