@@ -7,11 +7,13 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 CORNER ?= tt
+BLOCK_CORNER ?= ss_cold
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # subcircuit parameters
 PARAMS_ind_q10 := l=1n
 
-.PHONY: all netlists pa test clean
+.PHONY: all netlists pa core test unit signoff clean
 
 all: netlists pa
 
@@ -28,6 +30,20 @@ build/netlist/%.spice: xschem/%.sch
 
 pa: netlists
 	signoff sim signoff/belpae.toml pa --corner $(CORNER)
+
+# Ron of M1 plus M2 and the capacitances at D and X
+core: netlists
+	signoff sim benches/blocks/blocks.toml core --corner $(BLOCK_CORNER) --samples 0
+
+test: unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@status=0; for configuration in $(CONFIGURATIONS); do \
+		signoff run $$configuration || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

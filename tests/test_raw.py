@@ -8,37 +8,37 @@ from belpae import raw
 CASES = Path(__file__).parent / "cases"
 
 
-def test_binary_and_ascii_agree():
-    binary = raw.read(CASES / "rc_binary.raw")
-    ascii = raw.read(CASES / "rc_ascii.raw")
+def test_binary_and_ascii_agree(runs):
+    binary = raw.read(runs / "rc_binary.raw")
+    ascii = raw.read(runs / "rc_ascii.raw")
     assert list(binary) == ["time", "v(out)", "v(vin)", "i(vpa)"]
     assert binary.plot == "Transient Analysis"
     for name in binary:
         assert np.allclose(binary[name], ascii[name], rtol=1e-12, atol=1e-24)
 
 
-def test_rc_charges_through_1k_into_1p():
-    vectors = raw.read(CASES / "rc_binary.raw")
+def test_rc_charges_through_1k_into_1p(runs):
+    vectors = raw.read(runs / "rc_binary.raw")
     time, out = vectors["time"], vectors["v(out)"]
     high = (time > 1.5e-9) & (time < 6e-9)
     assert np.allclose(out[high], 1 - np.exp(-(time[high] - 1.05e-9) / 1e-9), atol=0.03)
 
 
-def test_source_current_flows_into_plus_terminal():
-    vectors = raw.read(CASES / "rc_binary.raw")
+def test_source_current_flows_into_plus_terminal(runs):
+    vectors = raw.read(runs / "rc_binary.raw")
     into_rc = (vectors["v(vin)"] - vectors["v(out)"]) / 1e3
     assert np.allclose(vectors["i(vpa)"], -into_rc, atol=1e-9)
     assert vectors["i(vpa)"][np.searchsorted(vectors["time"], 2e-9)] < -1e-4
 
 
-def test_two_plots_give_the_transient():
-    assert [vectors.plot for vectors in raw.plots(CASES / "rc_two_plots.raw")] == ["Operating Point", "Transient Analysis"]
-    vectors = raw.read(CASES / "rc_two_plots.raw")
-    assert len(vectors["time"]) == len(raw.read(CASES / "rc_binary.raw")["time"])
+def test_two_plots_give_the_transient(runs):
+    assert [vectors.plot for vectors in raw.plots(runs / "rc_two_plots.raw")] == ["Operating Point", "Transient Analysis"]
+    vectors = raw.read(runs / "rc_two_plots.raw")
+    assert len(vectors["time"]) == len(raw.read(runs / "rc_binary.raw")["time"])
 
 
-def test_names_are_case_insensitive_and_missing_names_fail():
-    vectors = raw.read(CASES / "rc_binary.raw")
+def test_names_are_case_insensitive_and_missing_names_fail(runs):
+    vectors = raw.read(runs / "rc_binary.raw")
     assert vectors["V(OUT)"] is vectors["v(out)"]
     with pytest.raises(raw.RawError, match="no vector v\\(nowhere\\)"):
         vectors["v(nowhere)"]
@@ -59,8 +59,8 @@ def test_missing_file(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["rc_binary.raw", "rc_ascii.raw"])
-def test_truncated_file(tmp_path, name):
-    data = (CASES / name).read_bytes()
+def test_truncated_file(runs, tmp_path, name):
+    data = (runs / name).read_bytes()
     (tmp_path / name).write_bytes(data[:-100])
     with pytest.raises(raw.RawError, match="truncated"):
         raw.read(tmp_path / name)
@@ -90,7 +90,7 @@ def test_garbled_ascii_value(tmp_path):
         raw.read(tmp_path / "a.raw")
 
 
-def test_trailing_garbage_after_binary(tmp_path):
-    (tmp_path / "b.raw").write_bytes((CASES / "rc_binary.raw").read_bytes() + b"junk\n")
+def test_trailing_garbage_after_binary(runs, tmp_path):
+    (tmp_path / "b.raw").write_bytes((runs / "rc_binary.raw").read_bytes() + b"junk\n")
     with pytest.raises(raw.RawError, match="unknown header"):
         raw.read(tmp_path / "b.raw")

@@ -65,8 +65,8 @@ def test_drain_efficiency_and_pae():
     assert figures["power_mw"] == pytest.approx(25.0, rel=1e-3)
 
 
-def test_power_sign_on_a_real_ngspice_source():
-    vectors = raw.read(CASES / "rc_binary.raw")
+def test_power_sign_on_a_real_ngspice_source(runs):
+    vectors = raw.read(runs / "rc_binary.raw")
     time, vin, current = vectors["time"], vectors["v(vin)"], vectors["i(vpa)"]
     delivered = rf.rail_power(time, vin, current, 1.5e-9, 6e-9)
     expected = rf.mean(time, vin * (vin - vectors["v(out)"]) / 1e3, 1.5e-9, 6e-9)

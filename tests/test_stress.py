@@ -84,8 +84,8 @@ def test_window_leaves_out_an_early_spike(tmp_path, capsys):
     assert lines[:2] == ["lv_max_v = 0.1000", "hv_max_v = 0.1000"]
 
 
-def test_hierarchy_against_ngspice_names():
-    vectors = raw.read(CASES / "stress_hier.raw")
+def test_hierarchy_against_ngspice_names(runs):
+    vectors = raw.read(runs / "stress_hier.raw")
     found = {device.name: device for device in stress.devices(CASES / "stress_hier.sp")}
     assert found["xdut.xb.x1.xmn"].nodes == {"d": "xdut.xb.mid", "g": "in", "s": "0", "b": "0"}
     assert found["xdut.xb.x2.xmp"].nodes == {"d": "xdut.n1", "g": "xdut.xb.mid", "s": "vdd", "b": "vdd"}

@@ -14,15 +14,15 @@ T {INPUT STAGE} 0 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=9.2e-6 l=9.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=GATE}
-T {C1: 35 fF, so about 0.4 V peak reaches the gate at 0 dBm} 40 -20 0 0 0.2 0.2 {}
+T {C1: about 127 fF, large against the gate, so most of the source swing reaches it} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R1 w=0.5e-6 l=8.35e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l3 lab=OUT}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l4 lab=GATE}
-T {R1: 150 kohm, Rf (C1 + Cin) near 11 ns} 40 180 0 0 0.2 0.2 {}
+T {R1: about 25 kohm, so Rf (C1 + Cin) stays near 4 ns} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R3 w=0.5e-6 l=76e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l5 lab=RAIL}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l6 lab=GATE}
-T {R3: 900 kohm} 40 580 0 0 0.2 0.2 {}
+T {R3: about 225 kohm, pulls the gate up so OUT rests below the taper trip point} 40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.7p ps=21.36u pd=10.68u}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l7 lab=RAIL}

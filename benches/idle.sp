@@ -1,6 +1,8 @@
 belpae enabled with no carrier
 .include netlist/belpae.spice
-.option method=gear reltol=1e-4
+* Every node gets 1 Tohm to ground, because with EN low at the start some mismatch
+* samples at ss_cold find no operating point otherwise.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * silent 50 ohm source
 rsource rfin 0 50
@@ -19,7 +21,7 @@ rdrive en_source en 100
 tran 50p 800n 0 1n
 meas tran ipa avg i(vpa) from=700n to=800n
 meas tran drive_v avg v(xdut.drive) from=700n to=800n
-let vddpa_ma = -ipa * 1e3
-echo "vddpa_ma = $&vddpa_ma"
+let vddpa_ua = -ipa * 1e6
+echo "vddpa_ua = $&vddpa_ua"
 .endc
 .end

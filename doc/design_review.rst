@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan of belpae was reviewed before any design work, and the first cut was reviewed again after it ran at every corner. A second review of the plan worked two cases by hand. The table keeps every finding with its failing case, its severity, the fix and the test or run that covers it. Status is as of the last CI run named in the README.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A 20 mW design point delivers 9.45 dBm at 1.2 V with Q = 10 inductors and Ron = 7.1 ohm, and 7.8 to 8.0 dBm at 1.1 V.
+     - blocks pout_typ
+     - The design power is set from the calculator's lossy sweep. The chosen point is 35 mW at z = 1.3, recorded in belpae/design.py with its reason.
+     - ``python3 -m belpae.design --sweep``; pa bench at every corner (pout, pout_typ).
+   * - R2
+     - With a finite feed the switch current is peaky, so conduction loss is about 2.5 Ron/R of the supply power, not 8 percent.
+     - blocks pout_typ at the plan's Ron rule
+     - M1 plus M2 stay below 3 ohm at tt and 4.5 ohm at ss_cold.
+     - ``make core`` prints Ron (3.05 ohm at ss_cold); pa bench at ss_cold and ss_hot.
+   * - R3
+     - Node X is missing from the capacitance budget and the model.
+     - erodes drain efficiency by 4 to 8 points
+     - The budget books X. The block run measures it, and the revision adds a tank at X (R10).
+     - ``make core`` prints cx_pf (4.11 pF at ss_cold); pa bench prints x_peak_v.
+   * - R4
+     - With M1 held on after disable, Ldc is shorted across VDDPA while VG2 decays.
+     - breaks the disable sequence
+     - drv_taper has three inverters, so the clamp of rf_input holds M1 off. An hv NMOS on ENB pulls VG2 to VSS.
+     - Enable bench prints feed_peak_after_disable_ma and vg2_fall_ns at every corner. The eight-phase sweep at the edge is not built yet.
+   * - R5
+     - VG2 from a plain divider follows VBAT, so X and M1 exceed 1.4 V at the fast corners.
+     - blocks stress_lv at ff
+     - The divider's lower leg is a diode-connected sg13_hv_nmos replica of M2, buffered by a follower.
+     - Enable bench at every corner at 1.3 V prints x_peak_v and drain_to_x_peak_v; stress_lv.
+   * - R6
+     - rf_input's PMOS sees 1.9 V gate to body while disabled with the carrier on.
+     - blocks stress_lv
+     - The inverter PMOS of rf_input sits on the switched rail.
+     - Enable and off benches keep the carrier on through both EN-low windows and both edges; the stress reader lists the worst pair of each cell.
+   * - R7
+     - The level translator's hv NMOS sees VBAT drain to body when disabled.
+     - zero margin on stress_hv at ff
+     - That NMOS sits in an isolated p-well with its body on its source.
+     - Enable bench at ff_hot with VBAT = 3.6 V; stress_hv.
+   * - R8
+     - The merged L-match leaves the second harmonic near -14 dBc.
+     - misses h2_typ
+     - A series Lt and Ct trap at RFOUT, whose susceptance is part of the match.
+     - pa bench prints h2_dbc (h2_typ).
+   * - P1
+     - A grounded-body cascode sees the full drain peak drain to body, up to 4.6 V at 1.3 V.
+     - blocks stress_hv
+     - M2 in an isolated p-well with its body on X.
+     - Enable bench at ff_cold and ff_hot; stress_hv.
+   * - P2
+     - A divider cut at its bottom leaves VG2 at VBAT when disabled, so X rises to about 3 V.
+     - overstresses M1 on enable
+     - The divider is cut at the top by a protected hv PMOS switch.
+     - Enable bench at ff_cold with VBAT = 3.6 V; stress_lv.
+   * - P3
+     - Any single hv device across VBAT sees 3.6 V at the fast corners.
+     - zero margin on stress_hv
+     - The switch has a second hv PMOS with its gate at VDDD in series.
+     - As for R7.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - M1 closes while D is at 1.77 V at tt, so the switch path burns 11.0 of 31.2 mW.
+     - misses drain_efficiency at ss_hot (38.3 %)
+     - Not built yet: the tank at X (R10), then Cp, Ls and Ldc retuned.
+     - drain_efficiency stays in signoff/pending. The pa bench does not print the drain voltage at turn-on yet.
+   * - R10
+     - X holds 4.1 pF that joins the drain through M2.
+     - the main loss of R9
+     - Not built yet: Lx and Cb from X to VSS.
+     - ``make core`` prints cx_pf.
+   * - R11
+     - VDDD carries 7.8 mA at tt, much of it the taper's crowbar current.
+     - blocks pae_typ
+     - Not built yet: sharper early stages, stage ratios near 3 to 4.
+     - pae_typ stays in signoff/pending.
+   * - R12
+     - Raw waveform files were committed as test inputs.
+     - breaks the rule that no waveform is committed
+     - The tests make their raw files from the decks in tests/cases with ngspice at test time.
+     - The unit tests; no .raw file is under git.
+   * - R13
+     - EN high with no carrier leaves M1 open at tt, but no corner or mismatch run of that state existed.
+     - a closed M1 would draw about 130 mA
+     - The idle bench holds VDDPA's current at every corner and over mismatch.
+     - Rows idle_current and idle_current_mismatch of signoff/belpae.toml.
+   * - R14
+     - The rows taken from the extracted core could pass on the schematic core.
+     - hides a strap resistance that costs about 8 points of drain efficiency per 2 ohm
+     - Not built yet: pa_core's layout key, and the strap resistance printed by the layout script.
+     - pa_core_layout stays in signoff/pending, and every figure is reported as schematic.
+   * - R15
+     - rf_input releases its clamp before its rail is up. The first taper PMOS reaches 1.4208 V at five of eleven carrier phases at ss_cold.
+     - threatens stress_lv at ss_cold
+     - Not built yet.
+     - stress_lv at every corner passes at the enable bench's one phase. The phase sweep is not built yet.
+   * - R16
+     - Lx against C_X alone leaves up to 23 percent of C_X uncancelled.
+     - about 1.6 points of drain efficiency
+     - Lx and Cb are to be sized as one pair against the block run's C_X.
+     - Not built yet.
+   * - R17
+     - The last inverter and M1's gate take 6.3 mW, more than the driver's booking.
+     - pae_typ
+     - VDDD is booked at 5 mA, and the typical aim of drain efficiency is 53 percent.
+     - Not built yet; pae_typ stays in signoff/pending.
+   * - R18
+     - With the tank, X can go below VSS while M1's gate is high.
+     - threatens stress_lv at ff
+     - X must stay above VDDD plus overshoot less 1.4 V. The enable bench is to raise EN twice.
+     - Not built yet, because the tank is not built yet.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - EN high, VG2 settled and RFIN silent. The DC-coupled taper amplifies the trip-point offset of rf_input's rest point, and M1 could rest closed and draw up to 130 mA from VDDPA.
+     - a supply short for as long as the carrier is absent
+     - The first taper inverter's trip point sits above rf_input's rest point, so M1 rests open. The idle bench and its rows hold it.
+     - idle_current at every corner and idle_current_mismatch over 10 samples at tt.
+   * - S2
+     - The rows that the specification takes from the extracted core pass on the schematic core, and 2 ohm of straps would cost 8.4 points of drain efficiency unseen.
+     - a binding row passes that the drawn core would miss
+     - Not built yet: pa and band simulate pa_core's extracted netlist once its layout key is set, and the layout script prints the switch path's metal resistance.
+     - pa_core_layout stays in signoff/pending; every figure is reported as from the schematic.

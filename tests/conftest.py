@@ -1,0 +1,33 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+DECKS = {"rc.sp": ["rc.sp"], "stress_hier.sp": ["stress_hier.sp", "stress_hier_cells.spice"]}
+
+
+@pytest.fixture(scope="session")
+def runs(tmp_path_factory):
+    """A folder with the raw files that ngspice writes from the decks in tests/cases."""
+    folder = tmp_path_factory.mktemp("runs")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+    # kit models for the stress case
+    init = Path(pdk_root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    if not init.exists():
+        pytest.fail(f"{init} is missing")
+    shutil.copy(init, folder / ".spiceinit")
+    for deck, files in DECKS.items():
+        for name in files:
+            text = (CASES / name).read_text().replace("/opt/pdk", pdk_root)
+            (folder / name).write_text(text)
+        run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                             env=os.environ | {"PDK_ROOT": pdk_root, "PDK": "ihp-sg13g2"}, timeout=300)
+        if run.returncode:
+            pytest.fail(f"ngspice failed on {deck}:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+    return folder
