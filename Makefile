@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 CELLS := rf_input drv_taper pa_core bias out_match ind_q10
@@ -43,7 +43,8 @@ unit:
 signoff: netlists
 	@status=0; for configuration in $(CONFIGURATIONS); do \
 		signoff run $$configuration || status=1; \
-	done; exit $$status
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending || status=1; exit $$status
 
 clean:
 	rm -rf build
