@@ -14,7 +14,7 @@ vdd vddd 0 {vdd}
 vbat vbat 0 {vbat}
 ven en 0 {vdd}
 
-.save v(rfout) i(vpa) i(vdd) i(vbat) v(vddpa) v(vddd) v(vbat)
+.save v(rfout)
 .control
 tran 2p 60n 0 4p
 write band_2p40.raw v(rfout)

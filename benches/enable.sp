@@ -15,7 +15,7 @@ vbat vbat 0 {vbat}
 ven en_source 0 pwl(0 0 30n 0 30.1n {vdd} 330n {vdd} 330.1n 0)
 rdrive en_source en 100
 
-.save v(rfout) i(vpa) v(xdut.vg2) v(xdut.x) v(xdut.d) all
+.save all
 .control
 tran 5p 650n 0 8p
 write enable.raw all
@@ -28,7 +28,6 @@ let turn_on = (on_at - 30.1e-9) * 1e9
 echo "turn_on_ns = $&turn_on"
 
 * disable: feed current and VG2 fall
-meas tran feed_peak max i(vpa) from=330n to=650n
 meas tran feed_min min i(vpa) from=330n to=650n
 let feed_peak_ma = -feed_min * 1e3
 echo "feed_peak_after_disable_ma = $&feed_peak_ma"

@@ -17,15 +17,14 @@ def runs(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
 
-    # kit models for the stress case
+    # The kit's spiceinit loads its models and puts them on the search path of .lib.
     init = Path(pdk_root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     if not init.exists():
         pytest.fail(f"{init} is missing")
     shutil.copy(init, folder / ".spiceinit")
     for deck, files in DECKS.items():
         for name in files:
-            text = (CASES / name).read_text().replace("/opt/pdk", pdk_root)
-            (folder / name).write_text(text)
+            shutil.copy(CASES / name, folder / name)
         run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                              env=os.environ | {"PDK_ROOT": pdk_root, "PDK": "ihp-sg13g2"}, timeout=300)
         if run.returncode:

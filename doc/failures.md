@@ -22,3 +22,11 @@ Fix, not yet built: a series Lx and Cb from X to VSS (the x_tank cell) resonates
 The stretch row pae_typ asks 40 %. The first cut gives 30.0 % at tt (pa bench, schematic, CI run of aeaaa6b). The split of the driver power below comes from the review of the first cut. VDDD draws 7.8 mA (9.4 mW). With M1's gate driven by an ideal source VDDD falls to 2.6 mA, so the last inverter and M1's gate take about 6.3 mW and the taper most of the rest, much of it crowbar current while its early stages follow the slow sine. The drain efficiency of the previous entry costs the rest.
 
 Fix, not yet built: sharper early taper stages with ratios near 3 to 4, and the tank at X. The row is a stretch row and gates nothing.
+
+## Idle bench with no operating point
+
+The idle bench (EN high, RFIN silent) starts with EN low. Run over 10 mismatch samples at ss_cold (`signoff sim signoff/belpae.toml idle --corner ss_cold`), sample 7 found no operating point: gmin stepping, source stepping and the transient operating point all failed, and the run gave no figure.
+
+Cause: with EN low several nets are held only by junction leakage, which is smallest at -20 C. X rests at 0.15 V between an open M1 and an open M2, and the bias cell's VREF, VS and P rest within a few millivolts of VSS. The solver finds no well-conditioned path to them in that sample.
+
+Fix: the idle bench sets rshunt=1e12, so every node has 1 Tohm to ground. That adds at most about 1 pA for each node, against the 10 uA limit of its rows, and sample 7 then gives 0.18 uA from VDDPA. The off and enable benches also start disabled, but they run no mismatch samples and have not shown the failure, so they are unchanged.
