@@ -29,7 +29,7 @@ RFIN --Cc--[rf_input]--[drv_taper]--[ pa_core ]          Ldc
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff run signoff/belpae.toml` in `make test` on a clean clone of commit aeaaa6b with an empty HOME (7.5 minutes on 8 cores). The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from the schematic (no block is drawn yet), from `signoff run signoff/belpae.toml` in `make test` on a clean clone of commit 686697c with an empty HOME (6.2 minutes on 8 cores). The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|

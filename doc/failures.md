@@ -19,7 +19,7 @@ Fix, not yet built: a series Lx and Cb from X to VSS (the x_tank cell) resonates
 
 ## PAE of 30 % at typical
 
-The stretch row pae_typ asks 40 %. The first cut gives 30.0 % at tt (pa bench, schematic, CI run of aeaaa6b). The split of the driver power below comes from the review of the first cut. VDDD draws 7.8 mA (9.4 mW). With M1's gate driven by an ideal source VDDD falls to 2.6 mA, so the last inverter and M1's gate take about 6.3 mW and the taper most of the rest, much of it crowbar current while its early stages follow the slow sine. The drain efficiency of the previous entry costs the rest.
+The stretch row pae_typ asks 40 %. The first cut gives 30.0 % at tt (pa bench, schematic, CI run of 686697c). The split of the driver power below comes from the review of the first cut. VDDD draws 7.8 mA (9.4 mW). With M1's gate driven by an ideal source VDDD falls to 2.6 mA, so the last inverter and M1's gate take about 6.3 mW and the taper most of the rest, much of it crowbar current while its early stages follow the slow sine. The drain efficiency of the previous entry costs the rest.
 
 Fix, not yet built: sharper early taper stages with ratios near 3 to 4, and the tank at X. The row is a stretch row and gates nothing.
 
