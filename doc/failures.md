@@ -4,7 +4,7 @@ Each entry names the failure, the run that showed it, its cause and the fix. Fig
 
 ## Drain efficiency below 40 % at ss_hot
 
-The first cut gives 38.3 % drain efficiency at ss_hot and 42.6 % at tt in the pa bench (schematic, CI run of aeaaa6b). Runs of its netlist with probes on the drain, on X and on M1's gate, recorded in the review of the first cut, show that M1's gate crosses half the supply while D is still at 1.77 V and falling at 19 V/ns at tt (1.33 V at ss_hot). The switch path dissipates 11.0 of the 31.2 mW that VDDPA delivers at tt.
+The first cut gives 38.3 % drain efficiency at ss_hot and 42.6 % at tt in the pa bench (schematic, CI run of 686697c). Runs of its netlist with probes on the drain, on X and on M1's gate, recorded in the review of the first cut, show that M1's gate crosses half the supply while D is still at 1.77 V and falling at 19 V/ns at tt (1.33 V at ss_hot). The switch path dissipates 11.0 of the 31.2 mW that VDDPA delivers at tt.
 
 Cause: node X holds 4.1 pF (pa_core block run at ss_cold, `make core`), mostly M2's gate-source capacitance. Through M2 it joins the drain whenever D falls below VG2 less a threshold, so the switch sees an effective 2 pF against the 0.74 pF that the Class-E network wants at z = 1.3.
 
@@ -19,7 +19,7 @@ Fix, not yet built: a series Lx and Cb from X to VSS (the x_tank cell) resonates
 
 ## PAE of 30 % at typical
 
-The stretch row pae_typ asks 40 %. The first cut gives 30.0 % at tt (pa bench, schematic, CI run of 686697c). The split of the driver power below comes from the review of the first cut. VDDD draws 7.8 mA (9.4 mW). With M1's gate driven by an ideal source VDDD falls to 2.6 mA, so the last inverter and M1's gate take about 6.3 mW and the taper most of the rest, much of it crowbar current while its early stages follow the slow sine. The drain efficiency of the previous entry costs the rest.
+The stretch row pae_typ asks 40 %. The first cut gives 30.0 % at tt, and VDDD delivers 9.39 mW (pa bench, schematic, CI run of 686697c). The split of that power comes from the review of the first cut. With M1's gate driven by an ideal source VDDD falls to 2.6 mA, so the last inverter and M1's gate take about 6.3 mW and the taper most of the rest, much of it crowbar current while its early stages follow the slow sine. The drain efficiency of the previous entry costs the rest.
 
 Fix, not yet built: sharper early taper stages with ratios near 3 to 4, and the tank at X. The row is a stretch row and gates nothing.
 
