@@ -14,12 +14,31 @@ vdd vddd 0 {vdd}
 vbat vbat 0 {vbat}
 ven en 0 {vdd}
 
-.save v(rfout) i(vpa) i(vdd) i(vbat) v(vddpa) v(vddd) v(vbat) v(xdut.d) v(xdut.x) v(xdut.vg2)
+.save v(rfout) i(vpa) i(vdd) i(vbat) v(vddpa) v(vddd) v(vbat) v(xdut.d) v(xdut.x) v(xdut.vg2) v(xdut.xcore.gate)
+.save i(l.xdut.xmatch.xldc.l1) i(l.xdut.xmatch.xls.l1) i(l.xdut.xtank.xlx.l1)
 .control
 tran 2p 60n 0 4p
 write pa.raw v(rfout) i(vpa) i(vdd) i(vbat) v(vddpa) v(vddd) v(vbat)
-meas tran d_peak_v max v(xdut.d) from=50n to=60n
-meas tran x_peak_v max v(xdut.x) from=50n to=60n
-meas tran vg2_v avg v(xdut.vg2) from=50n to=60n
+
+* last 24 whole cycles
+let start = 60e-9 - 24 / 2.45e9
+meas tran d_peak_v max v(xdut.d) from=$&start to=60n
+meas tran x_peak_v max v(xdut.x) from=$&start to=60n
+meas tran x_min_v min v(xdut.x) from=$&start to=60n
+meas tran vg2_v avg v(xdut.vg2) from=$&start to=60n
+
+* drain voltage as M1's gate crosses half the supply rising
+meas tran vddd_v avg v(vddd) from=$&start to=60n
+let half = vddd_v / 2
+meas tran d_turn_on_v find v(xdut.d) when v(xdut.xcore.gate)=$&half rise=1 from=$&start
+
+* driver power
+let driver_power = -v(vddd) * i(vdd) * 1e3
+meas tran vddd_mw avg driver_power from=$&start to=60n
+
+* switch path: power into D less the tank's, so that it holds on the extracted core too
+let into_drain = i(l.xdut.xmatch.xldc.l1) - i(l.xdut.xmatch.xls.l1)
+let switch_power = (v(xdut.d) * into_drain - v(xdut.x) * i(l.xdut.xtank.xlx.l1)) * 1e3
+meas tran switch_mw avg switch_power from=$&start to=60n
 .endc
 .end

@@ -3,6 +3,7 @@
 xinput RFIN carrier EN ENB VDDD VSS rf_input
 xtaper carrier drive VDDD VSS drv_taper
 xcore drive D VG2 X VBAT VDDD VSS pa_core
+xtank X VSS x_tank
 xbias EN ENB VG2 VDDD VBAT VSS bias
 xmatch D RFOUT VDDPA VSS out_match
 
