@@ -22,9 +22,27 @@ DESIGN_Z = 1.3
 DESIGN_CS = 6e-12
 DESIGN_LT = 3e-9
 
-# Switch corners of the sweep
-TYPICAL_SWITCH = dict(ron=3.0, cx=1.2e-12, x_max=1.0)
-SLOW_SWITCH = dict(ron=4.5, cx=1.3e-12, x_max=1.0, vdd=1.1, capacitance_scale=1.1)
+# Tank at X
+TANK_CB = 15e-12
+
+
+def tank_inductance(cx, cb, frequency=2.45e9):
+    """Lx that, in series with Cb, cancels Cx at the carrier."""
+    omega = 2 * math.pi * frequency
+    return (1 / cx + 1 / cb) / omega**2
+
+
+def susceptance_at_x(cx, lx, cb, frequency):
+    omega = 2 * math.pi * frequency
+    return omega * cx - 1 / (omega * lx - 1 / (omega * cb))
+
+
+# Switch corners of the sweep, from the pa_core block runs (make core): Ron and Cx at tt,
+# and at ss_cold with the MIM's worst-case value on every capacitor.
+TYPICAL_CX = 4.09e-12
+TYPICAL_SWITCH = dict(ron=3.0, cx=TYPICAL_CX, x_max=1.0, lx=tank_inductance(TYPICAL_CX, TANK_CB), cb=TANK_CB)
+SLOW_SWITCH = dict(ron=4.5, cx=4.11e-12, x_max=1.0, vdd=1.1, capacitance_scale=1.1,
+                   lx=tank_inductance(TYPICAL_CX, TANK_CB), cb=TANK_CB)
 
 
 class DesignError(ValueError):
@@ -122,24 +140,38 @@ def design_point(vdd=1.2, power=DESIGN_POWER, frequency=2.45e9, z=DESIGN_Z, cs=D
     return design, merged_match(design, cs=cs, lt=lt)
 
 
+def settled(network):
+    from belpae.switched import steady_state
+
+    try:
+        return steady_state(network)
+    except RuntimeError:
+        return None
+
+
 def lossy_sweep(powers=(0.025, 0.030, 0.035), zs=(1.1, 1.3, 1.5, 1.7, 2.0), lts=(2e-9, 3e-9, 4e-9),
                 cses=(4e-12, 6e-12, 8e-12)):
-    from belpae.switched import network_from_design, steady_state
+    from belpae.switched import network_from_design
 
     rows = []
     for power, z, lt, cs in itertools.product(powers, zs, lts, cses):
         design, match = design_point(power=power, z=z, cs=cs, lt=lt)
-        typical = steady_state(network_from_design(design, match, **TYPICAL_SWITCH))
-        slow = steady_state(network_from_design(design, match, **SLOW_SWITCH))
+        typical = settled(network_from_design(design, match, **TYPICAL_SWITCH))
+        slow = settled(network_from_design(design, match, **SLOW_SWITCH))
         rows.append((power, z, lt, cs, match, typical, slow))
     return rows
 
 
 def print_sweep(rows):
     print("P_mW   z    Lt_nH Cs_pF Cd_pF Ls_nH | tt_dBm DE_%  Pdc_mW H2_dBc | ss_dBm DE_%")
-    for power, z, lt, cs, match, typical, slow in sorted(rows, key=lambda row: -row[5].efficiency):
-        print(f"{power * 1e3:4.0f} {z:5.2f} {lt * 1e9:5.1f} {cs * 1e12:5.1f} {match.drain_capacitance * 1e12:5.2f}"
-              f" {match.ls * 1e9:5.2f} | {typical.pout_dbm:6.2f} {typical.efficiency * 100:5.1f}"
+    for power, z, lt, cs, match, typical, slow in sorted(
+            rows, key=lambda row: -row[5].efficiency if row[5] else 0):
+        point = (f"{power * 1e3:4.0f} {z:5.2f} {lt * 1e9:5.1f} {cs * 1e12:5.1f} {match.drain_capacitance * 1e12:5.2f}"
+                 f" {match.ls * 1e9:5.2f} | ")
+        if typical is None or slow is None:
+            print(point + "no periodic steady state")
+            continue
+        print(point + f"{typical.pout_dbm:6.2f} {typical.efficiency * 100:5.1f}"
               f" {typical.pdc * 1e3:6.1f} {typical.h2_dbc:6.1f} | {slow.pout_dbm:6.2f} {slow.efficiency * 100:5.1f}")
 
 

@@ -24,6 +24,9 @@ class Cell:
         self.ports = ports
         self.instances = []
 
+    def content(self):
+        return self.ports, [instance[:3] for instance in self.instances]
+
 
 class Device:
     def __init__(self, name, kind, cell, nodes, where):
@@ -107,14 +110,20 @@ def parse(path):
             header = names(where, words[1:])
             if not header:
                 raise StressError(f"{where}: .subckt without a name")
+            cell = Cell(header[0], header[1:])
             if header[0] in cells:
-                raise StressError(f"{where}: subcircuit {header[0]} defined twice")
-            cells[header[0]] = Cell(header[0], header[1:])
-            stack.append(cells[header[0]])
+                cell.first = cells[header[0]]
+            else:
+                cells[header[0]] = cell
+            stack.append(cell)
         elif word == ".ends":
             if len(stack) == 1:
                 raise StressError(f"{where}: .ends without .subckt")
-            stack.pop()
+            cell = stack.pop()
+            # ngspice keeps the first of two definitions, which is safe only when they agree.
+            first = getattr(cell, "first", None)
+            if first is not None and first.content() != cell.content():
+                raise StressError(f"{where}: subcircuit {cell.name} defined twice, differently")
         elif word == ".global":
             shared |= {node.lower() for node in words[1:]}
         elif word[0] == "x" or (word[0] == "m" and any(part.lower() in KIT for part in words)):

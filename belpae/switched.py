@@ -27,6 +27,8 @@ class Network:
     x_max: float       # X stops charging at VG2 less the threshold of M2
     load: float = 50.0
     duty: float = 0.5
+    lx: float = 0.0    # tank at X, none when zero
+    cb: float = 15e-12
 
 
 @dataclass
@@ -49,13 +51,19 @@ class SteadyState:
         return self.pout / self.pdc
 
 
-# State: feed current, drain, X, arm current, Cs voltage, trap current, Ct voltage.
+def state_count(network):
+    return 9 if network.lx > 0 else 7
+
+
+# State: feed current, drain, X, arm current, Cs voltage, trap current, Ct voltage,
+# tank current, Cb voltage.
 # The output node has no capacitance, so v_out = load * (i_arm - i_trap).
 def derivative_matrices(network, m1_on, m2_on):
     n = network
-    rdc, rs, rt = (series_resistance(value) for value in (n.ldc, n.ls, n.lt))
-    a = np.zeros((7, 7))
-    b = np.zeros(7)
+    rdc, rs, rt, rx = (series_resistance(value) for value in (n.ldc, n.ls, n.lt, n.lx))
+    size = state_count(n)
+    a = np.zeros((size, size))
+    b = np.zeros(size)
     g1 = 1 / n.r1 if m1_on else 0.0
     g2 = 1 / n.r2 if m2_on else 0.0
 
@@ -86,6 +94,14 @@ def derivative_matrices(network, m1_on, m2_on):
     a[5, 5] = -(rt + n.load) / n.lt
     a[5, 6] = -1 / n.lt
     a[6, 5] = 1 / n.ct
+
+    # tank at X
+    if n.lx > 0:
+        a[2, 7] = -1 / n.cx
+        a[7, 2] = 1 / n.lx
+        a[7, 7] = -rx / n.lx
+        a[7, 8] = -1 / n.lx
+        a[8, 7] = 1 / n.cb
     return a, b
 
 
@@ -115,7 +131,7 @@ def discretise(a, b, step):
 
 
 def run_cycle(network, modes, on_steps, steps, state):
-    record = np.empty((steps + 1, 7))
+    record = np.empty((steps + 1, state_count(network)))
     record[0] = state
     sequence = []
     for k in range(steps):
@@ -139,18 +155,19 @@ def steady_state(network, steps=1000, iterations=20, settling_cycles=1000):
 
     # Shooting: the cycle's mode sequence fixes an affine map, whose fixed point is the
     # periodic state; repeat until the sequence no longer changes.
-    state = np.zeros(7)
+    size = state_count(network)
+    state = np.zeros(size)
     previous = None
     for _ in range(iterations):
         record, sequence = run_cycle(network, modes, on_steps, steps, state)
         if sequence == previous and np.allclose(record[-1], record[0], rtol=1e-6, atol=1e-9):
             break
-        transition, forcing = np.eye(7), np.zeros(7)
+        transition, forcing = np.eye(size), np.zeros(size)
         for key in sequence:
             mode_transition, mode_forcing = modes[key]
             transition = mode_transition @ transition
             forcing = mode_transition @ forcing + mode_forcing
-        state = np.linalg.solve(np.eye(7) - transition, forcing)
+        state = np.linalg.solve(np.eye(size) - transition, forcing)
         previous = sequence
     else:
         # The clamp of X can lock into a two-cycle orbit: settle in time and take two cycles.
@@ -173,11 +190,13 @@ def steady_state(network, steps=1000, iterations=20, settling_cycles=1000):
     return SteadyState(pout, pdc, h2, record[:, 1].max(), record[:, 2].max(), time, record[:, 1], output)
 
 
-def network_from_design(design, match, ron, cx=1e-15, x_max=10.0, vdd=None, capacitance_scale=1.0):
+def network_from_design(design, match, ron, cx=1e-15, x_max=10.0, vdd=None, capacitance_scale=1.0,
+                        lx=0.0, cb=15e-12):
     return Network(
         vdd=design.vdd if vdd is None else vdd, frequency=design.frequency, ldc=design.ldc,
         cd=match.drain_capacitance * capacitance_scale, cs=match.cs * capacitance_scale, ls=match.ls,
-        lt=match.lt, ct=match.ct * capacitance_scale, r1=ron / 2, r2=ron / 2, cx=cx, x_max=x_max)
+        lt=match.lt, ct=match.ct * capacitance_scale, r1=ron / 2, r2=ron / 2, cx=cx * capacitance_scale, x_max=x_max,
+        lx=lx, cb=cb * capacitance_scale)
 
 
 def with_supply(network, vdd):

@@ -62,3 +62,24 @@ def test_negative_or_zero_power_fails(power):
 def test_l_match_needs_a_smaller_resistance():
     with pytest.raises(design.DesignError, match="0 < R < R_L"):
         design.l_match_down(60.0, 50.0)
+
+
+def test_tank_pair_of_the_plan():
+    # Lx = (1/Cx + 1/Cb) / w^2 gives about 1.31 nH for Cx 4.1 pF and Cb 15 pF at 2.45 GHz.
+    assert design.tank_inductance(4.1e-12, 15e-12, 2.45e9) == pytest.approx(1.3106e-9, rel=1e-3)
+
+
+def test_tank_cancels_x_at_the_carrier_only():
+    lx = design.tank_inductance(4.1e-12, 15e-12, 2.45e9)
+    assert design.susceptance_at_x(4.1e-12, lx, 15e-12, 2.45e9) == pytest.approx(0, abs=1e-9)
+    # Cx 10 % high leaves a capacitive rest, and a low Cx an inductive one.
+    assert design.susceptance_at_x(4.51e-12, lx, 15e-12, 2.45e9) > 1e-3
+    assert design.susceptance_at_x(3.69e-12, lx, 15e-12, 2.45e9) < -1e-3
+
+
+def test_lx_against_cx_alone_is_wrong():
+    # Tuning Lx against Cx alone, as if Cb were a short, lands far from the pair.
+    omega = 2 * math.pi * 2.45e9
+    alone = 1 / (omega**2 * 4.1e-12)
+    assert alone == pytest.approx(1.03e-9, rel=0.01)
+    assert design.tank_inductance(4.1e-12, 15e-12) / alone > 1.25

@@ -143,13 +143,22 @@ def test_nan_is_an_error(tmp_path):
     ("XM1 d g s b sg13_lv_nmos w={1u\n", "unbalanced"),
     (".include nowhere.spice\n", "cannot read"),
     (".subckt cell a b\n.ends\nx1 n cell\n", "x1 has 1 nodes, cell has 2"),
-    (".subckt cell a\n.ends\n.subckt CELL a\n.ends\n", "defined twice"),
+    (".subckt cell a\n.ends\n.subckt CELL a b\n.ends\n", "defined twice, differently"),
+    (".subckt cell a\nXM1 a a a a sg13_lv_nmos\n.ends\n.subckt cell a\nXM1 a a a a sg13_hv_nmos\n.ends\n",
+     "defined twice, differently"),
     ("x1\n", "cannot parse"),
 ])
 def test_bad_netlist_lines(tmp_path, text, message):
     (tmp_path / "bad.sp").write_text("title\n" + text)
     with pytest.raises(stress.StressError, match=message):
         stress.devices(tmp_path / "bad.sp")
+
+
+def test_equal_definitions_count_once(tmp_path):
+    # sign-off writes a leaf cell before each parent that uses it
+    cell = ".subckt cell a\nXM1 a a a a sg13_lv_nmos\n.ends\n"
+    (tmp_path / "twice.sp").write_text("title\n" + cell + cell + "x1 n cell\n")
+    assert [device.name for device in stress.devices(tmp_path / "twice.sp")] == ["x1.xm1"]
 
 
 def test_missing_netlist_and_raw(tmp_path, capsys):
