@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l11 lab=VDDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l12 lab=N1}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l13 lab=N2}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l14 lab=VDDD}
-T {M3: strong pull-up} 660 -20 0 0 0.2 0.2 {}
+T {M3: 2.4 times, strong pull-up} 660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l15 lab=N2}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l21 lab=VDDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 lab=N2}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l23 lab=OUT}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l24 lab=VDDD}
-T {M5: fast rise for M1's turn-off} 1260 -20 0 0 0.2 0.2 {}
+T {M5: 3.8 times, fast rise for M1's turn-off} 1260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M6 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.98p ad=5.32p ps=44.28u pd=29.52u}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l25 lab=OUT}
