@@ -58,20 +58,6 @@ C {devices/lab_pin.sym} 1000 30 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=CG7 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l29 lab=VG2}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l30 lab=VSS}
-T {Estimated wire loads, removed once the core is drawn} 700 120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 700 250 0 0 {name=CWD value=60f m=1}
-T {CWD: drain straps to the match} 720 290 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 700 220 0 0 {name=l31 lab=D}
-C {devices/lab_pin.sym} 700 280 0 0 {name=l32 lab=VSS}
-C {devices/capa.sym} 820 250 0 0 {name=CWX value=40f m=1}
-C {devices/lab_pin.sym} 820 220 0 0 {name=l33 lab=X}
-C {devices/lab_pin.sym} 820 280 0 0 {name=l34 lab=VSS}
-C {devices/capa.sym} 940 250 0 0 {name=CWG value=40f m=1}
-C {devices/lab_pin.sym} 940 220 0 0 {name=l35 lab=gate}
-C {devices/lab_pin.sym} 940 280 0 0 {name=l36 lab=VSS}
-C {devices/capa.sym} 1060 250 0 0 {name=CWV value=20f m=1}
-C {devices/lab_pin.sym} 1060 220 0 0 {name=l37 lab=VG2}
-C {devices/lab_pin.sym} 1060 280 0 0 {name=l38 lab=VSS}
 C {devices/ipin.sym} 1300 -200 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} 1300 -160 0 0 {name=p2 lab=D}
 C {devices/iopin.sym} 1300 -120 0 0 {name=p3 lab=VG2}

@@ -1,0 +1,540 @@
+# Draws pa_core: the cascode switch M1 and M2, the last driver inverter and the VG2 decap.
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pa_core.tcl
+# Sizes follow the schematic; each can be set from the environment (M2_NG=16 make layout).
+# Lengths are in um.
+
+# Parameters
+proc parameter {name default} {
+    if {[info exists ::env($name)]} {return $::env($name)}
+    return $default
+}
+set m1_w [parameter M1_W 80]
+set m1_l [parameter M1_L 0.13]
+set m1_ng [parameter M1_NG 16]
+set m1_m [parameter M1_M 8]
+set m2_w [parameter M2_W 70]
+set m2_l [parameter M2_L 0.45]
+set m2_ng [parameter M2_NG 14]
+set m2_m [parameter M2_M 32]
+set mp_w [parameter MP_W 100]
+set mp_ng [parameter MP_NG 20]
+set mp_m [parameter MP_M 2]
+set mn_w [parameter MN_W 100]
+set mn_ng [parameter MN_NG 20]
+set mn_m [parameter MN_M 1]
+set inverter_l [parameter INVERTER_L 0.13]
+set decaps [parameter DECAPS 7]
+set decap_w [parameter DECAP_W 70]
+set decap_l [parameter DECAP_L 70]
+# rows shared by M1 and M2, and M2 groups in a row, each group with a body tap on both sides
+set rows [parameter ROWS 8]
+set m2_groups [parameter M2_GROUPS 2]
+set bus_width [parameter BUS_WIDTH 10]
+set limit_ohm 0.15
+set out [parameter LAYOUT_DIR build/layout]
+
+# Sheet and via resistances, typical, from the kit's extraction rules
+set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
+set via_ohm {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
+# via cut border, size and space as Magic writes them; via1 to via4 space wider in areas of 1.42 um or more
+set via_grid {via1 {0.005 0.19 0.22} via2 {0.005 0.19 0.22} via3 {0.005 0.19 0.22} via4 {0.005 0.19 0.22}
+    via5 {0.1 0.42 0.42} via6 {0.5 0.9 1.06}}
+
+# Geometry helpers
+proc snap {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+proc cuts {via w h} {
+    lassign [dict get $::via_grid $via] border size space
+    if {$via in {via1 via2 via3 via4} && $w >= 1.42 && $h >= 1.42} {set space 0.29}
+    set n 1
+    foreach d [list $w $h] {
+        set k [expr {int(floor(($d - 2 * $border - $size) / ($size + $space) + 1e-6)) + 1}]
+        if {$k < 1} {return 0}
+        set n [expr {$n * $k}]
+    }
+    return $n
+}
+# via areas painted and their cut counts, per net and via layer
+set cut_count [dict create]
+proc via {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    set n [cuts $layer [expr {[snap $x2] - [snap $x1]}] [expr {[snap $y2] - [snap $y1]}]]
+    dict incr ::cut_count "$net $layer" $n
+}
+proc cut_total {net layer} {
+    if {[dict exists $::cut_count "$net $layer"]} {return [dict get $::cut_count "$net $layer"]}
+    return 0
+}
+proc label_port {name layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+proc fail {message} {
+    puts stderr "pa_core: $message"
+    exit 1
+}
+
+# Fingers and rows
+set f2 [expr {double($m2_w) / $m2_ng}]
+set f1 [expr {double($m1_w) / $m1_ng}]
+set fp [expr {double($mp_w) / $mp_ng}]
+set fn [expr {double($mn_w) / $mn_ng}]
+foreach {name f} [list M1 $f1 M2 $f2 MP $fp MN $fn] {
+    # IHP's PCells break at finger widths off the 10 nm grid
+    if {abs($f * 100 - round($f * 100)) > 1e-6} {fail "$name finger width $f um is not a multiple of 10 nm"}
+}
+set m2_fingers [expr {$m2_ng * $m2_m}]
+set m1_fingers [expr {$m1_ng * $m1_m}]
+if {$m2_fingers % ($rows * $m2_groups) != 0} {fail "M2's $m2_fingers fingers do not fill $rows rows of $m2_groups groups"}
+if {$rows % 2 != 0} {fail "rows must be even, so that X takes the outer stripes"}
+if {$m1_fingers % $rows != 0} {fail "M1's $m1_fingers fingers do not fill $rows rows"}
+set group_fingers [expr {$m2_fingers / ($rows * $m2_groups)}]
+set m1_row_fingers [expr {$m1_fingers / $rows}]
+set p2 [expr {$m2_l + 0.38}]
+set p1 [expr {$m1_l + 0.38}]
+set pi_ [expr {$inverter_l + 0.38}]
+set f_row [expr {max($f1, $f2)}]
+# rows of equal fingers share their gate contact lines; others keep apart
+if {$f1 == $f2} {set pitch [expr {$f_row + 0.44}]} else {set pitch [expr {$f_row + 1.14}]}
+set pitch [snap $pitch]
+# Metal stripe gaps at a row's centre, M2 to M5 and TopMetal1
+set gap 0.24
+set gap_top 1.64
+# D and VSS TopMetal1 stripes just tall enough for two rows of TopVia2
+set top_d [expr {max($pitch - $gap_top, 3.9)}]
+
+# Cells from the kit's generators
+load pa_core -silent
+box values 0 0 0 0
+proc device {name generator args} {
+    magic::gencell sg13g2::$generator $name {*}$args doports 0
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    cellname rename $cell pa_core_$name
+    return pa_core_$name
+}
+set mos {m 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0 guard 0}
+set cell_m2 [device m2 sg13_hv_nmos w $f2 l $m2_l nf $group_fingers {*}$mos]
+set cell_m1 [device m1 sg13_lv_nmos w $f1 l $m1_l nf $m1_row_fingers {*}$mos]
+set cell_mp [device mp sg13_lv_pmos w $fp l $inverter_l nf [expr {$mp_ng * $mp_m}] {*}$mos]
+set cell_mn [device mn sg13_lv_nmos w $fn l $inverter_l nf [expr {$mn_ng * $mn_m}] {*}$mos]
+# guard 1 would make it a cap_rfcmim
+set cell_decap [device decap cap_cmim w $decap_w l $decap_l wmax $decap_w lmax $decap_l guard 0]
+proc place {cell x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0
+}
+
+# A row of fingers: columns at pitch p, centred on x0; even columns are one net, odd the other
+proc columns {x_left fingers p} {
+    set list {}
+    for {set k 0} {$k <= $fingers} {incr k} {lappend list [expr {$x_left + $k * $p}]}
+    return $list
+}
+# Via1 from a column's Metal1 to the stripe above one half of the row
+proc column_via {net x y half f} {
+    # Metal1 runs past the contacts to 0.18 um from the gate line, which makes room for one more cut
+    rect m1 [expr {$x - 0.15}] [expr {$y - $f / 2 + 0.04}] [expr {$x + 0.15}] [expr {$y + $f / 2 - 0.04}]
+    set inner [expr {$::gap / 2 + 0.045}]
+    set outer [expr {$f / 2 - 0.085}]
+    if {$half eq "upper"} {
+        via $net via1 [expr {$x - 0.1}] [expr {$y + $inner}] [expr {$x + 0.1}] [expr {$y + $outer}]
+    } else {
+        via $net via1 [expr {$x - 0.1}] [expr {$y - $outer}] [expr {$x + 0.1}] [expr {$y - $inner}]
+    }
+}
+# A body tap beside a row, with via1 under the stripe of its net
+proc tap {kind x y half f} {
+    set h [expr {$f / 2 - 0.15}]
+    lassign [dict get {hv {hvpsd hvpsc} p {psd psc} n {nsd nsc}} $kind] diffusion contact
+    rect $diffusion [expr {$x - 0.22}] [expr {$y - $h - 0.07}] [expr {$x + 0.22}] [expr {$y + $h + 0.07}]
+    rect $contact [expr {$x - 0.15}] [expr {$y - $h}] [expr {$x + 0.15}] [expr {$y + $h}]
+    column_via tap $x $y $half $f
+}
+# The row's half that a net's stripe covers: stripe s spans the upper half of row s-1 and the lower half of row s
+proc half {row net lower_net} {
+    if {(($row % 2 == 0) && $net eq $lower_net) || (($row % 2 == 1) && $net ne $lower_net)} {return lower}
+    return upper
+}
+
+# M2 array in the isolated well
+set row_y {}
+for {set r 0} {$r < $rows} {incr r} {lappend row_y [expr {$r * $pitch}]}
+set y_low [expr {-$pitch / 2.0}]
+set y_high [expr {($rows - 0.5) * $pitch}]
+set group_width [expr {$group_fingers * $p2}]
+set tap_space 0.55
+# well box edge to the spine and the first tap
+set x_well_left 0.0
+set x_spine2 [expr {$x_well_left + 0.5}]
+set x_tap [expr {$x_well_left + 1.745 + 0.22}]
+set m2_columns_d {}
+set m2_columns_x {}
+set x_taps2 [list $x_tap]
+set x [expr {$x_tap + 0.22 + $tap_space + 0.15}]
+set x_m2_left $x
+for {set g 0} {$g < $m2_groups} {incr g} {
+    set x_centre [expr {$x + $group_width / 2}]
+    foreach y $row_y {place $cell_m2 $x_centre $y}
+    set k 0
+    foreach c [columns $x $group_fingers $p2] {
+        if {$k % 2 == 0} {lappend m2_columns_d $c} else {lappend m2_columns_x $c}
+        incr k
+    }
+    set x_last [expr {$x + $group_width}]
+    lappend x_taps2 [expr {$x_last + 0.15 + $tap_space + 0.22}]
+    set x [expr {$x_last + 2 * (0.15 + $tap_space + 0.22)}]
+}
+set x_m2_right $x_last
+set x_tap_last [lindex $x_taps2 end]
+set x_well_right [expr {$x_tap_last + 0.22 + 1.745}]
+set y_well_low [expr {[lindex $row_y 0] - $f2 / 2 - 0.37 - 1.745}]
+set y_well_high [expr {[lindex $row_y end] + $f2 / 2 + 0.37 + 1.745}]
+
+for {set r 0} {$r < $rows} {incr r} {
+    set y [lindex $row_y $r]
+    foreach c $m2_columns_d {column_via D $c $y [half $r D X] $f2}
+    foreach c $m2_columns_x {column_via X2 $c $y [half $r X X] $f2}
+    foreach t $x_taps2 {tap hv $t $y [half $r X X] $f2}
+}
+# gate lines across the taps to the VG2 spine
+set gate_lines2 {}
+foreach y $row_y {
+    foreach s {-1 1} {lappend gate_lines2 [snap [expr {$y + $s * ($f2 / 2 + 0.22)}]]}
+}
+set gate_lines2 [lsort -real -unique $gate_lines2]
+foreach y $gate_lines2 {
+    rect m1 $x_spine2 [expr {$y - 0.08}] [expr {$x_m2_right}] [expr {$y + 0.08}]
+}
+rect m1 $x_spine2 [expr {[lindex $gate_lines2 0] - 0.08}] [expr {$x_spine2 + 0.6}] [expr {[lindex $gate_lines2 end] + 0.08}]
+
+# isolated p-well on X, deep n-well and its ring on NISO
+rect pwell $x_well_left $y_well_low $x_well_right $y_well_high
+box values [snap $x_well_left]um [snap $y_well_low]um [snap $x_well_right]um [snap $y_well_high]um
+sg13g2::hvdeep_nwell_draw
+# the ring and its diffusion widened, or its thick-oxide band falls short of 0.86 um
+foreach {x1 y1 x2 y2} [list $x_well_left $y_well_low $x_well_right $y_well_low $x_well_left $y_well_high $x_well_right $y_well_high \
+        $x_well_left $y_well_low $x_well_left $y_well_high $x_well_right $y_well_low $x_well_right $y_well_high] {
+    rect nwell [expr {$x1 - 0.8}] [expr {$y1 - 0.8}] [expr {$x2 + 0.86}] [expr {$y2 + 0.86}]
+}
+foreach {x1 y1 x2 y2} [list $x_well_left $y_well_low $x_well_right $y_well_low $x_well_left $y_well_high $x_well_right $y_well_high \
+        $x_well_left $y_well_low $x_well_left $y_well_high $x_well_right $y_well_low $x_well_right $y_well_high] {
+    rect hvnsd [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.21}] [expr {$y2 + 0.21}]
+}
+label_port NISO m1 [expr {$x_well_left + 2}] [expr {$y_well_low - 0.055}] [expr {$x_well_left + 4}] [expr {$y_well_low + 0.115}]
+
+# M1 array in the substrate
+set x_spine1 [expr {$x_well_right + 1.2}]
+set x_m1_left [expr {$x_spine1 + 1.0 + 0.35 + 0.15}]
+set m1_width [expr {$m1_row_fingers * $p1}]
+set x_m1_right [expr {$x_m1_left + $m1_width}]
+set m1_columns_s {}
+set m1_columns_x {}
+set k 0
+foreach c [columns $x_m1_left $m1_row_fingers $p1] {
+    if {$k % 2 == 0} {lappend m1_columns_s $c} else {lappend m1_columns_x $c}
+    incr k
+}
+set x_tap1 [expr {$x_m1_right + 0.15 + $tap_space + 0.22}]
+for {set r 0} {$r < $rows} {incr r} {
+    set y [lindex $row_y $r]
+    place $cell_m1 [expr {$x_m1_left + $m1_width / 2}] $y
+    foreach c $m1_columns_s {column_via VSS $c $y [half $r VSS X] $f1}
+    foreach c $m1_columns_x {column_via X1 $c $y [half $r X X] $f1}
+    tap p $x_tap1 $y [half $r VSS X] $f1
+}
+set gate_lines1 {}
+foreach y $row_y {
+    foreach s {-1 1} {lappend gate_lines1 [snap [expr {$y + $s * ($f1 / 2 + 0.22)}]]}
+}
+set gate_lines1 [lsort -real -unique $gate_lines1]
+foreach y $gate_lines1 {
+    rect m1 $x_spine1 [expr {$y - 0.08}] $x_m1_left [expr {$y + 0.08}]
+}
+
+# VSS bus beside M1
+set x_bus_left [expr {$x_tap1 + 0.22 + 0.5}]
+set x_bus_right [expr {$x_bus_left + $bus_width}]
+
+# Stripes: X runs from M2 to M1, D lies over M2 and VSS over M1
+proc stripe_span {s gap} {
+    global row_y rows pitch
+    if {$s == 0} {set y1 [expr {[lindex $row_y 0] - $pitch / 2.0}]} else {set y1 [expr {[lindex $row_y [expr {$s - 1}]] + $gap / 2}]}
+    if {$s == $rows} {set y2 [expr {[lindex $row_y end] + $pitch / 2.0}]} else {set y2 [expr {[lindex $row_y $s] - $gap / 2}]}
+    return [list $y1 $y2]
+}
+proc top_span {s} {
+    global row_y rows pitch top_d gap_top
+    set centre [expr {($s - 0.5) * $pitch}]
+    if {$s % 2 == 1} {return [list [expr {$centre - $top_d / 2}] [expr {$centre + $top_d / 2}]]}
+    if {$s == 0} {set y1 [expr {-$pitch / 2.0}]} else {set y1 [expr {$centre - $pitch + $top_d / 2 + $gap_top}]}
+    if {$s == $rows} {set y2 [expr {($rows - 0.5) * $pitch}]} else {set y2 [expr {$centre + $pitch - $top_d / 2 - $gap_top}]}
+    return [list $y1 $y2]
+}
+set x_stripe2 [expr {$x_spine2 + 0.6 + 0.35}]
+set x_d_end [expr {$x_tap_last + 0.4}]
+set x_x_end [expr {$x_bus_left - 0.4}]
+set x_x_end_top [expr {$x_bus_left - $gap_top}]
+set x_vss_start [expr {$x_spine1 - 0.2}]
+set x_d_end_top $x_d_end
+# stripe layers: Metal2 to Metal5 with via2 to via4 filled, TopMetal1 on via5
+proc stack {net x1 x2 y1 y2 x2_top y1_top y2_top} {
+    foreach layer {m2 m3 m4 m5} {rect $layer $x1 $y1 $x2 $y2}
+    foreach layer {via2 via3 via4} {via $net $layer $x1 $y1 $x2 $y2}
+    rect m6 $x1 $y1_top $x2_top $y2_top
+    via $net via5 [expr {$x1 + 0.32}] [expr {$y1_top + 0.32}] [expr {$x2_top - 0.32}] [expr {$y2_top - 0.32}]
+}
+set x_stripes {}
+set d_stripes {}
+set vss_stripes {}
+for {set s 0} {$s <= $rows} {incr s} {
+    lassign [stripe_span $s $gap] y1 y2
+    lassign [top_span $s] y1t y2t
+    if {$s % 2 == 0} {
+        stack X $x_stripe2 $x_x_end $y1 $y2 $x_x_end_top $y1t $y2t
+        lappend x_stripes [list $y1 $y2 $y1t $y2t]
+    } else {
+        stack D $x_stripe2 $x_d_end $y1 $y2 $x_d_end_top $y1t $y2t
+        stack VSS $x_vss_start $x_bus_left $y1 $y2 $x_bus_left $y1t $y2t
+        lappend d_stripes [list $y1 $y2 $y1t $y2t]
+        lappend vss_stripes [list $y1 $y2 $y1t $y2t]
+    }
+}
+foreach layer {m2 m3 m4 m5 m6} {rect $layer $x_bus_left $y_low $x_bus_right $y_high}
+foreach layer {via2 via3 via4} {via VSS $layer $x_bus_left $y_low $x_bus_right $y_high}
+via VSS via5 [expr {$x_bus_left + 0.32}] [expr {$y_low + 0.32}] [expr {$x_bus_right - 0.32}] [expr {$y_high - 0.32}]
+
+# TopMetal2 plates: D over M2, VSS over M1 and the bus
+set x_plate_d1 $x_well_left
+set x_plate_d2 $x_well_right
+set x_plate_v1 [expr {$x_well_right + 2.5}]
+set x_plate_v2 $x_bus_right
+# D's TopMetal2 is a comb of bars over its stripes, since TopMetal2 wider than 30 um needs slits
+set comb_width 4.0
+set x_comb [expr {$x_plate_d1 + $comb_width}]
+rect m7 $x_plate_d1 $y_low $x_comb $y_high
+set d_bars {}
+for {set s 1} {$s < $rows} {incr s 2} {
+    set centre [expr {($s - 0.5) * $pitch}]
+    set y1 [expr {max($y_low, $centre - $pitch + 1.0)}]
+    set y2 [expr {min($y_high, $centre + $pitch - 1.0)}]
+    rect m7 $x_comb $y1 $x_plate_d2 $y2
+    lappend d_bars [list $y1 $y2]
+}
+rect m7 $x_plate_v1 $y_low $x_plate_v2 $y_high
+proc via6_row {net x1 x2 y1 y2} {
+    if {$y2 - $y1 >= 1.9 && $x2 - $x1 >= 1.9} {via $net via6 $x1 $y1 $x2 $y2}
+}
+foreach s $d_stripes {
+    lassign $s - - y1t y2t
+    via6_row D [expr {$x_stripe2}] [expr {$x_d_end_top}] $y1t $y2t
+}
+foreach s $vss_stripes {
+    lassign $s - - y1t y2t
+    via6_row VSS [expr {max($x_vss_start, $x_plate_v1)}] $x_bus_left $y1t $y2t
+}
+via6_row VSS $x_bus_left $x_bus_right $y_low $y_high
+label_port D m7 $x_plate_d1 $y_low $x_comb $y_high
+label_port VSS m7 $x_plate_v1 $y_low $x_plate_v2 $y_high
+lassign [lindex $x_stripes [expr {$rows / 4}]] - - y1t y2t
+label_port X m6 [expr {$x_well_right - 1}] $y1t [expr {$x_well_right + 1}] $y2t
+
+# Last driver inverter below M1: MP in its n-well, then MN; drains on the upper stripe, sources on the lower
+set f_inv [expr {max($fp, $fn)}]
+set y_ring_low [expr {$y_well_low - 0.805}]
+set y_inv [expr {$y_ring_low - 2.5 - 0.5 - $f_inv / 2 - 0.37}]
+set mp_fingers [expr {$mp_ng * $mp_m}]
+set mn_fingers [expr {$mn_ng * $mn_m}]
+set x_nwell1 [expr {$x_spine1 + 1.0 + 0.5}]
+set x_ntap1 [expr {$x_nwell1 + 0.5 + 0.22}]
+set x_mp_left [expr {$x_ntap1 + 0.22 + $tap_space + 0.15}]
+set x_mp_right [expr {$x_mp_left + $mp_fingers * $pi_}]
+set x_ntap2 [expr {$x_mp_right + 0.15 + $tap_space + 0.22}]
+set x_nwell2 [expr {$x_ntap2 + 0.22 + 0.5}]
+set x_mn_left [expr {$x_nwell2 + 0.6 + 0.15}]
+set x_mn_right [expr {$x_mn_left + $mn_fingers * $pi_}]
+set x_ptap [expr {$x_mn_right + 0.15 + $tap_space + 0.22}]
+rect nwell $x_nwell1 [expr {$y_inv - $fp / 2 - 0.87}] $x_nwell2 [expr {$y_inv + $fp / 2 + 0.87}]
+place $cell_mp [expr {($x_mp_left + $x_mp_right) / 2}] $y_inv
+place $cell_mn [expr {($x_mn_left + $x_mn_right) / 2}] $y_inv
+set k 0
+foreach c [columns $x_mp_left $mp_fingers $pi_] {
+    if {$k % 2 == 0} {column_via inverter $c $y_inv lower $fp} else {column_via inverter $c $y_inv upper $fp}
+    incr k
+}
+set k 0
+foreach c [columns $x_mn_left $mn_fingers $pi_] {
+    if {$k % 2 == 0} {column_via inverter $c $y_inv lower $fn} else {column_via inverter $c $y_inv upper $fn}
+    incr k
+}
+tap n $x_ntap1 $y_inv lower $fp
+tap n $x_ntap2 $y_inv lower $fp
+tap p $x_ptap $y_inv lower $fn
+set y_inv_low [expr {$y_inv - $f_inv / 2 - 0.44}]
+set y_inv_high [expr {$y_inv + $f_inv / 2 + 0.44}]
+# inverter input lines
+foreach s {-1 1} {
+    set y [expr {$y_inv + $s * ($f_inv / 2 + 0.22)}]
+    rect m1 [expr {$x_mp_left}] [expr {$y - 0.08}] $x_mn_right [expr {$y + 0.08}]
+}
+label_port IN m1 $x_ntap2 [expr {$y_inv + $f_inv / 2 + 0.14}] [expr {$x_ntap2 + 0.5}] [expr {$y_inv + $f_inv / 2 + 0.3}]
+# output stripe to the switch's gate spine
+rect m2 $x_spine1 [expr {$y_inv + $gap / 2}] [expr {$x_ptap + 0.3}] [expr {$y_inv + $f_inv / 2 + 0.35}]
+rect m1 $x_spine1 [expr {$y_inv + $gap / 2}] [expr {$x_spine1 + 1.0}] [lindex $gate_lines1 end]
+via inverter via1 [expr {$x_spine1 + 0.2}] [expr {$y_inv + $gap / 2 + 0.1}] [expr {$x_spine1 + 0.8}] [expr {$y_inv + $f_inv / 2 + 0.25}]
+# supply stripes
+rect m2 [expr {$x_ntap1 - 0.3}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ntap2 + 0.3}] [expr {$y_inv - $gap / 2}]
+label_port VDDD m2 $x_ntap1 [expr {$y_inv - $f_inv / 2 - 0.35}] $x_ntap2 [expr {$y_inv - $gap / 2}]
+rect m2 [expr {$x_mn_left - 0.4}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ptap + 0.3}] [expr {$y_inv - $gap / 2}]
+rect m3 [expr {$x_mn_left - 0.4}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ptap + 0.3}] [expr {$y_inv - $gap / 2}]
+via inverter via2 [expr {$x_mn_left - 0.4}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ptap + 0.3}] [expr {$y_inv - $gap / 2}]
+rect m3 $x_bus_left [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {max($x_bus_right, $x_ptap + 0.3)}] [expr {$y_low + 0.5}]
+
+# VG2 from the spine, under the ring in Metal2, up to TopMetal1
+set y_vg2 [expr {$y_ring_low - 3.0}]
+set y_exit [expr {$y_low - 0.6}]
+rect m1 $x_spine2 [expr {$y_exit - 0.6}] [expr {$x_spine2 + 0.6}] [lindex $gate_lines2 0]
+via VG2 via1 [expr {$x_spine2 + 0.05}] [expr {$y_exit - 0.55}] [expr {$x_spine2 + 0.55}] [expr {$y_exit - 0.05}]
+rect m2 $x_spine2 [expr {$y_vg2 - 1.0}] [expr {$x_spine2 + 0.6}] $y_exit
+rect m2 $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] [expr {$y_vg2}]
+foreach layer {m3 m4 m5} {rect $layer $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] $y_vg2}
+foreach layer {via2 via3 via4} {via VG2 $layer $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] $y_vg2}
+rect m6 [expr {$x_spine2 - 0.32}] [expr {$y_vg2 - 2.82}] [expr {$x_spine2 + 2.82}] [expr {$y_vg2 + 0.32}]
+via VG2 via5 $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] $y_vg2
+
+# Decap tiles: the core takes the first tile of the upper row
+select top cell
+set core [box values]
+set core_x1 [lindex $core 0]
+set core_y1 [expr {min([lindex $core 1], $y_vg2 - 2.82)}]
+set core_x2 [lindex $core 2]
+set core_y2 [lindex $core 3]
+set decap_size [expr {$decap_w + 1.2}]
+set tile_gap 3.0
+set columns [expr {($decaps + 2) / 2}]
+set slots {}
+for {set c 1} {$c < $columns} {incr c} {lappend slots [list $c 1]}
+for {set c 0} {$c < $columns} {incr c} {lappend slots [list $c 0]}
+set slots [lrange $slots 0 [expr {$decaps - 1}]]
+set decap_centres {}
+foreach slot $slots {
+    lassign $slot c upper
+    if {$c == 0} {
+        set x [expr {$core_x1 + $decap_size / 2}]
+    } else {
+        set x [expr {$core_x2 + $tile_gap + ($c - 1) * ($decap_size + $tile_gap) + $decap_size / 2}]
+    }
+    if {$upper} {
+        set y [expr {$core_y2 - $decap_size / 2}]
+    } else {
+        set y [expr {min($core_y1, $core_y2 - $decap_size) - $tile_gap - $decap_size / 2}]
+    }
+    place $cell_decap $x $y
+    lappend decap_centres [list $c $upper $x $y]
+}
+# plates joined: bottom (Metal5) to VSS, top (TopMetal1) to VG2
+set half_plate [expr {$decap_size / 2}]
+set half_top [expr {($decap_w - 0.4) / 2}]
+foreach a $decap_centres {
+    lassign $a ca ua xa ya
+    foreach b $decap_centres {
+        lassign $b cb ub xb yb
+        if {$cb == $ca + 1 && $ub == $ua} {
+            rect m5 [expr {$xa + $half_plate - 1}] [expr {$ya - 10}] [expr {$xb - $half_plate + 1}] [expr {$ya + 10}]
+            rect m6 [expr {$xa + $half_top - 1}] [expr {$ya - 10}] [expr {$xb - $half_top + 1}] [expr {$ya + 10}]
+        }
+        if {$cb == $ca && $ua == 1 && $ub == 0} {
+            rect m5 [expr {$xa - 10}] [expr {$yb + $half_plate - 1}] [expr {$xa + 10}] [expr {$ya - $half_plate + 1}]
+            rect m6 [expr {$xa - 10}] [expr {$yb + $half_top - 1}] [expr {$xa + 10}] [expr {$ya - $half_top + 1}]
+        }
+    }
+}
+foreach a $decap_centres {
+    lassign $a c upper x y
+    if {$c == 1 && $upper} {
+        rect m5 [expr {$x_bus_right - 1}] [expr {$y_low}] [expr {$x - $half_plate + 1}] [expr {$y_high}]
+    }
+    if {$c == 0 && !$upper} {
+        rect m6 [expr {$x_spine2 - 0.32}] [expr {$y + $half_top - 1}] [expr {$x_spine2 + 2.82}] [expr {$y_vg2 - 2.5}]
+        label_port VG2 m6 [expr {$x_spine2 - 0.32}] [expr {$y + $half_top - 1}] [expr {$x_spine2 + 2.82}] [expr {$y_vg2 - 2.5}]
+    }
+}
+
+# Switch path resistance, D's port to VSS's port
+proc r_sheet {layer} {return [dict get $::sheet $layer]}
+proc r_cuts {net layer} {
+    set n [cut_total $net $layer]
+    if {$n == 0} {fail "no $layer cuts on $net"}
+    return [expr {[dict get $::via_ohm $layer] / $n}]
+}
+# one Metal1 column fed by its contacts along f and tapped by via1 over half of it
+proc r_columns {f count} {return [expr {[r_sheet m1] * $f / (12 * 0.3) / $count}]}
+# conductance per um of a stripe stack, Metal2 to TopMetal1
+proc g_stack {stripes} {
+    set g 0
+    foreach s $stripes {
+        lassign $s y1 y2 y1t y2t
+        foreach layer {m2 m3 m4 m5} {set g [expr {$g + ($y2 - $y1) / [r_sheet $layer]}]}
+        set g [expr {$g + ($y2t - $y1t) / [r_sheet m6]}]
+    }
+    return $g
+}
+set plate_height [expr {$y_high - $y_low}]
+set parts {}
+# a plate fed along its outer edge and drained evenly
+set g_bars 0
+foreach bar $d_bars {lassign $bar y1 y2; set g_bars [expr {$g_bars + ($y2 - $y1) / [r_sheet m7]}]}
+lappend parts "D comb" [expr {($x_plate_d2 - $x_comb) / 3 / $g_bars}]
+foreach layer {via6 via5 via4 via3 via2 via1} {lappend parts "D $layer" [r_cuts D $layer]}
+lappend parts "D columns" [r_columns $f2 [expr {[llength $m2_columns_d] * $rows}]]
+lappend parts "X columns at M2" [r_columns $f2 [expr {[llength $m2_columns_x] * $rows}]]
+lappend parts "X via1 at M2" [r_cuts X2 via1]
+# X stripes carry current in parallel; each via layer passes the share of the layers above it
+set g_x [g_stack $x_stripes]
+set length [expr {($x_m2_right - $x_m2_left) / 3 + ($x_m1_left - $x_m2_right) + $m1_width / 3}]
+lappend parts "X stripes" [expr {$length / $g_x}]
+set above $g_x
+foreach {layer below} {via2 m2 via3 m3 via4 m4 via5 m5} {
+    set g_layer 0
+    foreach s $x_stripes {lassign $s y1 y2; set g_layer [expr {$g_layer + ($y2 - $y1) / [r_sheet $below]}]}
+    set above [expr {$above - $g_layer}]
+    lappend parts "X $layer" [expr {[r_cuts X $layer] * $above / $g_x}]
+}
+lappend parts "X via1 at M1" [r_cuts X1 via1]
+lappend parts "X columns at M1" [r_columns $f1 [expr {[llength $m1_columns_x] * $rows}]]
+lappend parts "VSS columns" [r_columns $f1 [expr {[llength $m1_columns_s] * $rows}]]
+foreach layer {via1 via2 via3 via4 via5 via6} {lappend parts "VSS $layer" [r_cuts VSS $layer]}
+lappend parts "VSS plate" [expr {[r_sheet m7] * ($x_plate_v2 - $x_plate_v1) / (3 * $plate_height)}]
+puts $cut_count
+set total 0
+foreach {name r} $parts {
+    puts [format "strap %-16s %7.2f mohm" $name [expr {$r * 1000}]]
+    set total [expr {$total + $r}]
+}
+puts [format "switch_path_ohm = %.4f" $total]
+
+# Size
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "area_um2 = %.0f (%.1f x %.1f um)" [expr {($x2 - $x1) * ($y2 - $y1)}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+puts [format "isolated_well_w_um = %.2f" [expr {$x_well_right - $x_well_left}]]
+puts [format "isolated_well_l_um = %.2f" [expr {$y_well_high - $y_well_low}]]
+
+# Write
+file mkdir $out
+set here [pwd]
+cd $out
+save pa_core
+writeall force
+gds write pa_core
+cd $here
+if {$total >= $limit_ohm} {fail [format "switch path %.3f ohm, %.2f allowed" $total $limit_ohm]}
+quit -noprompt
