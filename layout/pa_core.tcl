@@ -232,7 +232,8 @@ foreach {x1 y1 x2 y2} [list $x_well_left $y_well_low $x_well_right $y_well_low $
 label_port NISO m1 [expr {$x_well_left + 2}] [expr {$y_well_low - 0.055}] [expr {$x_well_left + 4}] [expr {$y_well_low + 0.115}]
 
 # M1 array in the substrate
-set x_spine1 [expr {$x_well_right + 1.2}]
+# room between the arrays for X's spine, 2 um wide and clear of D and VSS by TopMetal1's space
+set x_spine1 [expr {max($x_well_right + 1.2, $x_m2_right + 2 * (0.3 + $gap_top) + 2.0 - 1.5)}]
 set x_m1_left [expr {$x_spine1 + 1.0 + 0.35 + 0.15}]
 set m1_width [expr {$m1_row_fingers * $p1}]
 set x_m1_right [expr {$x_m1_left + $m1_width}]
@@ -280,17 +281,19 @@ proc top_span {s} {
     return [list $y1 $y2]
 }
 set x_stripe2 [expr {$x_spine2 + 0.6 + 0.35}]
-set x_d_end [expr {$x_tap_last + 0.4}]
+set x_d_end [expr {$x_m2_right + 0.3}]
 set x_x_end [expr {$x_bus_left - 0.4}]
 set x_x_end_top [expr {$x_bus_left - $gap_top}]
-set x_vss_start [expr {$x_spine1 - 0.2}]
+set x_vss_start [expr {$x_m1_left - 0.3}]
 set x_d_end_top $x_d_end
 # stripe layers: Metal2 to Metal5 with via2 to via4 filled, TopMetal1 on via5
-proc stack {net x1 x2 y1 y2 x2_top y1_top y2_top} {
+# Via areas stop short of the bus, since abutting areas get cuts too close at their seam.
+proc stack {net x1 x2 y1 y2 x2_top y1_top y2_top {x2_via {}}} {
+    if {$x2_via eq {}} {set x2_via $x2}
     foreach layer {m2 m3 m4 m5} {rect $layer $x1 $y1 $x2 $y2}
-    foreach layer {via2 via3 via4} {via $net $layer $x1 $y1 $x2 $y2}
+    foreach layer {via2 via3 via4} {via $net $layer [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2_via - 0.05}] [expr {$y2 - 0.05}]}
     rect m6 $x1 $y1_top $x2_top $y2_top
-    via $net via5 [expr {$x1 + 0.32}] [expr {$y1_top + 0.32}] [expr {$x2_top - 0.32}] [expr {$y2_top - 0.32}]
+    via $net via5 [expr {$x1 + 0.32}] [expr {$y1_top + 0.32}] [expr {min($x2_top, $x2_via) - 0.32}] [expr {$y2_top - 0.32}]
 }
 set x_stripes {}
 set d_stripes {}
@@ -303,13 +306,17 @@ for {set s 0} {$s <= $rows} {incr s} {
         lappend x_stripes [list $y1 $y2 $y1t $y2t]
     } else {
         stack D $x_stripe2 $x_d_end $y1 $y2 $x_d_end_top $y1t $y2t
-        stack VSS $x_vss_start $x_bus_left $y1 $y2 $x_bus_left $y1t $y2t
+        stack VSS $x_vss_start $x_bus_left $y1 $y2 $x_bus_left $y1t $y2t [expr {$x_bus_left - 0.5}]
         lappend d_stripes [list $y1 $y2 $y1t $y2t]
         lappend vss_stripes [list $y1 $y2 $y1t $y2t]
     }
 }
+# X's spine joins its stripes, which the rows leave apart
+set x_xspine1 [expr {$x_d_end + $gap_top}]
+set x_xspine2 [expr {$x_vss_start - $gap_top}]
+foreach layer {m2 m3 m4 m5 m6} {rect $layer $x_xspine1 $y_low $x_xspine2 $y_high}
 foreach layer {m2 m3 m4 m5 m6} {rect $layer $x_bus_left $y_low $x_bus_right $y_high}
-foreach layer {via2 via3 via4} {via VSS $layer $x_bus_left $y_low $x_bus_right $y_high}
+foreach layer {via2 via3 via4} {via VSS $layer [expr {$x_bus_left + 0.05}] [expr {$y_low + 0.05}] [expr {$x_bus_right - 0.05}] [expr {$y_high - 0.05}]}
 via VSS via5 [expr {$x_bus_left + 0.32}] [expr {$y_low + 0.32}] [expr {$x_bus_right - 0.32}] [expr {$y_high - 0.32}]
 
 # TopMetal2 plates: D over M2, VSS over M1 and the bus
@@ -339,13 +346,12 @@ foreach s $d_stripes {
 }
 foreach s $vss_stripes {
     lassign $s - - y1t y2t
-    via6_row VSS [expr {max($x_vss_start, $x_plate_v1)}] $x_bus_left $y1t $y2t
+    via6_row VSS [expr {max($x_vss_start, $x_plate_v1)}] [expr {$x_bus_left - 0.5}] $y1t $y2t
 }
 via6_row VSS $x_bus_left $x_bus_right $y_low $y_high
 label_port D m7 $x_plate_d1 $y_low $x_comb $y_high
 label_port VSS m7 $x_plate_v1 $y_low $x_plate_v2 $y_high
-lassign [lindex $x_stripes [expr {$rows / 4}]] - - y1t y2t
-label_port X m6 [expr {$x_well_right - 1}] $y1t [expr {$x_well_right + 1}] $y2t
+label_port X m6 $x_xspine1 $y_low $x_xspine2 $y_high
 
 # Last driver inverter below M1: MP in its n-well, then MN; drains on the upper stripe, sources on the lower
 set f_inv [expr {max($fp, $fn)}]
@@ -406,7 +412,7 @@ via VG2 via1 [expr {$x_spine2 + 0.05}] [expr {$y_exit - 0.55}] [expr {$x_spine2 
 rect m2 $x_spine2 [expr {$y_vg2 - 1.0}] [expr {$x_spine2 + 0.6}] $y_exit
 rect m2 $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] [expr {$y_vg2}]
 foreach layer {m3 m4 m5} {rect $layer $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] $y_vg2}
-foreach layer {via2 via3 via4} {via VG2 $layer $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] $y_vg2}
+foreach layer {via2 via3 via4} {via VG2 $layer [expr {$x_spine2 + 0.05}] [expr {$y_vg2 - 2.45}] [expr {$x_spine2 + 2.45}] [expr {$y_vg2 - 0.05}]}
 rect m6 [expr {$x_spine2 - 0.32}] [expr {$y_vg2 - 2.82}] [expr {$x_spine2 + 2.82}] [expr {$y_vg2 + 0.32}]
 via VG2 via5 $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] $y_vg2
 
