@@ -13,7 +13,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # subcircuit parameters
 PARAMS_ind_q10 := l=1n
 
-.PHONY: all netlists pa core test unit signoff clean
+.PHONY: all netlists pa core test unit signoff clean layout layout-png
 
 all: netlists pa
 
@@ -35,12 +35,21 @@ pa: netlists
 core: netlists
 	signoff sim benches/blocks/blocks.toml core --corner $(BLOCK_CORNER) --samples 0
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic draws pa_core into build/layout and fails when the switch path's straps reach 0.15 ohm
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl
+
+layout-png: layout
+	$(or $(PYTHON_EXE),python3) doc/pa_core_layout.py build/layout/pa_core.gds doc/pa_core_layout.png
+
 test: unit signoff
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for configuration in $(CONFIGURATIONS); do \
 		signoff run $$configuration || status=1; \
 	done; \

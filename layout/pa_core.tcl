@@ -519,7 +519,6 @@ lappend parts "X columns at M1" [r_columns $f1 [expr {[llength $m1_columns_x] * 
 lappend parts "VSS columns" [r_columns $f1 [expr {[llength $m1_columns_s] * $rows}]]
 foreach layer {via1 via2 via3 via4 via5 via6} {lappend parts "VSS $layer" [r_cuts VSS $layer]}
 lappend parts "VSS plate" [expr {[r_sheet m7] * ($x_plate_v2 - $x_plate_v1) / (3 * $plate_height)}]
-puts $cut_count
 set total 0
 foreach {name r} $parts {
     puts [format "strap %-16s %7.2f mohm" $name [expr {$r * 1000}]]
@@ -539,6 +538,7 @@ file mkdir $out
 set here [pwd]
 cd $out
 save pa_core
+cellname delete "(UNNAMED)"
 writeall force
 gds write pa_core
 cd $here

@@ -17,10 +17,10 @@ vdx d_x 0 dc 3
 vxx xx 0 dc 1.0 ac 1
 
 * M2's isolated well, as at the top level
-xwell_on x_on niso 0 isolbox l=60u w=60u
-xwell_d0 x_d0 niso 0 isolbox l=60u w=60u
-xwell_d3 x_d3 niso 0 isolbox l=60u w=60u
-xwell_x xx niso 0 isolbox l=60u w=60u
+xwell_on x_on niso 0 isolbox l=47.31u w=54.09u
+xwell_d0 x_d0 niso 0 isolbox l=47.31u w=54.09u
+xwell_d3 x_d3 niso 0 isolbox l=47.31u w=54.09u
+xwell_x xx niso 0 isolbox l=47.31u w=54.09u
 
 vvddd vddd 0 {vdd}
 vvg2 vg2 0 {vg2}
