@@ -1,10 +1,4 @@
-# Draws pa_core: the cascode switch M1 and M2, the last driver inverter and the VG2 decap.
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pa_core.tcl
-# Sizes follow the schematic; each can be set from the environment (M2_NG=16 make layout).
-# Lengths are in um.
-
-# Parameters
+# Parameters, in um; the environment overrides them (M2_NG=16 make layout)
 proc parameter {name default} {
     if {[info exists ::env($name)]} {return $::env($name)}
     return $default
@@ -97,6 +91,7 @@ if {$rows % 2 != 0} {fail "rows must be even, so that X takes the outer stripes"
 if {$m1_fingers % $rows != 0} {fail "M1's $m1_fingers fingers do not fill $rows rows"}
 set group_fingers [expr {$m2_fingers / ($rows * $m2_groups)}]
 set m1_row_fingers [expr {$m1_fingers / $rows}]
+# finger pitch: the gate and twice the kit's 0.19 um from gate to contact centre
 set p2 [expr {$m2_l + 0.38}]
 set p1 [expr {$m1_l + 0.38}]
 set pi_ [expr {$inverter_l + 0.38}]
@@ -133,7 +128,7 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-# A row of fingers: columns at pitch p, centred on x0; even columns are one net, odd the other
+# Contact columns of a row, from the left
 proc columns {x_left fingers p} {
     set list {}
     for {set k 0} {$k <= $fingers} {incr k} {lappend list [expr {$x_left + $k * $p}]}
@@ -221,12 +216,10 @@ rect pwell $x_well_left $y_well_low $x_well_right $y_well_high
 box values [snap $x_well_left]um [snap $y_well_low]um [snap $x_well_right]um [snap $y_well_high]um
 sg13g2::hvdeep_nwell_draw
 # the ring and its diffusion widened, or its thick-oxide band falls short of 0.86 um
-foreach {x1 y1 x2 y2} [list $x_well_left $y_well_low $x_well_right $y_well_low $x_well_left $y_well_high $x_well_right $y_well_high \
-        $x_well_left $y_well_low $x_well_left $y_well_high $x_well_right $y_well_low $x_well_right $y_well_high] {
+set sides [list $x_well_left $y_well_low $x_well_right $y_well_low $x_well_left $y_well_high $x_well_right $y_well_high \
+    $x_well_left $y_well_low $x_well_left $y_well_high $x_well_right $y_well_low $x_well_right $y_well_high]
+foreach {x1 y1 x2 y2} $sides {
     rect nwell [expr {$x1 - 0.8}] [expr {$y1 - 0.8}] [expr {$x2 + 0.86}] [expr {$y2 + 0.86}]
-}
-foreach {x1 y1 x2 y2} [list $x_well_left $y_well_low $x_well_right $y_well_low $x_well_left $y_well_high $x_well_right $y_well_high \
-        $x_well_left $y_well_low $x_well_left $y_well_high $x_well_right $y_well_low $x_well_right $y_well_high] {
     rect hvnsd [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.21}] [expr {$y2 + 0.21}]
 }
 label_port NISO m1 [expr {$x_well_left + 2}] [expr {$y_well_low - 0.055}] [expr {$x_well_left + 4}] [expr {$y_well_low + 0.115}]
