@@ -13,7 +13,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # subcircuit parameters
 PARAMS_ind_q10 := l=1n
 
-.PHONY: all netlists pa core test unit signoff clean layout layout-png
+.PHONY: all netlists pa core test unit signoff clean layout layout-png extract
 
 all: netlists pa
 
@@ -28,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch
 	sed -i '/^\.ends/q' $@
 	$(if $(PARAMS_$*),sed -i '/^\.subckt $* /s/$$/ $(PARAMS_$*)/' $@)
 
-pa: netlists
+pa: netlists extract
 	signoff sim signoff/belpae.toml pa --corner $(CORNER)
 
 # Ron of M1 plus M2 and the capacitances at D and X
@@ -41,6 +41,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl
 
+# Magic's extraction, its parallel fingers merged so that a transient runs at the schematic's pace
+extract: layout
+	signoff extract signoff/core.toml pa_core
+	python3 -m belpae.merge build/extracted/pa_core.spice build/extracted/pa_core.merged.spice
+
 layout-png: layout
 	$(or $(PYTHON_EXE),python3) doc/pa_core_layout.py build/layout/pa_core.gds doc/pa_core_layout.png
 
@@ -49,7 +54,7 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists extract
 	@status=0; for configuration in $(CONFIGURATIONS); do \
 		signoff run $$configuration || status=1; \
 	done; \
