@@ -144,13 +144,12 @@ def settled(network):
     from belpae.switched import steady_state
 
     try:
-        return steady_state(network)
+        return steady_state(network, settling_cycles=100)
     except RuntimeError:
         return None
 
 
-def lossy_sweep(powers=(0.025, 0.030, 0.035), zs=(1.1, 1.3, 1.5, 1.7, 2.0), lts=(2e-9, 3e-9, 4e-9),
-                cses=(4e-12, 6e-12, 8e-12)):
+def lossy_sweep(powers=(0.030, 0.035, 0.040), zs=(1.0, 1.3, 1.6, 2.0), lts=(3e-9,), cses=(6e-12, 10e-12)):
     from belpae.switched import network_from_design
 
     rows = []

@@ -51,6 +51,9 @@ class SteadyState:
         return self.pout / self.pdc
 
 
+CLAMP_HYSTERESIS = 0.05
+
+
 def state_count(network):
     return 9 if network.lx > 0 else 7
 
@@ -138,7 +141,10 @@ def run_cycle(network, modes, on_steps, steps, state):
         if k < on_steps:
             key = (True, True)
         else:
-            key = (False, bool(state[2] < network.x_max))
+            # M2 opens as X reaches the clamp, and closes again only a little below it,
+            # which stops the tank at X from chattering the clamp step by step.
+            m2_was_on = sequence[-1][1] if sequence else True
+            key = (False, bool(state[2] < network.x_max - (0 if m2_was_on else CLAMP_HYSTERESIS)))
         transition, forcing = modes[key]
         state = transition @ state + forcing
         record[k + 1] = state
