@@ -19,9 +19,10 @@ class StressError(Exception):
 
 
 class Cell:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, where=None):
         self.name = name
         self.ports = ports
+        self.where = where
         self.instances = []
 
 
@@ -95,6 +96,13 @@ def names(where, words):
     return [word.lower() for word in words[:first]]
 
 
+def same(first, second):
+    """Whether two definitions of a subcircuit have the same ports and instances."""
+    def body(cell):
+        return cell.ports, [instance[:3] for instance in cell.instances]
+    return body(first) == body(second)
+
+
 def parse(path):
     """Subcircuits of a deck by name, the top level under '', and its global nodes."""
     cells = {"": Cell("", [])}
@@ -107,14 +115,17 @@ def parse(path):
             header = names(where, words[1:])
             if not header:
                 raise StressError(f"{where}: .subckt without a name")
-            if header[0] in cells:
-                raise StressError(f"{where}: subcircuit {header[0]} defined twice")
-            cells[header[0]] = Cell(header[0], header[1:])
-            stack.append(cells[header[0]])
+            stack.append(Cell(header[0], header[1:], where))
         elif word == ".ends":
             if len(stack) == 1:
                 raise StressError(f"{where}: .ends without .subckt")
-            stack.pop()
+            cell = stack.pop()
+            # A child shared by two parents comes once with each of them, so an equal copy is dropped.
+            if cell.name in cells:
+                if same(cells[cell.name], cell):
+                    continue
+                raise StressError(f"{cell.where}: subcircuit {cell.name} defined twice, differently")
+            cells[cell.name] = cell
         elif word == ".global":
             shared |= {node.lower() for node in words[1:]}
         elif word[0] == "x" or (word[0] == "m" and any(part.lower() in KIT for part in words)):

@@ -143,7 +143,7 @@ def test_nan_is_an_error(tmp_path):
     ("XM1 d g s b sg13_lv_nmos w={1u\n", "unbalanced"),
     (".include nowhere.spice\n", "cannot read"),
     (".subckt cell a b\n.ends\nx1 n cell\n", "x1 has 1 nodes, cell has 2"),
-    (".subckt cell a\n.ends\n.subckt CELL a\n.ends\n", "defined twice"),
+    (".subckt cell a\n.ends\n.subckt CELL a b\n.ends\n", "defined twice"),
     ("x1\n", "cannot parse"),
 ])
 def test_bad_netlist_lines(tmp_path, text, message):
@@ -165,3 +165,37 @@ def test_global_and_ground_nodes_stay_global(tmp_path):
     [device] = stress.devices(tmp_path / "global.sp")
     assert (device.name, device.cell) == ("x1.xm1", "cell")
     assert device.nodes == {"d": "n", "g": "vg", "s": "0", "b": "x1.inner"}
+
+
+SHARED_CHILD = """shared child
+.subckt leg A B
+r1 A B 1k
+.ends leg
+.subckt inv A Y VDD VSS
+xr A Y leg
+XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends inv
+.subckt leg A B
+r1 A B {body}
+.ends leg
+.subckt pair A Y VDD VSS
+xr A Y leg
+XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+.ends pair
+x1 in mid vdd 0 inv
+x2 mid out vdd 0 pair
+.end
+"""
+
+
+def test_equal_copies_of_a_shared_child(tmp_path):
+    deck = tmp_path / "shared.sp"
+    deck.write_text(SHARED_CHILD.format(body="1k"))
+    assert [device.name for device in stress.devices(deck)] == ["x1.xmn", "x2.xmp"]
+
+
+def test_differing_copies_are_an_error(tmp_path):
+    deck = tmp_path / "shared.sp"
+    deck.write_text(SHARED_CHILD.format(body="1k\nXMX A B B B sg13_lv_nmos w=1u l=0.13u ng=1 m=1"))
+    with pytest.raises(stress.StressError, match="leg defined twice, differently"):
+        stress.devices(deck)
