@@ -83,7 +83,7 @@ T {DISABLE CLAMP} 1800 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l37 lab=OUT}
-C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=ENB}
+C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=HEADER}
 C {devices/lab_pin.sym} 1820 290 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l40 lab=VSS}
-T {M5: holds OUT low when disabled} 1860 240 0 0 0.2 0.2 {}
+T {M5: holds OUT low until the rail is up; its gate follows HEADER, so M3 turns on before M5 lets go} 1860 240 0 0 0.2 0.2 {}
