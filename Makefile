@@ -13,7 +13,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # subcircuit parameters
 PARAMS_ind_q10 := l=1n
 
-.PHONY: all netlists pa core test unit signoff clean
+.PHONY: all netlists pa core phases test unit signoff clean
 
 all: netlists pa
 
@@ -34,6 +34,11 @@ pa: netlists
 # Ron of M1 plus M2 and the capacitances at D and X
 core: netlists
 	signoff sim benches/blocks/blocks.toml core --corner $(BLOCK_CORNER) --samples 0
+
+# the enable bench at eight carrier phases, ss_cold and ff_cold at 1.3 V; not part of CI
+phases: netlists
+	python3 -m belpae.phases --corner ss_cold --corner ff_cold --vdd 1.3 --phases 8 --jobs 2 \
+		--out build/phases --table build/phases/table.md
 
 test: unit signoff
 

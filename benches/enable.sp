@@ -2,8 +2,13 @@ belpae enable and disable with the carrier on
 .include netlist/belpae.spice
 .option method=gear reltol=1e-4
 
-* carrier on throughout, EN high from 30 ns to 330 ns
-vrf source 0 sin(0 0.6325 2.45e9)
+* EN edges start on odd multiples of 10 ns (24.5 carrier periods), so carrier_phase
+* is the carrier's phase at every edge. 0 deg stresses most as EN rises again.
+.param carrier_phase = 0
+
+* carrier on throughout; EN high from 30 ns to 330 ns and again from 410 ns
+* EN rises again while Cb still holds the first burst's charge.
+vrf source 0 sin(0 0.6325 2.45e9 0 0 {carrier_phase + 180})
 rsource source rfin 50
 
 xdut rfin rfout en vddpa vddd vbat 0 belpae
@@ -12,12 +17,12 @@ rload rfout 0 50
 vpa vddpa 0 {vdd}
 vdd vddd 0 {vdd}
 vbat vbat 0 {vbat}
-ven en_source 0 pwl(0 0 30n 0 30.1n {vdd} 330n {vdd} 330.1n 0)
-rdrive en_source en 100
+ven en_source 0 pwl(0 0 30n 0 30.1n {vdd} 330n {vdd} 330.1n 0 410n 0 410.1n {vdd})
+rdrive en_source en 50
 
 .save all
 .control
-tran 5p 650n 0 8p
+tran 5p 560n 0 8p
 write enable.raw all
 
 * turn-on: output amplitude within 1 dB of its level before EN falls
@@ -28,7 +33,7 @@ let turn_on = (on_at - 30.1e-9) * 1e9
 echo "turn_on_ns = $&turn_on"
 
 * disable: feed current and VG2 fall
-meas tran feed_min min i(vpa) from=330n to=650n
+meas tran feed_min min i(vpa) from=330n to=410n
 let feed_peak_ma = -feed_min * 1e3
 echo "feed_peak_after_disable_ma = $&feed_peak_ma"
 meas tran vg2_low when v(xdut.vg2)=0.3 fall=1 from=330n
@@ -39,5 +44,9 @@ echo "vg2_fall_ns = $&vg2_fall"
 meas tran x_peak_v max v(xdut.x)
 let drain_to_x = v(xdut.d) - v(xdut.x)
 meas tran drain_to_x_peak_v max drain_to_x
+
+* second enable: Cb's charge, X's floor
+meas tran cb_at_rise_v find v(xdut.xtank.mid) at=410n
+meas tran x_floor_v min v(xdut.x) from=410n to=560n
 .endc
 .end
