@@ -126,6 +126,8 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--out", default="build/phases")
     parser.add_argument("--table", help="also write the table here, as Markdown")
+    parser.add_argument("--floor", default="xdut.x", help="node whose lowest voltage each window reports")
+    parser.add_argument("--post-only", action="store_true", help="read the run folders of an earlier run again")
     options = parser.parse_args(arguments)
 
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -144,11 +146,15 @@ def main(arguments=None):
     for name in chosen:
         for phase in phases:
             folder = Path(options.out) / f"{name}_{options.vdd:g}_{phase:g}".replace(".", "p")
-            prepare(folder.resolve(), deck, known[name], options.vdd, phase, cells, pdk_root)
+            if not options.post_only:
+                prepare(folder.resolve(), deck, known[name], options.vdd, phase, cells, pdk_root)
             runs.append((name, phase, folder.resolve()))
 
-    with ThreadPoolExecutor(options.jobs) as pool:
-        outcomes = list(pool.map(lambda run: simulate(run[2], pdk_root), runs))
+    if options.post_only:
+        outcomes = [(0, 0.0)] * len(runs)
+    else:
+        with ThreadPoolExecutor(options.jobs) as pool:
+            outcomes = list(pool.map(lambda run: simulate(run[2], pdk_root), runs))
 
     rows = []
     failed = 0
@@ -163,21 +169,24 @@ def main(arguments=None):
             end = float(vectors["time"][-1])
             for edge, start, stop in windows(times, end, options.settle * 1e-9):
                 results = stress.stress(found, vectors, start, stop)
-                rows.append((phase, edge, start, name, stress.worst(results, "lv"), stress.worst(results, "hv")))
+                inside = (vectors["time"] >= start) & (vectors["time"] <= stop)
+                floor = vectors[f"v({options.floor})"][inside].min()
+                rows.append((phase, edge, start, name, stress.worst(results, "lv"), stress.worst(results, "hv"), floor))
         except (raw.RawError, stress.StressError) as error:
             print(f"{name} at {phase:g} deg: {error}", file=sys.stderr)
             failed += 1
 
-    lines = ["| Phase (deg) | Edge | Corner | lv_max_v | hv_max_v | Worst lv device, pair | Worst hv device, pair |",
-             "|---|---|---|---|---|---|---|"]
-    for phase, edge, start, name, lv, hv in sorted(rows, key=lambda row: (row[2], row[3], row[0])):
+    lines = ["| Phase (deg) | Edge | Corner | lv_max_v | hv_max_v | Worst lv device, pair | Worst hv device, pair | "
+             f"Lowest {options.floor.removeprefix('xdut.').upper()} (mV) |", "|---|---|---|---|---|---|---|---|"]
+    for phase, edge, start, name, lv, hv, floor in sorted(rows, key=lambda row: (row[2], row[3], row[0])):
         lines.append(f"| {phase:g} | {edge} from {start * 1e9:.0f} ns | {name} | {lv[0]:.4f} | {hv[0]:.4f} | "
-                     f"{describe(lv)} | {describe(hv)} |")
+                     f"{describe(lv)} | {describe(hv)} | {floor * 1e3:+.1f} |")
     print("\n".join(lines))
     for (name, phase, folder), (code, seconds) in zip(runs, outcomes):
         printed = figures(folder)
-        print(f"# {name} {phase:g} deg: {seconds:.0f} s, " + ", ".join(f"{key} {printed.get(key, '-')}" for key in
-                                                                     ("turn_on_ns", "cb_at_rise_v", "x_floor_v")))
+        took = "" if options.post_only else f"{seconds:.0f} s, "
+        print(f"# {name} {phase:g} deg: {took}" + ", ".join(f"{key} {printed.get(key, '-')}" for key in
+                                                                     ("turn_on_ns", "cb_at_rise_v", "x_floor_v", "gate_to_x_peak_v")))
     if options.table:
         Path(options.table).write_text("\n".join(lines) + "\n")
     return 1 if failed else 0

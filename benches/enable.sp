@@ -40,13 +40,15 @@ meas tran vg2_low when v(xdut.vg2)=0.3 fall=1 from=330n
 let vg2_fall = (vg2_low - 330.1e-9) * 1e9
 echo "vg2_fall_ns = $&vg2_fall"
 
-* peaks of X and of D less X
+* peaks of X and of D less X; X's floor under M1's gate
 meas tran x_peak_v max v(xdut.x)
 let drain_to_x = v(xdut.d) - v(xdut.x)
 meas tran drain_to_x_peak_v max drain_to_x
+meas tran x_floor_v min v(xdut.x)
+let gate_to_x = v(xdut.xcore.gate) - v(xdut.x)
+meas tran gate_to_x_peak_v max gate_to_x
 
-* second enable: Cb's charge, X's floor
+* Cb's charge as EN rises again
 meas tran cb_at_rise_v find v(xdut.xtank.mid) at=410n
-meas tran x_floor_v min v(xdut.x) from=410n to=560n
 .endc
 .end
