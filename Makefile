@@ -13,7 +13,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # subcircuit parameters
 PARAMS_ind_q10 := l=1n
 
-.PHONY: all netlists pa core test unit signoff clean layout layout-png extract
+.PHONY: all netlists pa core phases test unit signoff clean layout layout-png extract
 
 all: netlists pa
 
@@ -48,6 +48,11 @@ extract: layout
 
 layout-png: layout
 	$(or $(PYTHON_EXE),python3) doc/pa_core_layout.py build/layout/pa_core.gds doc/pa_core_layout.png
+
+# the enable bench at eight carrier phases, ss_cold and ff_cold at 1.3 V; not part of CI
+phases: netlists extract
+	python3 -m belpae.phases --corner ss_cold --corner ff_cold --vdd 1.3 --phases 8 --jobs 2 \
+		--out build/phases --table build/phases/table.md
 
 test: unit signoff
 
