@@ -11,6 +11,8 @@ set m2_w [parameter M2_W 70]
 set m2_l [parameter M2_L 0.45]
 set m2_ng [parameter M2_NG 14]
 set m2_m [parameter M2_M 32]
+# M2's contacts cover this share of each finger, centred, in percent; shorter D and X columns face each other less
+set m2_cover [parameter M2_COVER 40]
 set mp_w [parameter MP_W 100]
 set mp_ng [parameter MP_NG 20]
 set mp_m [parameter MP_M 1]
@@ -99,9 +101,12 @@ set f_row [expr {max($f1, $f2)}]
 # rows of equal fingers share their gate contact lines; others keep apart
 if {$f1 == $f2} {set pitch [expr {$f_row + 0.44}]} else {set pitch [expr {$f_row + 1.14}]}
 set pitch [snap $pitch]
-# Metal stripe gaps at a row's centre, M2 to M5 and TopMetal1
+# Metal stripe gaps at a row's centre, M2 to M5 and TopMetal1; D and X keep wider ones over M2
 set gap 0.24
 set gap_top 1.64
+set gap_m2 [parameter GAP_M2 1.5]
+set gap_upper [parameter GAP_UPPER 2.0]
+set gap_top_x [parameter GAP_TOP_X 2.4]
 # D and VSS TopMetal1 stripes just tall enough for two rows of TopVia2
 set top_d [expr {max($pitch - $gap_top, 3.9)}]
 
@@ -117,7 +122,7 @@ proc device {name generator args} {
     return pa_core_$name
 }
 set mos {m 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0 guard 0}
-set cell_m2 [device m2 sg13_hv_nmos w $f2 l $m2_l nf $group_fingers {*}$mos]
+set cell_m2 [device m2 sg13_hv_nmos w $f2 l $m2_l nf $group_fingers diffcov $m2_cover {*}$mos]
 set cell_m1 [device m1 sg13_lv_nmos w $f1 l $m1_l nf $m1_row_fingers {*}$mos]
 set cell_mp [device mp sg13_lv_pmos w $fp l $inverter_l nf [expr {$mp_ng * $mp_m}] {*}$mos]
 set cell_mn [device mn sg13_lv_nmos w $fn l $inverter_l nf [expr {$mn_ng * $mn_m}] {*}$mos]
@@ -135,24 +140,28 @@ proc columns {x_left fingers p} {
     return $list
 }
 # Via1 from a column's Metal1 to the stripe above one half of the row
-proc column_via {net x y half f} {
-    # Metal1 runs past the contacts to 0.18 um from the gate line, which makes room for one more cut
-    rect m1 [expr {$x - 0.15}] [expr {$y - $f / 2 + 0.04}] [expr {$x + 0.15}] [expr {$y + $f / 2 - 0.04}]
-    set inner [expr {$::gap / 2 + 0.045}]
+set column_w 0.26
+proc column_via {net x y half f {gap {}}} {
+    if {$gap eq {}} {set gap $::gap}
+    set inner [expr {$gap / 2 + 0.045}]
     set outer [expr {$f / 2 - 0.085}]
+    set w [expr {$::column_w / 2}]
+    # Metal1 runs from the contacts to 0.18 um from the gate line, on the via's half only
     if {$half eq "upper"} {
+        rect m1 [expr {$x - $w}] $y [expr {$x + $w}] [expr {$y + $f / 2 - 0.04}]
         via $net via1 [expr {$x - 0.1}] [expr {$y + $inner}] [expr {$x + 0.1}] [expr {$y + $outer}]
     } else {
+        rect m1 [expr {$x - $w}] [expr {$y - $f / 2 + 0.04}] [expr {$x + $w}] $y
         via $net via1 [expr {$x - 0.1}] [expr {$y - $outer}] [expr {$x + 0.1}] [expr {$y - $inner}]
     }
 }
 # A body tap beside a row, with via1 under the stripe of its net
-proc tap {kind x y half f} {
+proc tap {kind x y half f {gap {}}} {
     set h [expr {$f / 2 - 0.15}]
     lassign [dict get {hv {hvpsd hvpsc} p {psd psc} n {nsd nsc}} $kind] diffusion contact
     rect $diffusion [expr {$x - 0.22}] [expr {$y - $h - 0.07}] [expr {$x + 0.22}] [expr {$y + $h + 0.07}]
     rect $contact [expr {$x - 0.15}] [expr {$y - $h}] [expr {$x + 0.15}] [expr {$y + $h}]
-    column_via tap $x $y $half $f
+    column_via tap $x $y $half $f $gap
 }
 # The row's half that a net's stripe covers: stripe s spans the upper half of row s-1 and the lower half of row s
 proc half {row net lower_net} {
@@ -196,9 +205,9 @@ set y_well_high [expr {[lindex $row_y end] + $f2 / 2 + 0.37 + 1.745}]
 
 for {set r 0} {$r < $rows} {incr r} {
     set y [lindex $row_y $r]
-    foreach c $m2_columns_d {column_via D $c $y [half $r D X] $f2}
-    foreach c $m2_columns_x {column_via X2 $c $y [half $r X X] $f2}
-    foreach t $x_taps2 {tap hv $t $y [half $r X X] $f2}
+    foreach c $m2_columns_d {column_via D $c $y [half $r D X] $f2 $gap_m2}
+    foreach c $m2_columns_x {column_via X2 $c $y [half $r X X] $f2 $gap_m2}
+    foreach t $x_taps2 {tap hv $t $y [half $r X X] $f2 $gap_m2}
 }
 # gate lines across the taps to the VG2 spine
 set gate_lines2 {}
@@ -265,8 +274,8 @@ proc stripe_span {s gap} {
     if {$s == $rows} {set y2 [expr {[lindex $row_y end] + $pitch / 2.0}]} else {set y2 [expr {[lindex $row_y $s] - $gap / 2}]}
     return [list $y1 $y2]
 }
-proc top_span {s} {
-    global row_y rows pitch top_d gap_top
+proc top_span {s gap_top} {
+    global row_y rows pitch top_d
     set centre [expr {($s - 0.5) * $pitch}]
     if {$s % 2 == 1} {return [list [expr {$centre - $top_d / 2}] [expr {$centre + $top_d / 2}]]}
     if {$s == 0} {set y1 [expr {-$pitch / 2.0}]} else {set y1 [expr {$centre - $pitch + $top_d / 2 + $gap_top}]}
@@ -279,34 +288,47 @@ set x_x_end [expr {$x_bus_left - 0.4}]
 set x_x_end_top [expr {$x_bus_left - $gap_top}]
 set x_vss_start [expr {$x_m1_left - 0.3}]
 set x_d_end_top $x_d_end
-# stripe layers: Metal2 to Metal5 with via2 to via4 filled, TopMetal1 on via5
+set x_xspine1 [expr {$x_d_end + $gap_top}]
+set x_xspine2 [expr {$x_vss_start - $gap_top}]
+# stripe layers: Metal2, Metal3 to Metal5 with via2 to via4 filled, TopMetal1 on via5
 # Via areas stop short of the bus, since abutting areas get cuts too close at their seam.
-proc stack {net x1 x2 y1 y2 x2_top y1_top y2_top {x2_via {}}} {
+proc stack {net x1 x2 m2_span span x2_top top {x1_via {}} {x2_via {}}} {
+    if {$x1_via eq {}} {set x1_via $x1}
     if {$x2_via eq {}} {set x2_via $x2}
-    foreach layer {m2 m3 m4 m5} {rect $layer $x1 $y1 $x2 $y2}
-    foreach layer {via2 via3 via4} {via $net $layer [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2_via - 0.05}] [expr {$y2 - 0.05}]}
+    lassign $span y1 y2
+    lassign $top y1_top y2_top
+    rect m2 $x1 [lindex $m2_span 0] $x2 [lindex $m2_span 1]
+    foreach layer {m3 m4 m5} {rect $layer $x1 $y1 $x2 $y2}
+    foreach layer {via2 via3 via4} {via $net $layer [expr {$x1_via + 0.05}] [expr {$y1 + 0.05}] [expr {$x2_via - 0.05}] [expr {$y2 - 0.05}]}
+    if {$y2_top <= $y1_top} return
     rect m6 $x1 $y1_top $x2_top $y2_top
-    via $net via5 [expr {$x1 + 0.32}] [expr {$y1_top + 0.32}] [expr {min($x2_top, $x2_via) - 0.32}] [expr {$y2_top - 0.32}]
+    via $net via5 [expr {$x1_via + 0.32}] [expr {$y1_top + 0.32}] [expr {min($x2_top, $x2_via) - 0.32}] [expr {$y2_top - 0.32}]
 }
+# X stripes narrow over M2, where D lies beside them, and widen at X's spine
 set x_stripes {}
+set x_stripes_m1 {}
 set d_stripes {}
 set vss_stripes {}
 for {set s 0} {$s <= $rows} {incr s} {
-    lassign [stripe_span $s $gap] y1 y2
-    lassign [top_span $s] y1t y2t
+    set m2_span [stripe_span $s $gap_m2]
+    set span [stripe_span $s $gap_upper]
+    set top [top_span $s $gap_top_x]
+    # the outer X stripes keep no TopMetal1 over M2 when it would fall below the 1.64 um width
+    if {[lindex $top 1] - [lindex $top 0] < 1.64} {set top [lrepeat 2 [lindex $top 0]]}
     if {$s % 2 == 0} {
-        stack X $x_stripe2 $x_x_end $y1 $y2 $x_x_end_top $y1t $y2t
-        lappend x_stripes [list $y1 $y2 $y1t $y2t]
+        stack X $x_stripe2 $x_xspine1 $m2_span $span $x_xspine1 $top {} [expr {$x_xspine1 - 0.25}]
+        stack X $x_xspine1 $x_x_end [stripe_span $s $gap] [stripe_span $s $gap] $x_x_end_top [top_span $s $gap_top] [expr {$x_xspine1 + 0.25}]
+        lappend x_stripes [list $m2_span $span $top]
+        lappend x_stripes_m1 [list [stripe_span $s $gap] [stripe_span $s $gap] [top_span $s $gap_top]]
     } else {
-        stack D $x_stripe2 $x_d_end $y1 $y2 $x_d_end_top $y1t $y2t
-        stack VSS $x_vss_start $x_bus_left $y1 $y2 $x_bus_left $y1t $y2t [expr {$x_bus_left - 0.5}]
-        lappend d_stripes [list $y1 $y2 $y1t $y2t]
-        lappend vss_stripes [list $y1 $y2 $y1t $y2t]
+        stack D $x_stripe2 $x_d_end $m2_span $span $x_d_end_top $top
+        set span [stripe_span $s $gap]
+        stack VSS $x_vss_start $x_bus_left $span $span $x_bus_left [top_span $s $gap_top] {} [expr {$x_bus_left - 0.5}]
+        lappend d_stripes [list $m2_span $span $top]
+        lappend vss_stripes [list $span $span [top_span $s $gap_top]]
     }
 }
 # X's spine joins its stripes, which the rows leave apart
-set x_xspine1 [expr {$x_d_end + $gap_top}]
-set x_xspine2 [expr {$x_vss_start - $gap_top}]
 foreach layer {m2 m3 m4 m5 m6} {rect $layer $x_xspine1 $y_low $x_xspine2 $y_high}
 foreach layer {m2 m3 m4 m5 m6} {rect $layer $x_bus_left $y_low $x_bus_right $y_high}
 foreach layer {via2 via3 via4} {via VSS $layer [expr {$x_bus_left + 0.05}] [expr {$y_low + 0.05}] [expr {$x_bus_right - 0.05}] [expr {$y_high - 0.05}]}
@@ -318,14 +340,15 @@ set x_plate_d2 $x_well_right
 set x_plate_v1 [expr {$x_well_right + 2.5}]
 set x_plate_v2 $x_bus_right
 # D's TopMetal2 is a comb of bars over its stripes, since TopMetal2 wider than 30 um needs slits
+# bars end midway across the TopMetal1 gap, short of X's TopMetal1
 set comb_width 4.0
 set x_comb [expr {$x_plate_d1 + $comb_width}]
 rect m7 $x_plate_d1 $y_low $x_comb $y_high
 set d_bars {}
 for {set s 1} {$s < $rows} {incr s 2} {
     set centre [expr {($s - 0.5) * $pitch}]
-    set y1 [expr {max($y_low, $centre - $pitch + 1.0)}]
-    set y2 [expr {min($y_high, $centre + $pitch - 1.0)}]
+    set y1 [expr {max($y_low, $centre - $top_d / 2 - $gap_top_x / 2)}]
+    set y2 [expr {min($y_high, $centre + $top_d / 2 + $gap_top_x / 2)}]
     rect m7 $x_comb $y1 $x_plate_d2 $y2
     lappend d_bars [list $y1 $y2]
 }
@@ -334,11 +357,11 @@ proc via6_row {net x1 x2 y1 y2} {
     if {$y2 - $y1 >= 1.9 && $x2 - $x1 >= 1.9} {via $net via6 $x1 $y1 $x2 $y2}
 }
 foreach s $d_stripes {
-    lassign $s - - y1t y2t
+    lassign [lindex $s 2] y1t y2t
     via6_row D [expr {$x_stripe2}] [expr {$x_d_end_top}] $y1t $y2t
 }
 foreach s $vss_stripes {
-    lassign $s - - y1t y2t
+    lassign [lindex $s 2] y1t y2t
     via6_row VSS [expr {max($x_vss_start, $x_plate_v1)}] [expr {$x_bus_left - 0.5}] $y1t $y2t
 }
 via6_row VSS $x_bus_left $x_bus_right $y_low $y_high
@@ -474,16 +497,36 @@ proc r_cuts {net layer} {
     if {$n == 0} {fail "no $layer cuts on $net"}
     return [expr {[dict get $::via_ohm $layer] / $n}]
 }
-# one Metal1 column fed by its contacts along f and tapped by via1 over half of it
-proc r_columns {f count} {return [expr {[r_sheet m1] * $f / (12 * 0.3) / $count}]}
-# conductance per um of a stripe stack, Metal2 to TopMetal1
+# Metal1 columns: contacts over -h..h feed via1 cuts over a..b; the squared current summed along one
+proc r_columns {h a b count} {
+    set steps 1000
+    set y0 [expr {min(-$h, $a)}]
+    set dy [expr {(max($h, $b) - $y0) / $steps}]
+    set sum 0
+    for {set i 0} {$i < $steps} {incr i} {
+        set y [expr {$y0 + ($i + 0.5) * $dy}]
+        set fed [expr {max(0.0, min($y, $h) + $h) / (2 * $h)}]
+        set drained [expr {max(0.0, min($y, $b) - $a) / ($b - $a)}]
+        set sum [expr {$sum + ($fed - $drained) ** 2 * $dy}]
+    }
+    return [expr {[r_sheet m1] * $sum / $::column_w / $count}]
+}
+# contact length, from the kit's generator, and the span of a column's via1 cuts
+proc contacts {f cover} {return [expr {($f - 0.14) * $cover / 200.0}]}
+proc cut_span {f gap} {return [list [expr {$gap / 2 + 0.05}] [expr {$f / 2 - 0.09}]]}
+# conductance per um of stripe stacks on one layer, or on all, Metal2 to TopMetal1
+proc g_layer {stripes layer} {
+    set g 0
+    set k [dict get {m2 0 m3 1 m4 1 m5 1 m6 2} $layer]
+    foreach s $stripes {
+        lassign [lindex $s $k] y1 y2
+        set g [expr {$g + ($y2 - $y1) / [r_sheet $layer]}]
+    }
+    return $g
+}
 proc g_stack {stripes} {
     set g 0
-    foreach s $stripes {
-        lassign $s y1 y2 y1t y2t
-        foreach layer {m2 m3 m4 m5} {set g [expr {$g + ($y2 - $y1) / [r_sheet $layer]}]}
-        set g [expr {$g + ($y2t - $y1t) / [r_sheet m6]}]
-    }
+    foreach layer {m2 m3 m4 m5 m6} {set g [expr {$g + [g_layer $stripes $layer]}]}
     return $g
 }
 set plate_height [expr {$y_high - $y_low}]
@@ -493,23 +536,24 @@ set g_bars 0
 foreach bar $d_bars {lassign $bar y1 y2; set g_bars [expr {$g_bars + ($y2 - $y1) / [r_sheet m7]}]}
 lappend parts "D comb" [expr {($x_plate_d2 - $x_comb) / 3 / $g_bars}]
 foreach layer {via6 via5 via4 via3 via2 via1} {lappend parts "D $layer" [r_cuts D $layer]}
-lappend parts "D columns" [r_columns $f2 [expr {[llength $m2_columns_d] * $rows}]]
-lappend parts "X columns at M2" [r_columns $f2 [expr {[llength $m2_columns_x] * $rows}]]
+set column2 [list [contacts $f2 $m2_cover] {*}[cut_span $f2 $gap_m2]]
+lappend parts "D columns" [r_columns {*}$column2 [expr {[llength $m2_columns_d] * $rows}]]
+lappend parts "X columns at M2" [r_columns {*}$column2 [expr {[llength $m2_columns_x] * $rows}]]
 lappend parts "X via1 at M2" [r_cuts X2 via1]
-# X stripes carry current in parallel; each via layer passes the share of the layers above it
+# X stripes carry current in parallel, narrow up to X's spine; each via layer passes the share of the layers above it
 set g_x [g_stack $x_stripes]
-set length [expr {($x_m2_right - $x_m2_left) / 3 + ($x_m1_left - $x_m2_right) + $m1_width / 3}]
-lappend parts "X stripes" [expr {$length / $g_x}]
+set length [expr {($x_m2_right - $x_m2_left) / 3 + ($x_xspine1 - $x_m2_right)}]
+set length_m1 [expr {($x_m1_left - $x_xspine1) + $m1_width / 3}]
+lappend parts "X stripes" [expr {$length / $g_x + $length_m1 / [g_stack $x_stripes_m1]}]
 set above $g_x
 foreach {layer below} {via2 m2 via3 m3 via4 m4 via5 m5} {
-    set g_layer 0
-    foreach s $x_stripes {lassign $s y1 y2; set g_layer [expr {$g_layer + ($y2 - $y1) / [r_sheet $below]}]}
-    set above [expr {$above - $g_layer}]
+    set above [expr {$above - [g_layer $x_stripes $below]}]
     lappend parts "X $layer" [expr {[r_cuts X $layer] * $above / $g_x}]
 }
 lappend parts "X via1 at M1" [r_cuts X1 via1]
-lappend parts "X columns at M1" [r_columns $f1 [expr {[llength $m1_columns_x] * $rows}]]
-lappend parts "VSS columns" [r_columns $f1 [expr {[llength $m1_columns_s] * $rows}]]
+set column1 [list [contacts $f1 100] {*}[cut_span $f1 $gap]]
+lappend parts "X columns at M1" [r_columns {*}$column1 [expr {[llength $m1_columns_x] * $rows}]]
+lappend parts "VSS columns" [r_columns {*}$column1 [expr {[llength $m1_columns_s] * $rows}]]
 foreach layer {via1 via2 via3 via4 via5 via6} {lappend parts "VSS $layer" [r_cuts VSS $layer]}
 lappend parts "VSS plate" [expr {[r_sheet m7] * ($x_plate_v2 - $x_plate_v1) / (3 * $plate_height)}]
 set total 0
