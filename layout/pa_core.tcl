@@ -104,7 +104,7 @@ set pitch [snap $pitch]
 # Metal stripe gaps at a row's centre, M2 to M5 and TopMetal1; D and X keep wider ones over M2
 set gap 0.24
 set gap_top 1.64
-set gap_m2 [parameter GAP_M2 1.5]
+set gap_m2 [parameter GAP_M2 1.0]
 set gap_upper [parameter GAP_UPPER 2.0]
 set gap_top_x [parameter GAP_TOP_X 2.4]
 # D and VSS TopMetal1 stripes just tall enough for two rows of TopVia2
