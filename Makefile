@@ -51,7 +51,7 @@ layout-png: layout
 
 # the enable bench at eight carrier phases, ss_cold and ff_cold at 1.3 V; not part of CI
 phases: netlists extract
-	python3 -m belpae.phases --corner ss_cold --corner ff_cold --vdd 1.3 --phases 8 --jobs 2 \
+	python3 -m belpae.phases --corner ss_cold --corner ff_cold --vdd 1.3 --phases 8 --jobs 3 \
 		--out build/phases --table build/phases/table.md
 
 test: unit signoff

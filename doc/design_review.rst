@@ -86,18 +86,18 @@ Review of the first cut
    * - R9
      - M1 closes while D is at 1.77 V at tt, so the switch path burns 11.0 of 31.2 mW.
      - misses drain_efficiency at ss_hot (38.3 %)
-     - Not built yet: the tank at X (R10), then Cp, Ls and Ldc retuned.
-     - drain_efficiency stays in signoff/pending. The pa bench does not print the drain voltage at turn-on yet.
+     - The tank at X (R10), Cp cut to 0.05 pF, Ls and Ldc kept after sweeps at tt (doc/failures.md).
+     - The pa bench prints d_turn_on_v and switch_mw at every corner. drain_efficiency is met at every corner with pa_core extracted.
    * - R10
      - X holds 4.1 pF that joins the drain through M2.
      - the main loss of R9
-     - Not built yet: Lx and Cb from X to VSS.
-     - ``make core`` prints cx_pf.
+     - x_tank, Lx as ind_q10 in series with the cap_cmim Cb from X to VSS.
+     - ``make core`` prints cx_pf. The pa bench prints x_peak_v and x_min_v at every corner, and stress_lv covers M1 at 1.3 V.
    * - R11
      - VDDD carries 7.8 mA at tt, much of it the taper's crowbar current.
      - blocks pae_typ
-     - Not built yet: sharper early stages, stage ratios near 3 to 4.
-     - pae_typ stays in signoff/pending.
+     - A lean taper with stage ratios near 3 to 4 and a last inverter of 100 and 90 um.
+     - The pa bench prints vddd_mw at every corner. VDDD stays above its 5 mA booking, and pae_typ stays in signoff/pending (doc/failures.md).
    * - R12
      - Raw waveform files were committed as test inputs.
      - breaks the rule that no waveform is committed
@@ -111,28 +111,28 @@ Review of the first cut
    * - R14
      - The rows taken from the extracted core could pass on the schematic core.
      - hides a strap resistance that costs about 8 points of drain efficiency per 2 ohm
-     - Not built yet: pa_core's layout key, and the strap resistance printed by the layout script.
-     - pa_core_layout stays in signoff/pending, and every figure is reported as schematic.
+     - pa_core is drawn by layout/pa_core.tcl, and belpae.toml gives it its layout and its extracted netlist, so every bench simulates the drawn core. The script prints switch_path_ohm and fails at 0.15 ohm.
+     - ``make layout`` prints switch_path_ohm. signoff/core.toml checks drc, lvs and pex and the block run's Ron on the drawn core, and its fault m2_well_untied fails lvs.
    * - R15
      - rf_input releases its clamp before its rail is up. The first taper PMOS reaches 1.4208 V at five of eleven carrier phases at ss_cold.
      - threatens stress_lv at ss_cold
-     - Not built yet.
-     - stress_lv at every corner passes at the enable bench's one phase. The phase sweep is not built yet.
+     - The clamp M5 takes its gate from HEADER, so the rail is up before it lets go.
+     - The enable bench at every stress corner. ``make phases`` sweeps eight carrier phases at both edges at ss_cold and ff_cold at 1.3 V, recorded in doc/crossings.md.
    * - R16
      - Lx against C_X alone leaves up to 23 percent of C_X uncancelled.
      - about 1.6 points of drain efficiency
-     - Lx and Cb are to be sized as one pair against the block run's C_X.
-     - Not built yet.
+     - Lx and Cb are sized as one pair, Lx = (1/C + 1/Cb) / w^2. On the drawn core, Lx = 1.7 nH and Cb = 25 pF cancel 2.8 of X's 4.1 pF, since full cancellation left X resonant with D's drawn coupling (doc/failures.md).
+     - Unit tests of the pair rule in tests/test_design.py. ``make core`` prints cx_pf, and the pa bench prints d_turn_on_v at every corner.
    * - R17
      - The last inverter and M1's gate take 6.3 mW, more than the driver's booking.
      - pae_typ
      - VDDD is booked at 5 mA, and the typical aim of drain efficiency is 53 percent.
-     - Not built yet; pae_typ stays in signoff/pending.
+     - The pa bench prints vddd_mw and pae_pct. The drain efficiency aim is reached at tt on the drawn core, VDDD is not (doc/failures.md).
    * - R18
      - With the tank, X can go below VSS while M1's gate is high.
      - threatens stress_lv at ff
-     - X must stay above VDDD plus overshoot less 1.4 V. The enable bench is to raise EN twice.
-     - Not built yet, because the tank is not built yet.
+     - The enable bench raises EN again 80 ns after it falls, while Cb still holds charge, at the carrier phase that stresses most.
+     - stress_lv and stress_hv at every corner at 1.3 V on the enable bench. It prints x_floor_v and gate_to_x_peak_v, and the stress log names the worst device and pair.
 
 Second review of the plan
 -------------------------
@@ -154,5 +154,5 @@ Second review of the plan
    * - S2
      - The rows that the specification takes from the extracted core pass on the schematic core, and 2 ohm of straps would cost 8.4 points of drain efficiency unseen.
      - a binding row passes that the drawn core would miss
-     - Not built yet: pa and band simulate pa_core's extracted netlist once its layout key is set, and the layout script prints the switch path's metal resistance.
-     - pa_core_layout stays in signoff/pending; every figure is reported as from the schematic.
+     - Every bench simulates pa_core's extracted netlist, and the layout script prints the switch path's metal resistance and fails at 0.15 ohm.
+     - As for R14.
