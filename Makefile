@@ -13,7 +13,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # subcircuit parameters
 PARAMS_ind_q10 := l=1n
 
-.PHONY: all netlists pa core phases test unit signoff clean layout layout-png extract
+.PHONY: all netlists pa core phases crossings test unit signoff clean layout layout-png extract
 
 all: netlists pa
 
@@ -53,6 +53,10 @@ layout-png: layout
 phases: netlists extract
 	python3 -m belpae.phases --corner ss_cold --corner ff_cold --vdd 1.3 --phases 8 --jobs 2 \
 		--out build/phases --table build/phases/table.md
+
+# the short benches in four cases that the corners don't hold; not part of CI
+crossings: netlists extract
+	python3 -m belpae.crossings --jobs 2 --out build/crossings --table build/crossings/table.md
 
 test: unit signoff
 
