@@ -105,3 +105,84 @@ Before the clamp of rf_input followed the header, the same first rise at ss_cold
 | 225 | 1.3354 | 1.3235 |
 | 270 | 1.3224 | 1.3232 |
 | 315 | 1.3193 | 1.3234 |
+
+## Four cases outside the corners
+
+The specification's corners tie a slow process to a low battery and a fast process to a high supply, and move the passives only with the process. We ran the short benches in four cases that cross these: the ss process at -20 C with VBAT at 3.6 V and VDD at 1.1 V (ss_cold_vbat_3v6); the ff process at 85 C with VDD at 1.1 V and VBAT at 3.6 V (ff_hot_vdd_1v1); and the tt process at 1.2 V, 27 C and VBAT 3.3 V with the resistors and capacitors both at wcs (tt_passives_wcs) or both at bcs (tt_passives_bcs). The first two keep the res, cap and hbt corners of ss_cold and ff_hot. The runs come from `make crossings`, run on 2026-12-22 on the tree of commit 9b12b8c, in 4 minutes in all, with one thread a run and two runs at once. It adds the cases as corners to a copy of each configuration under build/crossings, and runs `signoff sim` once for each case, each with `--at temp` set to that case's temperature so that the off bench, whose row holds at 85 C, runs at the case's own temperature. pa_core is the layout drawn in Magic, extracted and with its parallel fingers merged, in the whole amplifier and in the core block bench; the other cells are their schematics. The benches are pa, idle, off and loop for the whole amplifier and rf_input, and the driver, bias and core block benches, with no mismatch samples. The table lists every figure that a bench prints with its unit in its name; the measures in between, such as edge times in seconds, stay in the run folders, build/crossings/CASE/GROUP/spec/BENCH/. A limit is given where a row holds at every corner. We leave out the stress rows, which hold at 1.3 V only, and the rows of the typical corner alone.
+
+| Bench | Figure | ss_cold_vbat_3v6 | ff_hot_vdd_1v1 | tt_passives_wcs | tt_passives_bcs | Limit |
+|---|---|---|---|---|---|---|
+| pa | d_peak_v | 2.457 | 2.547 | 2.797 | 2.857 |  |
+| pa | x_peak_v | 1.231 | 1.085 | 1.157 | 1.233 |  |
+| pa | x_min_v | 0.05199 | 0.01785 | 0.01915 | 0.01856 |  |
+| pa | vg2_v | 1.461 | 1.2 | 1.28 | 1.328 |  |
+| pa | vddd_v | 1.1 | 1.1 | 1.2 | 1.2 |  |
+| pa | d_turn_on_v | 0.8894 | 1.155 | 1.156 | 1.124 |  |
+| pa | vddd_mw | 5.472 | 6.028 | 6.946 | 7.009 |  |
+| pa | switch_mw | 4.224 | 5.602 | 5.731 | 5.391 |  |
+| pa | pout_dbm | 10.1 | 10.41 | 11.47 | 11.46 | >= 8 |
+| pa | de_pct | 52.32 | 49.47 | 52.38 | 53.1 | >= 40 |
+| pa | pae_pct | 36.46 | 34.65 | 38.22 | 38.47 | >= 25 |
+| pa | power_mw | 25.3 | 28.86 | 34.04 | 33.83 |  |
+| pa | h2_dbc | -30.96 | -28.44 | -29.86 | -28.4 |  |
+| idle | drive_v | 1.1 | 1.1 | 1.2 | 1.2 |  |
+| idle | vddpa_ua | 1.351 | 2.444 | 1.598 | 1.342 | <= 10 |
+| off | current_ua | 0.0007486 | 0.5069 | 0.01183 | 0.01185 | <= 2 |
+| off | vddpa_ua | 1.535e-07 | 0.0163 | 7.259e-05 | 7.259e-05 |  |
+| off | vddd_ua | 0.0006485 | 0.4893 | 0.01166 | 0.01168 |  |
+| off | vbat_ua | 9.987e-05 | 0.001312 | 9.674e-05 | 9.674e-05 |  |
+| loop | phase_margin_deg | 72.14 | 78.43 | 81.04 | 76.35 | >= 60 |
+| loop | crossover_mhz | 168.7 | 394.2 | 223.9 | 366.2 |  |
+| loop | loop_gain_db | 24 | 22.29 | 23.42 | 23.32 |  |
+| driver | rest_v | 0.4852 | 0.4763 | 0.5208 | 0.5219 |  |
+| driver | rest_out_v | 1.1 | 1.1 | 1.2 | 1.2 |  |
+| driver | rest_out_min_v | -0.005188 | -0.002074 | -0.002978 | -0.003766 |  |
+| driver | rest_input_max_v | 0.8218 | 0.5857 | 0.8179 | 0.7564 |  |
+| driver | driver_off_current_na | 0.5615 | 156.5 | 7.015 | 7.014 |  |
+| driver | load_off_current_na | 0.0193 | 632.8 | 8.005 | 8.005 |  |
+| driver | rest_input_v | 0.4852 | 0.4763 | 0.5208 | 0.5219 |  |
+| driver | rest_current_ua | 23.94 | 217.4 | 151.2 | 153.8 |  |
+| driver | rest_input_current_ua | 19.59 | 156.3 | 112.5 | 114.7 |  |
+| driver | settle_ns | 35.24 | 19.81 | 26.69 | 15.72 |  |
+| driver | rise_ps | 141.3 | 117.3 | 118.6 | 118.7 |  |
+| driver | fall_ps | 118.3 | 82.18 | 64.75 | 67.49 |  |
+| driver | duty_pct | 44.66 | 46.31 | 46.26 | 46.6 |  |
+| driver | gate_duty_pct | 59.28 | 56.21 | 56.31 | 55.88 |  |
+| driver | input_current_ma | 0.1102 | 0.1359 | 0.1297 | 0.1354 |  |
+| driver | taper_current_ma | 1.661 | 2.116 | 2.216 | 2.221 |  |
+| driver | driver_current_ma | 1.772 | 2.252 | 2.346 | 2.356 |  |
+| driver | load_current_ma | 3.616 | 3.146 | 3.983 | 3.377 |  |
+| driver | vddd_power_mw | 5.926 | 5.938 | 7.595 | 6.88 |  |
+| driver | input_lv_max_v | 1.126 | 1.118 | 1.213 | 1.214 |  |
+| driver | taper_lv_max_v | 1.173 | 1.127 | 1.237 | 1.236 |  |
+| driver | trip_margin_v | 0.05891 | 0.07532 | 0.07585 | 0.07568 |  |
+| bias | vg2_v | 1.468 | 1.203 | 1.288 | 1.333 |  |
+| bias | vth_m2_v | 0.7049 | 0.4875 | 0.6039 | 0.6039 |  |
+| bias | vov_v | 0.7629 | 0.7155 | 0.6844 | 0.7292 |  |
+| bias | vg2_rise_10_90_ns | 72.51 | 36.32 | 37.43 | 34.22 |  |
+| bias | vg2_tau_ns | 66.76 | 32.39 | 33.25 | 30.72 |  |
+| bias | vg2_settle_2pct_ns | 100.5 | 52.53 | 57.2 | 53.44 |  |
+| bias | vg2_peak_v | 1.477 | 1.203 | 1.288 | 1.333 |  |
+| bias | vg2_rth_kohm | 0.7302 | 0.4733 | 0.7615 | 0.5865 |  |
+| bias | vg2_small_tau_ns | 40.86 | 22.05 | 42.86 | 27.37 |  |
+| bias | vg2_fall_ns | 7.093 | 3.074 | 3.39 | 3.031 |  |
+| bias | ivbat_enabled_ua | 70.51 | 158.2 | 95.71 | 121.4 |  |
+| bias | ivbat_disabled_ua | 0.006083 | 0.00221 | 0.00515 | 0.0009629 |  |
+| bias | ivddd_disabled_ua | -0.004399 | 0.0517 | -0.0005557 | 0.003812 |  |
+| bias | hv_max_v | 3.155 | 3.093 | 2.696 | 2.694 |  |
+| bias | lv_max_v | 1.13 | 1.118 | 1.223 | 1.223 |  |
+| core | ron_ohm | 3.048 | 3.276 | 2.93 | 2.93 | <= 4.5 |
+| core | cd0_pf | 6.817 | 7.142 | 7.015 | 7.015 |  |
+| core | cd3_pf | 1.242 | 1.237 | 1.241 | 1.241 |  |
+| core | cx_pf | 4.529 | 4.636 | 4.621 | 4.621 |  |
+
+Results:
+
+- No figure fails its limit. The closest to its limit is the drain efficiency of the fast case at 1.1 V, 49.5 % against 40 %, where the PAE is also lowest, 34.7 % against 25 %. The output power is lowest in the slow case, 10.10 dBm against 8 dBm.
+- `signoff sim` exits with 1 on the amplifier group of ss_cold_vbat_3v6, because its check of unit prefixes takes an off current of 0.75 nA for a figure misprinted in uA. The value is what the bench measures, with all rails at -20 C, and it meets its 2 uA limit.
+- The disabled current is largest in the fast hot case, 0.51 uA, of which 0.49 uA comes from VDDD. On the driver block bench in the same case, the input stage, the taper and the last inverter leak 0.79 uA between them with EN low.
+- A battery at 3.6 V on the slow corner raises VG2 to 1.46 V and the bias cell's largest hv terminal pair to 3.155 V at VDD 1.1 V, against 2.70 V at tt. The stress rows that bound it (3.6 V) are judged at 1.3 V only, so we don't judge it here.
+- The passives corners move Ron and the capacitances of pa_core by nothing that four digits show, because the drawn core holds only transistors and wire capacitance. They move the loop's crossover, 224 MHz at wcs and 366 MHz at bcs, with a phase margin of 81 and 76 deg.
+- The typical-only stretch rows that `signoff sim` also printed are not judged here: the PAE stays below 40 % in all four cases, and the second harmonic is -28.4 dBc in the fast case and with bcs passives, above the stretch bound of -30 dBc.
+
+Not run in these cases: the enable bench and its stress rows, the band bench, and the mismatch samples.
