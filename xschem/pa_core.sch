@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Last driver stage: drives about 1 pF of M1 gate with 30 ps edges} 20 -200 0 0 0.3 0.3 {}
+T {Last driver stage: about 1 pF of M1 gate, 87 ps rising and 46 ps falling at tt} 20 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MP l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.9p ad=19p ps=118.36u pd=107.6u}
 T {MP: full gate swing at ss_hot} 140 -130 0 0 0.2 0.2 {}
