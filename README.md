@@ -2,7 +2,9 @@
 
 belpae is a 2.45 GHz Class-E power amplifier hard macro on IHP SG13G2, for the Bluetooth-band transmitter of a wearable patch. It takes a 0 dBm carrier from 50 ohm and delivers 10 dBm or more into a 50 ohm antenna port from a 1.2 V supply. The RF choke of the textbook stage is replaced by a finite DC-feed inductor, which is sized with the shunt capacitance and the excess reactance from the explicit polynomial design equations for 1 <= z <= 5 (RF CMOS Class-E Power Amplifier Design, master's thesis, National Chiao Tung University, 2007, Appendix 1, equations A.3 to A.5). The calculator in belpae/design.py reproduces that thesis's 2 nH worked example.
 
-A tapered lv inverter driver squares the carrier and drives an lv switch M1 under an hv cascode M2, whose gate bias VG2 comes from an rhigh divider on the battery rail with a replica of M2 in its lower leg. An L-match with a second-harmonic trap steps the 50 ohm port up to the Class-E load, and its shunt and series elements are merged into the drain capacitance and the series arm.
+A tapered lv inverter driver squares the carrier and drives an lv switch M1 under an hv cascode M2, whose gate bias VG2 comes from an rhigh divider on the battery rail with a replica of M2 in its lower leg. Node X between M1 and M2 holds about 4 pF, so a series Lx and Cb from X to VSS (x_tank) tunes most of it out at the carrier and keeps it from loading the drain. An L-match with a second-harmonic trap steps the 50 ohm port up to the Class-E load, and its shunt and series elements are merged into the drain capacitance and the series arm.
+
+pa_core (M1, M2, the last driver inverter and the VG2 decap) is drawn by the Magic script layout/pa_core.tcl, and every bench simulates its extracted netlist. The other cells are simulated from their schematics.
 
 ```
             VDDD                                        VDDPA
@@ -10,6 +12,7 @@ A tapered lv inverter driver squares the carrier and drives an lv switch M1 unde
 RFIN --Cc--[rf_input]--[drv_taper]--[ pa_core ]          Ldc
              self-bias Rf  3 inverters  last inverter      |
                                         M1 lv switch       |
+                                        X -- Lx -- Cb -- VSS
                                         M2 hv cascode -----+-- D --+-- Cs -- Ls --+-- RFOUT
    EN --[bias]--ENB                     VG2 decap          |       |              |
           |  \__ VG2 (rhigh divider, hv replica)          Cp      series arm     Lt + Ct trap
@@ -60,6 +63,6 @@ make          # netlists from the schematics, then the pa bench at typical
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) at ss_cold, and `make pa CORNER=ss_hot` runs the pa bench at another corner. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep.
+`make layout` draws pa_core in Magic and prints the switch path's metal resistance, failing at 0.15 ohm. `make extract` extracts it and merges its parallel fingers, since Magic writes each of its 614 fingers as a device and a transient then runs fifteen times slower. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) at ss_cold, and `make pa CORNER=ss_hot` runs the pa bench at another corner. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases) and `make crossings` (each block's shortest bench at four crossed cases) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout.
 
-The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice and `signoff`, the sign-off command of these machines, and Python 3 with numpy and pytest (requirements.txt). `signoff` judges every row of signoff/belpae.toml, which includes the specification's limits in signoff/belpae.limits.toml. Only its last line SIGNOFF PASS is signed off. While rows stand in signoff/pending, its verdict is SIGNOFF OPEN.
+The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice, Magic, netgen, KLayout and `signoff`, the sign-off command of these machines, and Python 3 with numpy and pytest (requirements.txt). `signoff` judges every row of signoff/belpae.toml, which includes the specification's limits in signoff/belpae.limits.toml, and the drawn pa_core in signoff/core.toml (drc, lvs, pex and its Ron). Only its last line SIGNOFF PASS is signed off. While rows stand in signoff/pending, its verdict is SIGNOFF OPEN.
