@@ -183,6 +183,6 @@ Results:
 - The disabled current is largest in the fast hot case, 0.51 uA, of which 0.49 uA comes from VDDD.
 - A battery at 3.6 V on the slow corner raises VG2 to 1.46 V, X's peak to 1.11 V and the bias cell's largest hv terminal pair to 3.155 V at VDD 1.1 V, against 2.70 V at tt. The stress rows that bound it (3.6 V) are judged at 1.3 V only, so we don't judge it here.
 - The passives corners move Ron and the capacitances of pa_core by nothing that four digits show, because the drawn core holds only transistors and wire capacitance. They move the loop's crossover, 224 MHz at wcs and 366 MHz at bcs, with a phase margin of 81 and 76 deg.
-- The second harmonic rises to -26.9 dBc with wcs passives and -25.5 dBc with bcs passives at tt, against -32.6 dBc at tt with typical passives, because the MIM tolerance moves the trap off 4.9 GHz. Its bound of -30 dBc is a stretch row of the typical corner alone, so it is not judged here. The PAE stays below its stretch bound of 40 % in all four cases, at 39.98 % at best.
+- The second harmonic rises to -26.9 dBc with wcs passives and -25.5 dBc with bcs passives at tt, against -32.6 dBc at tt with typical passives. The MIM tolerance moving the trap off 4.9 GHz is the likely cause, which we have not run apart. Its bound of -30 dBc is a stretch row of the typical corner alone, so it is not judged here. The PAE stays below its stretch bound of 40 % in all four cases, at 39.98 % at best.
 
 Not run in these cases: the enable bench and its stress rows, the band bench, and the mismatch samples.
