@@ -32,27 +32,29 @@ RFIN --Cc--[rf_input]--[drv_taper]--[ pa_core ]          Ldc
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff run signoff/belpae.toml` in `make test` on a clean clone of commit 686697c with an empty HOME (6.2 minutes on 8 cores). The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 12878af with an empty HOME, 8.0 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only and with its parallel fingers merged, in every bench, and the other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
-| pout_typ | at least 10 dBm | 11.238 dBm | tt | 11.238 to 11.238 dBm | met on the schematic |
-| pout | at least 8 dBm | 9.2069 dBm | ss_hot | 9.2069 to 12.461 dBm | met on the schematic |
-| drain_efficiency | at least 40 % | 38.268 % | ss_hot | 38.268 to 45.691 % | missed on the schematic |
-| pae | at least 25 % | 25.084 % | ss_hot | 25.084 to 32.661 % | met on the schematic |
-| stress_lv | at most 1.4 V | 1.367 V | ss_cold vdd=1.3 | 1.3391 to 1.367 V | met on the schematic |
-| stress_hv | at most 3.6 V | 2.8885 V | ff_hot vdd=1.3 | 2.3131 to 2.8885 V | met on the schematic |
-| band_flatness | at most 1 dB | 0.1198 dB | tt | 0.1198 to 0.1198 dB | met on the schematic |
-| off_current | at most 2 uA | 1.1293 uA | ff_cold temp=85 | 0.021981 to 1.1293 uA | met on the schematic |
-| power_typ | at most 45 mW | 40.956 mW | tt | 40.956 to 40.956 mW | met on the schematic |
-| pae_typ | at least 40 % | 30.025 % | tt | 30.025 to 30.025 % | missed on the schematic (stretch) |
-| h2_typ | at most -30 dBc | -35.766 dBc | tt | -35.766 to -35.766 dBc | met on the schematic (stretch) |
-| startup | at most 1000 ns | 85.892 ns | ss_hot | 20.848 to 85.892 ns | met on the schematic |
-| stability | at least 60 deg | 63.92 deg | ss_cold | 63.92 to 73.5 deg | met on the schematic |
-| pout_mismatch | at least 10 dBm | 11.171 dBm | tt sample 1 | 11.171 to 11.28 dBm | met on the schematic |
-| model_agreement | at most 0.5 dB |  |  |  | not measured |
-| idle_current | at most 10 uA | 1.4677 uA | ff_hot | 0.16313 to 1.4677 uA | met on the schematic |
-| idle_current_mismatch | at most 10 uA | 0.21713 uA | tt sample 6 | 0.21398 to 0.21713 uA | met on the schematic |
+| pout_typ | at least 10 dBm | 11.833 dBm | tt | 11.833 dBm | met, extracted core |
+| pout | at least 8 dBm | 9.8248 dBm | ss_hot | 9.8248 to 13.032 dBm | met, extracted core |
+| drain_efficiency | at least 40 % | 47.465 % | ss_hot | 47.465 to 55.75 % | met, extracted core |
+| pae | at least 25 % | 33.593 % | ss_hot | 33.593 to 42.592 % | met, extracted core |
+| stress_lv | at most 1.4 V | 1.3769 V | ss_cold vdd=1.3 | 1.345 to 1.3769 V | met, extracted core |
+| stress_hv | at most 3.6 V | 2.8895 V | ff_hot vdd=1.3 | 2.331 to 2.8895 V | met, extracted core |
+| band_flatness | at most 1 dB | 0.1245 dB | tt | 0.1245 dB | met, extracted core |
+| off_current | at most 2 uA | 0.60772 uA | ff_cold temp=85 | 0.011461 to 0.60772 uA | met, extracted core |
+| power_typ | at most 45 mW | 35.694 mW | tt | 35.694 mW | met, extracted core |
+| pae_typ | at least 40 % | 39.930 % | tt | 39.930 % | missed, extracted core (stretch) |
+| h2_typ | at most -30 dBc | -32.602 dBc | tt | -32.602 dBc | met, extracted core (stretch) |
+| startup | at most 1000 ns | 86.489 ns | ss_hot | 21.018 to 86.489 ns | met, extracted core |
+| stability | at least 60 deg | 72.14 deg | ss_cold | 72.14 to 81.46 deg | met (rf_input and the taper alone, schematic) |
+| pout_mismatch | at least 10 dBm | 11.784 dBm | tt sample 1 | 11.784 to 11.867 dBm | met, extracted core |
+| model_agreement | at most 0.5 dB |  |  |  | not measured, the model is not built |
+| idle_current | at most 10 uA | 2.4162 uA | ff_hot | 1.0363 to 2.4162 uA | met, extracted core |
+| idle_current_mismatch | at most 10 uA | 1.4703 uA | tt sample 8 | 1.4519 to 1.4703 uA | met, extracted core |
+
+The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core in the same run, with Ron of M1 plus M2 at most 4.124 ohm (ss_hot, 4.5 ohm allowed), 44,364 um2 of core and 895 fF of wiring. `make layout` prints 0.142 ohm of metal in the switch path. Both planted faults are caught: the VG2 pull-down gated by EN fails pout_typ, and M2's body taps left out fail lvs.
 
 Rows still open, with their reasons and best figures, are in signoff/pending, and each design failure is in doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
 

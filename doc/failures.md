@@ -15,23 +15,24 @@ Attempts, each a run of the first cut's netlist recorded in the review of the fi
 3. VG2 at 1.6 V and at 1.15 V instead of 1.3 V. Drain efficiency is 37.7 % and 42.7 %, against 44.3 %.
 4. Ideal 10 ps gate edges in place of the driver. Drain efficiency is 43 to 44 %.
 
-Fix: a series Lx and Cb from X to VSS (the x_tank cell) tunes out most of X's capacitance at the carrier, as in the tuned-out inductor of the reference design (RF CMOS Class-E Power Amplifier Design, Chapter 2.1.3), and Cp falls to 0.05 pF. With pa_core extracted, Lx = 1.7 nH and Cb = 25 pF, `signoff run signoff/belpae.toml --only spec` at e3ff351 gives 48.7 % at ss_hot and 52.9 % at tt, and the row is met at every corner.
+Fix: a series Lx and Cb from X to VSS (the x_tank cell) tunes out most of X's capacitance at the carrier, as in the tuned-out inductor of the reference design (RF CMOS Class-E Power Amplifier Design, Chapter 2.1.3), and Cp falls to 0.05 pF. With pa_core extracted, Lx = 1.7 nH and Cb = 25 pF, the CI run of 12878af gives 47.5 % at ss_hot and 53.4 % at tt, and the row is met at every corner.
 
 ## PAE of 30 % at typical
 
 The stretch row pae_typ asks 40 %. The first cut gives 30.0 % at tt, and VDDD delivers 9.39 mW (pa bench, schematic, CI run of 686697c). The split of that power comes from the review of the first cut. With M1's gate driven by an ideal source VDDD falls to 2.6 mA, so the last inverter and M1's gate take about 6.3 mW and the taper most of the rest, much of it crowbar current while its early stages follow the slow sine. The drain efficiency of the previous entry costs the rest.
 
-Fix: a lean taper with stage ratios near 3 to 4 (8, 19, 72 and 190 um of gate into M1's 640 um) and a last inverter of 100 and 90 um cut VDDD from 7.7 to 5.3 mA at tt on the schematic, and the tank at X raised the drain efficiency. PAE reached 38.4 % at tt with pa_core extracted (run of e3ff351). The next entry tells why the rest is out of reach. The row is a stretch row and gates nothing.
+Fix: a lean taper with stage ratios near 3 to 4 (8, 19, 72 and 190 um of gate into M1's 640 um) and a last inverter of 100 and 90 um cut VDDD from 7.7 to 5.3 mA at tt on the schematic, and the tank at X raised the drain efficiency. PAE reached 39.93 % at tt with pa_core extracted (CI run of 12878af). The next entry tells why the rest is out of reach. The row is a stretch row and gates nothing.
 
 ## VDDD above its booking of 5 mA
 
-VDDD is booked at 5 mA (6 mW) at tt. The lean taper gives 5.3 mA on the schematic and 5.8 mA (6.98 mW) with pa_core extracted (pa bench at tt, e3ff351). We swept the last inverter and the taper together on the schematic at tt, recording VDDD's power, output power and drain efficiency.
+VDDD is booked at 5 mA (6 mW) at tt. The lean taper gives 5.3 mA on the schematic and 5.6 mA (6.75 mW) with pa_core extracted (pa bench at tt, 974c20c). We swept the last inverter and the taper together on the schematic at tt, recording VDDD's power, output power and drain efficiency.
 
 1. Last inverter 200/100 um (PMOS/NMOS), taper 6/3.6, 24/9 and 80/44 um: 7.79 mW, 12.00 dBm, 48.5 %.
 2. Last inverter 140/100 um: 7.05 mW, 11.90 dBm, 49.4 %.
 3. Last inverter 100/90 um, taper 5/3, 14/5 and 44/28 um (chosen): 6.37 mW, 11.89 dBm, 49.2 %, and 44.0 % at ss_hot.
 4. Last inverter 90/80 um: 5.97 mW, but 0.57 dB and 2.2 points of drain efficiency lost at ss_hot.
 5. One taper inverter into a 120 um last inverter: 5.5 mW, but M1's duty falls to 41 to 46 % and output power drops 0.4 to 0.6 dB.
+6. On the drawn core (pa bench with the extracted core of 974c20c, its inverter fingers changed in the run folder), last inverters of 70 to 90 um PMOS and 70 to 80 um NMOS give 39.82 to 40.01 % PAE at tt, and lose up to 2.3 points of drain efficiency and 0.8 dB at ss_hot. The best of them gains 0.08 points at tt for 0.6 points at ss_hot, so we keep 100 and 90 um.
 
 Cause: M1's gate charge alone takes 3.0 mA at tt, and the power left is almost all capacitive, so the crowbar current is already cut. Holding M1's turn-off edge near 50 ps and its full gate swing at ss_hot takes about 190 um of last inverter. Scaling M1 and the driver together would reach 5 mA at about 615 um and 4.5 mA at about 540 um, at the cost of Ron. We keep 640 um, because drain efficiency at ss_hot is the binding row.
 
@@ -52,10 +53,10 @@ The revision aims at 53 % at tt. With the tank (Lx 1.31 nH, Cb 15 pF) and Cp at 
 3. VG2 forced to 1.3, 1.5 and 1.7 V, with M2 at 1680 and 2240 um: 1.3 V is best.
 4. Ldc up to 4.5 nH and Ls down to 2.1 nH: at best 50.3 %.
 
-Cause: at tt the switch path takes 7.3 mW, Ldc 5.7 mW, Ls 1.8 mW, Lx 0.8 mW and the trap 0.3 mW of the 31.6 mW from VDDPA. Of Ldc's loss, 3.7 mW is the DC current in the series resistance of the Q = 10 model, which is z/Q or 13 % of the supply power whatever the design power. The aim is not a gate. With pa_core extracted and the tank retuned (next entry), tt gives 52.9 %.
+Cause: at tt the switch path takes 7.3 mW, Ldc 5.7 mW, Ls 1.8 mW, Lx 0.8 mW and the trap 0.3 mW of the 31.6 mW from VDDPA. Of Ldc's loss, 3.7 mW is the DC current in the series resistance of the Q = 10 model, which is z/Q or 13 % of the supply power whatever the design power. The aim is not a gate. With pa_core drawn, D and X kept apart on its metals and the tank retuned (next entry), the CI run of 12878af gives 53.4 % at tt.
 
 ## X above 1.4 V on the first extracted core
 
 The first extraction of pa_core put 0.59 pF between D and X, mostly from the D and X stripes that alternated over M2 on the same metals. With Lx = 1.31 nH and Cb = 15 pF, X is parallel-resonant near the carrier, and this coupling lifted X's peak from 0.95 V on the schematic to 1.33 V at tt and 1.49 V at ff_cold (pa bench with pa_core extracted, bd272c8), above the 1.4 V that M1 may carry.
 
-Fix: Lx = 1.7 nH with Cb = 25 pF cancels 2.8 of X's 4.1 pF, so X is no longer resonant at the carrier. X then peaks at 1.19 V at tt and 1.33 V at ff_cold, and drain efficiency rises to 52.9 % and 54.5 % (pa bench, e3ff351). D now stands at 1.15 V when M1's gate crosses half the supply at tt, against the aim of 0.5 V, but the lower Lx that reaches 0.65 V loses 2.3 points.
+Fix, in two steps. First, Lx = 1.7 nH with Cb = 25 pF cancels 2.8 of X's 4.1 pF, so X is no longer resonant at the carrier. X then peaked at 1.19 V at tt and 1.33 V at ff_cold, and drain efficiency rose to 52.9 % and 54.5 % (pa bench, e3ff351). Second, the layout script keeps D and X apart: M2's contacts cover 40 % of each finger, the D and X stripes over M2 stand 1.0 um apart in Metal2 and 2.0 um apart above, and D's TopMetal2 stops short of X's TopMetal1. The coupling falls to 0.19 pF at 0.142 ohm of switch-path metal, and X peaks at 1.03 V at tt and 1.13 V at ff_cold, with 53.4 % drain efficiency at tt (pa bench, 974c20c). Lx of 1.5 and 2.0 nH gave the same drain efficiency within 0.2 points at tt, ss_hot and ff_cold on that core, so Lx stays at 1.7 nH for the lower X. D stands at 0.67 V when M1's gate crosses half the supply at tt, against the aim of 0.5 V. The contacts at 40 % add diffusion resistance in M2 that neither the extraction nor the script's strap figure holds, which we estimate at 1 % of M2's resistance and have not simulated.
