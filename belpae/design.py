@@ -17,13 +17,18 @@ Z_RANGE = (1.0, 5.0)
 # Design point, chosen by the lossy sweep below: the largest drain capacitance that keeps
 # 56 percent drain efficiency, so the cascode's own drain capacitance fits inside it,
 # with the second harmonic below -30 dBc and about 3 dB over 8 dBm at the slow corner.
+# With the tank and the block runs' capacitances the sweep ranks 40 mW above 35 mW, but 40 mW
+# leaves no drain capacitance beside the cascode's own and raises the second harmonic to
+# -29 dBc in the model, and transistor sweeps of Ldc, Cp and Ls at tt stayed within a point of this point.
 DESIGN_POWER = 0.035
 DESIGN_Z = 1.3
 DESIGN_CS = 6e-12
 DESIGN_LT = 3e-9
 
-# Tank at X
-TANK_CB = 15e-12
+# Tank at X as built: it cancels 2.8 of X's 4.1 pF, since full cancellation leaves X resonant
+# with the drawn coupling from D.
+TANK_CB = 25e-12
+TANK_LX = 1.7e-9
 
 
 def tank_inductance(cx, cb, frequency=2.45e9):
@@ -40,9 +45,11 @@ def susceptance_at_x(cx, lx, cb, frequency):
 # Switch corners of the sweep, from the pa_core block runs (make core): Ron and Cx at tt,
 # and at ss_cold with the MIM's worst-case value on every capacitor.
 TYPICAL_CX = 4.09e-12
-TYPICAL_SWITCH = dict(ron=3.0, cx=TYPICAL_CX, x_max=1.0, lx=tank_inductance(TYPICAL_CX, TANK_CB), cb=TANK_CB)
-SLOW_SWITCH = dict(ron=4.5, cx=4.11e-12, x_max=1.0, vdd=1.1, capacitance_scale=1.1,
-                   lx=tank_inductance(TYPICAL_CX, TANK_CB), cb=TANK_CB)
+TYPICAL_SWITCH = dict(ron=3.0, cx=TYPICAL_CX, x_max=1.0, lx=TANK_LX, cb=TANK_CB)
+SLOW_SWITCH = dict(ron=4.5, cx=4.11e-12, x_max=1.0, vdd=1.1, capacitance_scale=1.1, lx=TANK_LX, cb=TANK_CB)
+
+# Cascode's drain capacitance at 3 V, drawn core at tt; Cp is what the network leaves beside it.
+DEVICE_DRAIN_CAPACITANCE = 0.94e-12
 
 
 class DesignError(ValueError):
@@ -162,11 +169,12 @@ def lossy_sweep(powers=(0.030, 0.035, 0.040), zs=(1.0, 1.3, 1.6, 2.0), lts=(3e-9
 
 
 def print_sweep(rows):
-    print("P_mW   z    Lt_nH Cs_pF Cd_pF Ls_nH | tt_dBm DE_%  Pdc_mW H2_dBc | ss_dBm DE_%")
+    print("P_mW   z    Lt_nH Cs_pF Cd_pF Cp_pF Ls_nH | tt_dBm DE_%  Pdc_mW H2_dBc | ss_dBm DE_%")
     for power, z, lt, cs, match, typical, slow in sorted(
             rows, key=lambda row: -row[5].efficiency if row[5] else 0):
+        cp = match.drain_capacitance - DEVICE_DRAIN_CAPACITANCE
         point = (f"{power * 1e3:4.0f} {z:5.2f} {lt * 1e9:5.1f} {cs * 1e12:5.1f} {match.drain_capacitance * 1e12:5.2f}"
-                 f" {match.ls * 1e9:5.2f} | ")
+                 f" {cp * 1e12:5.2f} {match.ls * 1e9:5.2f} | ")
         if typical is None or slow is None:
             print(point + "no periodic steady state")
             continue
