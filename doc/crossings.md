@@ -79,7 +79,7 @@ Results:
 
 - The lv maximum is the steady state of pa_core's last inverter (XMP, drain to source), 1.3730 V at ss_cold and 1.3456 V at ff_cold, and no edge raises it at any phase.
 - X goes below VSS at the first rise, when Cb starts empty, by 65 to 70 mV at both corners. With Cb charged, the second rise takes X to 15 mV below VSS at ss_cold and keeps it above VSS at ff_cold. M1's gate to X peaks at 1.3327 V at ss_cold and 1.3256 V at ff_cold (the bench's gate_to_x_peak_v).
-- The hv maximum is M2's drain to source during turn-on, 3.1072 V at ff_cold at the second rise against 3.1012 V at the first, so a charged Cb is the harder case for M2. The phase moves it by less than 3 mV at a rise and by 45 mV at the fall, whose peak stays below the turn-on peak.
+- The hv maximum is M2's drain to source during turn-on, 3.1072 V at ff_cold at the second rise against 3.1012 V at the first, so a charged Cb is the harder case for M2. The phase moves it by less than 3 mV at a rise and by 45 mV at the fall, whose peak stays below the turn-on peak. The enable bench runs at 90 deg, the worst phase of the second rise at ff_cold.
 - Turn-on takes 50.4 to 50.8 ns at ss_cold and 20.9 to 21.2 ns at ff_cold at 1.3 V.
 
 Earlier runs, on the tree of commit 9bbd8a2 with pa_core's schematic and the first tank (Lx 1.31 nH, Cb 15 pF), also swept ff_hot at 1.3 V (`python3 -m belpae.phases --corner ff_hot --out build/phases_ff_hot`, 13 minutes), because X fell lowest there. Over the eight phases:
