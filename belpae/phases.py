@@ -134,8 +134,11 @@ def main(arguments=None):
     known = corners(ROOT / "signoff/corners.limits.toml")
     chosen = options.corner or ["ss_cold", "ff_cold"]
     phases = options.phase or [360 * k / options.phases for k in range(options.phases)]
-    library = tomllib.loads((ROOT / "signoff/belpae.toml").read_text())["library"]
-    cells = [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
+    configuration = tomllib.loads((ROOT / "signoff/belpae.toml").read_text())
+    library = configuration["library"]
+    # a drawn cell is simulated from its extracted netlist, as in sign-off
+    extracted = {cell["name"]: cell["extracted"] for cell in configuration.get("cell", []) if cell.get("extracted")}
+    cells = [ROOT / extracted.get(cell, library["schematic"].format(cell=cell)) for cell in library["cells"]]
     deck = Path(options.deck).read_text()
     times = edges(deck)
     rawname = WRITE.search(deck)

@@ -3,8 +3,8 @@ belpae enable and disable with the carrier on
 .option method=gear reltol=1e-4
 
 * EN edges start on odd multiples of 10 ns (24.5 carrier periods), so carrier_phase
-* is the carrier's phase at every edge. 90 deg stresses M2 most as EN rises again.
-.param carrier_phase = 90
+* is the carrier's phase at every edge. 180 deg stresses the lv devices most as EN falls.
+.param carrier_phase = 180
 
 * carrier on throughout; EN high from 30 ns to 330 ns and again from 410 ns
 * EN rises again while Cb still holds the first burst's charge.

@@ -6,81 +6,82 @@ The enable bench keeps the 0 dBm carrier on throughout and drives EN through 50 
 
 We raise EN a second time at 410 ns because Cb holds its charge while the amplifier is off. After the first fall, X and Cb float between an open M1 and an open M2, and Cb (node xdut.xtank.mid) holds 0.34 to 0.43 V at the second rise, with no decay that we can see. By 410 ns the switched rail of rf_input has fallen to about 10 mV, so the second rise also starts rf_input from a discharged rail.
 
-The table comes from `make phases`, run on 2026-12-22 on the tree of commit f6c6e50 with three runs at once, 20 minutes in all. pa_core is its Magic layout, extracted with its parallel fingers merged (Lx 1.7 nH, Cb 25 pF), and the other cells are their schematics. The sweep covers ss_cold and ff_cold at 1.3 V and eight carrier phases. Each row is the largest terminal-pair voltage of any sg13_lv and any sg13_hv device in a window, from each edge to the next edge or 150 ns after it, and in the steady state of the 150 ns before the first fall. Device names are under xdut.
+The table comes from `make phases`, run on 2026-12-22 on the tree of commit 0af35cd with pa_core's extracted netlist taken as sign-off takes it, six runs at once, 12 minutes in all. pa_core is its Magic layout, extracted with its parallel fingers merged, so its devices carry Magic's names (x4 is the last inverter's PMOS and x0 is M2), and the other cells are their schematics. The tank is Lx 1.7 nH with Cb 25 pF. The sweep covers ss_cold and ff_cold at 1.3 V and eight carrier phases. Each row is the largest terminal-pair voltage of any sg13_lv and any sg13_hv device in a window, from each edge to the next edge or 150 ns after it, and in the steady state of the 150 ns before the first fall. Device names are under xdut.
 
 | Phase (deg) | Edge | Corner | lv_max_v | hv_max_v | Worst lv device, pair | Worst hv device, pair | Lowest X (mV) |
 |---|---|---|---|---|---|---|---|
-| 0 | rise from 30 ns | ff_cold | 1.3456 | 3.0984 | xcore.xmp ds at 74.42 ns | xcore.xm2 ds at 52.71 ns | -67.9 |
-| 45 | rise from 30 ns | ff_cold | 1.3455 | 3.0981 | xcore.xmp ds at 76.00 ns | xcore.xm2 ds at 52.66 ns | -68.6 |
-| 90 | rise from 30 ns | ff_cold | 1.3455 | 3.1007 | xcore.xmp ds at 75.95 ns | xcore.xm2 ds at 52.61 ns | -69.4 |
-| 135 | rise from 30 ns | ff_cold | 1.3455 | 3.1012 | xcore.xmp ds at 75.90 ns | xcore.xm2 ds at 52.56 ns | -69.5 |
-| 180 | rise from 30 ns | ff_cold | 1.3455 | 3.0999 | xcore.xmp ds at 76.26 ns | xcore.xm2 ds at 52.51 ns | -66.2 |
-| 225 | rise from 30 ns | ff_cold | 1.3455 | 3.1006 | xcore.xmp ds at 76.21 ns | xcore.xm2 ds at 52.46 ns | -65.2 |
-| 270 | rise from 30 ns | ff_cold | 1.3455 | 3.0988 | xcore.xmp ds at 76.16 ns | xcore.xm2 ds at 52.40 ns | -66.2 |
-| 315 | rise from 30 ns | ff_cold | 1.3456 | 3.0970 | xcore.xmp ds at 75.29 ns | xcore.xm2 ds at 52.35 ns | -67.1 |
-| 0 | rise from 30 ns | ss_cold | 1.3719 | 2.7917 | xcore.xmp ds at 165.91 ns | xcore.xm2 ds at 85.02 ns | -66.7 |
-| 45 | rise from 30 ns | ss_cold | 1.3719 | 2.7937 | xcore.xmp ds at 179.33 ns | xcore.xm2 ds at 85.79 ns | -66.9 |
-| 90 | rise from 30 ns | ss_cold | 1.3719 | 2.7931 | xcore.xmp ds at 179.28 ns | xcore.xm2 ds at 85.33 ns | -67.0 |
-| 135 | rise from 30 ns | ss_cold | 1.3720 | 2.7925 | xcore.xmp ds at 179.23 ns | xcore.xm2 ds at 86.50 ns | -67.2 |
-| 180 | rise from 30 ns | ss_cold | 1.3720 | 2.7909 | xcore.xmp ds at 179.17 ns | xcore.xm2 ds at 86.86 ns | -66.8 |
-| 225 | rise from 30 ns | ss_cold | 1.3720 | 2.7920 | xcore.xmp ds at 179.12 ns | xcore.xm2 ds at 85.18 ns | -66.4 |
-| 270 | rise from 30 ns | ss_cold | 1.3720 | 2.7926 | xcore.xmp ds at 179.07 ns | xcore.xm2 ds at 86.35 ns | -66.6 |
-| 315 | rise from 30 ns | ss_cold | 1.3719 | 2.7921 | xcore.xmp ds at 165.96 ns | xcore.xm2 ds at 85.48 ns | -66.6 |
-| 0 | steady from 180 ns | ff_cold | 1.3454 | 2.9455 | xcore.xmp ds at 184.22 ns | xcore.xm2 ds at 202.92 ns | +26.5 |
-| 45 | steady from 180 ns | ff_cold | 1.3454 | 2.9455 | xcore.xmp ds at 180.90 ns | xcore.xm2 ds at 210.63 ns | +26.5 |
-| 90 | steady from 180 ns | ff_cold | 1.3454 | 2.9455 | xcore.xmp ds at 187.79 ns | xcore.xm2 ds at 328.94 ns | +26.5 |
-| 135 | steady from 180 ns | ff_cold | 1.3454 | 2.9455 | xcore.xmp ds at 184.06 ns | xcore.xm2 ds at 219.91 ns | +26.5 |
-| 180 | steady from 180 ns | ff_cold | 1.3454 | 2.9456 | xcore.xmp ds at 184.01 ns | xcore.xm2 ds at 209.25 ns | +26.5 |
-| 225 | steady from 180 ns | ff_cold | 1.3454 | 2.9455 | xcore.xmp ds at 184.37 ns | xcore.xm2 ds at 329.20 ns | +26.5 |
-| 270 | steady from 180 ns | ff_cold | 1.3454 | 2.9455 | xcore.xmp ds at 184.32 ns | xcore.xm2 ds at 203.03 ns | +26.5 |
-| 315 | steady from 180 ns | ff_cold | 1.3454 | 2.9455 | xcore.xmp ds at 181.41 ns | xcore.xm2 ds at 211.95 ns | +26.5 |
-| 0 | steady from 180 ns | ss_cold | 1.3721 | 2.6954 | xcore.xmp ds at 197.34 ns | xcore.xm2 ds at 180.54 ns | +34.3 |
-| 45 | steady from 180 ns | ss_cold | 1.3721 | 2.6957 | xcore.xmp ds at 197.29 ns | xcore.xm2 ds at 180.90 ns | +34.3 |
-| 90 | steady from 180 ns | ss_cold | 1.3721 | 2.6955 | xcore.xmp ds at 198.46 ns | xcore.xm2 ds at 180.44 ns | +34.3 |
-| 135 | steady from 180 ns | ss_cold | 1.3721 | 2.6954 | xcore.xmp ds at 197.18 ns | xcore.xm2 ds at 180.79 ns | +34.3 |
-| 180 | steady from 180 ns | ss_cold | 1.3721 | 2.6955 | xcore.xmp ds at 195.91 ns | xcore.xm2 ds at 181.97 ns | +34.3 |
-| 225 | steady from 180 ns | ss_cold | 1.3721 | 2.6955 | xcore.xmp ds at 198.31 ns | xcore.xm2 ds at 180.28 ns | +34.3 |
-| 270 | steady from 180 ns | ss_cold | 1.3721 | 2.6957 | xcore.xmp ds at 198.26 ns | xcore.xm2 ds at 181.05 ns | +34.3 |
-| 315 | steady from 180 ns | ss_cold | 1.3721 | 2.6956 | xcore.xmp ds at 196.57 ns | xcore.xm2 ds at 180.59 ns | +34.3 |
-| 0 | fall from 330 ns | ff_cold | 1.3455 | 2.9436 | xcore.xmp ds at 330.34 ns | xcore.xm2 ds at 330.27 ns | +24.8 |
-| 45 | fall from 330 ns | ff_cold | 1.3453 | 2.9419 | xcore.xmp ds at 330.29 ns | xcore.xm2 ds at 330.22 ns | +24.5 |
-| 90 | fall from 330 ns | ff_cold | 1.3451 | 2.9623 | xcore.xmp ds at 330.24 ns | xcore.xm2 ds at 330.57 ns | +25.4 |
-| 135 | fall from 330 ns | ff_cold | 1.3453 | 2.9853 | xcore.xmp ds at 330.19 ns | xcore.xm2 ds at 330.52 ns | +26.7 |
-| 180 | fall from 330 ns | ff_cold | 1.3452 | 2.9816 | xcore.xmp ds at 330.14 ns | xcore.xm2 ds at 330.47 ns | +26.9 |
-| 225 | fall from 330 ns | ff_cold | 1.3453 | 2.9648 | xcore.xmp ds at 330.08 ns | xcore.xm2 ds at 330.42 ns | +26.6 |
-| 270 | fall from 330 ns | ff_cold | 1.3454 | 2.9480 | xcore.xmp ds at 330.03 ns | xcore.xm2 ds at 330.37 ns | +26.8 |
-| 315 | fall from 330 ns | ff_cold | 1.3445 | 2.9407 | xcore.xmp ds at 330.40 ns | xcore.xm2 ds at 330.32 ns | +26.6 |
-| 0 | fall from 330 ns | ss_cold | 1.3719 | 2.7046 | xcore.xmp ds at 330.40 ns | xcore.xm2 ds at 330.74 ns | +33.4 |
-| 45 | fall from 330 ns | ss_cold | 1.3719 | 2.7086 | xcore.xmp ds at 330.35 ns | xcore.xm2 ds at 330.69 ns | +33.7 |
-| 90 | fall from 330 ns | ss_cold | 1.3719 | 2.7115 | xcore.xmp ds at 330.30 ns | xcore.xm2 ds at 330.64 ns | +34.3 |
-| 135 | fall from 330 ns | ss_cold | 1.3719 | 2.7051 | xcore.xmp ds at 330.25 ns | xcore.xm2 ds at 330.59 ns | +34.7 |
-| 180 | fall from 330 ns | ss_cold | 1.3727 | 2.7008 | xcore.xmp ds at 330.61 ns | xcore.xm2 ds at 330.54 ns | +34.9 |
-| 225 | fall from 330 ns | ss_cold | 1.3726 | 2.6933 | xcore.xmp ds at 330.56 ns | xcore.xm2 ds at 330.49 ns | +34.5 |
-| 270 | fall from 330 ns | ss_cold | 1.3730 | 2.6905 | xcore.xmp ds at 330.50 ns | xcore.xm2 ds at 330.44 ns | +33.5 |
-| 315 | fall from 330 ns | ss_cold | 1.3725 | 2.6885 | xcore.xmp ds at 330.45 ns | xcore.xm2 ds at 330.79 ns | +33.3 |
-| 0 | rise again from 410 ns | ff_cold | 1.3455 | 3.1050 | xcore.xmp ds at 457.28 ns | xcore.xm2 ds at 429.45 ns | +5.5 |
-| 45 | rise again from 410 ns | ff_cold | 1.3455 | 3.1061 | xcore.xmp ds at 449.88 ns | xcore.xm2 ds at 429.40 ns | +6.0 |
-| 90 | rise again from 410 ns | ff_cold | 1.3455 | 3.1072 | xcore.xmp ds at 451.46 ns | xcore.xm2 ds at 429.35 ns | +6.7 |
-| 135 | rise again from 410 ns | ff_cold | 1.3455 | 3.1072 | xcore.xmp ds at 452.23 ns | xcore.xm2 ds at 429.30 ns | +8.2 |
-| 180 | rise again from 410 ns | ff_cold | 1.3455 | 3.1070 | xcore.xmp ds at 452.58 ns | xcore.xm2 ds at 429.25 ns | +4.8 |
-| 225 | rise again from 410 ns | ff_cold | 1.3455 | 3.1061 | xcore.xmp ds at 452.53 ns | xcore.xm2 ds at 429.60 ns | +4.1 |
-| 270 | rise again from 410 ns | ff_cold | 1.3455 | 3.1066 | xcore.xmp ds at 452.07 ns | xcore.xm2 ds at 429.14 ns | +4.9 |
-| 315 | rise again from 410 ns | ff_cold | 1.3455 | 3.1056 | xcore.xmp ds at 457.33 ns | xcore.xm2 ds at 429.09 ns | +5.2 |
-| 0 | rise again from 410 ns | ss_cold | 1.3719 | 2.7907 | xcore.xmp ds at 547.95 ns | xcore.xm2 ds at 461.76 ns | -14.1 |
-| 45 | rise again from 410 ns | ss_cold | 1.3719 | 2.7910 | xcore.xmp ds at 547.90 ns | xcore.xm2 ds at 461.71 ns | -14.3 |
-| 90 | rise again from 410 ns | ss_cold | 1.3719 | 2.7905 | xcore.xmp ds at 547.44 ns | xcore.xm2 ds at 460.84 ns | -14.7 |
-| 135 | rise again from 410 ns | ss_cold | 1.3719 | 2.7901 | xcore.xmp ds at 547.39 ns | xcore.xm2 ds at 461.20 ns | -14.9 |
-| 180 | rise again from 410 ns | ss_cold | 1.3719 | 2.7913 | xcore.xmp ds at 547.34 ns | xcore.xm2 ds at 461.55 ns | -14.6 |
-| 225 | rise again from 410 ns | ss_cold | 1.3719 | 2.7892 | xcore.xmp ds at 547.29 ns | xcore.xm2 ds at 463.54 ns | -14.3 |
-| 270 | rise again from 410 ns | ss_cold | 1.3719 | 2.7910 | xcore.xmp ds at 547.24 ns | xcore.xm2 ds at 461.45 ns | -14.2 |
-| 315 | rise again from 410 ns | ss_cold | 1.3719 | 2.7904 | xcore.xmp ds at 547.18 ns | xcore.xm2 ds at 461.81 ns | -14.0 |
+| 0 | rise from 30 ns | ff_cold | 1.3523 | 2.7428 | xcore.x4 ds at 67.48 ns | xcore.x0 ds at 52.31 ns | -66.8 |
+| 45 | rise from 30 ns | ff_cold | 1.3523 | 2.7421 | xcore.x4 ds at 73.55 ns | xcore.x0 ds at 52.26 ns | -67.6 |
+| 90 | rise from 30 ns | ff_cold | 1.3523 | 2.7411 | xcore.x4 ds at 73.50 ns | xcore.x0 ds at 52.20 ns | -68.5 |
+| 135 | rise from 30 ns | ff_cold | 1.3523 | 2.7413 | xcore.x4 ds at 69.37 ns | xcore.x0 ds at 52.15 ns | -69.1 |
+| 180 | rise from 30 ns | ff_cold | 1.3523 | 2.7434 | xcore.x4 ds at 68.50 ns | xcore.x0 ds at 52.10 ns | -63.7 |
+| 225 | rise from 30 ns | ff_cold | 1.3523 | 2.7416 | xcore.x4 ds at 69.27 ns | xcore.x0 ds at 52.06 ns | -64.2 |
+| 270 | rise from 30 ns | ff_cold | 1.3523 | 2.7431 | xcore.x4 ds at 68.40 ns | xcore.x0 ds at 52.00 ns | -65.1 |
+| 315 | rise from 30 ns | ff_cold | 1.3523 | 2.7419 | xcore.x4 ds at 71.61 ns | xcore.x0 ds at 52.36 ns | -65.9 |
+| 0 | rise from 30 ns | ss_cold | 1.3767 | 2.4854 | xcore.x4 ds at 132.44 ns | xcore.x0 ds at 84.21 ns | -71.8 |
+| 45 | rise from 30 ns | ss_cold | 1.3767 | 2.4860 | xcore.x4 ds at 131.16 ns | xcore.x0 ds at 83.75 ns | -71.7 |
+| 90 | rise from 30 ns | ss_cold | 1.3767 | 2.4861 | xcore.x4 ds at 131.11 ns | xcore.x0 ds at 84.11 ns | -71.6 |
+| 135 | rise from 30 ns | ss_cold | 1.3767 | 2.4860 | xcore.x4 ds at 131.47 ns | xcore.x0 ds at 84.06 ns | -71.4 |
+| 180 | rise from 30 ns | ss_cold | 1.3767 | 2.4863 | xcore.x4 ds at 131.01 ns | xcore.x0 ds at 84.01 ns | -71.6 |
+| 225 | rise from 30 ns | ss_cold | 1.3767 | 2.4847 | xcore.x4 ds at 130.96 ns | xcore.x0 ds at 84.36 ns | -71.5 |
+| 270 | rise from 30 ns | ss_cold | 1.3767 | 2.4849 | xcore.x4 ds at 130.91 ns | xcore.x0 ds at 84.31 ns | -71.6 |
+| 315 | rise from 30 ns | ss_cold | 1.3767 | 2.4853 | xcore.x4 ds at 130.86 ns | xcore.x0 ds at 84.26 ns | -71.6 |
+| 0 | steady from 180 ns | ff_cold | 1.3521 | 2.5626 | xcore.x4 ds at 187.48 ns | xcore.x0 ds at 320.07 ns | +14.1 |
+| 45 | steady from 180 ns | ff_cold | 1.3521 | 2.5626 | xcore.x4 ds at 271.51 ns | xcore.x0 ds at 223.69 ns | +14.1 |
+| 90 | steady from 180 ns | ff_cold | 1.3521 | 2.5625 | xcore.x4 ds at 222.89 ns | xcore.x0 ds at 320.79 ns | +14.1 |
+| 135 | steady from 180 ns | ff_cold | 1.3521 | 2.5626 | xcore.x4 ds at 269.37 ns | xcore.x0 ds at 281.96 ns | +14.1 |
+| 180 | steady from 180 ns | ff_cold | 1.3521 | 2.5626 | xcore.x4 ds at 252.18 ns | xcore.x0 ds at 271.70 ns | +14.1 |
+| 225 | steady from 180 ns | ff_cold | 1.3521 | 2.5626 | xcore.x4 ds at 304.78 ns | xcore.x0 ds at 316.96 ns | +14.1 |
+| 270 | steady from 180 ns | ff_cold | 1.3521 | 2.5626 | xcore.x4 ds at 246.77 ns | xcore.x0 ds at 259.77 ns | +14.1 |
+| 315 | steady from 180 ns | ff_cold | 1.3521 | 2.5626 | xcore.x4 ds at 301.41 ns | xcore.x0 ds at 254.00 ns | +14.1 |
+| 0 | steady from 180 ns | ss_cold | 1.3767 | 2.3578 | xcore.x4 ds at 321.42 ns | xcore.x0 ds at 190.75 ns | +26.9 |
+| 45 | steady from 180 ns | ss_cold | 1.3767 | 2.3577 | xcore.x4 ds at 202.59 ns | xcore.x0 ds at 190.29 ns | +26.9 |
+| 90 | steady from 180 ns | ss_cold | 1.3767 | 2.3576 | xcore.x4 ds at 189.89 ns | xcore.x0 ds at 190.24 ns | +26.9 |
+| 135 | steady from 180 ns | ss_cold | 1.3767 | 2.3589 | xcore.x4 ds at 180.04 ns | xcore.x0 ds at 180.80 ns | +26.9 |
+| 180 | steady from 180 ns | ss_cold | 1.3767 | 2.3577 | xcore.x4 ds at 300.81 ns | xcore.x0 ds at 190.95 ns | +26.9 |
+| 225 | steady from 180 ns | ss_cold | 1.3767 | 2.3588 | xcore.x4 ds at 199.94 ns | xcore.x0 ds at 180.29 ns | +26.9 |
+| 270 | steady from 180 ns | ss_cold | 1.3767 | 2.3578 | xcore.x4 ds at 204.38 ns | xcore.x0 ds at 190.04 ns | +26.9 |
+| 315 | steady from 180 ns | ss_cold | 1.3767 | 2.3577 | xcore.x4 ds at 315.76 ns | xcore.x0 ds at 185.09 ns | +26.9 |
+| 0 | fall from 330 ns | ff_cold | 1.3523 | 2.8376 | xcore.x4 ds at 330.34 ns | xbias.xmnh ds at 330.19 ns | +12.5 |
+| 45 | fall from 330 ns | ff_cold | 1.3521 | 2.8416 | xcore.x4 ds at 330.29 ns | xbias.xmnh ds at 330.19 ns | +12.1 |
+| 90 | fall from 330 ns | ff_cold | 1.3516 | 2.8405 | xcore.x4 ds at 330.24 ns | xbias.xmnh ds at 330.19 ns | +12.9 |
+| 135 | fall from 330 ns | ff_cold | 1.3519 | 2.8377 | xcore.x4 ds at 330.19 ns | xbias.xmnh ds at 330.19 ns | +14.2 |
+| 180 | fall from 330 ns | ff_cold | 1.3520 | 2.8355 | xcore.x4 ds at 330.14 ns | xbias.xmnh ds at 330.19 ns | +14.6 |
+| 225 | fall from 330 ns | ff_cold | 1.3519 | 2.8350 | xcore.x4 ds at 330.08 ns | xbias.xmnh ds at 330.19 ns | +14.1 |
+| 270 | fall from 330 ns | ff_cold | 1.3520 | 2.8355 | xcore.x4 ds at 330.03 ns | xbias.xmnh ds at 330.19 ns | +14.2 |
+| 315 | fall from 330 ns | ff_cold | 1.3515 | 2.8354 | xcore.x4 ds at 330.40 ns | xbias.xmnh ds at 330.19 ns | +14.2 |
+| 0 | fall from 330 ns | ss_cold | 1.3769 | 2.3686 | xcore.x4 ds at 330.40 ns | xcore.x0 ds at 330.74 ns | +25.9 |
+| 45 | fall from 330 ns | ss_cold | 1.3767 | 2.3740 | xcore.x4 ds at 330.35 ns | xcore.x0 ds at 330.70 ns | +26.1 |
+| 90 | fall from 330 ns | ss_cold | 1.3767 | 2.3746 | xcore.x4 ds at 330.30 ns | xcore.x0 ds at 330.65 ns | +26.7 |
+| 135 | fall from 330 ns | ss_cold | 1.3788 | 2.3685 | xcore.x4 ds at 330.67 ns | xcore.x0 ds at 330.60 ns | +27.3 |
+| 180 | fall from 330 ns | ss_cold | 1.3790 | 2.3584 | xcore.x4 ds at 330.61 ns | xcore.x0 ds at 330.55 ns | +27.5 |
+| 225 | fall from 330 ns | ss_cold | 1.3783 | 2.3566 | xcore.x4 ds at 330.56 ns | xcore.x0 ds at 330.49 ns | +27.1 |
+| 270 | fall from 330 ns | ss_cold | 1.3779 | 2.3527 | xcore.x4 ds at 330.50 ns | xcore.x0 ds at 330.44 ns | +26.3 |
+| 315 | fall from 330 ns | ss_cold | 1.3772 | 2.3605 | xcore.x4 ds at 330.45 ns | xcore.x0 ds at 330.79 ns | +25.9 |
+| 0 | rise again from 410 ns | ff_cold | 1.3523 | 2.7446 | xcore.x4 ds at 447.07 ns | xcore.x0 ds at 429.05 ns | +1.7 |
+| 45 | rise again from 410 ns | ff_cold | 1.3523 | 2.7476 | xcore.x4 ds at 445.39 ns | xcore.x0 ds at 428.99 ns | +2.0 |
+| 90 | rise again from 410 ns | ff_cold | 1.3523 | 2.7474 | xcore.x4 ds at 445.75 ns | xcore.x0 ds at 428.94 ns | +2.5 |
+| 135 | rise again from 410 ns | ff_cold | 1.3523 | 2.7484 | xcore.x4 ds at 444.88 ns | xcore.x0 ds at 428.89 ns | +3.5 |
+| 180 | rise again from 410 ns | ff_cold | 1.3522 | 2.7445 | xcore.x4 ds at 444.42 ns | xcore.x0 ds at 429.25 ns | +0.5 |
+| 225 | rise again from 410 ns | ff_cold | 1.3523 | 2.7472 | xcore.x4 ds at 447.23 ns | xcore.x0 ds at 429.20 ns | -0.4 |
+| 270 | rise again from 410 ns | ff_cold | 1.3523 | 2.7450 | xcore.x4 ds at 444.32 ns | xcore.x0 ds at 429.15 ns | +0.8 |
+| 315 | rise again from 410 ns | ff_cold | 1.3523 | 2.7458 | xcore.x4 ds at 445.90 ns | xcore.x0 ds at 429.09 ns | +1.4 |
+| 0 | rise again from 410 ns | ss_cold | 1.3767 | 2.4837 | xcore.x4 ds at 512.85 ns | xcore.x0 ds at 460.54 ns | -17.3 |
+| 45 | rise again from 410 ns | ss_cold | 1.3767 | 2.4850 | xcore.x4 ds at 513.21 ns | xcore.x0 ds at 460.08 ns | -17.3 |
+| 90 | rise again from 410 ns | ss_cold | 1.3767 | 2.4848 | xcore.x4 ds at 513.15 ns | xcore.x0 ds at 460.03 ns | -17.5 |
+| 135 | rise again from 410 ns | ss_cold | 1.3767 | 2.4844 | xcore.x4 ds at 513.10 ns | xcore.x0 ds at 460.39 ns | -17.0 |
+| 180 | rise again from 410 ns | ss_cold | 1.3767 | 2.4850 | xcore.x4 ds at 513.05 ns | xcore.x0 ds at 459.93 ns | -16.7 |
+| 225 | rise again from 410 ns | ss_cold | 1.3767 | 2.4846 | xcore.x4 ds at 513.00 ns | xcore.x0 ds at 460.28 ns | -16.9 |
+| 270 | rise again from 410 ns | ss_cold | 1.3767 | 2.4848 | xcore.x4 ds at 515.81 ns | xcore.x0 ds at 460.23 ns | -17.2 |
+| 315 | rise again from 410 ns | ss_cold | 1.3767 | 2.4842 | xcore.x4 ds at 512.90 ns | xcore.x0 ds at 459.77 ns | -17.3 |
 
 Results:
 
-- The lv maximum is the steady state of pa_core's last inverter (XMP, drain to source), 1.3730 V at ss_cold and 1.3456 V at ff_cold, and no edge raises it at any phase.
-- X goes below VSS at the first rise, when Cb starts empty, by 65 to 70 mV at both corners. With Cb charged, the second rise takes X to 15 mV below VSS at ss_cold and keeps it above VSS at ff_cold. M1's gate to X peaks at 1.3327 V at ss_cold and 1.3256 V at ff_cold (the bench's gate_to_x_peak_v).
-- The hv maximum is M2's drain to source during turn-on, 3.1072 V at ff_cold at the second rise against 3.1012 V at the first, so a charged Cb is the harder case for M2. The phase moves it by less than 3 mV at a rise and by 45 mV at the fall, whose peak stays below the turn-on peak. The enable bench runs at 90 deg, the worst phase of the second rise at ff_cold.
-- Turn-on takes 50.4 to 50.8 ns at ss_cold and 20.9 to 21.2 ns at ff_cold at 1.3 V.
+- The lv maximum is pa_core's last inverter PMOS, drain to source. It is 1.3767 V in the steady state at ss_cold and reaches 1.3790 V at the fall at 180 deg, 21 mV under the limit, and 1.3523 V at ff_cold at every edge.
+- X goes below VSS at the first rise, when Cb starts empty, by 64 to 72 mV at both corners. With Cb charged, the second rise takes X to 17 mV below VSS at ss_cold and keeps it within 1 mV of VSS at ff_cold. M1's gate to X peaks at 1.3297 V at ss_cold and 1.3229 V at ff_cold (the bench's gate_to_x_peak_v, over the whole run).
+- The hv maximum is the bias cell's MNH at the fall at ff_cold, 2.8416 V at 45 deg. M2's drain to source peaks at turn-on, 2.7484 V at ff_cold at the second rise against 2.7434 V at the first, so a charged Cb is the harder case for M2 by 5 mV.
+- Turn-on takes 50.0 to 50.4 ns at ss_cold and 20.8 to 21.2 ns at ff_cold at 1.3 V. At a rise the phase moves no stress figure by more than 4 mV.
+- The enable bench runs at 180 deg, the phase of the largest lv figure.
 
 Earlier runs, on the tree of commit 9bbd8a2 with pa_core's schematic and the first tank (Lx 1.31 nH, Cb 15 pF), also swept ff_hot at 1.3 V (`python3 -m belpae.phases --corner ff_hot --out build/phases_ff_hot`, 13 minutes), because X fell lowest there. Over the eight phases:
 

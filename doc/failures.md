@@ -60,3 +60,7 @@ Cause: at tt the switch path takes 7.3 mW, Ldc 5.7 mW, Ls 1.8 mW, Lx 0.8 mW and 
 The first extraction of pa_core put 0.59 pF between D and X, mostly from the D and X stripes that alternated over M2 on the same metals. With Lx = 1.31 nH and Cb = 15 pF, X is parallel-resonant near the carrier, and this coupling lifted X's peak from 0.95 V on the schematic to 1.33 V at tt and 1.49 V at ff_cold (pa bench with pa_core extracted, bd272c8), above the 1.4 V that M1 may carry.
 
 Fix, in two steps. First, Lx = 1.7 nH with Cb = 25 pF cancels 2.8 of X's 4.1 pF, so X is no longer resonant at the carrier. X then peaked at 1.19 V at tt and 1.33 V at ff_cold, and drain efficiency rose to 52.9 % and 54.5 % (pa bench, e3ff351). Second, the layout script keeps D and X apart: M2's contacts cover 40 % of each finger, the D and X stripes over M2 stand 1.0 um apart in Metal2 and 2.0 um apart above, and D's TopMetal2 stops short of X's TopMetal1. The coupling falls to 0.19 pF at 0.142 ohm of switch-path metal, and X peaks at 1.03 V at tt and 1.13 V at ff_cold, with 53.4 % drain efficiency at tt (pa bench, 974c20c). Lx of 1.5 and 2.0 nH gave the same drain efficiency within 0.2 points at tt, ss_hot and ff_cold on that core, so Lx stays at 1.7 nH for the lower X. D stands at 0.67 V when M1's gate crosses half the supply at tt, against the aim of 0.5 V. The contacts at 40 % add diffusion resistance in M2 that neither the extraction nor the script's strap figure holds, which we estimate at 1 % of M2's resistance and have not simulated.
+
+## Phase sweep on the schematic core
+
+The first `make phases` run after pa_core was drawn (tree of f6c6e50) reported M2 at 3.10 V drain to source at ff_cold, while the enable bench of the CI run of 12878af gave 2.75 V for the same device. Cause: belpae.phases built its run folders from the schematic netlists of signoff/belpae.toml and left out the extracted netlist of pa_core, so that sweep simulated the schematic core without its wire capacitance. Fix: it now takes a cell's extracted netlist wherever the configuration names one, as sign-off does, and the sweep was run again on the drawn core.
