@@ -32,7 +32,7 @@ RFIN --Cc--[rf_input]--[drv_taper]--[ pa_core ]          Ldc
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 12878af with an empty HOME, 8.0 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only and with its parallel fingers merged, in every bench, and the other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 255125e with an empty HOME, 7.3 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only and with its parallel fingers merged, in every bench, and the other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -40,14 +40,14 @@ Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of c
 | pout | at least 8 dBm | 9.8248 dBm | ss_hot | 9.8248 to 13.032 dBm | met, extracted core |
 | drain_efficiency | at least 40 % | 47.465 % | ss_hot | 47.465 to 55.75 % | met, extracted core |
 | pae | at least 25 % | 33.593 % | ss_hot | 33.593 to 42.592 % | met, extracted core |
-| stress_lv | at most 1.4 V | 1.3769 V | ss_cold vdd=1.3 | 1.345 to 1.3769 V | met, extracted core |
-| stress_hv | at most 3.6 V | 2.8895 V | ff_hot vdd=1.3 | 2.331 to 2.8895 V | met, extracted core |
+| stress_lv | at most 1.4 V | 1.379 V | ss_cold vdd=1.3 | 1.3447 to 1.379 V | met, extracted core |
+| stress_hv | at most 3.6 V | 2.8874 V | ff_hot vdd=1.3 | 2.329 to 2.8874 V | met, extracted core |
 | band_flatness | at most 1 dB | 0.1245 dB | tt | 0.1245 dB | met, extracted core |
 | off_current | at most 2 uA | 0.60772 uA | ff_cold temp=85 | 0.011461 to 0.60772 uA | met, extracted core |
 | power_typ | at most 45 mW | 35.694 mW | tt | 35.694 mW | met, extracted core |
 | pae_typ | at least 40 % | 39.930 % | tt | 39.930 % | missed, extracted core (stretch) |
 | h2_typ | at most -30 dBc | -32.602 dBc | tt | -32.602 dBc | met, extracted core (stretch) |
-| startup | at most 1000 ns | 86.489 ns | ss_hot | 21.018 to 86.489 ns | met, extracted core |
+| startup | at most 1000 ns | 86.688 ns | ss_hot | 20.824 to 86.688 ns | met, extracted core |
 | stability | at least 60 deg | 72.14 deg | ss_cold | 72.14 to 81.46 deg | met (rf_input and the taper alone, schematic) |
 | pout_mismatch | at least 10 dBm | 11.784 dBm | tt sample 1 | 11.784 to 11.867 dBm | met, extracted core |
 | model_agreement | at most 0.5 dB |  |  |  | not measured, the model is not built |
