@@ -65,11 +65,11 @@ def merge(lines):
     return merged, sum(count for _, count in groups.values()), len(groups)
 
 
-def main():
+def main(arguments=None):
     parser = argparse.ArgumentParser(description="Merge identical parallel fingers of an extracted netlist")
     parser.add_argument("netlist")
     parser.add_argument("out")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(arguments)
     try:
         with open(arguments.netlist) as source:
             lines = source.readlines()

@@ -1,5 +1,7 @@
 pa_core switch and capacitances
 .param vg2=1.25
+* drawn well, as make layout prints it
+.param well_l=47.31u well_w=54.09u
 .option method=gear reltol=1e-4
 
 * switch closed: Ron of M1 plus M2
@@ -17,10 +19,10 @@ vdx d_x 0 dc 3
 vxx xx 0 dc 1.0 ac 1
 
 * M2's isolated well, as at the top level
-xwell_on x_on niso 0 isolbox l=47.31u w=54.09u
-xwell_d0 x_d0 niso 0 isolbox l=47.31u w=54.09u
-xwell_d3 x_d3 niso 0 isolbox l=47.31u w=54.09u
-xwell_x xx niso 0 isolbox l=47.31u w=54.09u
+xwell_on x_on niso 0 isolbox l={well_l} w={well_w}
+xwell_d0 x_d0 niso 0 isolbox l={well_l} w={well_w}
+xwell_d3 x_d3 niso 0 isolbox l={well_l} w={well_w}
+xwell_x xx niso 0 isolbox l={well_l} w={well_w}
 
 vvddd vddd 0 {vdd}
 vvg2 vg2 0 {vg2}
