@@ -32,7 +32,7 @@ RFIN --Cc--[rf_input]--[drv_taper]--[ pa_core ]          Ldc
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 255125e with an empty HOME, 7.3 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only and with its parallel fingers merged, in every bench, and the other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 317d43d with an empty HOME, 6.4 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only and with its parallel fingers merged, in every bench, and the other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|

@@ -15,13 +15,13 @@ Attempts, each a run of the first cut's netlist recorded in the review of the fi
 3. VG2 at 1.6 V and at 1.15 V instead of 1.3 V. Drain efficiency is 37.7 % and 42.7 %, against 44.3 %.
 4. Ideal 10 ps gate edges in place of the driver. Drain efficiency is 43 to 44 %.
 
-Fix: a series Lx and Cb from X to VSS (the x_tank cell) tunes out most of X's capacitance at the carrier, as in the tuned-out inductor of the reference design (RF CMOS Class-E Power Amplifier Design, Chapter 2.1.3), and Cp falls to 0.05 pF. With pa_core extracted, Lx = 1.7 nH and Cb = 25 pF, the CI run of 255125e gives 47.5 % at ss_hot and 53.4 % at tt, and the row is met at every corner.
+Fix: a series Lx and Cb from X to VSS (the x_tank cell) tunes out most of X's capacitance at the carrier, as in the tuned-out inductor of the reference design (RF CMOS Class-E Power Amplifier Design, Chapter 2.1.3), and Cp falls to 0.05 pF. With pa_core extracted, Lx = 1.7 nH and Cb = 25 pF, the CI run of 317d43d gives 47.5 % at ss_hot and 53.4 % at tt, and the row is met at every corner.
 
 ## PAE of 30 % at typical
 
 The stretch row pae_typ asks 40 %. The first cut gives 30.0 % at tt, and VDDD delivers 9.39 mW (pa bench, schematic, CI run of 686697c). The split of that power comes from the review of the first cut. With M1's gate driven by an ideal source VDDD falls to 2.6 mA, so the last inverter and M1's gate take about 6.3 mW and the taper most of the rest, much of it crowbar current while its early stages follow the slow sine. The drain efficiency of the previous entry costs the rest.
 
-Fix: a lean taper with stage ratios near 3 to 4 (8, 19, 72 and 190 um of gate into M1's 640 um) and a last inverter of 100 and 90 um cut VDDD from 7.7 to 5.3 mA at tt on the schematic, and the tank at X raised the drain efficiency. PAE reached 39.93 % at tt with pa_core extracted (CI run of 255125e). The next entry tells why the rest is out of reach. The row is a stretch row and gates nothing.
+Fix: a lean taper with stage ratios near 3 to 4 (8, 19, 72 and 190 um of gate into M1's 640 um) and a last inverter of 100 and 90 um cut VDDD from 7.7 to 5.3 mA at tt on the schematic, and the tank at X raised the drain efficiency. PAE reached 39.93 % at tt with pa_core extracted (CI run of 317d43d). The next entry tells why the rest is out of reach. The row is a stretch row and gates nothing.
 
 ## VDDD above its booking of 5 mA
 
@@ -53,7 +53,7 @@ The revision aims at 53 % at tt. With the tank (Lx 1.31 nH, Cb 15 pF) and Cp at 
 3. VG2 forced to 1.3, 1.5 and 1.7 V, with M2 at 1680 and 2240 um: 1.3 V is best.
 4. Ldc up to 4.5 nH and Ls down to 2.1 nH: at best 50.3 %.
 
-Cause: at tt the switch path takes 7.3 mW, Ldc 5.7 mW, Ls 1.8 mW, Lx 0.8 mW and the trap 0.3 mW of the 31.6 mW from VDDPA. Of Ldc's loss, 3.7 mW is the DC current in the series resistance of the Q = 10 model, which is z/Q or 13 % of the supply power whatever the design power. The aim is not a gate. With pa_core drawn, D and X kept apart on its metals and the tank retuned (next entry), the CI run of 255125e gives 53.4 % at tt.
+Cause: at tt the switch path takes 7.3 mW, Ldc 5.7 mW, Ls 1.8 mW, Lx 0.8 mW and the trap 0.3 mW of the 31.6 mW from VDDPA. Of Ldc's loss, 3.7 mW is the DC current in the series resistance of the Q = 10 model, which is z/Q or 13 % of the supply power whatever the design power. The aim is not a gate. With pa_core drawn, D and X kept apart on its metals and the tank retuned (next entry), the CI run of 317d43d gives 53.4 % at tt.
 
 ## X above 1.4 V on the first extracted core
 
