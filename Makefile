@@ -13,7 +13,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # subcircuit parameters
 PARAMS_ind_q10 := l=1n
 
-.PHONY: all netlists pa core phases crossings test unit signoff clean layout layout-png extract
+.PHONY: all netlists pa core phases crossings amam test unit signoff clean layout layout-png extract
 
 all: netlists pa
 
@@ -57,6 +57,10 @@ phases: netlists extract
 # the short benches in four cases that the corners don't hold; not part of CI
 crossings: netlists extract
 	python3 -m belpae.crossings --jobs 2 --out build/crossings --table build/crossings/table.md
+
+# Pout, DE and PAE against VDDPA at tt, VDDD at 1.2 V; not part of CI
+amam: netlists extract
+	python3 -m belpae.amam --jobs 2 --out build/amam
 
 test: unit signoff
 
