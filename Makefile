@@ -13,7 +13,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # subcircuit parameters
 PARAMS_ind_q10 := l=1n
 
-.PHONY: all netlists pa core phases crossings amam test unit signoff clean layout layout-png extract
+.PHONY: all netlists pa core phases crossings amam plots test unit signoff clean layout layout-png extract
 
 all: netlists pa
 
@@ -61,6 +61,10 @@ crossings: netlists extract
 # Pout, DE and PAE against VDDPA at tt, VDDD at 1.2 V; not part of CI
 amam: netlists extract
 	python3 -m belpae.amam --jobs 2 --out build/amam
+
+# drain and X waveforms, the supply sweep beside the model's and the band at tt, into doc/; not part of CI
+plots: netlists extract amam
+	python3 doc/plots.py $(PLOTS_OPTIONS)
 
 test: unit signoff
 

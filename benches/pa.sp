@@ -18,7 +18,7 @@ ven en 0 {vdd}
 .save i(l.xdut.xmatch.xldc.l1) i(l.xdut.xmatch.xls.l1) i(l.xdut.xtank.xlx.l1)
 .control
 tran 2p 60n 0 4p
-write pa.raw v(rfout) i(vpa) i(vdd) i(vbat) v(vddpa) v(vddd) v(vbat)
+write pa.raw v(rfout) i(vpa) i(vdd) i(vbat) v(vddpa) v(vddd) v(vbat) v(xdut.d) v(xdut.x)
 
 * last 24 whole cycles
 let start = 60e-9 - 24 / 2.45e9

@@ -65,6 +65,6 @@ make          # netlists from the schematics, then the pa bench at typical
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws pa_core in Magic and prints the switch path's metal resistance, failing at 0.15 ohm. `make extract` extracts it and merges its parallel fingers, since Magic writes each of its 614 fingers as a device and a transient then runs fifteen times slower. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) at ss_cold, and `make pa CORNER=ss_hot` runs the pa bench at another corner. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam` (Pout, DE and PAE at tt against VDDPA from 1.1 to 1.3 V, with the slope of Pout and its largest deviation from a straight line) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout.
+`make layout` draws pa_core in Magic and prints the switch path's metal resistance, failing at 0.15 ohm. `make extract` extracts it and merges its parallel fingers, since Magic writes each of its 614 fingers as a device and a transient then runs fifteen times slower. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) at ss_cold, and `make pa CORNER=ss_hot` runs the pa bench at another corner. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam` (Pout, DE and PAE at tt against VDDPA from 1.1 to 1.3 V, with the slope of Pout and its largest deviation from a straight line) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout. `make plots` runs the pa and band benches at tt and `make amam`, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve, which it needs from the model bench; `make plots PLOTS_OPTIONS=--no-model` draws it without). It needs matplotlib, which requirements.txt leaves out since CI draws nothing.
 
 The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice, Magic, netgen, KLayout and `signoff`, the sign-off command of these machines, and Python 3 with numpy and pytest (requirements.txt). `signoff` judges every row of signoff/belpae.toml, which includes the specification's limits in signoff/belpae.limits.toml, and the drawn pa_core in signoff/core.toml (drc, lvs, pex and its Ron). Only its last line SIGNOFF PASS is signed off. While rows stand in signoff/pending, its verdict is SIGNOFF OPEN.
