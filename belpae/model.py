@@ -1,0 +1,737 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from belpae import raw, rf
+from belpae.amam import AmamError, line_fit
+
+FREQUENCY = 2.45e9
+LOAD = 50.0
+SUPPLIES = (1.10, 1.15, 1.20, 1.25, 1.30)
+DRAIN_GRID = tuple(round(0.2 * k, 2) for k in range(19))
+STEPS = 1000
+
+
+class ModelError(ValueError):
+    pass
+
+
+# NETWORK
+
+@dataclass
+class Network:
+    vdd: float
+    frequency: float
+    ldc: float
+    rdc: float
+    drain_voltage: tuple       # grid of D's capacitance table
+    drain_capacitance: tuple   # D to ground, Cp included
+    cdx: float                 # D to X
+    cx: float                  # X to ground
+    r1: float                  # M1 closed
+    r2: float                  # M2 closed
+    ls: float
+    rs: float
+    cs: float
+    lt: float = 0.0            # trap, none when zero
+    rt: float = 0.0
+    ct: float = 1.0
+    lx: float = 0.0            # tank at X, none when zero
+    rx: float = 0.0
+    cb: float = 1.0
+    load: float = LOAD
+    duty: float = 0.5          # M1 closed from 0 to duty, when no gate is given
+    gate: tuple = ()           # M1's gate at even steps over one period
+    gate_grid: tuple = ()      # M1's conductance and saturation current against its gate
+    m1_conductance: tuple = ()
+    m1_saturation: tuple = ()
+    m2_voltage: tuple = ()     # M2's source voltage, grid of its tables
+    m2_conductance: tuple = ()
+    m2_saturation: tuple = ()
+
+
+@dataclass
+class SteadyState:
+    network: Network
+    time: np.ndarray
+    states: np.ndarray         # one row a state variable, one column a step of the cycle
+    output: np.ndarray
+    pout: float
+    pdc: float
+    h2_dbc: float
+
+    @property
+    def pout_dbm(self):
+        return 10 * math.log10(self.pout / 1e-3)
+
+    @property
+    def efficiency(self):
+        return self.pout / self.pdc
+
+    @property
+    def drain(self):
+        return self.states[1]
+
+    @property
+    def x(self):
+        return self.states[2]
+
+
+
+
+def gate_at(network, time):
+    """M1's gate, with D and X still, at a time."""
+    phase = (time * network.frequency) % 1.0
+    grid = np.arange(len(network.gate)) / len(network.gate)
+    return np.interp(phase, grid, network.gate, period=1.0)
+
+
+def m1_drive(network, time):
+    """M1's conductance and saturation current: from its gate where given, else an ideal switch."""
+    n = network
+    if n.gate:
+        gate = gate_at(n, time)
+        return np.interp(gate, n.gate_grid, n.m1_conductance), np.interp(gate, n.gate_grid, n.m1_saturation)
+    phase = (time * n.frequency) % 1.0
+    return (1 / n.r1 if phase < n.duty else 0.0), math.inf
+
+
+def saturating(conductance, saturation, voltage):
+    """I / V of a switch that carries I = Isat tanh(g V / Isat)."""
+    ratio = conductance * voltage / saturation
+    small = np.abs(ratio) < 1e-6
+    return conductance * np.where(small, 1.0, np.tanh(ratio) / np.where(small, 1.0, ratio))
+
+
+FEED, DRAIN, X, ARM, SERIES, TRAP, TRAP_CAP, TANK, TANK_CAP = range(9)
+SIZE = 9
+
+
+def fixed_part(network):
+    """Matrix and forcing of the inductor branches, which hold whatever the switches do."""
+    n = network
+    a = np.zeros((SIZE, SIZE))
+    b = np.zeros(SIZE)
+
+    # feed inductor
+    a[FEED, FEED] = -n.rdc / n.ldc
+    a[FEED, DRAIN] = -1 / n.ldc
+    b[FEED] = n.vdd / n.ldc
+
+    # series arm into the load, whose voltage is load * (arm - trap)
+    a[ARM, DRAIN] = 1 / n.ls
+    a[ARM, SERIES] = -1 / n.ls
+    a[ARM, ARM] = -(n.rs + n.load) / n.ls
+    a[ARM, TRAP] = n.load / n.ls
+    a[SERIES, ARM] = 1 / n.cs
+
+    # second-harmonic trap
+    if n.lt > 0:
+        a[TRAP, ARM] = n.load / n.lt
+        a[TRAP, TRAP] = -(n.rt + n.load) / n.lt
+        a[TRAP, TRAP_CAP] = -1 / n.lt
+        a[TRAP_CAP, TRAP] = 1 / n.ct
+
+    # tank at X
+    if n.lx > 0:
+        a[TANK, X] = 1 / n.lx
+        a[TANK, TANK] = -n.rx / n.lx
+        a[TANK, TANK_CAP] = -1 / n.lx
+        a[TANK_CAP, TANK] = 1 / n.cb
+    return a, b
+
+
+def system(network, fixed, time, state):
+    """dy/dt = A y + b, with the switches and D's capacitance taken at the state given.
+
+    One column of state a run; A has one matrix a run.
+    """
+    n = network
+    drain, x = state[DRAIN], state[X]
+
+    # switches
+    conductance, saturation = m1_drive(n, time)
+    g1 = saturating(conductance, saturation, x)
+    if n.m2_voltage:
+        source = np.minimum(drain, x)
+        g2 = saturating(np.interp(source, n.m2_voltage, n.m2_conductance),
+                        np.interp(source, n.m2_voltage, n.m2_saturation), drain - x)
+    else:
+        g2 = np.full_like(drain, 1 / n.r2)
+
+    # inverse of the capacitance matrix of D and X
+    cd = np.interp(drain, n.drain_voltage, n.drain_capacitance)
+    determinant = (cd + n.cdx) * (n.cx + n.cdx) - n.cdx**2
+    coupling = np.full_like(cd, n.cdx)
+    inverse = np.array([[np.full_like(cd, n.cx + n.cdx), coupling], [coupling, cd + n.cdx]]) / determinant
+
+    # currents into D and X, and what they do to both voltages
+    a = np.repeat(fixed[0][None], state.shape[1], axis=0)
+    for row, node in ((0, DRAIN), (1, X)):
+        into_drain, into_x = inverse[row]
+        a[:, node, FEED] = into_drain
+        a[:, node, ARM] = -into_drain
+        a[:, node, DRAIN] = g2 * (into_x - into_drain)
+        a[:, node, X] = g2 * (into_drain - into_x) - g1 * into_x
+        a[:, node, TANK] = -into_x
+    return a, fixed[1]
+
+
+# PERIODIC STEADY STATE
+
+def cycle(function, period, state, steps=STEPS):
+    """One period from state, by the trapezoidal rule on dy/dt = A y + b with A taken at mid-step.
+
+    function(time, state) gives A and b; the columns of state are separate runs. The rule is
+    A-stable, so a closed switch's fast node needs no shorter step.
+    """
+    step = period / steps
+    size, runs = state.shape
+    identity = np.eye(size)
+    record = np.empty((steps + 1, size, runs))
+    record[0] = state
+    for k in range(steps):
+        a, b = function((k + 0.5) * step, state)
+        a = np.broadcast_to(a, (runs, size, size))
+        slope = np.einsum("rij,jr->ri", a, state) + b
+        change = np.linalg.solve(identity - step / 2 * a, step * slope[..., None])[..., 0]
+        state = state + change.T
+        record[k + 1] = state
+    return record
+
+
+def periodic_state(function, period, state, scale, steps=STEPS, warmup=10, iterations=12, tolerance=1e-7):
+    """Initial state of the periodic solution, by Newton's method on the map of one period.
+
+    scale holds each state variable's size, which sets its finite-difference step and its
+    share of the convergence test; a zero scale marks a variable that the network leaves out.
+    """
+    state = np.asarray(state, float)
+    scale = np.asarray(scale, float)
+    active = np.flatnonzero(scale)
+    for _ in range(warmup):
+        state = cycle(function, period, state[:, None], steps)[-1, :, 0]
+    for _ in range(iterations):
+        delta = 1e-6 * scale
+        starts = np.column_stack([state] + [state + delta[k] * np.eye(state.size)[k] for k in active])
+        ends = cycle(function, period, starts, steps)[-1]
+        if not np.all(np.isfinite(ends)):
+            raise ModelError("the network's cycle diverged")
+        residual = (ends[:, 0] - state)[active]
+        if np.max(np.abs(residual) / scale[active]) < tolerance:
+            return state
+        jacobian = (ends[active, 1:] - ends[active, :1]) / delta[active]
+        state[active] -= np.linalg.solve(jacobian - np.eye(active.size), residual)
+    raise ModelError(f"no periodic steady state within {iterations} Newton steps")
+
+
+def solve(network, steps=STEPS):
+    n = network
+    if min(n.r1, n.r2, n.ldc, n.ls, n.cs, n.cx, min(n.drain_capacitance)) <= 0:
+        raise ModelError("every switch resistance, inductance and capacitance of the network must be positive")
+    period = 1 / n.frequency
+    fixed = fixed_part(n)
+    function = lambda time, state: system(n, fixed, time, state)
+    start = np.array([0, n.vdd, 0, 0, n.vdd, 0, 0, 0, 0], float)
+    current = n.vdd / n.load
+    trap, tank = float(n.lt > 0), float(n.lx > 0)
+    scale = np.array([current, n.vdd, n.vdd, current, n.vdd, trap * current, trap * n.vdd, tank * current,
+                      tank * n.vdd])
+    state = periodic_state(function, period, start, scale, steps)
+    states = cycle(function, period, state[:, None], steps)[:-1, :, 0].T
+    time = np.arange(steps) * period / steps
+
+    # fundamental and second harmonic at the load
+    output = n.load * (states[3] - states[5])
+    spectrum = np.fft.rfft(output) / steps * 2
+    pout = abs(spectrum[1]) ** 2 / (2 * n.load)
+    pdc = n.vdd * np.mean(states[0])
+    h2 = 20 * math.log10(abs(spectrum[2]) / abs(spectrum[1]))
+    return SteadyState(n, time, states, output, pout, pdc, h2)
+
+
+def am_am(network, supplies=SUPPLIES, steps=STEPS):
+    """Steady states at each drain supply, the straight line through Pout in dBm, and the worst miss of that line."""
+    results = [solve(replace(network, vdd=vdd), steps) for vdd in supplies]
+    slope, deviation = line_fit(supplies, [result.pout_dbm for result in results])
+    return results, slope, deviation
+
+
+# NETLISTS
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ModelError(f"{text!r} is not a number")
+    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
+
+
+def subcircuit(netlist, name):
+    """Cards of one .subckt, continuation lines joined, as (port list, list of word lists)."""
+    netlist = re.sub(r"\n\+", " ", netlist)
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", netlist)
+    if not found:
+        raise ModelError(f"no subcircuit {name} in the netlist")
+    cards = [line.split() for line in found[2].split("\n") if line.strip() and line.strip()[0] not in "*."]
+    return found[1].split(), cards
+
+
+def instance(cards, name, nodes, model):
+    """Parameters of one instance, after checking its nodes and its model."""
+    matches = [card for card in cards if card[0].upper() == name.upper()]
+    if len(matches) != 1:
+        raise ModelError(f"expected one instance {name}, found {len(matches)}")
+    card = matches[0]
+    if [node.upper() for node in card[1:1 + len(nodes)]] != [node.upper() for node in nodes] \
+            or card[1 + len(nodes)] != model:
+        raise ModelError(f"{name} is {' '.join(card[1:2 + len(nodes)])}, expected {' '.join(nodes)} {model}")
+    parameters = dict(word.split("=", 1) for word in card[2 + len(nodes):] if "=" in word)
+    return {key.lower(): value for key, value in parameters.items()}
+
+
+def inductor_resistance(netlist):
+    """Series resistance of ind_q10 as a function of its inductance, from the cell's own expression."""
+    _, cards = subcircuit(netlist, "ind_q10")
+    resistors = [card for card in cards if card[0].upper().startswith("R")]
+    if len(resistors) != 1 or len(resistors[0]) < 4:
+        raise ModelError("ind_q10 should hold one resistor")
+    expression = resistors[0][3].strip("'{}")
+    if not re.fullmatch(r"[0-9.eE*/+\-() l]+", expression):
+        raise ModelError(f"ind_q10's resistance {expression!r} is not an expression of l")
+    return lambda inductance: eval(expression, {"__builtins__": {}}, {"l": inductance})
+
+
+# Instance, its nodes and its model in each cell. The nodes are checked, so a swap fails.
+MATCH_PARTS = {"ldc": ("XLDC", ("VDDPA", "D"), "ind_q10"), "cp": ("XCP", ("D", "VSS"), "cap_cmim"),
+               "ls": ("XLS", ("D", "arm"), "ind_q10"), "cs": ("XCS", ("arm", "RFOUT"), "cap_cmim"),
+               "lt": ("XLT", ("RFOUT", "trap"), "ind_q10"), "ct": ("XCT", ("trap", "VSS"), "cap_cmim")}
+TANK_PARTS = {"lx": ("XLX", ("X", "mid"), "ind_q10"), "cb": ("XCB", ("mid", "VSS"), "cap_cmim")}
+
+
+@dataclass
+class Passives:
+    inductors: dict        # name to (inductance, series resistance)
+    capacitors: dict       # name to (instance, w, l, m) of a cap_cmim
+
+
+def read_passives(netlist):
+    resistance = inductor_resistance(netlist)
+    inductors, capacitors = {}, {}
+    for cell, parts in (("out_match", MATCH_PARTS), ("x_tank", TANK_PARTS)):
+        _, cards = subcircuit(netlist, cell)
+        for name, (label, nodes, model) in parts.items():
+            parameters = instance(cards, label, nodes, model)
+            if model == "ind_q10":
+                inductance = spice_number(parameters["l"])
+                inductors[name] = (inductance, resistance(inductance))
+            else:
+                capacitors[name] = (label, spice_number(parameters["w"]), spice_number(parameters["l"]),
+                                    int(spice_number(parameters.get("m", "1"))))
+    return Passives(inductors, capacitors)
+
+
+# BLOCK RUNS
+
+# Gate of M1 low in every run but the closed ones; the core's IN drives its last inverter.
+STATIC_DECK = """belpae model, static block runs
+.include "{header}"
+.include "{cells}"
+.option method=gear reltol=1e-4
+
+* bias sets VG2 for every core
+xbias en enb vg2 vddd vbat 0 bias
+ven en 0 {{vdd}}
+venb enb 0 0
+vvddd vddd 0 {{vdd}}
+vvbat vbat 0 {{vbat}}
+
+* switch closed
+xclosed 0 d_closed vg2 x_closed vbat vddd 0 pa_core
+vd_closed d_closed 0 0.05
+xwell_closed x_closed vbat 0 isolbox l={well_l} w={well_w}
+
+* switch open, X left to settle below VG2
+xopen vddd d_open vg2 x_open vbat vddd 0 pa_core
+vd_open d_open 0 3
+xwell_open x_open vbat 0 isolbox l={well_l} w={well_w}
+
+* M1 against its gate, driven through the core's last inverter, at 50 mV and at 1 V
+xsweep in_sweep d_sweep vg2 x_sweep vbat vddd 0 pa_core
+vin_sweep in_sweep 0 0
+vd_sweep d_sweep 0 0.05
+xwell_sweep x_sweep vbat 0 isolbox l={well_l} w={well_w}
+xm1 in_sweep d_m1 vg2 x_m1 vbat vddd 0 pa_core
+vd_m1 d_m1 0 1
+vx_m1 x_m1 0 1
+xwell_m1 x_m1 vbat 0 isolbox l={well_l} w={well_w}
+
+* M2 against its source X, M1 open, at 50 mV and with D at 3 V
+xm2 vddd d_m2 vg2 x_m2 vbat vddd 0 pa_core
+vds_m2 d_m2 x_m2 0.05
+vx_m2 x_m2 0 0
+xwell_m2 x_m2 vbat 0 isolbox l={well_l} w={well_w}
+xm2sat vddd d_m2sat vg2 x_m2 vbat vddd 0 pa_core
+vd_m2sat d_m2sat 0 3
+
+{capacitors}
+.control
+set wr_singlescale
+op
+let vg2 = v(vg2)
+let x_max = v(x_open)
+echo "vg2_v = $&vg2"
+echo "x_max_v = $&x_max"
+let current = -i(vd_closed)
+let r1 = v(x_closed) / current
+let r2 = (0.05 - v(x_closed)) / current
+echo "r1_ohm = $&r1"
+echo "r2_ohm = $&r2"
+ac lin 1 {frequency} {frequency}
+{capacitor_lines}
+dc vin_sweep 0 {vdd} 0.005
+let g1 = -i(vd_sweep) / v(x_sweep)
+let i1 = -i(vx_m1)
+wrdata m1.txt v(xsweep.gate) g1 i1
+dc vx_m2 0 {m2_top} 0.01
+let g2 = -i(vds_m2) / 0.05
+let i2 = -i(vd_m2sat)
+wrdata m2.txt g2 i2
+.endc
+.end
+"""
+
+CAPACITOR_DECK = """belpae model, capacitances of the open switch
+.include "{header}"
+.include "{cells}"
+.option method=gear reltol=1e-4
+
+vvddd vddd 0 {{vdd}}
+vvbat vbat 0 {{vbat}}
+vvg2 vg2 0 {vg2}
+
+* X driven at its settled level, where M2 is just open, with D held at 3 V
+xx vddd d_x vg2 x_x vbat vddd 0 pa_core
+vd_x d_x 0 3
+vx_x x_x 0 dc {x_max} ac 1
+xwell_x x_x vbat 0 isolbox l={well_l} w={well_w}
+
+* D driven across its swing, X held at the lower of D and its settled level
+{drain_cards}
+
+.control
+ac lin 1 {frequency} {frequency}
+let omega = 2 * pi * {frequency}
+let cx = -imag(i(vx_x)) / omega * 1e12
+let cdx = imag(i(vd_x)) / omega * 1e12
+echo "cx_total_pf = $&cx"
+echo "cdx_pf = $&cdx"
+{drain_lines}
+.endc
+.end
+"""
+
+# D is held at 0 V, or follows the model's drain waveform, so that the gate carries the charge
+# that D and X couple into it.
+DRIVER_DECK = """belpae model, gate of M1 from the driver chain
+.include "{header}"
+.include "{cells}"
+.option method=gear reltol=1e-4
+
+vrf source 0 sin(0 0.6325 {frequency})
+rsource source rfin 50
+xinput rfin carrier en enb vddd 0 rf_input
+xtaper carrier drive vddd 0 drv_taper
+xcore drive d vg2 x vbat vddd 0 pa_core
+xwell x vbat 0 isolbox l={well_l} w={well_w}
+xtank x 0 x_tank
+vdrain d 0 {drain}
+ven en 0 {{vdd}}
+venb enb 0 0
+vvddd vddd 0 {{vdd}}
+vvbat vbat 0 {{vbat}}
+vvg2 vg2 0 {vg2}
+
+.control
+set wr_singlescale
+tran 1p {stop} 0 1p
+wrdata gate.txt v(xcore.gate)
+.endc
+.end
+"""
+
+WELL = dict(well_l="47.31u", well_w="54.09u")
+GATE_SAMPLES = 100
+GATE_GRID = tuple(round(0.05 * k, 2) for k in range(29))
+SOURCE_GRID = tuple(round(0.05 * k, 2) for k in range(29))
+DRIVER_CYCLES = 40
+# Leakage can turn an open switch's current negative, so every saturation current is floored here.
+LEAST_CURRENT = 1e-12
+
+
+def label(value):
+    return f"{value:.2f}".replace(".", "p")
+
+
+def read_figures(text, names):
+    """Named figures from lines 'name = number'; a missing, repeated or non-finite one fails."""
+    found = {}
+    for line in text.split("\n"):
+        match = re.fullmatch(r"\s*([a-z0-9_]+)\s*=\s*(\S+)\s*", line)
+        if match and match[1] in names:
+            if match[1] in found:
+                raise ModelError(f"{match[1]} is printed twice")
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise ModelError(f"{match[1]} = {match[2]} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"the block runs printed no {', '.join(missing[:4])}")
+    garbled = [name for name, value in found.items() if not math.isfinite(value)]
+    if garbled:
+        raise ModelError(f"{', '.join(garbled)} is not finite")
+    return found
+
+
+def read_columns(path, columns):
+    """A wrdata file of one scale and real vectors; too few rows or a wrong width fails."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    if data.shape[1] != columns or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path} does not hold {columns} finite columns")
+    return data
+
+
+def block_names(passives):
+    return (["vg2_v", "x_max_v", "r1_ohm", "r2_ohm", "cx_total_pf", "cdx_pf"]
+            + [f"cd_{label(v)}_pf" for v in DRAIN_GRID]
+            + [f"{name}_pf" for name in passives.capacitors]
+            + [f"g1_{label(v)}_s" for v in GATE_GRID] + [f"i1_{label(v)}_a" for v in GATE_GRID]
+            + [f"g2_{label(v)}_s" for v in SOURCE_GRID] + [f"i2_{label(v)}_a" for v in SOURCE_GRID]
+            + [f"gate_{k:02d}_v" for k in range(GATE_SAMPLES)])
+
+
+def network_from(figures, passives, vdd, frequency=FREQUENCY):
+    """The switched network of the block runs' figures and the netlists' passives."""
+    positive = ["r1_ohm", "r2_ohm", "cx_total_pf", "x_max_v"] + [f"{name}_pf" for name in passives.capacitors] \
+        + [f"i1_{label(GATE_GRID[-1])}_a", f"i2_{label(SOURCE_GRID[0])}_a"]
+    for name in positive:
+        if not figures[name] > 0:
+            raise ModelError(f"block figure {name} = {figures[name]} should be positive")
+    capacitance = {name: figures[f"{name}_pf"] * 1e-12 for name in passives.capacitors}
+    cdx = figures["cdx_pf"] * 1e-12
+    drain = [figures[f"cd_{label(v)}_pf"] * 1e-12 - cdx + capacitance["cp"] for v in DRAIN_GRID]
+    if min(drain) <= 0:
+        raise ModelError("the capacitance at D less its coupling to X is not positive")
+
+
+    inductors = passives.inductors
+    return Network(
+        vdd=vdd, frequency=frequency, ldc=inductors["ldc"][0], rdc=inductors["ldc"][1],
+        drain_voltage=DRAIN_GRID, drain_capacitance=tuple(drain), cdx=cdx,
+        cx=figures["cx_total_pf"] * 1e-12 - cdx, r1=figures["r1_ohm"], r2=figures["r2_ohm"],
+        ls=inductors["ls"][0], rs=inductors["ls"][1], cs=capacitance["cs"],
+        lt=inductors["lt"][0], rt=inductors["lt"][1], ct=capacitance["ct"],
+        lx=inductors["lx"][0], rx=inductors["lx"][1], cb=capacitance["cb"],
+        gate=tuple(figures[f"gate_{k:02d}_v"] for k in range(GATE_SAMPLES)), gate_grid=GATE_GRID,
+        m1_conductance=tuple(figures[f"g1_{label(v)}_s"] for v in GATE_GRID),
+        m1_saturation=tuple(max(figures[f"i1_{label(v)}_a"], LEAST_CURRENT) for v in GATE_GRID),
+        m2_voltage=SOURCE_GRID,
+        m2_conductance=tuple(figures[f"g2_{label(v)}_s"] for v in SOURCE_GRID),
+        m2_saturation=tuple(max(figures[f"i2_{label(v)}_a"], LEAST_CURRENT) for v in SOURCE_GRID))
+
+
+def spice_init(folder):
+    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise ModelError("no OSDI models under the kit")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, name, deck):
+    """Run one deck in folder; any error or a non-zero exit fails."""
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                         env=environment)
+    text = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(text)
+    failed = [line for line in text.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    if run.returncode or failed:
+        raise ModelError(f"ngspice {name}.sp failed: {failed[:3] or run.returncode}")
+    return text
+
+
+def block_runs(folder, header, cells, passives, vdd, frequency=FREQUENCY):
+    """Figures of the block runs as lines 'name = number'.
+
+    Ron, VG2 and X's settled level; the MIMs, Cx and D's capacitance across its swing; M1's
+    conductance against its gate, and the gate over one cycle from the driver chain.
+    """
+    capacitor_cards, capacitor_lines = [], []
+    for name, (_, width, length, count) in passives.capacitors.items():
+        capacitor_cards.append(f"x{name} c_{name} 0 cap_cmim w={width:g} l={length:g} m={count}\n"
+                               f"v{name} c_{name} 0 dc 0 ac 1")
+        capacitor_lines.append(f"let {name} = -imag(i(v{name})) / (2 * pi * {frequency}) * 1e12\n"
+                               f'echo "{name}_pf = $&{name}"')
+    text = simulate(folder, "static", STATIC_DECK.format(
+        header=header, cells=cells, frequency=frequency, vdd=vdd, m2_top=SOURCE_GRID[-1],
+        capacitors="\n".join(capacitor_cards),
+        capacitor_lines="\n".join(capacitor_lines), **WELL))
+    static = read_figures(text, ["vg2_v", "x_max_v"])
+
+    # M1's tables, on an even grid of gate voltage, and M2's against X
+    sweep = read_columns(folder / "m1.txt", 4)
+    sweep = sweep[np.argsort(sweep[:, 1])]
+    lines = [f"g1_{label(v)}_s = {np.interp(v, sweep[:, 1], sweep[:, 2]):.6g}" for v in GATE_GRID]
+    lines += [f"i1_{label(v)}_a = {np.interp(v, sweep[:, 1], sweep[:, 3]):.6g}" for v in GATE_GRID]
+    sweep = read_columns(folder / "m2.txt", 3)
+    lines += [f"g2_{label(v)}_s = {np.interp(v, sweep[:, 0], sweep[:, 1]):.6g}" for v in SOURCE_GRID]
+    lines += [f"i2_{label(v)}_a = {np.interp(v, sweep[:, 0], sweep[:, 2]):.6g}" for v in SOURCE_GRID]
+
+    drain_cards, drain_lines = [], []
+    for voltage in DRAIN_GRID:
+        name = label(voltage)
+        drain_cards.append(f"xd_{name} vddd d_{name} vg2 x_{name} vbat vddd 0 pa_core\n"
+                           f"vd_{name} d_{name} 0 dc {voltage} ac 1\n"
+                           f"vx_{name} x_{name} 0 {min(voltage, static['x_max_v']):.4f}")
+        drain_lines.append(f"let cd_{name} = -imag(i(vd_{name})) / omega * 1e12\n"
+                           f'echo "cd_{name}_pf = $&cd_{name}"')
+    text += simulate(folder, "capacitance", CAPACITOR_DECK.format(
+        header=header, cells=cells, frequency=frequency, vg2=static["vg2_v"], x_max=static["x_max_v"],
+        drain_cards="\n".join(drain_cards), drain_lines="\n".join(drain_lines), **WELL))
+
+    return text + "\n".join(lines) + "\n" + driver_run(folder, header, cells, frequency, static["vg2_v"])
+
+
+def driver_run(folder, header, cells, frequency, vg2, drain=None):
+    """M1's gate over the last whole cycle, as lines 'gate_NN_v = number', with D held at 0 V or driven."""
+    if drain is None:
+        source = "0"
+    else:
+        period = 1 / frequency
+        points = [(k * period / len(drain), value) for k, value in enumerate(drain)] + [(period, drain[0])]
+        source = "pwl(" + " ".join(f"{time:.6g} {value:.5f}" for time, value in points) + ") r=0"
+    stop = DRIVER_CYCLES / frequency
+    name = "driver" if drain is None else "driver_driven"
+    simulate(folder, name, DRIVER_DECK.format(header=header, cells=cells, frequency=frequency, vg2=vg2,
+                                              stop=f"{stop:.6g}", drain=source, **WELL))
+    waveform = read_columns(folder / "gate.txt", 2)
+    samples = stop - (1 - np.arange(GATE_SAMPLES) / GATE_SAMPLES) / frequency
+    return "".join(f"gate_{k:02d}_v = {value:.5f}\n" for k, value in enumerate(np.interp(samples, *waveform.T)))
+
+
+def with_gate(text, gate_lines):
+    """Block text with its gate samples replaced."""
+    kept = [line for line in text.split("\n") if not re.match(r"\s*gate_\d+_v\s*=", line)]
+    return "\n".join(kept) + "\n" + gate_lines
+
+
+# TRANSISTORS
+
+def transistor_run(folder, header, cells, root, frequency=FREQUENCY):
+    """The pa bench's deck on the same cells; its output power and drain efficiency."""
+    deck = (root / "benches/pa.sp").read_text()
+    top = root / "netlist/belpae.spice"
+    if deck.count(".include netlist/belpae.spice") != 1:
+        raise ModelError("the pa bench should include netlist/belpae.spice once")
+    deck = deck.replace(".include netlist/belpae.spice",
+                        f'.include "{header}"\n.include "{cells}"\n.include "{top}"')
+    simulate(folder, "pa", deck)
+    vectors = raw.read(folder / "pa.raw")
+    rails = {name: (vectors[voltage], vectors[current]) for name, (voltage, current) in rf.RAILS.items()}
+    return rf.measure(vectors["time"], vectors["v(rfout)"], frequency, rails)
+
+
+# COMMANDS
+
+def print_state(prefix, result):
+    print(f"{prefix}pout_dbm = {result.pout_dbm:.4f}")
+    print(f"{prefix}de_pct = {100 * result.efficiency:.3f}")
+    print(f"{prefix}h2_dbc = {result.h2_dbc:.2f}")
+
+
+def write_am_am(path, results):
+    lines = ["vddpa_v,pout_dbm,de_pct,h2_dbc"]
+    lines += [f"{r.network.vdd:.3f},{r.pout_dbm:.4f},{100 * r.efficiency:.3f},{r.h2_dbc:.2f}" for r in results]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def bench():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    root = Path.cwd()
+    spice_init(folder)
+
+    passives = read_passives(Path(cells).read_text())
+    text = block_runs(folder, header, cells, passives, vdd)
+    first = solve(network_from(read_figures(text, block_names(passives)), passives, vdd))
+
+    # gate again, with D following the first solution
+    drain = first.drain[::len(first.drain) // GATE_SAMPLES]
+    vg2 = read_figures(text, ["vg2_v"])["vg2_v"]
+    text = with_gate(text, driver_run(folder, header, cells, FREQUENCY, vg2, drain))
+    (folder / "blocks.txt").write_text(text)
+    figures = read_figures(text, block_names(passives))
+    network = network_from(figures, passives, vdd)
+    print(f"# M1 {network.r1:.3f} ohm, M2 {network.r2:.3f} ohm, Cx {network.cx * 1e12:.3f} pF,"
+          f" Cdx {network.cdx * 1e12:.3f} pF, X settles at {figures['x_max_v']:.3f} V")
+
+    model = solve(network)
+    transistors = transistor_run(folder, header, cells, root)
+    results, slope, deviation = am_am(network)
+    write_am_am(folder / "amam.csv", results)
+    print_state("model_", model)
+    print(f"transistor_pout_dbm = {transistors['pout_dbm']:.4f}")
+    print(f"transistor_de_pct = {transistors['de_pct']:.3f}")
+    print(f"pout_error_db = {abs(model.pout_dbm - transistors['pout_dbm']):.4f}")
+    print(f"amam_slope_db_per_v = {slope:.3f}")
+    print(f"amam_deviation_db = {deviation:.4f}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m belpae.model",
+                                     description="Switched-resistor Class-E model of belpae")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench", help="block runs, the model and one transistor run, inside signoff")
+    offline = commands.add_parser("solve", help="the model from saved block runs")
+    offline.add_argument("blocks", help="text of the block runs (blocks.txt of a model bench run)")
+    offline.add_argument("netlist", help="cells' netlist (cells.spice of the same run)")
+    offline.add_argument("--vdd", type=float, default=1.2)
+    offline.add_argument("--amam", help="write the AM-AM curve to this CSV")
+    options = parser.parse_args(arguments)
+    try:
+        if options.command == "bench":
+            bench()
+            return 0
+        passives = read_passives(Path(options.netlist).read_text())
+        figures = read_figures(Path(options.blocks).read_text(), block_names(passives))
+        network = network_from(figures, passives, options.vdd)
+        print_state("", solve(network))
+        if options.amam:
+            results, slope, deviation = am_am(network)
+            write_am_am(options.amam, results)
+            print(f"amam_slope_db_per_v = {slope:.3f}")
+            print(f"amam_deviation_db = {deviation:.4f}")
+    except (ModelError, AmamError, raw.RawError, rf.MeasureError, KeyError) as error:
+        print(f"belpae.model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

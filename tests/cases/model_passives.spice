@@ -1,0 +1,20 @@
+* Written by make netlists (xschem) from xschem/out_match.sch, x_tank.sch and ind_q10.sch; a test input.
+.subckt out_match D RFOUT VDDPA VSS
+*.PININFO D:B RFOUT:B VDDPA:B VSS:B
+XLDC VDDPA D ind_q10 l=3.47n
+XCP D VSS cap_cmim w=5.8e-6 l=5.8e-6 m=1
+XLS D arm ind_q10 l=3.05n
+XCS arm RFOUT cap_cmim w=63.2e-6 l=63.2e-6 m=1
+XLT RFOUT trap ind_q10 l=3n
+XCT trap VSS cap_cmim w=15.3e-6 l=15.3e-6 m=1
+.ends
+.subckt x_tank X VSS
+*.PININFO X:B VSS:B
+XLX X mid ind_q10 l=1.7n
+XCB mid VSS cap_cmim w=129e-6 l=129e-6 m=1
+.ends
+.subckt ind_q10 A B l=1n
+*.PININFO A:B B:B
+L1 A loss l m=1
+R1 loss B '2*3.14159265*2.45e9*l/10' m=1
+.ends
