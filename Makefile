@@ -13,7 +13,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # subcircuit parameters
 PARAMS_ind_q10 := l=1n
 
-.PHONY: all netlists pa core phases crossings amam plots test unit signoff clean layout layout-png extract
+.PHONY: all netlists pa core model phases crossings amam plots test unit signoff clean layout layout-png extract
 
 all: netlists pa
 
@@ -62,8 +62,13 @@ crossings: netlists extract
 amam: netlists extract
 	python3 -m belpae.amam --jobs 2 --out build/amam
 
+# block runs, the model with its AM-AM curve and one pa run at a corner
+model: netlists extract
+	signoff sim signoff/belpae.toml model --corner $(CORNER) --samples 0
+
 # drain and X waveforms, the supply sweep beside the model's and the band at tt, into doc/; not part of CI
 plots: netlists extract amam
+	$(MAKE) model CORNER=tt
 	python3 doc/plots.py $(PLOTS_OPTIONS)
 
 test: unit signoff

@@ -52,6 +52,7 @@ class Network:
     gate_grid: tuple = ()      # M1's conductance and saturation current against its gate
     m1_conductance: tuple = ()
     m1_saturation: tuple = ()
+    gate_charge: tuple = ()    # charge that M1's gate pushes into X, against the gate
     m2_voltage: tuple = ()     # M2's source voltage, grid of its tables
     m2_conductance: tuple = ()
     m2_saturation: tuple = ()
@@ -91,6 +92,16 @@ def gate_at(network, time):
     phase = (time * network.frequency) % 1.0
     grid = np.arange(len(network.gate)) / len(network.gate)
     return np.interp(phase, grid, network.gate, period=1.0)
+
+
+def gate_injection(network, time):
+    """Current that the moving gate pushes into X, from its charge against the gate voltage."""
+    n = network
+    if not n.gate_charge:
+        return 0.0
+    step = 0.5 / (len(n.gate) * n.frequency)
+    later, earlier = (np.interp(gate_at(n, time + shift), n.gate_grid, n.gate_charge) for shift in (step, -step))
+    return (later - earlier) / (2 * step)
 
 
 def m1_drive(network, time):
@@ -181,7 +192,11 @@ def system(network, fixed, time, state):
         a[:, node, DRAIN] = g2 * (into_x - into_drain)
         a[:, node, X] = g2 * (into_drain - into_x) - g1 * into_x
         a[:, node, TANK] = -into_x
-    return a, fixed[1]
+    injection = gate_injection(n, time)
+    b = np.repeat(fixed[1][None], state.shape[1], axis=0)
+    b[:, DRAIN] += inverse[0][1] * injection
+    b[:, X] += inverse[1][1] * injection
+    return a, b
 
 
 # PERIODIC STEADY STATE
@@ -455,7 +470,7 @@ xcore drive d vg2 x vbat vddd 0 pa_core
 xwell x vbat 0 isolbox l={well_l} w={well_w}
 xtank x 0 x_tank
 vdrain d 0 {drain}
-ven en 0 {{vdd}}
+{x_hold}ven en 0 {{vdd}}
 venb enb 0 0
 vvddd vddd 0 {{vdd}}
 vvbat vbat 0 {{vbat}}
@@ -464,7 +479,7 @@ vvg2 vg2 0 {vg2}
 .control
 set wr_singlescale
 tran 1p {stop} 0 1p
-wrdata gate.txt v(xcore.gate)
+wrdata gate.txt v(xcore.gate) {x_current}
 .endc
 .end
 """
@@ -520,7 +535,7 @@ def block_names(passives):
             + [f"{name}_pf" for name in passives.capacitors]
             + [f"g1_{label(v)}_s" for v in GATE_GRID] + [f"i1_{label(v)}_a" for v in GATE_GRID]
             + [f"g2_{label(v)}_s" for v in SOURCE_GRID] + [f"i2_{label(v)}_a" for v in SOURCE_GRID]
-            + [f"gate_{k:02d}_v" for k in range(GATE_SAMPLES)])
+            + [f"gate_{k:02d}_v" for k in range(GATE_SAMPLES)] + [f"q_{label(v)}_pc" for v in GATE_GRID])
 
 
 def network_from(figures, passives, vdd, frequency=FREQUENCY):
@@ -548,6 +563,7 @@ def network_from(figures, passives, vdd, frequency=FREQUENCY):
         gate=tuple(figures[f"gate_{k:02d}_v"] for k in range(GATE_SAMPLES)), gate_grid=GATE_GRID,
         m1_conductance=tuple(figures[f"g1_{label(v)}_s"] for v in GATE_GRID),
         m1_saturation=tuple(max(figures[f"i1_{label(v)}_a"], LEAST_CURRENT) for v in GATE_GRID),
+        gate_charge=tuple(figures[f"q_{label(v)}_pc"] * 1e-12 for v in GATE_GRID),
         m2_voltage=SOURCE_GRID,
         m2_conductance=tuple(figures[f"g2_{label(v)}_s"] for v in SOURCE_GRID),
         m2_saturation=tuple(max(figures[f"i2_{label(v)}_a"], LEAST_CURRENT) for v in SOURCE_GRID))
@@ -625,13 +641,26 @@ def driver_run(folder, header, cells, frequency, vg2, drain=None):
         period = 1 / frequency
         points = [(k * period / len(drain), value) for k, value in enumerate(drain)] + [(period, drain[0])]
         source = "pwl(" + " ".join(f"{time:.6g} {value:.5f}" for time, value in points) + ") r=0"
+    still = drain is None
     stop = DRIVER_CYCLES / frequency
-    name = "driver" if drain is None else "driver_driven"
-    simulate(folder, name, DRIVER_DECK.format(header=header, cells=cells, frequency=frequency, vg2=vg2,
-                                              stop=f"{stop:.6g}", drain=source, **WELL))
-    waveform = read_columns(folder / "gate.txt", 2)
+    simulate(folder, "driver" if still else "driver_driven", DRIVER_DECK.format(
+        header=header, cells=cells, frequency=frequency, vg2=vg2, stop=f"{stop:.6g}", drain=source,
+        x_hold="vxhold x 0 0\n" if still else "", x_current="i(vxhold)" if still else "", **WELL))
+    waveform = read_columns(folder / "gate.txt", 3 if still else 2)
     samples = stop - (1 - np.arange(GATE_SAMPLES) / GATE_SAMPLES) / frequency
-    return "".join(f"gate_{k:02d}_v = {value:.5f}\n" for k, value in enumerate(np.interp(samples, *waveform.T)))
+    gate = np.interp(samples, waveform[:, 0], waveform[:, 1])
+    lines = "".join(f"gate_{k:02d}_v = {value:.5f}\n" for k, value in enumerate(gate))
+    if not still:
+        return lines
+
+    # Charge into X over the last rising edge of the gate, with X held at 0 V. What the gate
+    # pushes into X flows on into the held source's plus terminal, so i(vxhold) is that current.
+    time, gate, into_x = waveform[:, 0], waveform[:, 1], waveform[:, 2]
+    low = np.flatnonzero(time >= stop - 1 / frequency)[0] + np.argmin(gate[time >= stop - 1 / frequency])
+    high = low + np.argmax(gate[low:])
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time[low:high + 1]) * (into_x[low:high] + into_x[low + 1:high + 1]) / 2)))
+    rising = np.maximum.accumulate(gate[low:high + 1])
+    return lines + "".join(f"q_{label(v)}_pc = {np.interp(v, rising, charge) * 1e12:.6g}\n" for v in GATE_GRID)
 
 
 def with_gate(text, gate_lines):

@@ -82,10 +82,10 @@ def typical():
 
 
 def test_typical_block_figures_give_the_typical_output_power():
-    # The pa bench gives 11.83 dBm at tt on the same cells; the model reads 12.06 dBm.
+    # The pa bench gives 11.83 dBm at tt on the same cells; the model reads 12.05 dBm.
     figures, passives = typical()
     result = model.solve(model.network_from(figures, passives, 1.2))
-    assert result.pout_dbm == pytest.approx(12.06, abs=0.05)
+    assert result.pout_dbm == pytest.approx(12.05, abs=0.05)
     assert 0.50 < result.efficiency < 0.58
 
 
@@ -155,3 +155,38 @@ def test_negative_switch_resistance_fails():
     figures["r1_ohm"] = -figures["r1_ohm"]
     with pytest.raises(model.ModelError, match="r1_ohm"):
         model.network_from(figures, passives, 1.2)
+
+
+def test_rising_gate_pushes_charge_into_x():
+    # Q = 0.4 pF times the gate voltage, and a gate rising by 1 V over the first half period
+    frequency = 2.5e9
+    network = replace(worked_example(), gate=tuple(np.concatenate([np.linspace(0, 1, 50), np.linspace(1, 0, 50)])),
+                      gate_grid=(0.0, 1.0), m1_conductance=(0.0, 10.0), m1_saturation=(1.0, 1.0),
+                      gate_charge=(0.0, 0.4e-12))
+    rate = 1 / (49 / 100 / frequency)
+    assert model.gate_injection(network, 0.1 / frequency) == pytest.approx(0.4e-12 * rate, rel=1e-6)
+    assert model.gate_injection(network, 0.7 / frequency) == pytest.approx(-0.4e-12 * rate, rel=1e-6)
+
+
+# SECOND CIRCUIT FAULT
+
+def test_series_inductor_fault_moves_the_model(tmp_path):
+    # The planted fault draws Ls ten times too large; the model reads it from the patched netlist.
+    root = Path(__file__).parent.parent
+    for tool in ("xschem", "make", "patch"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    shutil.copytree(root / "xschem", tmp_path / "xschem")
+    shutil.copy(root / "Makefile", tmp_path / "Makefile")
+    patch = (root / "tests/faults/ls_ten_times_large.patch").read_text()
+    subprocess.run(["patch", "-p1"], input=patch, text=True, cwd=tmp_path, check=True, capture_output=True)
+    subprocess.run(["make", "build/netlist/out_match.spice"], cwd=tmp_path, check=True, capture_output=True,
+                   env={**__import__("os").environ, "HOME": str(tmp_path)})
+    faulty = (tmp_path / "build/netlist/out_match.spice").read_text()
+    tank_and_inductor = PASSIVES[PASSIVES.index(".subckt x_tank"):]
+    figures, passives = typical()
+    patched = model.read_passives(faulty + tank_and_inductor)
+    assert patched.inductors["ls"][0] == pytest.approx(30.5e-9)
+    good = model.solve(model.network_from(figures, passives, 1.2))
+    bad = model.solve(model.network_from(figures, patched, 1.2))
+    assert bad.pout_dbm < good.pout_dbm - 6
