@@ -14,12 +14,11 @@ X_COEFFICIENTS = (-1.202, 1.591, -0.4279, 0.03894)
 
 Z_RANGE = (1.0, 5.0)
 
-# Design point, chosen by the lossy sweep below: the largest drain capacitance that keeps
-# 56 percent drain efficiency, so the cascode's own drain capacitance fits inside it,
-# with the second harmonic below -30 dBc and about 3 dB over 8 dBm at the slow corner.
-# With the tank and the block runs' capacitances the sweep ranks 40 mW above 35 mW, but 40 mW
-# leaves no drain capacitance beside the cascode's own and raises the second harmonic to
-# -29 dBc in the model, and transistor sweeps of Ldc, Cp and Ls at tt stayed within a point of this point.
+# Design point, chosen by the lossy sweep below. The sweep ranks 40 mW above 35 mW, but 40 mW
+# asks for less drain capacitance than the cascode's own (Cp below zero) and raises the second
+# harmonic to about -29 dBc. At 35 mW and z = 1.3 it gives 12.0 dBm at tt and 10.3 dBm at the
+# slow corner with H2 below -30 dBc, and transistor sweeps of Ldc, Cp and Ls at tt stayed
+# within a point of this point.
 DESIGN_POWER = 0.035
 DESIGN_Z = 1.3
 DESIGN_CS = 6e-12
@@ -147,18 +146,35 @@ def design_point(vdd=1.2, power=DESIGN_POWER, frequency=2.45e9, z=DESIGN_Z, cs=D
     return design, merged_match(design, cs=cs, lt=lt)
 
 
+def network_from_design(design, match, ron, cx=1e-15, x_max=10.0, vdd=None, capacitance_scale=1.0,
+                        lx=0.0, cb=15e-12):
+    """The model's network for a design point, with Ron split evenly and M2 opening linearly up to x_max."""
+    from belpae.model import Network
+
+    scale = capacitance_scale
+    cd = match.drain_capacitance * scale
+    return Network(
+        vdd=design.vdd if vdd is None else vdd, frequency=design.frequency, ldc=design.ldc,
+        rdc=series_resistance(design.ldc), drain_voltage=(0.0, 10.0), drain_capacitance=(cd, cd), cdx=0.0,
+        cx=cx * scale, r1=ron / 2, r2=ron / 2, ls=match.ls, rs=series_resistance(match.ls), cs=match.cs * scale,
+        lt=match.lt, rt=series_resistance(match.lt), ct=match.ct * scale, lx=lx, rx=series_resistance(lx),
+        cb=cb * scale, m2_voltage=(0.0, x_max), m2_conductance=(2 / ron, 0.0), m2_saturation=(1.0, 1.0))
+
+
+def series_resistance(inductance, q=10.0, frequency=2.45e9):
+    return 2 * math.pi * frequency * inductance / q
+
+
 def settled(network):
-    from belpae.switched import steady_state
+    from belpae.model import ModelError, solve
 
     try:
-        return steady_state(network, settling_cycles=100)
-    except RuntimeError:
+        return solve(network, steps=500)
+    except ModelError:
         return None
 
 
 def lossy_sweep(powers=(0.030, 0.035, 0.040), zs=(1.0, 1.3, 1.6, 2.0), lts=(3e-9,), cses=(6e-12, 10e-12)):
-    from belpae.switched import network_from_design
-
     rows = []
     for power, z, lt, cs in itertools.product(powers, zs, lts, cses):
         design, match = design_point(power=power, z=z, cs=cs, lt=lt)

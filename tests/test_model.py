@@ -190,3 +190,21 @@ def test_series_inductor_fault_moves_the_model(tmp_path):
     good = model.solve(model.network_from(figures, passives, 1.2))
     bad = model.solve(model.network_from(figures, patched, 1.2))
     assert bad.pout_dbm < good.pout_dbm - 6
+
+
+# COMMAND
+
+def test_failed_simulation_fails(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    with pytest.raises(model.ModelError, match="broken"):
+        model.simulate(tmp_path, "broken", "broken deck\nr1 a 0 1k\nv1 a 0 dc 1\nxmissing a 0 no_such_cell\n.op\n.end\n")
+
+
+def test_solve_command_fails_on_a_garbled_block_file(tmp_path, capsys):
+    blocks = tmp_path / "blocks.txt"
+    blocks.write_text(BLOCKS.replace("cx_total_pf = ", "cx_total_pf = x"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PASSIVES)
+    assert model.main(["solve", str(blocks), str(netlist)]) == 1
+    assert "cx_total_pf" in capsys.readouterr().err
