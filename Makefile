@@ -47,7 +47,7 @@ extract: layout
 	python3 -m belpae.merge build/extracted/pa_core.spice build/extracted/pa_core.merged.spice
 
 layout-png: layout
-	$(or $(PYTHON_EXE),python3) doc/pa_core_layout.py build/layout/pa_core.gds doc/pa_core_layout.png
+	python3 doc/pa_core_layout.py build/layout/pa_core.gds doc/pa_core_layout.png
 
 # the enable bench at eight carrier phases, ss_cold and ff_cold at 1.3 V; not part of CI
 phases: netlists extract

@@ -29,12 +29,12 @@ First review of the plan
      - Node X is missing from the capacitance budget and the model.
      - erodes drain efficiency by 4 to 8 points
      - The budget books X. The block run measures it, and the revision adds a tank at X (R10).
-     - ``make core`` prints cx_pf (4.11 pF at ss_cold); pa bench prints x_peak_v.
+     - ``make core`` prints cx_pf (4.11 pF at ss_cold); pa bench prints x_peak_v. The model bench measures X's capacitance and its coupling to D at every corner and carries X with the tank (model_agreement 0.13 to 0.44 dB, CI run of 4cd5134).
    * - R4
      - With M1 held on after disable, Ldc is shorted across VDDPA while VG2 decays.
      - breaks the disable sequence
      - drv_taper has three inverters, so the clamp of rf_input holds M1 off. An hv NMOS on ENB pulls VG2 to VSS.
-     - Enable bench prints feed_peak_after_disable_ma and vg2_fall_ns at every corner. The eight-phase sweep at the edge is not built yet.
+     - Enable bench prints feed_peak_after_disable_ma and vg2_fall_ns at every corner. ``make phases`` sweeps eight carrier phases at both edges, outside CI (doc/crossings.md).
    * - R5
      - VG2 from a plain divider follows VBAT, so X and M1 exceed 1.4 V at the fast corners.
      - blocks stress_lv at ff

@@ -4,35 +4,13 @@ belpae is a 2.45 GHz Class-E power amplifier hard macro on IHP SG13G2, for the B
 
 A tapered lv inverter driver squares the carrier and drives an lv switch M1 under an hv cascode M2, whose gate bias VG2 comes from an rhigh divider on the battery rail with a replica of M2 in its lower leg. Node X between M1 and M2 holds about 4 pF, so a series Lx and Cb from X to VSS (x_tank) tunes most of it out at the carrier and keeps it from loading the drain. An L-match with a second-harmonic trap steps the 50 ohm port up to the Class-E load, and its shunt and series elements are merged into the drain capacitance and the series arm.
 
-pa_core (M1, M2, the last driver inverter and the VG2 decap) is drawn by the Magic script layout/pa_core.tcl, and every bench simulates its extracted netlist. The other cells are simulated from their schematics.
+pa_core (M1, M2, the last driver inverter and the VG2 decap) is drawn by the Magic script layout/pa_core.tcl, and every bench simulates its extracted netlist. The other cells are simulated from their schematics. A switched-resistor model in belpae/model.py predicts the output power and its AM-AM curve against VDDPA from block runs at each corner.
 
-```
-            VDDD                                        VDDPA
-             |                                            |
-RFIN --Cc--[rf_input]--[drv_taper]--[ pa_core ]          Ldc
-             self-bias Rf  3 inverters  last inverter      |
-                                        M1 lv switch       |
-                                        X -- Lx -- Cb -- VSS
-                                        M2 hv cascode -----+-- D --+-- Cs -- Ls --+-- RFOUT
-   EN --[bias]--ENB                     VG2 decap          |       |              |
-          |  \__ VG2 (rhigh divider, hv replica)          Cp      series arm     Lt + Ct trap
-        VBAT                                               |                      |
-                                                          VSS                    VSS
-```
-
-| Port | Direction | Range | Function |
-|---|---|---|---|
-| RFIN | input | 0 dBm, 2.40 to 2.48 GHz | carrier, AC-coupled inside |
-| RFOUT | output | 50 ohm load | DC-blocked output |
-| EN | input | 0 or VDDD | high enables the amplifier |
-| VDDPA | supply | 1.1 to 1.3 V | drain feed |
-| VDDD | supply | 1.1 to 1.3 V | driver and enable logic |
-| VBAT | supply | 3.0 to 3.6 V | cascode bias and isolation wells |
-| VSS | ground | | |
+doc/datasheet.md is the datasheet, with the block diagram, the ports, the electrical characteristics at every corner and the main curves. doc/amam.md records the AM-AM curve on transistors beside the model's.
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 317d43d with an empty HOME, 6.4 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only and with its parallel fingers merged, in every bench, and the other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 4cd5134 with an empty HOME, 7.1 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only and with its parallel fingers merged, in every bench, and the other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -50,13 +28,13 @@ Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of c
 | startup | at most 1000 ns | 86.688 ns | ss_hot | 20.824 to 86.688 ns | met, extracted core |
 | stability | at least 60 deg | 72.14 deg | ss_cold | 72.14 to 81.46 deg | met (rf_input and the taper alone, schematic) |
 | pout_mismatch | at least 10 dBm | 11.784 dBm | tt sample 1 | 11.784 to 11.867 dBm | met, extracted core |
-| model_agreement | at most 0.5 dB |  |  |  | not measured, the model is not built |
+| model_agreement | at most 0.5 dB | 0.4389 dB | ss_hot | 0.1268 to 0.4389 dB | met, model against the extracted core |
 | idle_current | at most 10 uA | 2.4162 uA | ff_hot | 1.0363 to 2.4162 uA | met, extracted core |
 | idle_current_mismatch | at most 10 uA | 1.4703 uA | tt sample 8 | 1.4519 to 1.4703 uA | met, extracted core |
 
-The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core in the same run, with Ron of M1 plus M2 at most 4.124 ohm (ss_hot, 4.5 ohm allowed), 44,364 um2 of core and 895 fF of wiring. `make layout` prints 0.142 ohm of metal in the switch path. Both planted faults are caught: the VG2 pull-down gated by EN fails pout_typ, and M2's body taps left out fail lvs.
+Both configurations end SIGNOFF PASS. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core in the same run, with Ron of M1 plus M2 at most 4.124 ohm (ss_hot, 4.5 ohm allowed), 44,364 um2 of core and 895 fF of wiring. `make layout` prints 0.142 ohm of metal in the switch path. All three planted faults are caught. The VG2 pull-down gated by EN and the series inductor Ls drawn ten times too large both fail pout_typ, and M2's body taps left out fail lvs. The model reads the faulty Ls from the netlist and predicts -5.25 dBm for it, where the pa bench gives -5.30 dBm.
 
-Rows still open, with their reasons and best figures, are in signoff/pending, and each design failure is in doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
+The stretch row pae_typ, which gates nothing, is the one figure still missed, and signoff/pending keeps it with its reason. Each design failure is in doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
 
 ## Use
 
@@ -65,6 +43,6 @@ make          # netlists from the schematics, then the pa bench at typical
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws pa_core in Magic and prints the switch path's metal resistance, failing at 0.15 ohm. `make extract` extracts it and merges its parallel fingers, since Magic writes each of its 614 fingers as a device and a transient then runs fifteen times slower. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) at ss_cold, and `make pa CORNER=ss_hot` runs the pa bench at another corner. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam` (Pout, DE and PAE at tt against VDDPA from 1.1 to 1.3 V, with the slope of Pout and its largest deviation from a straight line) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout. `make plots` runs the pa and band benches at tt and `make amam`, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve, which it needs from the model bench; `make plots PLOTS_OPTIONS=--no-model` draws it without). It needs matplotlib, which requirements.txt leaves out since CI draws nothing.
+`make layout` draws pa_core in Magic and prints the switch path's metal resistance, failing at 0.15 ohm. `make extract` extracts it and merges its parallel fingers, since Magic writes each of its 614 fingers as a device and a transient then runs fifteen times slower. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) at ss_cold, `make pa CORNER=ss_hot` runs the pa bench at another corner, and `make model CORNER=ss_hot` runs the model bench (the block runs, the model with its AM-AM curve and one pa run). `python3 -m belpae.model solve` reruns the model on a model bench run's blocks.txt and cells.spice. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam` (Pout, DE and PAE at tt against VDDPA from 1.1 to 1.3 V, with the slope of Pout and its largest deviation from a straight line) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout's Python module and Pillow. `make plots` runs the pa and band benches at tt, `make amam` and the model bench at tt, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve). It needs matplotlib, which requirements.txt leaves out since CI draws nothing.
 
-The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice, Magic, netgen, KLayout and `signoff`, the sign-off command of these machines, and Python 3 with numpy and pytest (requirements.txt). `signoff` judges every row of signoff/belpae.toml, which includes the specification's limits in signoff/belpae.limits.toml, and the drawn pa_core in signoff/core.toml (drc, lvs, pex and its Ron). Only its last line SIGNOFF PASS is signed off. While rows stand in signoff/pending, its verdict is SIGNOFF OPEN.
+The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice, Magic, netgen, KLayout and `signoff`, the sign-off command of these machines, and Python 3 with numpy and pytest (requirements.txt). `signoff` judges every row of signoff/belpae.toml, which includes the specification's limits in signoff/belpae.limits.toml, and the drawn pa_core in signoff/core.toml (drc, lvs, pex and its Ron). Only its last line SIGNOFF PASS is signed off. While a row of the specification stands in signoff/pending, its verdict is SIGNOFF OPEN.

@@ -64,3 +64,17 @@ Fix, in two steps. First, Lx = 1.7 nH with Cb = 25 pF cancels 2.8 of X's 4.1 pF,
 ## Phase sweep on the schematic core
 
 The first `make phases` run after pa_core was drawn (tree of f6c6e50) reported M2 at 3.10 V drain to source at ff_cold, while the enable bench of a clean-clone CI run of 0af35cd gave 2.75 V for the same device. Cause: belpae.phases built its run folders from the schematic netlists of signoff/belpae.toml and left out the extracted netlist of pa_core, so that sweep simulated the schematic core without its wire capacitance. Fix: it now takes a cell's extracted netlist wherever the configuration names one, as sign-off does, and the sweep was run again on the drawn core.
+
+## Model more than 0.5 dB above the transistors
+
+The model must give the pa bench's output power within 0.5 dB at every corner. Its first cuts read high, worst at ss_hot, where the drive is weakest. Each attempt below is a run of the model bench (`signoff sim signoff/belpae.toml model --corner C`, pa_core extracted) in the tree of that attempt, and we compared the model's drain and X waveforms with those of the bench's own pa run.
+
+1. M2's coupling to X came out at -0.29 pF, because the block run drove X at half its settled level, where M2 conducts and its transconductance swamps the capacitive current. Driving X at its settled level, where M2 is just open, gives 0.49 pF at tt.
+2. M1 as a resistor with a linear ramp over the gate's measured edge gave 16.7 % drain efficiency at tt, because the ramp let M1 conduct from 0 V on its gate. M1's conductance against its gate, from a DC sweep through the core's own last inverter, brought tt to 0.24 dB, but left ss_hot at 0.74 dB with X peaking at 1.36 V against 0.89 V on transistors.
+3. M2 as a resistor charged X as if it never saturated. Both switches now carry I = Isat tanh(g V / Isat), with g and Isat from DC sweeps, which set the drain efficiency within a point at tt (54.4 against 53.4 %). ss_hot stayed at 0.73 dB.
+4. The gate of the driver run, with D held at 0 V, rose up to 70 mV higher than in the pa run and stayed high 2.2 points of duty longer (50.2 against 48.0 % at ss_hot). A pa run with VDDPA at 1 mV gave 50.5 %, so the drain's swing is the cause. A gate state coupled to D and X by their measured AC transfer cut ss_hot only to 0.66 dB.
+5. The driver run again with D driven by the model's first drain waveform, and the gate of that run in the model, matched the pa run's gate within about 10 mV and its duty exactly, and brought ss_hot to 0.49 dB.
+6. M2's saturation current taken with D at 1.5 V instead of 3 V left ss_hot at 0.49 dB, and we kept 3 V.
+7. The charge that the rising gate pushes into X through M1 (0.44 pC a cycle at ss_hot, from the driver run with X held at 0 V) slows X's fall at turn-on. Put in with the wrong sign it raised ss_hot to 0.55 dB. With the right sign ss_hot is 0.44 dB, and the CI run of 4cd5134 gives 0.13 to 0.44 dB over the corners.
+
+The integrator had its own failure. Fourth-order Runge-Kutta diverged on the lossless Class-E case with 0.05 ohm switches, whose time constant is far below the step. The model now steps by the trapezoidal rule with the switches and D's capacitance taken at each step's state, which is A-stable, and 500, 1000 and 2000 steps a cycle agree within 0.005 dB at tt.
