@@ -85,10 +85,8 @@ class SteadyState:
         return self.states[2]
 
 
-
-
 def gate_at(network, time):
-    """M1's gate, with D and X still, at a time."""
+    """M1's gate at a time, from its samples over one period."""
     phase = (time * network.frequency) % 1.0
     grid = np.arange(len(network.gate)) / len(network.gate)
     return np.interp(phase, grid, network.gate, period=1.0)

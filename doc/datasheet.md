@@ -38,7 +38,7 @@ Every figure below comes from the clean-clone CI run of commit 4cd5134 (`bash .c
 
 The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VDDD are both at the corner's supply. The corners are tt (1.2 V, 27 C, VBAT 3.3 V), ss_cold and ss_hot (1.1 V, VBAT 3.0 V), and ff_cold and ff_hot (1.3 V, VBAT 3.6 V), cold at -20 C and hot at 85 C.
 
-| Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Unit | Source |
+| Parameter | Typical (tt) | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
 | Output power | 11.83 | 10.46 | 9.82 | 13.03 | 12.42 | 9.82 | 13.03 | dBm | extracted core, pa bench |
 | Drain efficiency (VDDPA) | 53.4 | 52.4 | 47.5 | 55.8 | 51.1 | 47.5 | 55.8 | % | extracted core, pa bench |
