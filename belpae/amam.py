@@ -14,7 +14,7 @@ from belpae import raw, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 2.45e9
-SUPPLIES = [1.10, 1.15, 1.20, 1.25, 1.30]
+SUPPLIES = (1.10, 1.15, 1.20, 1.25, 1.30)
 # signoff sim's default output for the pa bench
 SIMULATION = ROOT / "build/signoff/belpae.sim.pa"
 RUN = SIMULATION / "spec/pa/tt"

@@ -10,11 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from belpae import raw, rf
-from belpae.amam import AmamError, line_fit
+from belpae.amam import SUPPLIES, AmamError, line_fit
 
 FREQUENCY = 2.45e9
 LOAD = 50.0
-SUPPLIES = (1.10, 1.15, 1.20, 1.25, 1.30)
 DRAIN_GRID = tuple(round(0.2 * k, 2) for k in range(19))
 STEPS = 1000
 
@@ -337,6 +336,20 @@ class Passives:
     capacitors: dict       # name to (instance, w, l, m) of a cap_cmim
 
 
+def well_size(top):
+    """Length and width of M2's isolated well, from the isolbox on X in the top level."""
+    cards = subcircuit(top, "belpae")[1]
+    wells = [card for card in cards if len(card) > 4 and card[4] == "isolbox" and card[1].upper() == "X"]
+    if len(wells) != 1:
+        raise ModelError(f"expected one isolbox on X in the top level, found {len(wells)}")
+    parameters = dict(word.lower().split("=", 1) for word in wells[0][5:] if "=" in word)
+    if set(parameters) != {"l", "w"}:
+        raise ModelError(f"the isolbox on X should give l and w, not {wells[0][5:]}")
+    for value in parameters.values():
+        spice_number(value)
+    return dict(well_l=parameters["l"], well_w=parameters["w"])
+
+
 def read_passives(netlist):
     resistance = inductor_resistance(netlist)
     inductors, capacitors = {}, {}
@@ -482,7 +495,6 @@ wrdata gate.txt v(xcore.gate) {x_current}
 .end
 """
 
-WELL = dict(well_l="47.31u", well_w="54.09u")
 GATE_SAMPLES = 100
 GATE_GRID = tuple(round(0.05 * k, 2) for k in range(29))
 SOURCE_GRID = tuple(round(0.05 * k, 2) for k in range(29))
@@ -589,7 +601,7 @@ def simulate(folder, name, deck):
     return text
 
 
-def block_runs(folder, header, cells, passives, vdd, frequency=FREQUENCY):
+def block_runs(folder, header, cells, passives, vdd, well, frequency=FREQUENCY):
     """Figures of the block runs as lines 'name = number'.
 
     Ron, VG2 and X's settled level; the MIMs, Cx and D's capacitance across its swing; M1's
@@ -604,7 +616,7 @@ def block_runs(folder, header, cells, passives, vdd, frequency=FREQUENCY):
     text = simulate(folder, "static", STATIC_DECK.format(
         header=header, cells=cells, frequency=frequency, vdd=vdd, m2_top=SOURCE_GRID[-1],
         capacitors="\n".join(capacitor_cards),
-        capacitor_lines="\n".join(capacitor_lines), **WELL))
+        capacitor_lines="\n".join(capacitor_lines), **well))
     static = read_figures(text, ["vg2_v", "x_max_v"])
 
     # M1's tables, on an even grid of gate voltage, and M2's against X
@@ -626,12 +638,12 @@ def block_runs(folder, header, cells, passives, vdd, frequency=FREQUENCY):
                            f'echo "cd_{name}_pf = $&cd_{name}"')
     text += simulate(folder, "capacitance", CAPACITOR_DECK.format(
         header=header, cells=cells, frequency=frequency, vg2=static["vg2_v"], x_max=static["x_max_v"],
-        drain_cards="\n".join(drain_cards), drain_lines="\n".join(drain_lines), **WELL))
+        drain_cards="\n".join(drain_cards), drain_lines="\n".join(drain_lines), **well))
 
-    return text + "\n".join(lines) + "\n" + driver_run(folder, header, cells, frequency, static["vg2_v"])
+    return text + "\n".join(lines) + "\n" + driver_run(folder, header, cells, frequency, static["vg2_v"], well)
 
 
-def driver_run(folder, header, cells, frequency, vg2, drain=None):
+def driver_run(folder, header, cells, frequency, vg2, well, drain=None):
     """M1's gate over the last whole cycle, as lines 'gate_NN_v = number', with D held at 0 V or driven."""
     if drain is None:
         source = "0"
@@ -643,7 +655,7 @@ def driver_run(folder, header, cells, frequency, vg2, drain=None):
     stop = DRIVER_CYCLES / frequency
     simulate(folder, "driver" if still else "driver_driven", DRIVER_DECK.format(
         header=header, cells=cells, frequency=frequency, vg2=vg2, stop=f"{stop:.6g}", drain=source,
-        x_hold="vxhold x 0 0\n" if still else "", x_current="i(vxhold)" if still else "", **WELL))
+        x_hold="vxhold x 0 0\n" if still else "", x_current="i(vxhold)" if still else "", **well))
     waveform = read_columns(folder / "gate.txt", 3 if still else 2)
     samples = stop - (1 - np.arange(GATE_SAMPLES) / GATE_SAMPLES) / frequency
     gate = np.interp(samples, waveform[:, 0], waveform[:, 1])
@@ -705,13 +717,14 @@ def bench():
     spice_init(folder)
 
     passives = read_passives(Path(cells).read_text())
-    text = block_runs(folder, header, cells, passives, vdd)
+    well = well_size((root / "netlist/belpae.spice").read_text())
+    text = block_runs(folder, header, cells, passives, vdd, well)
     first = solve(network_from(read_figures(text, block_names(passives)), passives, vdd))
 
     # gate again, with D following the first solution
     drain = first.drain[::len(first.drain) // GATE_SAMPLES]
     vg2 = read_figures(text, ["vg2_v"])["vg2_v"]
-    text = with_gate(text, driver_run(folder, header, cells, FREQUENCY, vg2, drain))
+    text = with_gate(text, driver_run(folder, header, cells, FREQUENCY, vg2, well, drain))
     (folder / "blocks.txt").write_text(text)
     figures = read_figures(text, block_names(passives))
     network = network_from(figures, passives, vdd)

@@ -208,3 +208,17 @@ def test_solve_command_fails_on_a_garbled_block_file(tmp_path, capsys):
     netlist.write_text(PASSIVES)
     assert model.main(["solve", str(blocks), str(netlist)]) == 1
     assert "cx_total_pf" in capsys.readouterr().err
+
+
+def test_well_comes_from_the_top_level():
+    top = (Path(__file__).parent.parent / "netlist/belpae.spice").read_text()
+    well = model.well_size(top)
+    assert model.spice_number(well["well_l"]) == pytest.approx(47.31e-6)
+    assert model.spice_number(well["well_w"]) == pytest.approx(54.09e-6)
+
+
+@pytest.mark.parametrize("card", ["", "xwell X VBAT VSS isolbox l=47.31u", "xwell X VBAT VSS isolbox l=47.31u w=5x4u"])
+def test_missing_or_garbled_well_fails(card):
+    top = ".subckt belpae RFIN RFOUT EN VDDPA VDDD VBAT VSS\nxcore drive D VG2 X VBAT VDDD VSS pa_core\n" + card + "\n.ends\n"
+    with pytest.raises(model.ModelError):
+        model.well_size(top)
