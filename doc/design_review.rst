@@ -29,7 +29,7 @@ First review of the plan
      - Node X is missing from the capacitance budget and the model.
      - erodes drain efficiency by 4 to 8 points
      - The budget books X. The block run measures it, and the revision adds a tank at X (R10).
-     - ``make core`` prints cx_pf (4.11 pF at ss_cold); pa bench prints x_peak_v. The model bench measures X's capacitance and its coupling to D at every corner and carries X with the tank (model_agreement 0.13 to 0.44 dB, CI run of eee9294).
+     - ``make core`` prints cx_pf (4.11 pF at ss_cold); pa bench prints x_peak_v. The model bench measures X's capacitance and its coupling to D at every corner and carries X with the tank (model_agreement 0.13 to 0.44 dB, CI run of 78dff1a).
    * - R4
      - With M1 held on after disable, Ldc is shorted across VDDPA while VG2 decays.
      - breaks the disable sequence

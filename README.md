@@ -10,7 +10,7 @@ doc/datasheet.md is the datasheet, with the block diagram, the ports, the electr
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit eee9294 with an empty HOME, 7.0 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only and with its parallel fingers merged, in every bench, and the other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 78dff1a with an empty HOME, 7.4 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only and with its parallel fingers merged, in every bench, and the other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|

@@ -34,7 +34,7 @@ pa_core (M1, M2, the last inverter and VG2's decoupling) is drawn in Magic by la
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of commit eee9294 (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
+Every figure below comes from the clean-clone CI run of commit 78dff1a (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
 
 The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VDDD are both at the corner's supply. The corners are tt (1.2 V, 27 C, VBAT 3.3 V), ss_cold and ss_hot (1.1 V, VBAT 3.0 V), and ff_cold and ff_hot (1.3 V, VBAT 3.6 V), cold at -20 C and hot at 85 C.
 
@@ -77,7 +77,7 @@ Output power at 2.40, 2.44 and 2.48 GHz at tt, from the band bench with the extr
 
 ![pa_core layout](pa_core_layout.png)
 
-pa_core as drawn by layout/pa_core.tcl, 305.1 by 145.4 um (44,364 um2). M2 sits in its isolated well of 54.09 by 47.31 um at the top left, M1 and the last inverter to its right, and seven MIMs of 70 by 70 um decouple VG2. In the CI run of eee9294 the core passes DRC and LVS, holds 895 fF of extracted wiring capacitance, and its Ron from D to VSS is 2.20 to 4.12 ohm over the corners (4.5 ohm allowed). `make layout` prints 0.142 ohm of metal in the switch path.
+pa_core as drawn by layout/pa_core.tcl, 305.1 by 145.4 um (44,364 um2). M2 sits in its isolated well of 54.09 by 47.31 um at the top left, M1 and the last inverter to its right, and seven MIMs of 70 by 70 um decouple VG2. In the CI run of 78dff1a the core passes DRC and LVS, holds 895 fF of extracted wiring capacitance, and its Ron from D to VSS is 2.20 to 4.12 ohm over the corners (4.5 ohm allowed). `make layout` prints 0.142 ohm of metal in the switch path.
 
 ## Model
 

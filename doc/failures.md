@@ -75,6 +75,6 @@ The model must give the pa bench's output power within 0.5 dB at every corner. I
 4. The gate of the driver run, with D held at 0 V, rose up to 70 mV higher than in the pa run and stayed high 2.2 points of duty longer (50.2 against 48.0 % at ss_hot). A pa run with VDDPA at 1 mV gave 50.5 %, so the drain's swing is the cause. A gate state coupled to D and X by their measured AC transfer cut ss_hot only to 0.66 dB.
 5. The driver run again with D driven by the model's first drain waveform, and the gate of that run in the model, matched the pa run's gate within about 10 mV and its duty exactly, and brought ss_hot to 0.49 dB.
 6. M2's saturation current taken with D at 1.5 V instead of 3 V left ss_hot at 0.49 dB, and we kept 3 V.
-7. The charge that the rising gate pushes into X through M1 (0.44 pC a cycle at ss_hot, from the driver run with X held at 0 V) slows X's fall at turn-on. Put in with the wrong sign it raised ss_hot to 0.55 dB. With the right sign ss_hot is 0.44 dB, and the CI run of eee9294 gives 0.13 to 0.44 dB over the corners.
+7. The charge that the rising gate pushes into X through M1 (0.44 pC a cycle at ss_hot, from the driver run with X held at 0 V) slows X's fall at turn-on. Put in with the wrong sign it raised ss_hot to 0.55 dB. With the right sign ss_hot is 0.44 dB, and the CI run of 78dff1a gives 0.13 to 0.44 dB over the corners.
 
 The integrator had its own failure. Fourth-order Runge-Kutta diverged on the lossless Class-E case with 0.05 ohm switches, whose time constant is far below the step. The model now steps by the trapezoidal rule with the switches and D's capacitance taken at each step's state, which is A-stable, and 500, 1000 and 2000 steps a cycle agree within 0.005 dB at tt.
