@@ -27,12 +27,8 @@ set decap_l [parameter DECAP_L 70]
 set rows [parameter ROWS 8]
 set m2_groups [parameter M2_GROUPS 2]
 set bus_width [parameter BUS_WIDTH 10]
-set limit_ohm 0.15
 set out [parameter LAYOUT_DIR build/layout]
 
-# Sheet and via resistances, typical, from the kit's extraction rules
-set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
-set via_ohm {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
 # via cut border, size and space as Magic writes them; via1 to via4 space wider in areas of 1.42 um or more
 set via_grid {via1 {0.005 0.19 0.22} via2 {0.005 0.19 0.22} via3 {0.005 0.19 0.22} via4 {0.005 0.19 0.22}
     via5 {0.1 0.42 0.42} via6 {0.5 0.9 1.06}}
@@ -97,10 +93,13 @@ set m1_row_fingers [expr {$m1_fingers / $rows}]
 set p2 [expr {$m2_l + 0.38}]
 set p1 [expr {$m1_l + 0.38}]
 set pi_ [expr {$inverter_l + 0.38}]
-set f_row [expr {max($f1, $f2)}]
-# rows of equal fingers share their gate contact lines; others keep apart
-if {$f1 == $f2} {set pitch [expr {$f_row + 0.44}]} else {set pitch [expr {$f_row + 1.14}]}
-set pitch [snap $pitch]
+# M1 and M2 rows share their gate lines, each over the gate contacts of two rows. A line of 0.64 um
+# or more keeps the two rows' contacts and poly heads apart by the kit's spaces.
+if {$f1 != $f2} {fail "M1 and M2 fingers differ, so their rows cannot share gate lines"}
+set f_row $f1
+set gate_line [parameter GATE_LINE 0.64]
+if {$gate_line < 0.64 && $gate_line != 0.16} {fail "gate line $gate_line um puts two rows' gate contacts or poly too close"}
+set pitch [snap [expr {$f_row + 0.28 + $gate_line}]]
 # Metal stripe gaps at a row's centre, M2 to M5 and TopMetal1; D and X keep wider ones over M2
 set gap 0.24
 set gap_top 1.64
@@ -169,6 +168,15 @@ proc half {row net lower_net} {
     return upper
 }
 
+# Gate lines: one below the first row, one between each two rows and one above the last
+proc gate_bands {f} {
+    global row_y gate_line
+    set y [lindex $row_y 0]
+    set bands [list [list [expr {$y - $f / 2 - 0.14 - $gate_line}] [expr {$y - $f / 2 - 0.14}]]]
+    foreach y $row_y {lappend bands [list [expr {$y + $f / 2 + 0.14}] [expr {$y + $f / 2 + 0.14 + $gate_line}]]}
+    return $bands
+}
+
 # M2 array in the isolated well
 set row_y {}
 for {set r 0} {$r < $rows} {incr r} {lappend row_y [expr {$r * $pitch}]}
@@ -176,9 +184,8 @@ set y_low [expr {-$pitch / 2.0}]
 set y_high [expr {($rows - 0.5) * $pitch}]
 set group_width [expr {$group_fingers * $p2}]
 set tap_space 0.55
-# well box edge to the spine and the first tap
+# well box edge to the first tap
 set x_well_left 0.0
-set x_spine2 [expr {$x_well_left + 0.5}]
 set x_tap [expr {$x_well_left + 1.745 + 0.22}]
 set m2_columns_d {}
 set m2_columns_x {}
@@ -209,16 +216,16 @@ for {set r 0} {$r < $rows} {incr r} {
     foreach c $m2_columns_x {column_via X2 $c $y [half $r X X] $f2 $gap_m2}
     foreach t $x_taps2 {tap hv $t $y [half $r X X] $f2 $gap_m2}
 }
-# gate lines across the taps to the VG2 spine
-set gate_lines2 {}
-foreach y $row_y {
-    foreach s {-1 1} {lappend gate_lines2 [snap [expr {$y + $s * ($f2 / 2 + 0.22)}]]}
+# VG2 spines at both ends of the gate lines, inside the ring's Metal1 and clear of the taps
+set x_vg2_left1 [expr {$x_well_left + 0.3}]
+set x_vg2_left2 [expr {$x_tap - 0.15 - 0.25}]
+set x_vg2_right1 [expr {$x_tap_last + 0.15 + 0.25}]
+set x_vg2_right2 [expr {$x_well_right - 0.3}]
+set gate_bands2 [gate_bands $f2]
+foreach band $gate_bands2 {
+    lassign $band y1 y2
+    rect m1 $x_vg2_left1 $y1 $x_vg2_right2 $y2
 }
-set gate_lines2 [lsort -real -unique $gate_lines2]
-foreach y $gate_lines2 {
-    rect m1 $x_spine2 [expr {$y - 0.08}] [expr {$x_m2_right}] [expr {$y + 0.08}]
-}
-rect m1 $x_spine2 [expr {[lindex $gate_lines2 0] - 0.08}] [expr {$x_spine2 + 0.6}] [expr {[lindex $gate_lines2 end] + 0.08}]
 
 # isolated p-well on X, deep n-well and its ring on NISO
 rect pwell $x_well_left $y_well_low $x_well_right $y_well_high
@@ -234,9 +241,13 @@ foreach {x1 y1 x2 y2} $sides {
 label_port NISO m1 [expr {$x_well_left + 2}] [expr {$y_well_low - 0.055}] [expr {$x_well_left + 4}] [expr {$y_well_low + 0.115}]
 
 # M1 array in the substrate
-# room between the arrays for X's spine, 2 um wide and clear of D and VSS by TopMetal1's space
-set x_spine1 [expr {max($x_well_right + 1.2, $x_m2_right + 2 * (0.3 + $gap_top) + 2.0 - 1.5)}]
-set x_m1_left [expr {$x_spine1 + 1.0 + 0.35 + 0.15}]
+# Between the arrays VG2's right spine reaches over the ring in Metal2 and Metal3, M1's gate spine
+# follows, and X crosses both in Metal4 and above.
+set x_vg2_right_upper [expr {$x_well_right + 1.2}]
+set gate_spine_width [parameter GATE_SPINE 3.0]
+set x_spine1 [expr {$x_vg2_right_upper + 0.25}]
+set x_spine1_right [expr {$x_spine1 + $gate_spine_width}]
+set x_m1_left [expr {$x_spine1_right + 0.6}]
 set m1_width [expr {$m1_row_fingers * $p1}]
 set x_m1_right [expr {$x_m1_left + $m1_width}]
 set m1_columns_s {}
@@ -254,13 +265,10 @@ for {set r 0} {$r < $rows} {incr r} {
     foreach c $m1_columns_x {column_via X1 $c $y [half $r X X] $f1}
     tap p $x_tap1 $y [half $r VSS X] $f1
 }
-set gate_lines1 {}
-foreach y $row_y {
-    foreach s {-1 1} {lappend gate_lines1 [snap [expr {$y + $s * ($f1 / 2 + 0.22)}]]}
-}
-set gate_lines1 [lsort -real -unique $gate_lines1]
-foreach y $gate_lines1 {
-    rect m1 $x_spine1 [expr {$y - 0.08}] $x_m1_left [expr {$y + 0.08}]
+set gate_bands1 [gate_bands $f1]
+foreach band $gate_bands1 {
+    lassign $band y1 y2
+    rect m1 $x_spine1 $y1 [expr {$x_m1_right - 0.15}] $y2
 }
 
 # VSS bus beside M1
@@ -282,7 +290,7 @@ proc top_span {s gap_top} {
     if {$s == $rows} {set y2 [expr {($rows - 0.5) * $pitch}]} else {set y2 [expr {$centre + $pitch - $top_d / 2 - $gap_top}]}
     return [list $y1 $y2]
 }
-set x_stripe2 [expr {$x_spine2 + 0.6 + 0.35}]
+set x_stripe2 [expr {$x_tap - 0.15}]
 set x_d_end [expr {$x_m2_right + 0.3}]
 set x_x_end [expr {$x_bus_left - 0.4}]
 set x_x_end_top [expr {$x_bus_left - $gap_top}]
@@ -291,20 +299,30 @@ set x_d_end_top $x_d_end
 set x_xspine1 [expr {$x_d_end + $gap_top}]
 set x_xspine2 [expr {$x_vss_start - $gap_top}]
 # stripe layers: Metal2, Metal3 to Metal5 with via2 to via4 filled, TopMetal1 on via5
+# Metal2 and Metal3 may end short of the upper layers (x2_low), where a spine crosses below.
 # Via areas stop short of the bus, since abutting areas get cuts too close at their seam.
-proc stack {net x1 x2 m2_span span x2_top top {x1_via {}} {x2_via {}}} {
+proc stack {net x1 x2 m2_span span x2_top top {x1_via {}} {x2_via {}} {x1_low {}} {x2_low {}}} {
     if {$x1_via eq {}} {set x1_via $x1}
     if {$x2_via eq {}} {set x2_via $x2}
+    if {$x1_low eq {}} {set x1_low $x1}
+    if {$x2_low eq {}} {set x2_low $x2}
     lassign $span y1 y2
     lassign $top y1_top y2_top
-    rect m2 $x1 [lindex $m2_span 0] $x2 [lindex $m2_span 1]
-    foreach layer {m3 m4 m5} {rect $layer $x1 $y1 $x2 $y2}
-    foreach layer {via2 via3 via4} {via $net $layer [expr {$x1_via + 0.05}] [expr {$y1 + 0.05}] [expr {$x2_via - 0.05}] [expr {$y2 - 0.05}]}
+    rect m2 $x1_low [lindex $m2_span 0] $x2_low [lindex $m2_span 1]
+    rect m3 $x1_low $y1 $x2_low $y2
+    foreach layer {m4 m5} {rect $layer $x1 $y1 $x2 $y2}
+    set x1_lower [expr {max($x1_via, $x1_low)}]
+    set x2_lower [expr {min($x2_via, $x2_low)}]
+    foreach layer {via2 via3} {via $net $layer [expr {$x1_lower + 0.05}] [expr {$y1 + 0.05}] [expr {$x2_lower - 0.05}] [expr {$y2 - 0.05}]}
+    via $net via4 [expr {$x1_via + 0.05}] [expr {$y1 + 0.05}] [expr {$x2_via - 0.05}] [expr {$y2 - 0.05}]
     if {$y2_top <= $y1_top} return
     rect m6 $x1 $y1_top $x2_top $y2_top
     via $net via5 [expr {$x1_via + 0.32}] [expr {$y1_top + 0.32}] [expr {min($x2_top, $x2_via) - 0.32}] [expr {$y2_top - 0.32}]
 }
-# X stripes narrow over M2, where D lies beside them, and widen at X's spine
+# X stripes narrow over M2, where D lies beside them, and widen at X's spine. Their Metal2 and Metal3
+# stop short of VG2's right spine and M1's gate spine, which X crosses in Metal4 and above.
+set x_x_low_end [expr {$x_tap_last + 0.15}]
+set x_x_low_start [expr {$x_m1_left - 0.3}]
 set x_stripes {}
 set x_stripes_m1 {}
 set d_stripes {}
@@ -316,8 +334,9 @@ for {set s 0} {$s <= $rows} {incr s} {
     # the outer X stripes keep no TopMetal1 over M2 when it would fall below the 1.64 um width
     if {[lindex $top 1] - [lindex $top 0] < 1.64} {set top [lrepeat 2 [lindex $top 0]]}
     if {$s % 2 == 0} {
-        stack X $x_stripe2 $x_xspine1 $m2_span $span $x_xspine1 $top {} [expr {$x_xspine1 - 0.25}]
-        stack X $x_xspine1 $x_x_end [stripe_span $s $gap] [stripe_span $s $gap] $x_x_end_top [top_span $s $gap_top] [expr {$x_xspine1 + 0.25}]
+        stack X2 $x_stripe2 $x_xspine1 $m2_span $span $x_xspine1 $top {} [expr {$x_xspine1 - 0.25}] {} $x_x_low_end
+        stack X1 $x_xspine1 $x_x_end [stripe_span $s $gap] [stripe_span $s $gap] $x_x_end_top [top_span $s $gap_top] \
+            [expr {$x_xspine1 + 0.25}] {} $x_x_low_start
         lappend x_stripes [list $m2_span $span $top]
         lappend x_stripes_m1 [list [stripe_span $s $gap] [stripe_span $s $gap] [top_span $s $gap_top]]
     } else {
@@ -329,7 +348,7 @@ for {set s 0} {$s <= $rows} {incr s} {
     }
 }
 # X's spine joins its stripes, which the rows leave apart
-foreach layer {m2 m3 m4 m5 m6} {rect $layer $x_xspine1 $y_low $x_xspine2 $y_high}
+foreach layer {m4 m5 m6} {rect $layer $x_xspine1 $y_low $x_xspine2 $y_high}
 foreach layer {m2 m3 m4 m5 m6} {rect $layer $x_bus_left $y_low $x_bus_right $y_high}
 foreach layer {via2 via3 via4} {via VSS $layer [expr {$x_bus_left + 0.05}] [expr {$y_low + 0.05}] [expr {$x_bus_right - 0.05}] [expr {$y_high - 0.05}]}
 via VSS via5 [expr {$x_bus_left + 0.32}] [expr {$y_low + 0.32}] [expr {$x_bus_right - 0.32}] [expr {$y_high - 0.32}]
@@ -375,7 +394,7 @@ set y_ring_low [expr {$y_well_low - 0.805}]
 set y_inv [expr {$y_ring_low - 2.5 - 0.5 - $f_inv / 2 - 0.37}]
 set mp_fingers [expr {$mp_ng * $mp_m}]
 set mn_fingers [expr {$mn_ng * $mn_m}]
-set x_nwell1 [expr {$x_spine1 + 1.0 + 0.5}]
+set x_nwell1 [expr {$x_spine1_right + 0.5}]
 set x_ntap1 [expr {$x_nwell1 + 0.5 + 0.22}]
 set x_mp_left [expr {$x_ntap1 + 0.22 + $tap_space + 0.15}]
 set x_mp_right [expr {$x_mp_left + $mp_fingers * $pi_}]
@@ -389,12 +408,12 @@ place $cell_mp [expr {($x_mp_left + $x_mp_right) / 2}] $y_inv
 place $cell_mn [expr {($x_mn_left + $x_mn_right) / 2}] $y_inv
 set k 0
 foreach c [columns $x_mp_left $mp_fingers $pi_] {
-    if {$k % 2 == 0} {column_via inverter $c $y_inv lower $fp} else {column_via inverter $c $y_inv upper $fp}
+    if {$k % 2 == 0} {column_via VDDD $c $y_inv lower $fp} else {column_via gate $c $y_inv upper $fp}
     incr k
 }
 set k 0
 foreach c [columns $x_mn_left $mn_fingers $pi_] {
-    if {$k % 2 == 0} {column_via inverter $c $y_inv lower $fn} else {column_via inverter $c $y_inv upper $fn}
+    if {$k % 2 == 0} {column_via inverter_VSS $c $y_inv lower $fn} else {column_via gate $c $y_inv upper $fn}
     incr k
 }
 tap n $x_ntap1 $y_inv lower $fp
@@ -408,35 +427,67 @@ foreach s {-1 1} {
     rect m1 [expr {$x_mp_left}] [expr {$y - 0.08}] $x_mn_right [expr {$y + 0.08}]
 }
 label_port IN m1 $x_ntap2 [expr {$y_inv + $f_inv / 2 + 0.14}] [expr {$x_ntap2 + 0.5}] [expr {$y_inv + $f_inv / 2 + 0.3}]
-# output stripe to the switch's gate spine
-rect m2 $x_spine1 [expr {$y_inv + $gap / 2}] [expr {$x_ptap + 0.3}] [expr {$y_inv + $f_inv / 2 + 0.35}]
-rect m1 $x_spine1 [expr {$y_inv + $gap / 2}] [expr {$x_spine1 + 1.0}] [lindex $gate_lines1 end]
-via inverter via1 [expr {$x_spine1 + 0.2}] [expr {$y_inv + $gap / 2 + 0.1}] [expr {$x_spine1 + 0.8}] [expr {$y_inv + $f_inv / 2 + 0.25}]
+# Output stripe in Metal2 to Metal5, and M1's gate spine in Metal1 to Metal3 up the array, since X
+# crosses above it. The output's upper layers stop short of VSS's riser to the bus.
+set y_out1 [expr {$y_inv + $gap / 2}]
+set y_out2 [expr {$y_inv + $f_inv / 2 + 0.35}]
+set y_spine1_top [lindex $gate_bands1 end 1]
+set x_out_upper [expr {min($x_ptap + 0.3, $x_bus_left - 0.3)}]
+rect m2 $x_spine1 $y_out1 [expr {$x_ptap + 0.3}] $y_out2
+foreach layer {m3 m4 m5} {rect $layer $x_spine1 $y_out1 $x_out_upper $y_out2}
+foreach layer {m1 m2 m3} {rect $layer $x_spine1 $y_out1 $x_spine1_right $y_spine1_top}
+foreach layer {via1 via2} {
+    via gate_spine $layer [expr {$x_spine1 + 0.05}] [expr {$y_out2 + 0.3}] [expr {$x_spine1_right - 0.05}] [expr {$y_spine1_top - 0.05}]
+}
+foreach layer {via1 via2 via3 via4} {
+    via gate_out $layer [expr {$x_spine1 + 0.05}] [expr {$y_out1 + 0.05}] [expr {$x_spine1_right - 0.05}] [expr {$y_out2 - 0.05}]
+}
+foreach layer {via2 via3 via4} {
+    via gate_out $layer [expr {$x_spine1_right + 0.3}] [expr {$y_out1 + 0.05}] [expr {$x_out_upper - 0.05}] [expr {$y_out2 - 0.05}]
+}
 # supply stripes
 rect m2 [expr {$x_ntap1 - 0.3}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ntap2 + 0.3}] [expr {$y_inv - $gap / 2}]
 label_port VDDD m2 $x_ntap1 [expr {$y_inv - $f_inv / 2 - 0.35}] $x_ntap2 [expr {$y_inv - $gap / 2}]
 rect m2 [expr {$x_mn_left - 0.4}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ptap + 0.3}] [expr {$y_inv - $gap / 2}]
 rect m3 [expr {$x_mn_left - 0.4}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ptap + 0.3}] [expr {$y_inv - $gap / 2}]
-via inverter via2 [expr {$x_mn_left - 0.4}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ptap + 0.3}] [expr {$y_inv - $gap / 2}]
+via inverter_VSS via2 [expr {$x_mn_left - 0.4}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ptap + 0.3}] [expr {$y_inv - $gap / 2}]
 rect m3 $x_bus_left [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {max($x_bus_right, $x_ptap + 0.3)}] [expr {$y_low + 0.5}]
 
-# VG2 from the spine, under the ring in Metal2, up to TopMetal1
-set y_vg2 [expr {$y_ring_low - 3.0}]
-set y_exit [expr {$y_low - 0.6}]
-rect m1 $x_spine2 [expr {$y_exit - 0.6}] [expr {$x_spine2 + 0.6}] [lindex $gate_lines2 0]
-via VG2 via1 [expr {$x_spine2 + 0.05}] [expr {$y_exit - 0.55}] [expr {$x_spine2 + 0.55}] [expr {$y_exit - 0.05}]
-rect m2 $x_spine2 [expr {$y_vg2 - 1.0}] [expr {$x_spine2 + 0.6}] $y_exit
-rect m2 $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] [expr {$y_vg2}]
-foreach layer {m3 m4 m5} {rect $layer $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] $y_vg2}
-foreach layer {via2 via3 via4} {via VG2 $layer [expr {$x_spine2 + 0.05}] [expr {$y_vg2 - 2.45}] [expr {$x_spine2 + 2.45}] [expr {$y_vg2 - 0.05}]}
-rect m6 [expr {$x_spine2 - 0.32}] [expr {$y_vg2 - 2.82}] [expr {$x_spine2 + 2.82}] [expr {$y_vg2 + 0.32}]
-via VG2 via5 $x_spine2 [expr {$y_vg2 - 2.5}] [expr {$x_spine2 + 2.5}] $y_vg2
+# VG2 spines and the bus below M2 that joins them, the spines' Metal1 inside the ring
+set y_vg2_top [expr {$y_well_high - 0.3}]
+set y_vg2_m1_low [expr {$y_well_low + 0.3}]
+set y_bus_top [expr {$y_low - 0.3}]
+set y_bus_top_tm1 [expr {$y_low - 1.7}]
+set y_bus_low [expr {$y_bus_top_tm1 - 3.0}]
+set x_bus_vg2_left [expr {$x_well_left - 2.5}]
+rect m1 $x_vg2_left1 $y_vg2_m1_low $x_vg2_right2 [lindex $gate_bands2 0 1]
+rect m1 $x_vg2_left1 $y_vg2_m1_low $x_vg2_left2 $y_vg2_top
+rect m1 $x_vg2_right1 $y_vg2_m1_low $x_vg2_right2 $y_vg2_top
+foreach layer {m2 m3 m4 m5} {rect $layer $x_bus_vg2_left $y_bus_low $x_vg2_right_upper $y_bus_top}
+rect m6 $x_bus_vg2_left $y_bus_low $x_vg2_right_upper $y_bus_top_tm1
+foreach layer {m2 m3 m4 m5} {rect $layer $x_bus_vg2_left $y_bus_low $x_vg2_left2 $y_vg2_top}
+rect m6 $x_bus_vg2_left $y_bus_low [expr {$x_stripe2 - $gap_top}] $y_vg2_top
+foreach layer {m2 m3} {rect $layer $x_vg2_right1 $y_bus_low $x_vg2_right_upper $y_vg2_top}
+# via areas of the bus and of each spine, kept apart
+via VG2_bus via1 [expr {$x_vg2_left1 + 0.05}] [expr {$y_vg2_m1_low + 0.05}] [expr {$x_vg2_right2 - 0.05}] [expr {$y_bus_top - 0.05}]
+foreach layer {via2 via3 via4} {
+    via VG2_bus $layer [expr {$x_bus_vg2_left + 0.05}] [expr {$y_bus_low + 0.05}] [expr {$x_vg2_right_upper - 0.05}] [expr {$y_bus_top - 0.05}]
+}
+via VG2_bus via5 [expr {$x_bus_vg2_left + 0.32}] [expr {$y_bus_low + 0.32}] [expr {$x_vg2_right_upper - 0.32}] [expr {$y_bus_top_tm1 - 0.32}]
+set y_spine_via [expr {$y_bus_top + 0.3}]
+via VG2_left via1 [expr {$x_vg2_left1 + 0.05}] $y_spine_via [expr {$x_vg2_left2 - 0.05}] [expr {$y_vg2_top - 0.05}]
+foreach layer {via2 via3 via4} {
+    via VG2_left $layer [expr {$x_bus_vg2_left + 0.05}] $y_spine_via [expr {$x_vg2_left2 - 0.05}] [expr {$y_vg2_top - 0.05}]
+}
+via VG2_left via5 [expr {$x_bus_vg2_left + 0.32}] [expr {$y_bus_top_tm1 + 0.3}] [expr {$x_stripe2 - $gap_top - 0.32}] [expr {$y_vg2_top - 0.32}]
+via VG2_right via1 [expr {$x_vg2_right1 + 0.05}] $y_spine_via [expr {$x_vg2_right2 - 0.05}] [expr {$y_vg2_top - 0.05}]
+via VG2_right via2 [expr {$x_vg2_right1 + 0.05}] $y_spine_via [expr {$x_vg2_right_upper - 0.05}] [expr {$y_vg2_top - 0.05}]
 
 # Decap tiles: the core takes the first tile of the upper row
 select top cell
 set core [box values]
 set core_x1 [lindex $core 0]
-set core_y1 [expr {min([lindex $core 1], $y_vg2 - 2.82)}]
+set core_y1 [lindex $core 1]
 set core_x2 [lindex $core 2]
 set core_y2 [lindex $core 3]
 set decap_size [expr {$decap_w + 1.2}]
@@ -484,19 +535,46 @@ foreach a $decap_centres {
     if {$c == 1 && $upper} {
         rect m5 [expr {$x_bus_right - 1}] [expr {$y_low}] [expr {$x - $half_plate + 1}] [expr {$y_high}]
     }
+    # VG2's bus runs down to the tile below it across the bus's whole width
     if {$c == 0 && !$upper} {
-        rect m6 [expr {$x_spine2 - 0.32}] [expr {$y + $half_top - 1}] [expr {$x_spine2 + 2.82}] [expr {$y_vg2 - 2.5}]
-        label_port VG2 m6 [expr {$x_spine2 - 0.32}] [expr {$y + $half_top - 1}] [expr {$x_spine2 + 2.82}] [expr {$y_vg2 - 2.5}]
+        set x_link1 [expr {max($x_bus_vg2_left, $x - $half_top)}]
+        set x_link2 [expr {min($x_vg2_right_upper, $x + $half_top)}]
+        set y_link [expr {$y + $half_top - 1}]
+        rect m6 $x_link1 $y_link $x_link2 [expr {$y_bus_low + 0.5}]
+        label_port VG2 m6 $x_link1 $y_link $x_link2 [expr {$y_bus_low + 0.5}]
     }
 }
 
-# Switch path resistance, D's port to VSS's port
-proc r_sheet {layer} {return [dict get $::sheet $layer]}
-proc r_cuts {net layer} {
+# PATH RESISTANCE
+# Typical sheet, contact and via resistances and the current ratings per cut (11 years at 105 C) are those of the
+# process specification (SG13G2 Process Specification, sections Resistances, Contact & Via Resistances and
+# Maximum Current Densities). It gives no sheet for salicided Activ, so salicided GatPoly's stands in for it.
+set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011 activ 7.0}
+set cut_ohm {cont_activ 17.0 cont_poly 15.0 via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
+set cut_rating_ma {cont_activ 0.3 cont_poly 0.3 via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4 via6 10.0}
+# rms currents of each path in the pa bench at ff_hot, 1.3 V, in mA
+set path_current_ma {drain 40.9 source_m2 35.4 drain_m1 38.6 source_m1 38.8 vg2 28.3 gate 10.6
+    inverter_vddd 8.8 inverter_vss 10.6}
+set path_limit_ohm {switch 0.15 vg2 0.3 gate 1.0}
+
+# Each part is a series resistance for the path's whole current. A part that carries a share q of it
+# counts q^2 of its own resistance, and its cuts carry q of the current.
+set parts {}
+set cut_groups {}
+proc part {path name ohm {kind {}} {count 0} {share 1.0}} {
+    dict lappend ::parts $path [list $name $ohm]
+    if {$kind ne {}} {lappend ::cut_groups [list $path $name $kind $count $share]}
+}
+proc cut_part {path name net layer {share 1.0}} {
     set n [cut_total $net $layer]
     if {$n == 0} {fail "no $layer cuts on $net"}
-    return [expr {[dict get $::via_ohm $layer] / $n}]
+    part $path $name [expr {$share ** 2 * [dict get $::cut_ohm $layer] / $n}] $layer $n $share
 }
+proc contact_part {path name kind count} {
+    part $path $name [expr {[dict get $::cut_ohm $kind] / $count}] $kind $count
+}
+proc r_sheet {layer} {return [dict get $::sheet $layer]}
+
 # Metal1 columns: contacts over -h..h feed via1 cuts over a..b; the squared current summed along one
 proc r_columns {h a b count} {
     set steps 1000
@@ -511,10 +589,16 @@ proc r_columns {h a b count} {
     }
     return [expr {[r_sheet m1] * $sum / $::column_w / $count}]
 }
-# contact length, from the kit's generator, and the span of a column's via1 cuts
+# half length of a column's contacts, from the kit's generator, their number, and the span of its via1 cuts
 proc contacts {f cover} {return [expr {($f - 0.14) * $cover / 200.0}]}
+proc contact_count {f cover} {return [expr {int(floor((2 * [contacts $f $cover] - 0.16) / 0.34 + 1e-6)) + 1}]}
 proc cut_span {f gap} {return [list [expr {$gap / 2 + 0.05}] [expr {$f / 2 - 0.09}]]}
-# conductance per um of stripe stacks on one layer, or on all, Metal2 to TopMetal1
+# Activ beyond a column's contacts carries the channel's current along the finger, from both ends of the span
+proc r_diffusion {f cover width count} {
+    set a [expr {$f / 2 - [contacts $f $cover]}]
+    return [expr {2 * [r_sheet activ] * $a ** 3 / (3 * $f ** 2 * $width) / $count}]
+}
+# conductance per um of stripe stacks on one layer, or on several
 proc g_layer {stripes layer} {
     set g 0
     set k [dict get {m2 0 m3 1 m4 1 m5 1 m6 2} $layer]
@@ -524,44 +608,163 @@ proc g_layer {stripes layer} {
     }
     return $g
 }
-proc g_stack {stripes} {
+proc g_stack {stripes {layers {m2 m3 m4 m5 m6}}} {
     set g 0
-    foreach layer {m2 m3 m4 m5 m6} {set g [expr {$g + [g_layer $stripes $layer]}]}
+    foreach layer $layers {set g [expr {$g + [g_layer $stripes $layer]}]}
     return $g
 }
-set plate_height [expr {$y_high - $y_low}]
-set parts {}
-# a plate fed along its outer edge and drained evenly
+# lines drained evenly, fed from one end or from both, with the share of the current that each carries
+proc r_lines {ohm shares ends} {
+    set sum 0
+    foreach q $shares {set sum [expr {$sum + $q ** 2}]}
+    return [expr {$ohm * $sum / ($ends == 2 ? 12.0 : 3.0)}]
+}
+set band_shares {}
+for {set k 0} {$k <= $rows} {incr k} {lappend band_shares [expr {($k == 0 || $k == $rows ? 0.5 : 1.0) / $rows}]}
+
+# Switch path: D's port to M2's drains
 set g_bars 0
 foreach bar $d_bars {lassign $bar y1 y2; set g_bars [expr {$g_bars + ($y2 - $y1) / [r_sheet m7]}]}
-lappend parts "D comb" [expr {($x_plate_d2 - $x_comb) / 3 / $g_bars}]
-foreach layer {via6 via5 via4 via3 via2 via1} {lappend parts "D $layer" [r_cuts D $layer]}
+part drain "comb" [expr {($x_plate_d2 - $x_comb) / 3 / $g_bars}]
+foreach layer {via6 via5 via4 via3 via2 via1} {cut_part drain $layer D $layer}
+set m2_d_columns [expr {[llength $m2_columns_d] * $rows}]
+set m2_x_columns [expr {[llength $m2_columns_x] * $rows}]
 set column2 [list [contacts $f2 $m2_cover] {*}[cut_span $f2 $gap_m2]]
-lappend parts "D columns" [r_columns {*}$column2 [expr {[llength $m2_columns_d] * $rows}]]
-lappend parts "X columns at M2" [r_columns {*}$column2 [expr {[llength $m2_columns_x] * $rows}]]
-lappend parts "X via1 at M2" [r_cuts X2 via1]
-# X stripes carry current in parallel, narrow up to X's spine; each via layer passes the share of the layers above it
-set g_x [g_stack $x_stripes]
-set length [expr {($x_m2_right - $x_m2_left) / 3 + ($x_xspine1 - $x_m2_right)}]
-set length_m1 [expr {($x_m1_left - $x_xspine1) + $m1_width / 3}]
-lappend parts "X stripes" [expr {$length / $g_x + $length_m1 / [g_stack $x_stripes_m1]}]
-set above $g_x
-foreach {layer below} {via2 m2 via3 m3 via4 m4 via5 m5} {
-    set above [expr {$above - [g_layer $x_stripes $below]}]
-    lappend parts "X $layer" [expr {[r_cuts X $layer] * $above / $g_x}]
-}
-lappend parts "X via1 at M1" [r_cuts X1 via1]
+part drain "columns" [r_columns {*}$column2 $m2_d_columns]
+contact_part drain "contacts" cont_activ [expr {[contact_count $f2 $m2_cover] * $m2_d_columns}]
+part drain "diffusion" [r_diffusion $f2 $m2_cover [expr {$p2 - $m2_l}] $m2_d_columns]
+
+# M2's sources to X's port, on the spine between the arrays; X leaves M2 in Metal4 and above
+part source_m2 "diffusion" [r_diffusion $f2 $m2_cover [expr {$p2 - $m2_l}] $m2_x_columns]
+contact_part source_m2 "contacts" cont_activ [expr {[contact_count $f2 $m2_cover] * $m2_x_columns}]
+part source_m2 "columns" [r_columns {*}$column2 $m2_x_columns]
+cut_part source_m2 "via1" X2 via1
+set g_upper [g_stack $x_stripes {m4 m5 m6}]
+cut_part source_m2 "via2" X2 via2
+cut_part source_m2 "via3" X2 via3
+cut_part source_m2 "via4" X2 via4 [expr {[g_stack $x_stripes {m5 m6}] / $g_upper}]
+cut_part source_m2 "via5" X2 via5 [expr {[g_layer $x_stripes m6] / $g_upper}]
+set x_port [expr {($x_xspine1 + $x_xspine2) / 2}]
+part source_m2 "stripes" [expr {($x_m2_right - $x_m2_left) / 3 / [g_stack $x_stripes] + ($x_port - $x_m2_right) / $g_upper}]
+
+# X's port to M1's drains
+set g_upper1 [g_stack $x_stripes_m1 {m4 m5 m6}]
+part drain_m1 "stripes" [expr {($x_m1_left - $x_port) / $g_upper1 + $m1_width / 3 / [g_stack $x_stripes_m1]}]
+cut_part drain_m1 "via5" X1 via5 [expr {[g_layer $x_stripes_m1 m6] / $g_upper1}]
+cut_part drain_m1 "via4" X1 via4 [expr {[g_stack $x_stripes_m1 {m5 m6}] / $g_upper1}]
+cut_part drain_m1 "via3" X1 via3
+cut_part drain_m1 "via2" X1 via2
+cut_part drain_m1 "via1" X1 via1
+set m1_x_columns [expr {[llength $m1_columns_x] * $rows}]
+set m1_s_columns [expr {[llength $m1_columns_s] * $rows}]
 set column1 [list [contacts $f1 100] {*}[cut_span $f1 $gap]]
-lappend parts "X columns at M1" [r_columns {*}$column1 [expr {[llength $m1_columns_x] * $rows}]]
-lappend parts "VSS columns" [r_columns {*}$column1 [expr {[llength $m1_columns_s] * $rows}]]
-foreach layer {via1 via2 via3 via4 via5 via6} {lappend parts "VSS $layer" [r_cuts VSS $layer]}
-lappend parts "VSS plate" [expr {[r_sheet m7] * ($x_plate_v2 - $x_plate_v1) / (3 * $plate_height)}]
-set total 0
-foreach {name r} $parts {
-    puts [format "strap %-16s %7.2f mohm" $name [expr {$r * 1000}]]
-    set total [expr {$total + $r}]
+part drain_m1 "columns" [r_columns {*}$column1 $m1_x_columns]
+contact_part drain_m1 "contacts" cont_activ [expr {[contact_count $f1 100] * $m1_x_columns}]
+part drain_m1 "diffusion" [r_diffusion $f1 100 [expr {$p1 - $m1_l}] $m1_x_columns]
+
+# M1's sources to VSS's port
+part source_m1 "diffusion" [r_diffusion $f1 100 [expr {$p1 - $m1_l}] $m1_s_columns]
+contact_part source_m1 "contacts" cont_activ [expr {[contact_count $f1 100] * $m1_s_columns}]
+part source_m1 "columns" [r_columns {*}$column1 $m1_s_columns]
+foreach layer {via1 via2 via3 via4 via5 via6} {cut_part source_m1 $layer VSS $layer}
+part source_m1 "plate" [expr {[r_sheet m7] * ($x_plate_v2 - $x_plate_v1) / (3 * ($y_high - $y_low))}]
+
+# VG2: the decap's plate down the link, along the bus to both spines, up the spines and along the gate lines
+set plate_top [expr {$y_link + 1}]
+part vg2 "link" [expr {[r_sheet m6] * ($y_bus_low - $plate_top) / ($x_link2 - $x_link1)}]
+foreach layer {via5 via4 via3 via2} {cut_part vg2 "bus $layer" VG2_bus $layer}
+set g_bus 0
+foreach layer {m2 m3 m4 m5} {set g_bus [expr {$g_bus + ($y_bus_top - $y_bus_low) / [r_sheet $layer]}]}
+part vg2 "bus" [expr {($x_vg2_right_upper - $x_bus_vg2_left) / 12 / $g_bus}]
+set g_left [expr {($x_vg2_left2 - $x_vg2_left1) / [r_sheet m1] + 4 * ($x_vg2_left2 - $x_bus_vg2_left) / [r_sheet m2] \
+    + ($x_stripe2 - $gap_top - $x_bus_vg2_left) / [r_sheet m6]}]
+set g_right [expr {($x_vg2_right2 - $x_vg2_right1) / [r_sheet m1] + 2 * ($x_vg2_right_upper - $x_vg2_right1) / [r_sheet m2]}]
+set band_low [lindex $gate_bands2 0 0]
+set band_high [lindex $gate_bands2 end 1]
+set spine_length [expr {($band_low - $y_bus_top) + ($band_high - $band_low) / 3}]
+set r_left [expr {$spine_length / $g_left}]
+set r_right [expr {$spine_length / $g_right}]
+part vg2 "spines" [expr {$r_left * $r_right / ($r_left + $r_right)}]
+# the left spine's share comes down its stack to Metal1
+set left_share [expr {$r_right / ($r_left + $r_right)}]
+set g_left_m1 [expr {($x_vg2_left2 - $x_vg2_left1) / [r_sheet m1]}]
+set g_left_tm1 [expr {($x_stripe2 - $gap_top - $x_bus_vg2_left) / [r_sheet m6]}]
+set g_left_layer [expr {($x_vg2_left2 - $x_bus_vg2_left) / [r_sheet m2]}]
+foreach {layer above} [list via5 $g_left_tm1 via4 [expr {$g_left_tm1 + $g_left_layer}] \
+        via3 [expr {$g_left_tm1 + 2 * $g_left_layer}] via2 [expr {$g_left_tm1 + 3 * $g_left_layer}]] {
+    cut_part vg2 "left $layer" VG2_left $layer [expr {$left_share * $above / $g_left}]
 }
-puts [format "switch_path_ohm = %.4f" $total]
+cut_part vg2 "left via1" VG2_left via1 [expr {$left_share * (1 - $g_left_m1 / $g_left)}]
+set g_right_m1 [expr {($x_vg2_right2 - $x_vg2_right1) / [r_sheet m1]}]
+cut_part vg2 "right via2" VG2_right via2 [expr {(1 - $left_share) * 0.5 * (1 - $g_right_m1 / $g_right)}]
+cut_part vg2 "right via1" VG2_right via1 [expr {(1 - $left_share) * (1 - $g_right_m1 / $g_right)}]
+set band_ohm [expr {[r_sheet m1] * ($x_vg2_right2 - $x_vg2_left1) / $gate_line}]
+part vg2 "gate lines" [r_lines $band_ohm $band_shares 2]
+contact_part vg2 "gate contacts" cont_poly [expr {2 * $m2_fingers}]
+
+# M1's gate: the last inverter's drains along the output stripe, up the spine and along the gate lines
+set mn_columns [expr {$mn_fingers / 2}]
+set column_inverter [list [contacts $fn 100] {*}[cut_span $fn $gap]]
+# MP and MN drive the gate in turn, so the smaller drain count takes the whole current
+contact_part gate "drain contacts" cont_activ [expr {[contact_count $fn 100] * $mn_columns}]
+part gate "drain columns" [r_columns {*}$column_inverter $mn_columns]
+part gate "drain via1" [expr {[dict get $cut_ohm via1] * 2 / [cut_total gate via1]}] via1 [expr {[cut_total gate via1] / 2}]
+set out_height [expr {$y_out2 - $y_out1}]
+set g_out [expr {4 * $out_height / [r_sheet m2]}]
+part gate "output stripe" [expr {(($x_mn_left - $x_spine1_right) + ($x_mn_right - $x_mn_left) / 3) / $g_out}]
+cut_part gate "spine via1" gate_spine via1 [expr {1 - ($gate_spine_width / [r_sheet m1]) / ($gate_spine_width / [r_sheet m1] + 2 * $gate_spine_width / [r_sheet m2])}]
+set g_spine1 [expr {$gate_spine_width / [r_sheet m1] + 2 * $gate_spine_width / [r_sheet m2]}]
+set band1_low [lindex $gate_bands1 0 0]
+set band1_high [lindex $gate_bands1 end 1]
+part gate "spine" [expr {(($band1_low - $y_out2) + ($band1_high - $band1_low) / 3) / $g_spine1}]
+part gate "gate lines" [r_lines [expr {[r_sheet m1] * ($x_m1_right - $x_spine1_right) / $gate_line}] $band_shares 1]
+contact_part gate "gate contacts" cont_poly [expr {2 * $m1_fingers}]
+
+# The last inverter's supplies: VDDD's stripe to MP's sources, MN's sources to VSS's bus
+set mp_columns [expr {$mp_fingers / 2 + 1}]
+set supply_height [expr {$y_inv - $gap / 2 - ($y_inv - $f_inv / 2 - 0.35)}]
+part inverter_vddd "stripe" [expr {[r_sheet m2] * ($x_ntap2 - $x_ntap1 + 0.6) / 3 / $supply_height}]
+cut_part inverter_vddd "via1" VDDD via1
+part inverter_vddd "columns" [r_columns {*}$column_inverter $mp_columns]
+contact_part inverter_vddd "contacts" cont_activ [expr {[contact_count $fp 100] * $mp_columns}]
+set mn_source_columns [expr {$mn_fingers / 2 + 1}]
+contact_part inverter_vss "contacts" cont_activ [expr {[contact_count $fn 100] * $mn_source_columns}]
+part inverter_vss "columns" [r_columns {*}$column_inverter $mn_source_columns]
+cut_part inverter_vss "via1" inverter_VSS via1
+cut_part inverter_vss "via2" inverter_VSS via2 0.5
+set g_supply [expr {$supply_height / [r_sheet m2] + $supply_height / [r_sheet m3]}]
+part inverter_vss "stripe" [expr {(($x_mn_right - $x_mn_left) / 3 + max(0.0, $x_bus_left - $x_mn_right)) / $g_supply}]
+set riser_width [expr {max($x_bus_right, $x_ptap + 0.3) - $x_bus_left}]
+part inverter_vss "riser" [expr {[r_sheet m3] * ($y_low - $y_inv) / $riser_width}]
+
+# Report, the netlist's resistors and the limits
+set path_ohm {}
+dict for {path list} $parts {
+    set total 0
+    foreach item $list {
+        lassign $item name r
+        puts [format "path %-14s %-16s %8.2f mohm" $path $name [expr {$r * 1000}]]
+        set total [expr {$total + $r}]
+    }
+    dict set path_ohm $path $total
+}
+foreach group $cut_groups {
+    lassign $group path name kind count share
+    set per_cut [expr {$share * [dict get $path_current_ma $path] / $count}]
+    set rating [dict get $cut_rating_ma $kind]
+    puts [format "cut  %-14s %-16s %6d cuts %6.3f mA each, %.1f rated" $path $name $count $per_cut $rating]
+    if {$per_cut > $rating} {lappend overloaded "$path $name"}
+}
+set figures [list switch_path_ohm [expr {[dict get $path_ohm drain] + [dict get $path_ohm source_m2] \
+    + [dict get $path_ohm drain_m1] + [dict get $path_ohm source_m1]}] vg2_path_ohm [dict get $path_ohm vg2] \
+    gate_path_ohm [dict get $path_ohm gate] inverter_vddd_ohm [dict get $path_ohm inverter_vddd] \
+    inverter_vss_ohm [dict get $path_ohm inverter_vss]]
+foreach {name value} $figures {puts [format "%s = %.4f" $name $value]}
+file mkdir $out
+set file [open $out/pa_core_paths.txt w]
+puts $file "# written by layout/pa_core.tcl from the drawn geometry; ohm, typical"
+dict for {path total} $path_ohm {puts $file [format "%s %.5f" $path $total]}
+close $file
 
 # Size
 select top cell
@@ -579,5 +782,22 @@ cellname delete "(UNNAMED)"
 writeall force
 gds write pa_core
 cd $here
-if {$total >= $limit_ohm} {fail [format "switch path %.3f ohm, %.2f allowed" $total $limit_ohm]}
+# A path above its limit fails the build unless signoff/pending lists its figure with the reason.
+set pending {}
+if {[file exists signoff/pending]} {
+    set file [open signoff/pending]
+    foreach line [split [read $file] "\n"] {lappend pending [lindex [split [string trim $line]] 0]}
+    close $file
+}
+foreach {path limit} $path_limit_ohm {
+    set name ${path}_path_ohm
+    set value [dict get $figures $name]
+    if {$value < $limit} continue
+    if {$name in $pending} {
+        puts [format "%s %.3f ohm is above its %.2f ohm limit, listed in signoff/pending" $name $value $limit]
+    } else {
+        fail [format "%s path %.3f ohm, %.2f allowed" $path $value $limit]
+    }
+}
+if {[info exists overloaded]} {fail "cuts above their rating at ff_hot: [join $overloaded {, }]"}
 quit -noprompt

@@ -9,5 +9,5 @@ xmatch D RFOUT VDDPA VSS out_match
 
 * M2's isolated p-well on X, its deep n-well on VBAT
 * Magic does not extract well junctions, so they stay here, sized from the drawn well.
-xwell X VBAT VSS isolbox l=47.31u w=54.09u
+xwell X VBAT VSS isolbox l=50.67u w=54.09u
 .ends

@@ -213,7 +213,7 @@ def test_solve_command_fails_on_a_garbled_block_file(tmp_path, capsys):
 def test_well_comes_from_the_top_level():
     top = (Path(__file__).parent.parent / "netlist/belpae.spice").read_text()
     well = model.well_size(top)
-    assert model.spice_number(well["well_l"]) == pytest.approx(47.31e-6)
+    assert model.spice_number(well["well_l"]) == pytest.approx(50.67e-6)
     assert model.spice_number(well["well_w"]) == pytest.approx(54.09e-6)
 
 

@@ -1,7 +1,7 @@
 pa_core switch and capacitances
 .param vg2=1.25
 * drawn well, as make layout prints it
-.param well_l=47.31u well_w=54.09u
+.param well_l=50.67u well_w=54.09u
 .option method=gear reltol=1e-4
 
 * switch closed: Ron of M1 plus M2
