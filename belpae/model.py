@@ -311,6 +311,19 @@ def instance(cards, name, nodes, model):
     return {key.lower(): value for key, value in parameters.items()}
 
 
+def tiles(cards, name, nodes, model):
+    """Parameters of equal tiles name1, name2, ... in parallel, with m their total count."""
+    names = [card[0] for card in cards if re.fullmatch(re.escape(name) + r"[0-9]+", card[0], re.I)]
+    if not names:
+        raise ModelError(f"expected tiles {name}1, {name}2, ..., found none")
+    parameters = [instance(cards, tile, nodes, model) for tile in names]
+    shape = [{key: value for key, value in tile.items() if key != "m"} for tile in parameters]
+    if any(tile != shape[0] for tile in shape):
+        raise ModelError(f"the tiles {', '.join(names)} are not equal")
+    count = sum(int(spice_number(tile.get("m", "1"))) for tile in parameters)
+    return dict(shape[0], m=str(count))
+
+
 def inductor_resistance(netlist):
     """Series resistance of ind_q10 as a function of its inductance, from the cell's own expression."""
     _, cards = subcircuit(netlist, "ind_q10")
@@ -328,6 +341,8 @@ MATCH_PARTS = {"ldc": ("XLDC", ("VDDPA", "D"), "ind_q10"), "cp": ("XCP", ("D", "
                "ls": ("XLS", ("D", "arm"), "ind_q10"), "cs": ("XCS", ("arm", "RFOUT"), "cap_cmim"),
                "lt": ("XLT", ("RFOUT", "trap"), "ind_q10"), "ct": ("XCT", ("trap", "VSS"), "cap_cmim")}
 TANK_PARTS = {"lx": ("XLX", ("X", "mid"), "ind_q10"), "cb": ("XCB", ("mid", "VSS"), "cap_cmim")}
+# Cb is drawn as equal tiles XCB1, XCB2, ..., since one MIM may hold at most 5625 um2.
+TILED = {"cb"}
 
 
 @dataclass
@@ -356,7 +371,10 @@ def read_passives(netlist):
     for cell, parts in (("out_match", MATCH_PARTS), ("x_tank", TANK_PARTS)):
         _, cards = subcircuit(netlist, cell)
         for name, (label, nodes, model) in parts.items():
-            parameters = instance(cards, label, nodes, model)
+            if name in TILED:
+                parameters = tiles(cards, label, nodes, model)
+            else:
+                parameters = instance(cards, label, nodes, model)
             if model == "ind_q10":
                 inductance = spice_number(parameters["l"])
                 inductors[name] = (inductance, resistance(inductance))

@@ -103,7 +103,7 @@ def test_passives_come_from_the_netlists():
     assert inductance == pytest.approx(3.47e-9)
     assert resistance == pytest.approx(2 * math.pi * 2.45e9 * 3.47e-9 / 10, rel=1e-6)
     assert passives.inductors["lx"][0] == pytest.approx(1.7e-9)
-    assert passives.capacitors["cb"] == ("XCB", pytest.approx(129e-6), pytest.approx(129e-6), 1)
+    assert passives.capacitors["cb"] == ("XCB", pytest.approx(64.5e-6), pytest.approx(64.5e-6), 4)
 
 
 def test_swapped_nodes_fail():

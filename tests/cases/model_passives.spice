@@ -11,7 +11,10 @@ XCT trap VSS cap_cmim w=15.3e-6 l=15.3e-6 m=1
 .subckt x_tank X VSS
 *.PININFO X:B VSS:B
 XLX X mid ind_q10 l=1.7n
-XCB mid VSS cap_cmim w=129e-6 l=129e-6 m=1
+XCB1 mid VSS cap_cmim w=64.5e-6 l=64.5e-6 m=1
+XCB2 mid VSS cap_cmim w=64.5e-6 l=64.5e-6 m=1
+XCB3 mid VSS cap_cmim w=64.5e-6 l=64.5e-6 m=1
+XCB4 mid VSS cap_cmim w=64.5e-6 l=64.5e-6 m=1
 .ends
 .subckt ind_q10 A B l=1n
 *.PININFO A:B B:B
