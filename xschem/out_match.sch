@@ -11,7 +11,7 @@ C {devices/lab_pin.sym} 100 -180 0 0 {name=l1 lab=VDDPA}
 C {devices/lab_pin.sym} 100 -120 0 0 {name=l2 lab=D}
 T {Drain capacitance: the calculator's 1.015 pF less the switch's own} 20 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CP model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-T {CP: 0.3 pF, tuned at tt for zero-voltage switching} 130 -10 0 0 0.2 0.2 {}
+T {CP: 0.05 pF, a trim only. The switch's own drain capacitance, 1.0 pF at 3 V and 2.7 pF at 0 V, already fills the network's 1.015 pF, so M1 closes with D at about 0.7 V at tt, not at zero} 130 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l3 lab=D}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l4 lab=VSS}
 T {Series arm: 36 ohm net, from 50 ohm and the trap up to R + jX} 400 -260 0 0 0.3 0.3 {}
