@@ -14,9 +14,18 @@ vdd vddd 0 {vdd}
 vbat vbat 0 {vbat}
 ven en 0 {vdd}
 
+* M1's threshold at the corner: one of its eight units, apart, at 50 mV
+xthreshold threshold_d threshold_g 0 0 sg13_lv_nmos w=80u l=0.13u ng=16
+vthreshold_d threshold_d 0 0.05
+vthreshold_g threshold_g 0 {vdd / 2}
+
 .save v(rfout) i(vpa) i(vdd) i(vbat) v(vddpa) v(vddd) v(vbat) v(xdut.d) v(xdut.x) v(xdut.vg2) v(xdut.xcore.gate)
 .save i(l.xdut.xmatch.xldc.l1) i(l.xdut.xmatch.xls.l1) i(l.xdut.xtank.xlx.l1)
 .control
+op
+let threshold = @n.xthreshold.nsg13_lv_nmos[vth]
+set threshold = "$&threshold"
+echo "m1_threshold_v = $threshold"
 tran 2p 60n 0 4p
 write pa.raw v(rfout) i(vpa) i(vdd) i(vbat) v(vddpa) v(vddd) v(vbat) v(xdut.d) v(xdut.x)
 
@@ -31,6 +40,9 @@ meas tran vg2_v avg v(xdut.vg2) from=$&start to=60n
 meas tran vddd_v avg v(vddd) from=$&start to=60n
 let half = vddd_v / 2
 meas tran d_turn_on_v find v(xdut.d) when v(xdut.xcore.gate)=$&half rise=1 from=$&start
+
+* drain voltage as M1's gate crosses its threshold rising
+meas tran d_threshold_v find v(xdut.d) when v(xdut.xcore.gate)=$threshold rise=1 from=$&start
 
 * driver power
 let driver_power = -v(vddd) * i(vdd) * 1e3
