@@ -41,10 +41,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl
 
-# Magic's extraction, its parallel fingers merged so that a transient runs at the schematic's pace
+# Magic's extraction, its parallel fingers merged so that a transient runs at the schematic's pace,
+# with the layout's path resistances as lumped resistors
 extract: layout
-	signoff extract signoff/core.toml pa_core
-	python3 -m belpae.merge build/extracted/pa_core.spice build/extracted/pa_core.merged.spice
+	signoff extract signoff/core.toml pa_core -D pa_core_extracted=
+	python3 -m belpae.merge build/extracted/pa_core.spice build/extracted/pa_core.merged.spice \
+		--paths build/layout/pa_core_paths.txt
 
 layout-png: layout
 	python3 doc/pa_core_layout.py build/layout/pa_core.gds doc/pa_core_layout.png
