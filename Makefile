@@ -13,7 +13,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # subcircuit parameters
 PARAMS_ind_q10 := l=1n
 
-.PHONY: all netlists pa core model phases crossings amam plots test unit signoff clean layout layout-png extract
+.PHONY: all netlists pa core model phases crossings amam plots test unit signoff clean layout layout-png extract extract-drawn
 
 all: netlists pa
 
@@ -37,13 +37,18 @@ core: netlists
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# Magic draws pa_core into build/layout and fails when the switch path's straps reach 0.15 ohm
+# Magic draws pa_core into build/layout, with its path resistances in build/layout/pa_core_paths.txt,
+# and fails when a path passes its limit
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl
 
 # Magic's extraction, its parallel fingers merged so that a transient runs at the schematic's pace,
 # with the layout's path resistances as lumped resistors
 extract: layout
+	$(MAKE) extract-drawn
+
+# the same for whatever build/layout holds, drawn or not within its limits
+extract-drawn:
 	signoff extract signoff/core.toml pa_core -D pa_core_extracted=
 	python3 -m belpae.merge build/extracted/pa_core.spice build/extracted/pa_core.merged.spice \
 		--paths build/layout/pa_core_paths.txt

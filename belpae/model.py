@@ -409,23 +409,23 @@ xopen vddd d_open vg2 x_open vbat vddd 0 pa_core
 vd_open d_open 0 3
 xwell_open x_open vbat 0 isolbox l={well_l} w={well_w}
 
-* M1 against its gate, driven through the core's last inverter, at 50 mV and at 1 V
+* M1 against its gate, driven through the core's last inverter, at 50 mV and at the knee
 xsweep in_sweep d_sweep vg2 x_sweep vbat vddd 0 pa_core
 vin_sweep in_sweep 0 0
 vd_sweep d_sweep 0 0.05
 xwell_sweep x_sweep vbat 0 isolbox l={well_l} w={well_w}
 xm1 in_sweep d_m1 vg2 x_m1 vbat vddd 0 pa_core
-vd_m1 d_m1 0 1
-vx_m1 x_m1 0 1
+vd_m1 d_m1 0 {knee}
+vx_m1 x_m1 0 {knee}
 xwell_m1 x_m1 vbat 0 isolbox l={well_l} w={well_w}
 
-* M2 against its source X, M1 open, at 50 mV and with D at 3 V
+* M2 against its source X, M1 open, at 50 mV and at the knee
 xm2 vddd d_m2 vg2 x_m2 vbat vddd 0 pa_core
 vds_m2 d_m2 x_m2 0.05
 vx_m2 x_m2 0 0
 xwell_m2 x_m2 vbat 0 isolbox l={well_l} w={well_w}
 xm2sat vddd d_m2sat vg2 x_m2 vbat vddd 0 pa_core
-vd_m2sat d_m2sat 0 3
+vd_m2sat d_m2sat x_m2 {knee}
 
 {capacitors}
 .control
@@ -619,6 +619,28 @@ def simulate(folder, name, deck):
     return text
 
 
+# Each tanh switch passes through the measured current at 0.3 V, where the on-phase sits. Taken at
+# 1 V, its knee came out too sharp and it carried up to 17 percent too much current there.
+KNEE = 0.3
+LARGEST_SATURATION = 1e3
+
+
+def through_knee(conductance, current, voltage=KNEE):
+    """Isat of the switch I = Isat tanh(g V / Isat) that carries the current given at the voltage given."""
+    if current <= 0:
+        return LEAST_CURRENT
+    if current >= conductance * voltage:
+        return LARGEST_SATURATION
+    low, high = current, LARGEST_SATURATION
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if middle * math.tanh(conductance * voltage / middle) < current:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def block_runs(folder, header, cells, passives, vdd, well, frequency=FREQUENCY):
     """Figures of the block runs as lines 'name = number'.
 
@@ -632,7 +654,7 @@ def block_runs(folder, header, cells, passives, vdd, well, frequency=FREQUENCY):
         capacitor_lines.append(f"let {name} = -imag(i(v{name})) / (2 * pi * {frequency}) * 1e12\n"
                                f'echo "{name}_pf = $&{name}"')
     text = simulate(folder, "static", STATIC_DECK.format(
-        header=header, cells=cells, frequency=frequency, vdd=vdd, m2_top=SOURCE_GRID[-1],
+        header=header, cells=cells, frequency=frequency, vdd=vdd, m2_top=SOURCE_GRID[-1], knee=KNEE,
         capacitors="\n".join(capacitor_cards),
         capacitor_lines="\n".join(capacitor_lines), **well))
     static = read_figures(text, ["vg2_v", "x_max_v"])
@@ -640,11 +662,15 @@ def block_runs(folder, header, cells, passives, vdd, well, frequency=FREQUENCY):
     # M1's tables, on an even grid of gate voltage, and M2's against X
     sweep = read_columns(folder / "m1.txt", 4)
     sweep = sweep[np.argsort(sweep[:, 1])]
-    lines = [f"g1_{label(v)}_s = {np.interp(v, sweep[:, 1], sweep[:, 2]):.6g}" for v in GATE_GRID]
-    lines += [f"i1_{label(v)}_a = {np.interp(v, sweep[:, 1], sweep[:, 3]):.6g}" for v in GATE_GRID]
+    g1 = [np.interp(v, sweep[:, 1], sweep[:, 2]) for v in GATE_GRID]
+    i1 = [np.interp(v, sweep[:, 1], sweep[:, 3]) for v in GATE_GRID]
+    lines = [f"g1_{label(v)}_s = {g:.6g}" for v, g in zip(GATE_GRID, g1)]
+    lines += [f"i1_{label(v)}_a = {through_knee(g, i):.6g}" for v, g, i in zip(GATE_GRID, g1, i1)]
     sweep = read_columns(folder / "m2.txt", 3)
-    lines += [f"g2_{label(v)}_s = {np.interp(v, sweep[:, 0], sweep[:, 1]):.6g}" for v in SOURCE_GRID]
-    lines += [f"i2_{label(v)}_a = {np.interp(v, sweep[:, 0], sweep[:, 2]):.6g}" for v in SOURCE_GRID]
+    g2 = [np.interp(v, sweep[:, 0], sweep[:, 1]) for v in SOURCE_GRID]
+    i2 = [np.interp(v, sweep[:, 0], sweep[:, 2]) for v in SOURCE_GRID]
+    lines += [f"g2_{label(v)}_s = {g:.6g}" for v, g in zip(SOURCE_GRID, g2)]
+    lines += [f"i2_{label(v)}_a = {through_knee(g, i):.6g}" for v, g, i in zip(SOURCE_GRID, g2, i2)]
 
     drain_cards, drain_lines = [], []
     for voltage in DRAIN_GRID:

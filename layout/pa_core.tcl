@@ -13,11 +13,11 @@ set m2_ng [parameter M2_NG 14]
 set m2_m [parameter M2_M 32]
 # M2's contacts cover this share of each finger, centred, in percent; shorter D and X columns face each other less
 set m2_cover [parameter M2_COVER 40]
-set mp_w [parameter MP_W 100]
-set mp_ng [parameter MP_NG 20]
+set mp_w [parameter MP_W 120]
+set mp_ng [parameter MP_NG 24]
 set mp_m [parameter MP_M 1]
-set mn_w [parameter MN_W 90]
-set mn_ng [parameter MN_NG 18]
+set mn_w [parameter MN_W 100]
+set mn_ng [parameter MN_NG 20]
 set mn_m [parameter MN_M 1]
 set inverter_l [parameter INVERTER_L 0.13]
 set decaps [parameter DECAPS 7]
@@ -552,9 +552,9 @@ foreach a $decap_centres {
 set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011 activ 7.0}
 set cut_ohm {cont_activ 17.0 cont_poly 15.0 via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
 set cut_rating_ma {cont_activ 0.3 cont_poly 0.3 via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4 via6 10.0}
-# rms currents of each path in the pa bench at ff_hot, 1.3 V, in mA
-set path_current_ma {drain 40.9 source_m2 35.4 drain_m1 38.6 source_m1 38.8 vg2 28.3 gate 10.6
-    inverter_vddd 8.8 inverter_vss 10.6}
+# rms current of each path in mA, read through the netlist's path resistors in the pa bench at ff_hot
+set path_current_ma {drain 42.9 source_m2 38.9 drain_m1 41.4 source_m1 41.9 vg2 26.6 gate 10.5
+    inverter_vddd 9.5 inverter_vss 11.0}
 set path_limit_ohm {switch 0.15 vg2 0.3 gate 1.0}
 
 # Each part is a series resistance for the path's whole current. A part that carries a share q of it
@@ -565,9 +565,10 @@ proc part {path name ohm {kind {}} {count 0} {share 1.0}} {
     dict lappend ::parts $path [list $name $ohm]
     if {$kind ne {}} {lappend ::cut_groups [list $path $name $kind $count $share]}
 }
-proc cut_part {path name net layer {share 1.0}} {
-    set n [cut_total $net $layer]
-    if {$n == 0} {fail "no $layer cuts on $net"}
+proc cut_part {path name nets layer {share 1.0}} {
+    set n 0
+    foreach net $nets {incr n [cut_total $net $layer]}
+    if {$n == 0} {fail "no $layer cuts on $nets"}
     part $path $name [expr {$share ** 2 * [dict get $::cut_ohm $layer] / $n}] $layer $n $share
 }
 proc contact_part {path name kind count} {
@@ -694,10 +695,10 @@ foreach {layer above} [list via5 $g_left_tm1 via4 [expr {$g_left_tm1 + $g_left_l
         via3 [expr {$g_left_tm1 + 2 * $g_left_layer}] via2 [expr {$g_left_tm1 + 3 * $g_left_layer}]] {
     cut_part vg2 "left $layer" VG2_left $layer [expr {$left_share * $above / $g_left}]
 }
-cut_part vg2 "left via1" VG2_left via1 [expr {$left_share * (1 - $g_left_m1 / $g_left)}]
 set g_right_m1 [expr {($x_vg2_right2 - $x_vg2_right1) / [r_sheet m1]}]
 cut_part vg2 "right via2" VG2_right via2 [expr {(1 - $left_share) * 0.5 * (1 - $g_right_m1 / $g_right)}]
-cut_part vg2 "right via1" VG2_right via1 [expr {(1 - $left_share) * (1 - $g_right_m1 / $g_right)}]
+# the gate lines are Metal1 alone, so the whole current reaches them through one of VG2's via1 cuts
+cut_part vg2 "via1" {VG2_bus VG2_left VG2_right} via1
 set band_ohm [expr {[r_sheet m1] * ($x_vg2_right2 - $x_vg2_left1) / $gate_line}]
 part vg2 "gate lines" [r_lines $band_ohm $band_shares 2]
 contact_part vg2 "gate contacts" cont_poly [expr {2 * $m2_fingers}]

@@ -186,7 +186,7 @@ def test_series_inductor_fault_moves_the_model(tmp_path):
     tank_and_inductor = PASSIVES[PASSIVES.index(".subckt x_tank"):]
     figures, passives = typical()
     patched = model.read_passives(faulty + tank_and_inductor)
-    assert patched.inductors["ls"][0] == pytest.approx(30.5e-9)
+    assert patched.inductors["ls"][0] == pytest.approx(22e-9)
     good = model.solve(model.network_from(figures, passives, 1.2))
     bad = model.solve(model.network_from(figures, patched, 1.2))
     assert bad.pout_dbm < good.pout_dbm - 6
@@ -222,3 +222,20 @@ def test_missing_or_garbled_well_fails(card):
     top = ".subckt belpae RFIN RFOUT EN VDDPA VDDD VBAT VSS\nxcore drive D VG2 X VBAT VDDD VSS pa_core\n" + card + "\n.ends\n"
     with pytest.raises(model.ModelError):
         model.well_size(top)
+
+
+def test_knee_fit_recovers_a_known_switch():
+    conductance, saturation = 2.0, 0.25
+    current = saturation * math.tanh(conductance * model.KNEE / saturation)
+    assert model.through_knee(conductance, current) == pytest.approx(saturation, rel=1e-6)
+    # a switch that carries more at the knee saturates higher, so a doubled Isat is caught
+    more = 2 * saturation * math.tanh(conductance * model.KNEE / (2 * saturation))
+    assert model.through_knee(conductance, more) == pytest.approx(2 * saturation, rel=1e-6)
+    assert model.through_knee(conductance, more) > model.through_knee(conductance, current)
+
+
+@pytest.mark.parametrize("current, expected", [(0.0, "least"), (-0.1, "least"), (0.6, "largest"), (0.7, "largest")])
+def test_knee_fit_at_its_ends(current, expected):
+    # 2 S at 0.3 V carries at most 0.6 A, which only a switch that never saturates reaches
+    value = model.through_knee(2.0, current)
+    assert value == (model.LEAST_CURRENT if expected == "least" else model.LARGEST_SATURATION)

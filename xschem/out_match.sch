@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Finite DC feed, z = 1.3 at 35 mW: Xdc = 1.3 Rdc} 20 -260 0 0 0.3 0.3 {}
-C {ind_q10.sym} 100 -150 0 0 {name=XLDC l=3.47n}
-T {XLDC: 3.47 nH, z Rdc / omega} 130 -170 0 0 0.2 0.2 {}
+C {ind_q10.sym} 100 -150 0 0 {name=XLDC l=3.1n}
+T {XLDC: 3.1 nH, z = 1.16 at the design power. The calculator's 3.47 nH (z = 1.3) was retuned at every corner with the drawn core's path resistances, for Pout and PAE at the slow corners} 130 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 -180 0 0 {name=l1 lab=VDDPA}
 C {devices/lab_pin.sym} 100 -120 0 0 {name=l2 lab=D}
 T {Drain capacitance: the calculator's 1.015 pF less the switch's own} 20 -60 0 0 0.3 0.3 {}
@@ -15,8 +15,8 @@ T {CP: 0.05 pF, a trim only. The switch's own drain capacitance, 1.0 pF at 3 V a
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l3 lab=D}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l4 lab=VSS}
 T {Series arm: 36 ohm net, from 50 ohm and the trap up to R + jX} 400 -260 0 0 0.3 0.3 {}
-C {ind_q10.sym} 400 -150 0 0 {name=XLS l=3.05n}
-T {XLS: 3.05 nH against Cs} 430 -170 0 0 0.2 0.2 {}
+C {ind_q10.sym} 400 -150 0 0 {name=XLS l=2.2n}
+T {XLS: 2.2 nH against Cs, retuned with Ldc at every corner} 430 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -180 0 0 {name=l5 lab=D}
 C {devices/lab_pin.sym} 400 -120 0 0 {name=l6 lab=arm}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CS model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}

@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {Last driver stage: about 1 pF of M1 gate, 87 ps rising and 46 ps falling at tt} 20 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MP l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.9p ad=19p ps=118.36u pd=107.6u}
-T {MP: full gate swing at ss_hot} 140 -130 0 0 0.2 0.2 {}
+T {Last driver stage: about 1 pF of M1 gate, fed through 0.8 ohm of drawn gate path} 20 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MP l=0.13u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=25.1p ad=22.8p ps=142u pd=129.1u}
+T {MP: 120 um, full gate swing and Pout at the slow corners} 140 -130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l1 lab=VDDD}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=IN}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l3 lab=gate}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l4 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MN l=0.13u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=19p ad=17.1p ps=107.6u pd=96.84u}
-T {MN: fast turn-off edge} 140 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MN l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.1p ad=19p ps=119.6u pd=107.6u}
+T {MN: 100 um, fast turn-off edge} 140 30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l5 lab=gate}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l6 lab=IN}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l7 lab=VSS}
