@@ -31,8 +31,8 @@ build/netlist/%.spice: xschem/%.sch
 pa: netlists extract
 	signoff sim signoff/belpae.toml pa --corner $(CORNER)
 
-# Ron of M1 plus M2 and the capacitances at D and X
-core: netlists
+# Ron of M1 plus M2 and the capacitances at D and X, on the drawn core
+core: netlists extract
 	signoff sim benches/blocks/blocks.toml core --corner $(BLOCK_CORNER) --samples 0
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

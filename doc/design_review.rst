@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of belpae was reviewed before any design work, and the first cut was reviewed again after it ran at every corner. A second review of the plan worked two cases by hand. The table keeps every finding with its failing case, its severity, the fix and the test or run that covers it. Status is as of the last CI run named in the README.
+The plan of belpae was reviewed before any design work, and the first cut was reviewed again after it ran at every corner. A second review of the plan worked two cases by hand. The landed design was then probed on copies of CI's run folders, and that revision of the plan was read once more by hand. The table keeps every finding with its failing case, its severity, the fix and the test or run that covers it. Status is as of the last CI run named in the README.
 
 First review of the plan
 ------------------------
@@ -156,3 +156,126 @@ Second review of the plan
      - a binding row passes that the drawn core would miss
      - Every bench simulates pa_core's extracted netlist, and the layout script prints the switch path's metal resistance and fails at 0.15 ohm.
      - As for R14.
+
+Review of the landed design
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - The H2 trap's Q = 10 resonance moves with the MIM corner, so H2 is -24.5 dBc at ff_cold against -32.6 dBc at tt.
+     - stretch row at tt only
+     - open: H2 at every corner with a row of the project's own configuration, and a second-order low-pass match tried against the trap.
+     - The pa bench prints h2_dbc at every corner (-21.8 dBc at ff_cold in the CI run of 60d8900). No row holds it yet.
+   * - R20
+     - D stands at 0.67 V as M1's gate crosses half the supply at tt, and Cp's note claims zero-voltage switching.
+     - efficiency, and a stale note
+     - Ls, Ldc and the last inverter retuned with every corner in the loop and the path resistances in. Cp's note now says it is a trim. The retune kept output power and PAE over zero-voltage switching, so D is at 0.92 V at tt.
+     - The pa bench prints d_turn_on_v and d_threshold_v (D as M1's gate crosses its own threshold, from a replica at the corner) at every corner.
+   * - R21
+     - The script's switch-path resistance is computed but no bench simulates it.
+     - model_agreement and every RF row at ss_hot
+     - layout/pa_core.tcl writes every path's resistance, and ``make extract`` puts them as lumped resistors where the current flows into the merged netlist that every bench, block run and core.toml simulate.
+     - Unit tests of belpae.paths in tests/test_merge.py. The run folders' cells.spice hold the eight resistors, and core.toml's pex reports them.
+   * - R22
+     - No supply decoupling, so 1 nH and 0.1 ohm on VDDD cost 0.85 dB at tt.
+     - Pout and PAE
+     - open: MIM decap on VDDD and VDDPA and the supply impedance in every RF bench.
+     - None yet.
+   * - R23
+     - Notes and benches disagree with the cells: MNR's note, the driver bench's load, C4's note, EN driven from an ideal source.
+     - low
+     - Cp's note is corrected (R20). The rest is open.
+     - Reading the cells against the netlists, for Cp's note only.
+   * - R24
+     - The model reads up to 0.66 dB high off its corner supply at ss_hot, because its tanh switches carry too much current in the knee.
+     - model for polar use
+     - In part: each tanh switch now passes through the current measured at 0.3 V, where the on-phase sits. Tables over the supply range remain open.
+     - model_agreement at every corner (0.15 to 0.38 dB in the CI run of 60d8900). No run over the supply range yet.
+   * - R25
+     - Five of fourteen deliberate code changes to the model pass every test.
+     - medium
+     - open.
+     - None yet. The knee fit has its own tests with a known switch.
+   * - R26
+     - ``solve`` assumes 1.2 V because the block file does not record its supply.
+     - low
+     - open.
+     - None yet.
+   * - R27
+     - M2's gates reach their decap through one via1 cut, about 13.7 ohm, which fails Pout, drain efficiency and PAE at ss_hot on the drawn core.
+     - high
+     - VG2 spines at both ends of 0.64 um gate lines, joined below M2 by a bus with via arrays on every layer and linked to the nearest decap across its width. The script figures 0.234 ohm and fails above 0.3 ohm.
+     - ``make layout`` prints vg2_path_ohm. The fault vg2_single_via1 fails the build on the script's limit, and vg2_single_via1_simulated fails drain_efficiency on the simulated resistance alone.
+   * - R28
+     - The switch-path figure leaves out contacts and Activ.
+     - the path is above the script's own limit
+     - Contacts and Activ are counted. The path is 0.245 ohm against 0.15 ohm, and three attempts did not meet it without losing output power.
+     - ``make layout`` prints switch_path_ohm and fails above 0.15 ohm unless signoff/pending lists it, as it does now with the attempts in doc/failures.md.
+   * - R29
+     - M1's gate is fed through six via1 cuts, thin for 8.7 mA rms.
+     - low
+     - A stacked spine (Metal1 to Metal3) with via arrays, and an output stripe in Metal2 to Metal5.
+     - ``make layout`` prints gate_path_ohm (0.786 ohm, 1 ohm allowed) and each path's current per cut at ff_hot against the kit's rating.
+   * - R30
+     - Cb is one 129 um MIM, above the kit's 5,625 um2 (MIM.g).
+     - blocks drawing x_tank
+     - Four repeated 64.5 um tiles.
+     - The model bench reads the four tiles as one Cb (25.0 pF at tt).
+   * - R31
+     - The carrier starting while EN is high rings X to 1.77 to 1.94 V on M1.
+     - high
+     - open: the carrier-gap work.
+     - None yet.
+   * - R32
+     - MPS reaches 3.70 V on the first enable after power-up at VBAT 3.6 V.
+     - high
+     - open: P held while the bias cell is disabled.
+     - None yet.
+   * - R33
+     - VDDD up with VBAT at 0 forward-biases an isolated well.
+     - medium
+     - open: supply order in the datasheet, or the well path blocked.
+     - None yet.
+   * - R34
+     - With VDDD off, MNH sits at the hv limit.
+     - low
+     - open.
+     - None yet.
+   * - R35
+     - VSWR 3:1 narrows the stress margins to 11.5 mV on lv.
+     - medium
+     - open: a VSWR bench with its own rows.
+     - None yet.
+   * - R36
+     - A guard that acts only on VG2 lets M1 switch on a charged Cb after a short gap.
+     - high
+     - open: the carrier-gap work.
+     - None yet.
+   * - R37
+     - With a guard, the RF benches read a half-risen VG2.
+     - high
+     - open: RF benches run to VG2's settled value and print the change of Pout over their last two windows.
+     - None yet.
+   * - R38
+     - P floats while a guard holds the bias off.
+     - high
+     - open: with the carrier-gap work.
+     - None yet.
+   * - R39
+     - Two of the three trap options cost more than they give.
+     - medium
+     - open: the low-pass match against the trap, by drain efficiency at ss_hot.
+     - None yet.
+   * - R40
+     - A model table clamped at the on-phase range never turns M2 off.
+     - medium
+     - open: with the switch tables of R24.
+     - None yet.

@@ -4,37 +4,41 @@ belpae is a 2.45 GHz Class-E power amplifier hard macro on IHP SG13G2, for the B
 
 A tapered lv inverter driver squares the carrier and drives an lv switch M1 under an hv cascode M2, whose gate bias VG2 comes from an rhigh divider on the battery rail with a replica of M2 in its lower leg. Node X between M1 and M2 holds about 4 pF, so a series Lx and Cb from X to VSS (x_tank) tunes most of it out at the carrier and keeps it from loading the drain. An L-match with a second-harmonic trap steps the 50 ohm port up to the Class-E load, and its shunt and series elements are merged into the drain capacitance and the series arm.
 
-pa_core (M1, M2, the last driver inverter and the VG2 decap) is drawn by the Magic script layout/pa_core.tcl, and every bench simulates its extracted netlist. The other cells are simulated from their schematics. A switched-resistor model in belpae/model.py predicts the output power and its AM-AM curve against VDDPA from block runs at each corner.
+pa_core (M1, M2, the last driver inverter and the VG2 decap) is drawn by the Magic script layout/pa_core.tcl, and every bench simulates its extracted netlist. The script also figures the resistance of every path that carries carrier-rate current from its own geometry and the kit's typical sheet, contact and via resistances, and the build puts those figures into the extracted netlist as lumped resistors. The other cells are simulated from their schematics. A switched-resistor model in belpae/model.py predicts the output power and its AM-AM curve against VDDPA from block runs at each corner.
 
 doc/datasheet.md is the datasheet, with the block diagram, the ports, the electrical characteristics at every corner and the main curves. doc/amam.md records the AM-AM curve on transistors beside the model's.
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 78dff1a with an empty HOME, 7.4 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only and with its parallel fingers merged, in every bench, and the other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 60d8900 with an empty HOME, 5.2 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
-| pout_typ | at least 10 dBm | 11.833 dBm | tt | 11.833 dBm | met, extracted core |
-| pout | at least 8 dBm | 9.8248 dBm | ss_hot | 9.8248 to 13.032 dBm | met, extracted core |
-| drain_efficiency | at least 40 % | 47.465 % | ss_hot | 47.465 to 55.75 % | met, extracted core |
-| pae | at least 25 % | 33.593 % | ss_hot | 33.593 to 42.592 % | met, extracted core |
-| stress_lv | at most 1.4 V | 1.379 V | ss_cold vdd=1.3 | 1.3447 to 1.379 V | met, extracted core |
-| stress_hv | at most 3.6 V | 2.8874 V | ff_hot vdd=1.3 | 2.329 to 2.8874 V | met, extracted core |
-| band_flatness | at most 1 dB | 0.1245 dB | tt | 0.1245 dB | met, extracted core |
-| off_current | at most 2 uA | 0.60772 uA | ff_cold temp=85 | 0.011461 to 0.60772 uA | met, extracted core |
-| power_typ | at most 45 mW | 35.694 mW | tt | 35.694 mW | met, extracted core |
-| pae_typ | at least 40 % | 39.930 % | tt | 39.930 % | missed, extracted core (stretch) |
-| h2_typ | at most -30 dBc | -32.602 dBc | tt | -32.602 dBc | met, extracted core (stretch) |
-| startup | at most 1000 ns | 86.688 ns | ss_hot | 20.824 to 86.688 ns | met, extracted core |
+| pout_typ | at least 10 dBm | 12.238 dBm | tt | 12.238 dBm | met, extracted core |
+| pout | at least 8 dBm | 10.073 dBm | ss_hot | 10.073 to 13.515 dBm | met, extracted core |
+| drain_efficiency | at least 40 % | 45.86 % | ss_hot | 45.86 to 54.61 % | met, extracted core |
+| pae | at least 25 % | 32.82 % | ss_hot | 32.82 to 42.53 % | met, extracted core |
+| stress_lv | at most 1.4 V | 1.3661 V | ss_cold vdd=1.3 | 1.3402 to 1.3661 V | met, extracted core |
+| stress_hv | at most 3.6 V | 2.8877 V | ff_hot vdd=1.3 | 2.3293 to 2.8877 V | met, extracted core |
+| band_flatness | at most 1 dB | 0.0892 dB | tt | 0.0892 dB | met, extracted core |
+| off_current | at most 2 uA | 0.67772 uA | ff_cold temp=85 | 0.012573 to 0.67772 uA | met, extracted core |
+| power_typ | at most 45 mW | 39.606 mW | tt | 39.606 mW | met, extracted core |
+| pae_typ | at least 40 % | 39.742 % | tt | 39.742 % | missed, extracted core (stretch) |
+| h2_typ | at most -30 dBc | -30.785 dBc | tt | -30.785 dBc | met, extracted core (stretch) |
+| startup | at most 1000 ns | 89.54 ns | ss_hot | 21.617 to 89.54 ns | met, extracted core |
 | stability | at least 60 deg | 72.14 deg | ss_cold | 72.14 to 81.46 deg | met (rf_input and the taper alone, schematic) |
-| pout_mismatch | at least 10 dBm | 11.784 dBm | tt sample 1 | 11.784 to 11.867 dBm | met, extracted core |
-| model_agreement | at most 0.5 dB | 0.4389 dB | ss_hot | 0.1268 to 0.4389 dB | met, model against the extracted core |
-| idle_current | at most 10 uA | 2.4162 uA | ff_hot | 1.0363 to 2.4162 uA | met, extracted core |
-| idle_current_mismatch | at most 10 uA | 1.4703 uA | tt sample 8 | 1.4519 to 1.4703 uA | met, extracted core |
+| pout_mismatch | at least 10 dBm | 12.135 dBm | tt sample 5 | 12.135 to 12.329 dBm | met, extracted core |
+| model_agreement | at most 0.5 dB | 0.379 dB | ss_hot | 0.1466 to 0.379 dB | met, model against the extracted core |
+| idle_current | at most 10 uA | 2.4292 uA | ff_hot | 1.0461 to 2.4292 uA | met, extracted core |
+| idle_current_mismatch | at most 10 uA | 1.487 uA | tt sample 4 | 1.4562 to 1.487 uA | met, extracted core |
 
-Both configurations end SIGNOFF PASS. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core in the same run, with Ron of M1 plus M2 at most 4.124 ohm (ss_hot, 4.5 ohm allowed), 44,364 um2 of core and 895 fF of wiring. `make layout` prints 0.142 ohm of metal in the switch path. All three planted faults are caught. The VG2 pull-down gated by EN and the series inductor Ls drawn ten times too large both fail pout_typ, and M2's body taps left out fail lvs. The model reads the faulty Ls from the netlist and predicts -5.25 dBm for it, where the pa bench gives -5.30 dBm.
+Both configurations end SIGNOFF PASS. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.369 ohm (ss_hot, 4.5 ohm allowed), 45,340 um2 of core and 1,135 fF of wiring.
 
-The stretch row pae_typ, which gates nothing, is the one figure still missed, and signoff/pending keeps it with its reason. Each design failure is in doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
+`make layout` prints each path's resistance and the current per via or contact that the pa bench's rms currents at ff_hot put through it. The switch path from D to VSS is 0.245 ohm with contacts and Activ, above its 0.15 ohm limit, and stays in signoff/pending with three recorded attempts. The VG2 path is 0.234 ohm (0.3 allowed), M1's gate path 0.786 ohm (1 allowed), and the last inverter's VDDD and VSS paths 0.38 ohm each. No cut carries more than its rated current.
+
+Every planted fault is caught. The VG2 pull-down gated by EN and the series inductor Ls drawn ten times too large fail pout_typ, M2's body taps left out fail lvs, and VG2 drawn through one via1 cut fails `make layout` on the script's own limit and, drawn past that limit, fails drain_efficiency on the simulated resistance alone. The model reads the faulty Ls from the netlist and falls by more than 6 dB in a unit test.
+
+The stretch row pae_typ, which gates nothing, is missed at 39.74 %, and signoff/pending keeps it and the switch path's figure with their reasons. Each design failure is in doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
 
 ## Use
 
@@ -43,6 +47,6 @@ make          # netlists from the schematics, then the pa bench at typical
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws pa_core in Magic and prints the switch path's metal resistance, failing at 0.15 ohm. `make extract` extracts it and merges its parallel fingers, since Magic writes each of its 614 fingers as a device and a transient then runs fifteen times slower. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) at ss_cold, `make pa CORNER=ss_hot` runs the pa bench at another corner, and `make model CORNER=ss_hot` runs the model bench (the block runs, the model with its AM-AM curve and one pa run). `python3 -m belpae.model solve` reruns the model on a model bench run's blocks.txt and cells.spice. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam` (Pout, DE and PAE at tt against VDDPA from 1.1 to 1.3 V, with the slope of Pout and its largest deviation from a straight line) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout's Python module and Pillow. `make plots` runs the pa and band benches at tt, `make amam` and the model bench at tt, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve). It needs matplotlib, which requirements.txt leaves out since CI draws nothing.
+`make layout` draws pa_core in Magic, prints every path's resistance and writes them to build/layout/pa_core_paths.txt, and fails where a path passes its limit and signoff/pending does not list it. `make extract` extracts it, merges its parallel fingers, since Magic writes each of its 620 fingers as a device and a transient then runs fifteen times slower, and adds the path resistances as lumped resistors. `make extract-drawn` does the same for whatever build/layout holds. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) on the drawn core at ss_cold, `make pa CORNER=ss_hot` runs the pa bench at another corner, and `make model CORNER=ss_hot` runs the model bench (the block runs, the model with its AM-AM curve and one pa run). `python3 -m belpae.model solve` reruns the model on a model bench run's blocks.txt and cells.spice. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam` (Pout, DE and PAE at tt against VDDPA from 1.1 to 1.3 V, with the slope of Pout and its largest deviation from a straight line) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout's Python module and Pillow. `make plots` runs the pa and band benches at tt, `make amam` and the model bench at tt, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve). It needs matplotlib, and `make layout-png` needs Pillow, which requirements.txt leaves out since CI draws nothing.
 
 The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice, Magic, netgen, KLayout and `signoff`, the sign-off command of these machines, and Python 3 with numpy and pytest (requirements.txt). `signoff` judges every row of signoff/belpae.toml, which includes the specification's limits in signoff/belpae.limits.toml, and the drawn pa_core in signoff/core.toml (drc, lvs, pex and its Ron). Only its last line SIGNOFF PASS is signed off. While a row of the specification stands in signoff/pending, its verdict is SIGNOFF OPEN.

@@ -23,6 +23,15 @@ The stretch row pae_typ asks 40 %. The first cut gives 30.0 % at tt, and VDDD de
 
 Fix: a lean taper with stage ratios near 3 to 4 (8, 19, 72 and 190 um of gate into M1's 640 um) and a last inverter of 100 and 90 um cut VDDD from 7.7 to 5.3 mA at tt on the schematic, and the tank at X raised the drain efficiency. PAE reached 39.93 % at tt with pa_core extracted (CI run of 317d43d). The next entry tells why the rest is out of reach. The row is a stretch row and gates nothing.
 
+With pa_core redrawn and its path resistances simulated, PAE fell to 38.37 % at tt. We retuned the network and the last inverter with every corner in the loop, each point a pa run at five corners in a scratch copy of the tree (not committed), aiming at 45 % drain efficiency at every corner and 40 % PAE at tt.
+
+1. Ls from 3.05 nH down to 2.8, 2.6, 2.4, 2.2 and 2.0 nH: PAE at tt rises to 38.80, 39.05, 39.19, 39.24 and 39.18 %, and the lowest drain efficiency falls from 46.0 to 44.8 %.
+2. Ldc from 3.47 nH to 3.3 nH with Ls at 2.4 nH: 39.42 %, lowest drain efficiency 45.3 %. Ldc 2.9 nH with Ls 2.2 nH reaches 39.80 %, but H2 at tt rises to -30.1 dBc and the lowest drain efficiency to 45.2 %.
+3. Last inverter of 90 and 80 um or 80 and 70 um with Ls 2.4 nH: VDDD falls by 0.2 and 0.4 mW, but the lowest drain efficiency drops to 44.7 and 43.2 %. 120 and 100 um keep PAE at tt and lift the slow corners by 0.5 dB. 140 and 120 um cost 0.3 points at tt.
+4. Lx at 1.5 and 2.0 nH: within 0.2 points, and X peaks 0.04 V higher at 1.5 nH.
+
+We keep Ls 2.2 nH, Ldc 3.1 nH and a last inverter of 120 and 100 um. The CI run of 60d8900 gives 39.74 % at tt, and 45.9 % drain efficiency at ss_hot, the lowest corner. D now stands at 0.92 V as M1's gate crosses half the supply at tt, against 0.67 V before, because the smaller Ldc and Ls trade zero-voltage switching for output power.
+
 ## VDDD above its booking of 5 mA
 
 VDDD is booked at 5 mA (6 mW) at tt. The lean taper gives 5.3 mA on the schematic and 5.6 mA (6.75 mW) with pa_core extracted (pa bench at tt, 974c20c). We swept the last inverter and the taper together on the schematic at tt, recording VDDD's power, output power and drain efficiency.
@@ -78,3 +87,29 @@ The model must give the pa bench's output power within 0.5 dB at every corner. I
 7. The charge that the rising gate pushes into X through M1 (0.44 pC a cycle at ss_hot, from the driver run with X held at 0 V) slows X's fall at turn-on. Put in with the wrong sign it raised ss_hot to 0.55 dB. With the right sign ss_hot is 0.44 dB, and the CI run of 78dff1a gives 0.13 to 0.44 dB over the corners.
 
 The integrator had its own failure. Fourth-order Runge-Kutta diverged on the lossless Class-E case with 0.05 ohm switches, whose time constant is far below the step. The model now steps by the trapezoidal rule with the switches and D's capacitance taken at each step's state, which is A-stable, and 500, 1000 and 2000 steps a cycle agree within 0.005 dB at tt.
+
+## VG2 path of 13.7 ohm on the first drawn core
+
+M2's gates reached the VG2 decap through one via1 cut, a 0.6 um Metal1 spine and 0.16 um gate lines. Extraction is capacitance only and the layout script figured the switch path alone, so no bench saw it. With 13.7 ohm put by hand between VG2 and M2's gates in the extracted netlist of bd65f5f, the pa bench gives 9.92 dBm, 33.5 % drain efficiency and 24.2 % PAE at tt, and `signoff run` fails Pout, drain efficiency and PAE at ss_hot (7.45 dBm, 28.5 % and 18.3 %).
+
+Fix: the gate lines widen to 0.64 um, the least width at which two rows' gate contacts and poly heads keep their spaces, and are fed from both ends by VG2 spines. The left spine stacks Metal1 to Metal5 and TopMetal1, the right one Metal1 to Metal3 under X's crossing, and a bus below M2 joins them with via arrays on every layer. A TopMetal1 link across the bus's whole width runs down to the nearest decap tile. `make layout` figures the path at 0.234 ohm, and every bench simulates it. The fault vg2_single_via1 puts the single cut back.
+
+## Switch path above 0.15 ohm once contacts and Activ are counted
+
+The layout script's switch-path figure held metal alone, 0.142 ohm. With M2's contacts, which cover 40 % of each finger, the Activ beyond them, and M1's contacts counted, and with X's crossing of the two new gate spines in Metal4 and above, the drawn core comes to 0.245 ohm against the 0.15 ohm allowed. Each attempt below is `make layout` with the script's parameters, and a pa run at five corners in a scratch copy before the retune of the PAE entry.
+
+1. As drawn: 0.245 ohm, 11.62 dBm at tt and 46.0 % lowest drain efficiency.
+2. M2's contacts over 70 and 100 % of each finger: 0.222 and 0.215 ohm. At tt, 11.58 and 11.53 dBm, and X peaks at 1.112 and 1.135 V against 1.086 V, as D's and X's columns face each other over more of the finger.
+3. Sixteen rows instead of eight: 0.203 ohm, and 0.174 ohm with contacts over 100 %. At tt, 11.51 and 11.42 dBm, PAE 37.84 and 37.56 % against 38.37 %, and VDDD 0.3 mW higher, since the longer gate spine and the taller well add capacitance. Thirty-two rows reach 0.149 ohm, but M1's gate path rises to 1.24 ohm (1 ohm allowed), the core to 76,000 um2, and the extraction of its decap tiles no longer matched the schematic, so it was not simulated.
+
+Cause: M1's contacts and via1 cuts alone take 0.08 ohm. Each of its source and drain columns holds 14 contacts of 17 ohm and meets its stripe through 6 via1 cuts of 9 ohm on half its length, because D, X and VSS stripes alternate along the fingers. That share is set by M1's width, not by the drawing. M2's take 0.026 ohm at full cover, which leaves 0.044 ohm for all the upper metal against 0.1 ohm now. The figure stays in signoff/pending with the drawn core's 0.245 ohm, since the lower figures cost output power.
+
+## Enable bench with no operating point on the redrawn core
+
+The clean-clone CI run of 14083cc, whose pa_core had the new VG2 spines but no path resistances yet, failed the enable bench at ss_cold and 1.3 V. Gmin stepping, source stepping and the transient operating point all failed, with every node of the input stage at nan, so stress_lv and stress_hv gave no value there. With the path resistances in the netlist (221d550 on), the same run converges and gives 1.366 V. We did not find the cause. The nets that only leakage holds with EN low, as in the idle bench's entry, are the likely suspects. The enable bench is to start from its leakage state with the power-up work, which would remove that operating point.
+
+## Model more than 0.5 dB above the transistors after the redraw
+
+The model bench gave 0.63 dB at ss_hot once pa_core was redrawn and retuned, the model reading high at every corner. Runs in scratch copies separate the causes: the redrawn core with the old network gives 0.52 dB, the new network without path resistances 0.58 dB, and the resistances add 0.05 dB. The tanh switch took its saturation current at 1 V, which leaves its knee too sharp, so it carries too much current where the on-phase sits, with D and X between 0.2 and 0.8 V.
+
+Fix: each switch's saturation current is now solved so that the tanh passes through the current measured at 0.3 V, where the on-phase sits, as well as through its slope at 50 mV. Fitted at 0.4 V, ss_hot gave 0.43 dB, and at 0.3 V it gives 0.38 dB. The CI run of 60d8900 gives 0.15 to 0.38 dB over the corners, and the model's AM-AM slope at ss_hot fell from 6.60 to 5.75 dB/V.
