@@ -695,8 +695,9 @@ foreach {layer above} [list via5 $g_left_tm1 via4 [expr {$g_left_tm1 + $g_left_l
         via3 [expr {$g_left_tm1 + 2 * $g_left_layer}] via2 [expr {$g_left_tm1 + 3 * $g_left_layer}]] {
     cut_part vg2 "left $layer" VG2_left $layer [expr {$left_share * $above / $g_left}]
 }
-set g_right_m1 [expr {($x_vg2_right2 - $x_vg2_right1) / [r_sheet m1]}]
-cut_part vg2 "right via2" VG2_right via2 [expr {(1 - $left_share) * 0.5 * (1 - $g_right_m1 / $g_right)}]
+# the right spine's Metal3 share comes down its via2 cuts
+set g_right_m3 [expr {($x_vg2_right_upper - $x_vg2_right1) / [r_sheet m3]}]
+cut_part vg2 "right via2" VG2_right via2 [expr {(1 - $left_share) * $g_right_m3 / $g_right}]
 # the gate lines are Metal1 alone, so the whole current reaches them through one of VG2's via1 cuts
 cut_part vg2 "via1" {VG2_bus VG2_left VG2_right} via1
 set band_ohm [expr {[r_sheet m1] * ($x_vg2_right2 - $x_vg2_left1) / $gate_line}]
