@@ -40,7 +40,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Magic draws pa_core into build/layout, with its path resistances in build/layout/pa_core_paths.txt,
 # and fails when a path passes its limit
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl
 
 # Magic's extraction, its parallel fingers merged so that a transient runs at the schematic's pace,
 # with the layout's path resistances as lumped resistors

@@ -546,12 +546,7 @@ foreach a $decap_centres {
 }
 
 # PATH RESISTANCE
-# Typical sheet, contact and via resistances and the current ratings per cut (11 years at 105 C) are those of the
-# process specification (SG13G2 Process Specification, sections Resistances, Contact & Via Resistances and
-# Maximum Current Densities). It gives no sheet for salicided Activ, so salicided GatPoly's stands in for it.
-set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011 activ 7.0}
-set cut_ohm {cont_activ 17.0 cont_poly 15.0 via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
-set cut_rating_ma {cont_activ 0.3 cont_poly 0.3 via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4 via6 10.0}
+source [file join [file dirname [info script]] paths.tcl]
 # rms current of each path in mA, read through the netlist's path resistors in the pa bench at ff_hot
 set path_current_ma {drain 42.9 source_m2 38.9 drain_m1 41.4 source_m1 41.9 vg2 26.6 gate 10.5
     inverter_vddd 9.5 inverter_vss 11.0}
@@ -574,31 +569,8 @@ proc cut_part {path name nets layer {share 1.0}} {
 proc contact_part {path name kind count} {
     part $path $name [expr {[dict get $::cut_ohm $kind] / $count}] $kind $count
 }
-proc r_sheet {layer} {return [dict get $::sheet $layer]}
-
-# Metal1 columns: contacts over -h..h feed via1 cuts over a..b; the squared current summed along one
-proc r_columns {h a b count} {
-    set steps 1000
-    set y0 [expr {min(-$h, $a)}]
-    set dy [expr {(max($h, $b) - $y0) / $steps}]
-    set sum 0
-    for {set i 0} {$i < $steps} {incr i} {
-        set y [expr {$y0 + ($i + 0.5) * $dy}]
-        set fed [expr {max(0.0, min($y, $h) + $h) / (2 * $h)}]
-        set drained [expr {max(0.0, min($y, $b) - $a) / ($b - $a)}]
-        set sum [expr {$sum + ($fed - $drained) ** 2 * $dy}]
-    }
-    return [expr {[r_sheet m1] * $sum / $::column_w / $count}]
-}
-# half length of a column's contacts, from the kit's generator, their number, and the span of its via1 cuts
-proc contacts {f cover} {return [expr {($f - 0.14) * $cover / 200.0}]}
-proc contact_count {f cover} {return [expr {int(floor((2 * [contacts $f $cover] - 0.16) / 0.34 + 1e-6)) + 1}]}
+# span of a column's via1 cuts
 proc cut_span {f gap} {return [list [expr {$gap / 2 + 0.05}] [expr {$f / 2 - 0.09}]]}
-# Activ beyond a column's contacts carries the channel's current along the finger, from both ends of the span
-proc r_diffusion {f cover width count} {
-    set a [expr {$f / 2 - [contacts $f $cover]}]
-    return [expr {2 * [r_sheet activ] * $a ** 3 / (3 * $f ** 2 * $width) / $count}]
-}
 # conductance per um of stripe stacks on one layer, or on several
 proc g_layer {stripes layer} {
     set g 0
@@ -614,12 +586,6 @@ proc g_stack {stripes {layers {m2 m3 m4 m5 m6}}} {
     foreach layer $layers {set g [expr {$g + [g_layer $stripes $layer]}]}
     return $g
 }
-# lines drained evenly, fed from one end or from both, with the share of the current that each carries
-proc r_lines {ohm shares ends} {
-    set sum 0
-    foreach q $shares {set sum [expr {$sum + $q ** 2}]}
-    return [expr {$ohm * $sum / ($ends == 2 ? 12.0 : 3.0)}]
-}
 set band_shares {}
 for {set k 0} {$k <= $rows} {incr k} {lappend band_shares [expr {($k == 0 || $k == $rows ? 0.5 : 1.0) / $rows}]}
 
@@ -631,14 +597,14 @@ foreach layer {via6 via5 via4 via3 via2 via1} {cut_part drain $layer D $layer}
 set m2_d_columns [expr {[llength $m2_columns_d] * $rows}]
 set m2_x_columns [expr {[llength $m2_columns_x] * $rows}]
 set column2 [list [contacts $f2 $m2_cover] {*}[cut_span $f2 $gap_m2]]
-part drain "columns" [r_columns {*}$column2 $m2_d_columns]
+part drain "columns" [r_columns {*}$column2 $m2_d_columns $column_w]
 contact_part drain "contacts" cont_activ [expr {[contact_count $f2 $m2_cover] * $m2_d_columns}]
 part drain "diffusion" [r_diffusion $f2 $m2_cover [expr {$p2 - $m2_l}] $m2_d_columns]
 
 # M2's sources to X's port, on the spine between the arrays; X leaves M2 in Metal4 and above
 part source_m2 "diffusion" [r_diffusion $f2 $m2_cover [expr {$p2 - $m2_l}] $m2_x_columns]
 contact_part source_m2 "contacts" cont_activ [expr {[contact_count $f2 $m2_cover] * $m2_x_columns}]
-part source_m2 "columns" [r_columns {*}$column2 $m2_x_columns]
+part source_m2 "columns" [r_columns {*}$column2 $m2_x_columns $column_w]
 cut_part source_m2 "via1" X2 via1
 set g_upper [g_stack $x_stripes {m4 m5 m6}]
 cut_part source_m2 "via2" X2 via2
@@ -659,14 +625,14 @@ cut_part drain_m1 "via1" X1 via1
 set m1_x_columns [expr {[llength $m1_columns_x] * $rows}]
 set m1_s_columns [expr {[llength $m1_columns_s] * $rows}]
 set column1 [list [contacts $f1 100] {*}[cut_span $f1 $gap]]
-part drain_m1 "columns" [r_columns {*}$column1 $m1_x_columns]
+part drain_m1 "columns" [r_columns {*}$column1 $m1_x_columns $column_w]
 contact_part drain_m1 "contacts" cont_activ [expr {[contact_count $f1 100] * $m1_x_columns}]
 part drain_m1 "diffusion" [r_diffusion $f1 100 [expr {$p1 - $m1_l}] $m1_x_columns]
 
 # M1's sources to VSS's port
 part source_m1 "diffusion" [r_diffusion $f1 100 [expr {$p1 - $m1_l}] $m1_s_columns]
 contact_part source_m1 "contacts" cont_activ [expr {[contact_count $f1 100] * $m1_s_columns}]
-part source_m1 "columns" [r_columns {*}$column1 $m1_s_columns]
+part source_m1 "columns" [r_columns {*}$column1 $m1_s_columns $column_w]
 foreach layer {via1 via2 via3 via4 via5 via6} {cut_part source_m1 $layer VSS $layer}
 part source_m1 "plate" [expr {[r_sheet m7] * ($x_plate_v2 - $x_plate_v1) / (3 * ($y_high - $y_low))}]
 
@@ -709,7 +675,7 @@ set mn_columns [expr {$mn_fingers / 2}]
 set column_inverter [list [contacts $fn 100] {*}[cut_span $fn $gap]]
 # MP and MN drive the gate in turn, so the smaller drain count takes the whole current
 contact_part gate "drain contacts" cont_activ [expr {[contact_count $fn 100] * $mn_columns}]
-part gate "drain columns" [r_columns {*}$column_inverter $mn_columns]
+part gate "drain columns" [r_columns {*}$column_inverter $mn_columns $column_w]
 part gate "drain via1" [expr {[dict get $cut_ohm via1] * 2 / [cut_total gate via1]}] via1 [expr {[cut_total gate via1] / 2}]
 set out_height [expr {$y_out2 - $y_out1}]
 set g_out [expr {4 * $out_height / [r_sheet m2]}]
@@ -727,11 +693,11 @@ set mp_columns [expr {$mp_fingers / 2 + 1}]
 set supply_height [expr {$y_inv - $gap / 2 - ($y_inv - $f_inv / 2 - 0.35)}]
 part inverter_vddd "stripe" [expr {[r_sheet m2] * ($x_ntap2 - $x_ntap1 + 0.6) / 3 / $supply_height}]
 cut_part inverter_vddd "via1" VDDD via1
-part inverter_vddd "columns" [r_columns {*}$column_inverter $mp_columns]
+part inverter_vddd "columns" [r_columns {*}$column_inverter $mp_columns $column_w]
 contact_part inverter_vddd "contacts" cont_activ [expr {[contact_count $fp 100] * $mp_columns}]
 set mn_source_columns [expr {$mn_fingers / 2 + 1}]
 contact_part inverter_vss "contacts" cont_activ [expr {[contact_count $fn 100] * $mn_source_columns}]
-part inverter_vss "columns" [r_columns {*}$column_inverter $mn_source_columns]
+part inverter_vss "columns" [r_columns {*}$column_inverter $mn_source_columns $column_w]
 cut_part inverter_vss "via1" inverter_VSS via1
 cut_part inverter_vss "via2" inverter_VSS via2 0.5
 set g_supply [expr {$supply_height / [r_sheet m2] + $supply_height / [r_sheet m3]}]

@@ -4,7 +4,7 @@ belpae is a 2.45 GHz Class-E power amplifier hard macro on IHP SG13G2, for the B
 
 A tapered lv inverter driver squares the carrier and drives an lv switch M1 under an hv cascode M2, whose gate bias VG2 comes from an rhigh divider on the battery rail with a replica of M2 in its lower leg. Node X between M1 and M2 holds about 4 pF, so a series Lx and Cb from X to VSS (x_tank) tunes most of it out at the carrier and keeps it from loading the drain. An L-match with a second-harmonic trap steps the 50 ohm port up to the Class-E load, and its shunt and series elements are merged into the drain capacitance and the series arm.
 
-pa_core (M1, M2, the last driver inverter and the VG2 decap) is drawn by the Magic script layout/pa_core.tcl, and every bench simulates its extracted netlist. The script also figures the resistance of every path that carries carrier-rate current from its own geometry and the kit's typical sheet, contact and via resistances, and the build puts those figures into the extracted netlist as lumped resistors. The other cells are simulated from their schematics. A switched-resistor model in belpae/model.py predicts the output power and its AM-AM curve against VDDPA from block runs at each corner.
+pa_core (M1, M2, the last driver inverter and the VG2 decap) is drawn by the Magic script layout/pa_core.tcl, and every bench simulates its extracted netlist. The script also figures the resistance of every path that carries carrier-rate current from its own geometry and the kit's typical sheet, contact and via resistances, which layout/paths.tcl holds with the rules for lines, columns and Activ that tests/test_paths_arithmetic.py checks, and the build puts those figures into the extracted netlist as lumped resistors. The other cells are simulated from their schematics. A switched-resistor model in belpae/model.py predicts the output power and its AM-AM curve against VDDPA from block runs at each corner.
 
 doc/datasheet.md is the datasheet, with the block diagram, the ports, the electrical characteristics at every corner and the main curves. doc/amam.md records the AM-AM curve on transistors beside the model's.
 
