@@ -419,8 +419,6 @@ foreach c [columns $x_mn_left $mn_fingers $pi_] {
 tap n $x_ntap1 $y_inv lower $fp
 tap n $x_ntap2 $y_inv lower $fp
 tap p $x_ptap $y_inv lower $fn
-set y_inv_low [expr {$y_inv - $f_inv / 2 - 0.44}]
-set y_inv_high [expr {$y_inv + $f_inv / 2 + 0.44}]
 # inverter input lines
 foreach s {-1 1} {
     set y [expr {$y_inv + $s * ($f_inv / 2 + 0.22)}]
@@ -738,8 +736,20 @@ close $file
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "area_um2 = %.0f (%.1f x %.1f um)" [expr {($x2 - $x1) * ($y2 - $y1)}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-puts [format "isolated_well_w_um = %.2f" [expr {$x_well_right - $x_well_left}]]
-puts [format "isolated_well_l_um = %.2f" [expr {$y_well_high - $y_well_low}]]
+set well_w [format %.2f [expr {$x_well_right - $x_well_left}]]
+set well_l [format %.2f [expr {$y_well_high - $y_well_low}]]
+puts "isolated_well_w_um = $well_w"
+puts "isolated_well_l_um = $well_l"
+# Magic extracts no well junction, so the top level and the core's block bench carry the well's size.
+foreach {file pattern} {netlist/belpae.spice {isolbox l=([0-9.]+)u w=([0-9.]+)u}
+        benches/blocks/core.sp {well_l=([0-9.]+)u well_w=([0-9.]+)u}} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    if {![regexp $pattern $text -> l w] || $l != $well_l || $w != $well_w} {
+        fail "$file does not carry the drawn well of $well_l by $well_w um"
+    }
+}
 
 # Write
 file mkdir $out
