@@ -60,7 +60,7 @@ The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VD
 
 The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, in steady state and across two enable edges, with both supplies at 1.3 V at every corner. They leave 34 mV of margin to the lv limit of 1.4 V (the last inverter's PMOS at the falling edge, ss_cold) and 0.71 V to the hv limit of 3.6 V (the bias cell's MNH, ff_hot). Over ten fixed-seed mismatch samples at tt, the output power stays between 12.14 and 12.33 dBm. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
 
-We miss one aim at typical. PAE is 39.74 % at tt against a stretch aim of 40 %, because M1's gate charge alone takes about 3 mA from VDDD and the last inverter is sized for the slow corners.
+We miss one aim at typical. PAE is 39.74 % at tt against a stretch aim of 40 %, because VDDD takes 7.2 mW, most of it in the last inverter and M1's gate, and the last inverter is sized for the slow corners.
 
 The resistances of pa_core's paths come from layout/pa_core.tcl, on the kit's typical sheet, contact and via resistances, and are simulated as lumped resistors where the current flows.
 
