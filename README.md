@@ -10,7 +10,7 @@ doc/datasheet.md is the datasheet, with the block diagram, the ports, the electr
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 60d8900 with an empty HOME, 5.2 minutes on 8 cores. Clean-clone runs of 50a795a (5.8 minutes) and of 8625f0b (4.3 minutes), whose commits since 60d8900 change documents, the netlist of `make core`, one share in the layout script's arithmetic and the file that holds its general rules, gave the same table to the last digit. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 60d8900 with an empty HOME, 5.2 minutes on 8 cores. Clean-clone runs of 50a795a (5.8 minutes), 8625f0b (4.3 minutes) and 89fa5cf (4.5 minutes), whose commits since 60d8900 change documents, the netlist of `make core`, one share in the layout script's arithmetic, the file that holds its general rules and its check of the well's size, gave the same table to the last digit. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
