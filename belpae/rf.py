@@ -23,16 +23,16 @@ def checked(name, values, size=None):
     return values
 
 
-def window(time, freq, cycles):
-    """Start and stop of the last whole carrier cycles of a record."""
+def window(time, freq, cycles, before=0):
+    """Start and stop of the last whole carrier cycles of a record, or of the window `before` windows earlier."""
     if cycles < 1 or freq <= 0:
         raise MeasureError(f"need a positive frequency and at least one cycle, got {freq} Hz and {cycles}")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time runs backwards")
-    stop = time[-1]
+    stop = time[-1] - before * cycles / freq
     start = stop - cycles / freq
     if start < time[0] - 1e-6 / freq:
-        raise MeasureError(f"record holds {(time[-1] - time[0]) * freq:.2f} cycles, fewer than {cycles}")
+        raise MeasureError(f"record holds {(time[-1] - time[0]) * freq:.2f} cycles, fewer than {cycles * (before + 1)}")
     first = max(np.searchsorted(time, start, "right") - 1, 0)
     step = np.max(np.diff(time[first:]))
     if step > LARGEST_STEP / freq:
@@ -40,11 +40,11 @@ def window(time, freq, cycles):
     return max(start, time[0]), stop
 
 
-def harmonics(time, voltage, freq, cycles=10, points=1024):
+def harmonics(time, voltage, freq, cycles=10, points=1024, before=0):
     """Peak amplitudes of the fundamental and the second harmonic over the last whole cycles."""
     if points < 256:
         raise MeasureError(f"{points} points a cycle, at least 256 needed")
-    start, stop = window(time, freq, cycles)
+    start, stop = window(time, freq, cycles, before)
     grid = start + np.arange(cycles * points) / (points * freq)
     spectrum = np.fft.rfft(np.interp(grid, time, voltage)) / grid.size
     return 2 * abs(spectrum[cycles]), 2 * abs(spectrum[2 * cycles])
@@ -107,6 +107,17 @@ def pout_dbm(time, output, freq, load=50.0, cycles=10, points=1024):
     return 10 * np.log10(fundamental**2 / (2 * load) / 1e-3)
 
 
+def pout_change_db(time, output, freq, cycles=10, points=1024):
+    """Output power of the last window less that of the window before it."""
+    time = checked("time", time)
+    output = checked("output voltage", output, time.size)
+    last, _ = harmonics(time, output, freq, cycles, points)
+    previous, _ = harmonics(time, output, freq, cycles, points, before=1)
+    if last == 0 or previous == 0:
+        raise MeasureError("no output at the carrier in one of the last two windows")
+    return 20 * np.log10(last / previous)
+
+
 def flatness(pouts_dbm):
     """Spread in dB of the output power over several runs."""
     pouts_dbm = checked("output powers", pouts_dbm)
@@ -131,8 +142,9 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m belpae.rf",
         description="Steady-state RF figures of an ngspice transient: FFT of the last whole carrier cycles. "
-                    "One file prints pout_dbm, de_pct, pae_pct, power_mw and h2_dbc. Several files, "
-                    "each with its own --freq, print each pout as pout_2p40_dbm and then flatness_db.")
+                    "One file prints pout_dbm, de_pct, pae_pct, power_mw, h2_dbc and pout_change_db, the last "
+                    "window's Pout less the window's before it. Several files, each with its own --freq, print "
+                    "each pout as pout_2p40_dbm with its change, and then flatness_db.")
     parser.add_argument("files", nargs="+", metavar="FILE.raw", help="ngspice raw file, binary or ascii")
     parser.add_argument("--freq", type=float, action="append", required=True,
                         help="carrier in Hz; repeat it, one for each file in order")
@@ -159,6 +171,8 @@ def main(arguments=None):
                                       options.cycles, options.points))
                 label = f"{freq / 1e9:.2f}".replace(".", "p")
                 print(f"pout_{label}_dbm = {pouts[-1]:.4f}")
+                change = pout_change_db(vectors["time"], vectors[options.out], freq, options.cycles, options.points)
+                print(f"pout_change_{label}_db = {change:.4f}")
             print(f"flatness_db = {flatness(pouts):.4f}")
             return 0
 
@@ -168,11 +182,14 @@ def main(arguments=None):
                  for name, (voltage, current) in (options.rail or RAILS.items())}
         figures = measure(vectors["time"], vectors[options.out], options.freq[0], rails, options.drain,
                           options.load, 1e-3 * 10 ** (options.pin_dbm / 10), options.cycles, options.points)
+        change = pout_change_db(vectors["time"], vectors[options.out], options.freq[0], options.cycles,
+                                options.points)
     except (raw.RawError, MeasureError) as error:
         print(f"belpae.rf: {error}", file=sys.stderr)
         return 1
     for name in ("pout_dbm", "de_pct", "pae_pct", "power_mw", "h2_dbc"):
         print(f"{name} = {figures[name]:.4f}")
+    print(f"pout_change_db = {change:.4f}")
     for name, milliwatts in figures["rail_mw"].items():
         print(f"# {name} delivers {milliwatts:.4f} mW")
     return 0

@@ -114,6 +114,30 @@ def test_flatness_in_any_order(pouts):
     assert rf.flatness(pouts) == pytest.approx(0.7)
 
 
+def stepped_carrier(time, first, second, cycles=10):
+    """Peak `first` until the last window, `second` in it."""
+    last = time >= time[-1] - cycles / FREQ
+    return np.where(last, second, first) * np.sin(2 * np.pi * FREQ * time + 0.3)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.1), (1.1, 1.0)])
+def test_pout_change_reads_a_rise_and_a_fall(first, second):
+    time = uneven_time(cycles=22)
+    change = rf.pout_change_db(time, stepped_carrier(time, first, second), FREQ)
+    assert change == pytest.approx(20 * np.log10(second / first), abs=0.02)
+
+
+def test_pout_change_of_a_steady_carrier_is_zero():
+    time = uneven_time(cycles=22)
+    assert rf.pout_change_db(time, carrier(time), FREQ) == pytest.approx(0.0, abs=0.01)
+
+
+def test_pout_change_needs_two_windows():
+    time = uneven_time(cycles=15)
+    with pytest.raises(rf.MeasureError, match="fewer than 20"):
+        rf.pout_change_db(time, carrier(time), FREQ)
+
+
 def test_flatness_needs_two_finite_runs():
     with pytest.raises(rf.MeasureError):
         rf.flatness([10.0])
@@ -122,7 +146,7 @@ def test_flatness_needs_two_finite_runs():
 
 
 def write_pa(path, peak=1.0, freq=FREQ, names=("v(rfout)", "i(vpa)", "v(vddpa)", "i(vdd)", "v(vddd)", "i(vbat)", "v(vbat)")):
-    time = uneven_time(freq=freq)
+    time = uneven_time(cycles=22, freq=freq)
     signals = {"v(rfout)": carrier(time, peak, -35, freq), "v(vddpa)": np.full(time.size, 1.2),
                "i(vpa)": np.full(time.size, -15e-3), "v(vddd)": np.full(time.size, 1.2),
                "i(vdd)": np.full(time.size, -2.5e-3), "v(vbat)": np.full(time.size, 3.3),
@@ -139,7 +163,8 @@ def printed(text):
 def test_command_line_prints_every_figure(tmp_path, capsys):
     assert rf.main(["--freq", "2.45e9", str(write_pa(tmp_path / "pa.raw"))]) == 0
     figures = printed(capsys.readouterr().out)
-    assert list(figures) == ["pout_dbm", "de_pct", "pae_pct", "power_mw", "h2_dbc"]
+    assert list(figures) == ["pout_dbm", "de_pct", "pae_pct", "power_mw", "h2_dbc", "pout_change_db"]
+    assert figures["pout_change_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.05)
     assert figures["power_mw"] == pytest.approx(22.0, rel=1e-3)
     assert figures["de_pct"] == pytest.approx(100 * 10 / 18, rel=0.01)
@@ -178,8 +203,10 @@ def test_band_prints_each_pout_and_flatness(tmp_path, capsys, peaks):
         arguments += ["--freq", str(freq)]
     assert rf.main(arguments + files) == 0
     figures = printed(capsys.readouterr().out)
-    assert list(figures) == ["pout_2p40_dbm", "pout_2p44_dbm", "pout_2p48_dbm", "flatness_db"]
-    for (name, pout), peak in zip(list(figures.items())[:3], peaks):
+    assert list(figures) == ["pout_2p40_dbm", "pout_change_2p40_db", "pout_2p44_dbm", "pout_change_2p44_db",
+                             "pout_2p48_dbm", "pout_change_2p48_db", "flatness_db"]
+    pouts = [figures[f"pout_{label}_dbm"] for label in ("2p40", "2p44", "2p48")]
+    for pout, peak in zip(pouts, peaks):
         assert pout == pytest.approx(10 + 20 * np.log10(peak), abs=0.05)
     assert figures["flatness_db"] == pytest.approx(20 * np.log10(1.1 / 0.9), abs=0.02)
 
