@@ -1,6 +1,8 @@
 belpae enable and disable with the carrier on
 .include netlist/belpae.spice
-.option method=gear reltol=1e-4
+* Every floating node starts from its leakage state through 1 Tohm to ground, as idle.sp runs,
+* so P and the other nodes that only leakage sets start where they rest after power-up.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * EN edges start on odd multiples of 10 ns (24.5 carrier periods), so carrier_phase
 * is the carrier's phase at every edge. 180 deg stresses the lv devices most as EN falls.

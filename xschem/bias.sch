@@ -103,6 +103,13 @@ C {devices/lab_pin.sym} 700 280 0 0 {name=p51 lab=VDDD}
 C {devices/lab_pin.sym} 740 310 0 1 {name=p52 lab=VS}
 C {devices/lab_pin.sym} 740 280 0 1 {name=p53 lab=P}
 T {MPP: gate on VDDD, keeps P above VDDD when disabled} 780 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 280 0 0 {name=MPK l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.3p ad=0.3p ps=2.2u pd=2.2u}
+C {devices/lab_pin.sym} 980 250 0 1 {name=p106 lab=P}
+C {devices/lab_pin.sym} 940 280 0 0 {name=p107 lab=VS}
+C {devices/lab_pin.sym} 980 310 0 1 {name=p108 lab=VDDD}
+C {devices/lab_pin.sym} 980 280 0 1 {name=p109 lab=P}
+T {MPK: holds P at VDDD while VS is down, that is whenever MPS is off (G high, from EN or any other disable), so MPS carries VBAT less VDDD at rest, not VBAT; off once MPP feeds VS; hv with its well on P, since P rises to VBAT; 0.5/10 um, weak on purpose: it only has to beat leakage, and it adds under 1 uA to the reversed-supply path (VDDD up, VBAT at 0) through the drain of MPS into its well} 1020 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 960 0 0 0 {name=RPU w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=p54 lab=VBAT}
 C {devices/lab_pin.sym} 960 30 0 0 {name=p55 lab=G}
