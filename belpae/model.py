@@ -736,7 +736,9 @@ def transistor_run(folder, header, cells, root, frequency=FREQUENCY):
     simulate(folder, "pa", deck)
     vectors = raw.read(folder / "pa.raw")
     rails = {name: (vectors[voltage], vectors[current]) for name, (voltage, current) in rf.RAILS.items()}
-    return rf.measure(vectors["time"], vectors["v(rfout)"], frequency, rails)
+    figures = rf.measure(vectors["time"], vectors["v(rfout)"], frequency, rails)
+    figures["pout_change_db"] = rf.pout_change_db(vectors["time"], vectors["v(rfout)"], frequency)
+    return figures
 
 
 # COMMANDS
@@ -782,6 +784,7 @@ def bench():
     print_state("model_", model)
     print(f"transistor_pout_dbm = {transistors['pout_dbm']:.4f}")
     print(f"transistor_de_pct = {transistors['de_pct']:.3f}")
+    print(f"transistor_pout_change_db = {transistors['pout_change_db']:.4f}")
     print(f"pout_error_db = {abs(model.pout_dbm - transistors['pout_dbm']):.4f}")
     print(f"amam_slope_db_per_v = {slope:.3f}")
     print(f"amam_deviation_db = {deviation:.4f}")

@@ -6,12 +6,20 @@ belpae output power across the band
 vrf source 0 sin(0 0.6325 {frequency})
 rsource source rfin 50
 
-xdut rfin rfout en vddpa vddd vbat 0 belpae
+xdut rfin rfout en vddpa_pin vddd_pin vbat_pin 0 belpae
 rload rfout 0 50
 
 vpa vddpa 0 {vdd}
 vdd vddd 0 {vdd}
 vbat vbat 0 {vbat}
+
+* supply impedance of the datasheet
+rpa_supply vddpa vddpa_wire 0.1
+lpa_supply vddpa_wire vddpa_pin 1n
+rdd_supply vddd vddd_wire 0.1
+ldd_supply vddd_wire vddd_pin 1n
+rbat_supply vbat vbat_wire 0.1
+lbat_supply vbat_wire vbat_pin 1n
 ven en 0 {vdd}
 
 .save v(rfout)

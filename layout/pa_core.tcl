@@ -20,7 +20,6 @@ set mn_w [parameter MN_W 100]
 set mn_ng [parameter MN_NG 20]
 set mn_m [parameter MN_M 1]
 set inverter_l [parameter INVERTER_L 0.13]
-set decaps [parameter DECAPS 7]
 set decap_w [parameter DECAP_W 70]
 set decap_l [parameter DECAP_L 70]
 # rows shared by M1 and M2, and M2 groups in a row, each group with a body tap on both sides
@@ -482,6 +481,8 @@ via VG2_right via1 [expr {$x_vg2_right1 + 0.05}] $y_spine_via [expr {$x_vg2_righ
 via VG2_right via2 [expr {$x_vg2_right1 + 0.05}] $y_spine_via [expr {$x_vg2_right_upper - 0.05}] [expr {$y_vg2_top - 0.05}]
 
 # Decap tiles: the core takes the first tile of the upper row
+# Rows from the top: VDDD's four tiles beside the core (c = 1..4), VG2's four below (c = 0..3) and VDDD's
+# fifth, a third row of VG2's three (c = 0..2) and VDDD's sixth (c = 4), and NISO's one above the core (c = 0)
 select top cell
 set core [box values]
 set core_x1 [lindex $core 0]
@@ -490,58 +491,88 @@ set core_x2 [lindex $core 2]
 set core_y2 [lindex $core 3]
 set decap_size [expr {$decap_w + 1.2}]
 set tile_gap 3.0
-set columns [expr {($decaps + 2) / 2}]
-set slots {}
-for {set c 1} {$c < $columns} {incr c} {lappend slots [list $c 1]}
-for {set c 0} {$c < $columns} {incr c} {lappend slots [list $c 0]}
-set slots [lrange $slots 0 [expr {$decaps - 1}]]
-set decap_centres {}
-foreach slot $slots {
-    lassign $slot c upper
-    if {$c == 0} {
-        set x [expr {$core_x1 + $decap_size / 2}]
-    } else {
-        set x [expr {$core_x2 + $tile_gap + ($c - 1) * ($decap_size + $tile_gap) + $decap_size / 2}]
-    }
-    if {$upper} {
-        set y [expr {$core_y2 - $decap_size / 2}]
-    } else {
-        set y [expr {min($core_y1, $core_y2 - $decap_size) - $tile_gap - $decap_size / 2}]
-    }
-    place $cell_decap $x $y
-    lappend decap_centres [list $c $upper $x $y]
-}
-# plates joined: bottom (Metal5) to VSS, top (TopMetal1) to VG2
 set half_plate [expr {$decap_size / 2}]
 set half_top [expr {($decap_w - 0.4) / 2}]
+set tiles {{1 2 VDDD} {2 2 VDDD} {3 2 VDDD} {4 2 VDDD} {4 1 VDDD} {4 0 VDDD} {0 1 VG2} {1 1 VG2} {2 1 VG2} {3 1 VG2} {0 0 VG2} {1 0 VG2} {2 0 VG2} {0 3 NISO}}
+set y_row1 [expr {min($core_y1, $core_y2 - $decap_size) - $tile_gap - $half_plate}]
+set decap_centres {}
+foreach tile $tiles {
+    lassign $tile c row net
+    if {$c == 0} {
+        set x [expr {$core_x1 + $half_plate}]
+    } else {
+        set x [expr {$core_x2 + $tile_gap + ($c - 1) * ($decap_size + $tile_gap) + $half_plate}]
+    }
+    if {$row == 3} {
+        set y [expr {$core_y2 + $tile_gap + $half_plate}]
+    } elseif {$row == 2} {set y [expr {$core_y2 - $half_plate}]} else {set y [expr {$y_row1 - (1 - $row) * ($decap_size + $tile_gap)}]}
+    place $cell_decap $x $y
+    lappend decap_centres [list $c $row $net $x $y]
+    dict set tile_at "$c $row" [list $x $y]
+}
+# neighbours joined: bottom plates (Metal5) all to VSS, top plates (TopMetal1) only within a net
 foreach a $decap_centres {
-    lassign $a ca ua xa ya
+    lassign $a ca ra na xa ya
     foreach b $decap_centres {
-        lassign $b cb ub xb yb
-        if {$cb == $ca + 1 && $ub == $ua} {
-            rect m5 [expr {$xa + $half_plate - 1}] [expr {$ya - 10}] [expr {$xb - $half_plate + 1}] [expr {$ya + 10}]
-            rect m6 [expr {$xa + $half_top - 1}] [expr {$ya - 10}] [expr {$xb - $half_top + 1}] [expr {$ya + 10}]
-        }
-        if {$cb == $ca && $ua == 1 && $ub == 0} {
-            rect m5 [expr {$xa - 10}] [expr {$yb + $half_plate - 1}] [expr {$xa + 10}] [expr {$ya - $half_plate + 1}]
-            rect m6 [expr {$xa - 10}] [expr {$yb + $half_top - 1}] [expr {$xa + 10}] [expr {$ya - $half_top + 1}]
+        lassign $b cb rb nb xb yb
+        set plates [list m5 $half_plate]
+        if {$na eq $nb} {lappend plates m6 $half_top}
+        foreach {layer h} $plates {
+            if {$cb == $ca + 1 && $rb == $ra} {
+                rect $layer [expr {$xa + $h - 1}] [expr {$ya - 10}] [expr {$xb - $h + 1}] [expr {$ya + 10}]
+            }
+            if {$cb == $ca && $rb == $ra - 1} {
+                rect $layer [expr {$xa - 10}] [expr {$yb + $h - 1}] [expr {$xa + 10}] [expr {$ya - $h + 1}]
+            }
         }
     }
 }
-foreach a $decap_centres {
-    lassign $a c upper x y
-    if {$c == 1 && $upper} {
-        rect m5 [expr {$x_bus_right - 1}] [expr {$y_low}] [expr {$x - $half_plate + 1}] [expr {$y_high}]
-    }
-    # VG2's bus runs down to the tile below it across the bus's whole width
-    if {$c == 0 && !$upper} {
-        set x_link1 [expr {max($x_bus_vg2_left, $x - $half_top)}]
-        set x_link2 [expr {min($x_vg2_right_upper, $x + $half_top)}]
-        set y_link [expr {$y + $half_top - 1}]
-        rect m6 $x_link1 $y_link $x_link2 [expr {$y_bus_low + 0.5}]
-        label_port VG2 m6 $x_link1 $y_link $x_link2 [expr {$y_bus_low + 0.5}]
-    }
+# VSS's bus joins the first VDDD tile's bottom plate
+lassign [dict get $tile_at "1 2"] x_u1 y_u1
+rect m5 [expr {$x_bus_right - 1}] [expr {$y_low}] [expr {$x_u1 - $half_plate + 1}] [expr {$y_high}]
+# VG2's bus runs down to the tile below it across the bus's whole width
+lassign [dict get $tile_at "0 1"] x y
+set x_link1 [expr {max($x_bus_vg2_left, $x - $half_top)}]
+set x_link2 [expr {min($x_vg2_right_upper, $x + $half_top)}]
+set y_link [expr {$y + $half_top - 1}]
+rect m6 $x_link1 $y_link $x_link2 [expr {$y_bus_low + 0.5}]
+label_port VG2 m6 $x_link1 $y_link $x_link2 [expr {$y_bus_low + 0.5}]
+
+# VDDD: a via stack over the last inverter's VDDD stripe, which widens down below the inverter, clear of
+# the output stripe above and of VSS's Metal3 riser on the right; a TopMetal1 strap joins it to the first
+# VDDD tile
+set x_vddd1 [expr {$x_ntap1 - 0.3}]
+set x_vddd2 [expr {$x_bus_left - 0.6}]
+set y_vddd2 [expr {$y_inv - $gap / 2 - 0.3}]
+set y_vddd_strap [expr {$y_u1 - $half_top + 1}]
+set y_vddd1 $y_vddd_strap
+if {$x_vddd1 - $x_link2 < 1.64} {fail "VDDD's strap comes within 1.64 um of VG2's link"}
+foreach layer {m2 m3 m4 m5} {rect $layer $x_vddd1 $y_vddd1 $x_vddd2 $y_vddd2}
+foreach layer {via2 via3 via4} {
+    via VDDD_stack $layer [expr {$x_vddd1 + 0.05}] [expr {$y_vddd1 + 0.05}] [expr {$x_vddd2 - 0.05}] [expr {$y_vddd2 - 0.05}]
 }
+via VDDD_stack via5 [expr {$x_vddd1 + 0.32}] [expr {$y_vddd1 + 0.32}] [expr {$x_vddd2 - 0.32}] [expr {$y_vddd2 - 0.32}]
+rect m6 $x_vddd1 $y_vddd_strap [expr {$x_u1 - $half_top + 1}] $y_vddd2
+
+# NISO: a via stack on the ring's upper side, between VG2's spines and above X's stripes, and a TopMetal1
+# strap up to the NISO tile above the core
+lassign [dict get $tile_at "0 3"] x_n y_n
+set x_ring1 [expr {$x_stripe2 + 0.2}]
+set x_ring2 [expr {$x_vg2_right1 - 0.5}]
+set y_ring1 [expr {$y_well_high + 0.115}]
+set y_ring2 [expr {$y_ring1 + 2.2}]
+set y_ring_top [expr {$y_high + 1.7}]
+rect m1 $x_ring1 $y_ring1 $x_ring2 $y_ring2
+foreach layer {m2 m3 m4 m5} {rect $layer $x_ring1 [expr {$y_ring1 + 0.1}] $x_ring2 $y_ring2}
+foreach layer {via1 via2 via3 via4} {
+    via NISO_stack $layer [expr {$x_ring1 + 0.05}] [expr {$y_ring1 + 0.15}] [expr {$x_ring2 - 0.05}] [expr {$y_ring2 - 0.05}]
+}
+via NISO_stack via5 [expr {$x_ring1 + 0.32}] [expr {$y_ring_top + 0.32}] [expr {$x_ring2 - 0.32}] [expr {$y_ring2 - 0.32}]
+rect m6 $x_ring1 $y_ring_top $x_ring2 [expr {$y_n - $half_top + 1}]
+# the NISO tile's bottom plate reaches VSS through the first VDDD tile's, above the core
+set y_link_low [expr {$core_y2 + 0.6}]
+rect m5 [expr {$x_n + $half_plate - 1}] $y_link_low [expr {$x_u1 - $half_plate + 10}] [expr {$y_link_low + 10}]
+rect m5 [expr {$x_u1 - $half_plate}] [expr {$core_y2 - 1}] [expr {$x_u1 - $half_plate + 10}] [expr {$y_link_low + 10}]
 
 # PATH RESISTANCE
 source [file join [file dirname [info script]] paths.tcl]
@@ -726,6 +757,14 @@ set figures [list switch_path_ohm [expr {[dict get $path_ohm drain] + [dict get 
     gate_path_ohm [dict get $path_ohm gate] inverter_vddd_ohm [dict get $path_ohm inverter_vddd] \
     inverter_vss_ohm [dict get $path_ohm inverter_vss]]
 foreach {name value} $figures {puts [format "%s = %.4f" $name $value]}
+# The decap straps, printed only: the first VDDD tile's plate edge to the VDDD stripe, and the NISO tile's
+# plate edge down the strap to the ring's Metal1
+set r_vddd [expr {[r_sheet m6] * ($x_u1 - $half_top - ($x_vddd1 + $x_vddd2) / 2) / ($y_vddd2 - $y_vddd_strap)}]
+foreach layer {via5 via4 via3 via2} {set r_vddd [expr {$r_vddd + [dict get $cut_ohm $layer] / [cut_total VDDD_stack $layer]}]}
+set niso_squares [expr {($y_n - $half_top - $y_ring2) / ($x_ring2 - $x_ring1)}]
+set r_niso [expr {[r_sheet m6] * $niso_squares}]
+foreach layer {via5 via4 via3 via2 via1} {set r_niso [expr {$r_niso + [dict get $cut_ohm $layer] / [cut_total NISO_stack $layer]}]}
+puts [format "vddd_decap_strap_ohm = %.4f\nniso_decap_strap_ohm = %.4f" $r_vddd $r_niso]
 file mkdir $out
 set file [open $out/pa_core_paths.txt w]
 puts $file "# written by layout/pa_core.tcl from the drawn geometry; ohm, typical"

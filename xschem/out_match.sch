@@ -36,3 +36,29 @@ C {devices/iopin.sym} 1000 -150 0 0 {name=p1 lab=D}
 C {devices/iopin.sym} 1000 -110 0 0 {name=p2 lab=RFOUT}
 C {devices/iopin.sym} 1000 -70 0 0 {name=p3 lab=VDDPA}
 C {devices/iopin.sym} 1000 -30 0 0 {name=p4 lab=VSS}
+T {VDDPA decap at the top of Ldc} 20 120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 250 0 0 {name=CDC1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 220 0 0 {name=l22 lab=VDDPA}
+C {devices/lab_pin.sym} 100 280 0 0 {name=l23 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 220 250 0 0 {name=CDC2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 220 0 0 {name=l24 lab=VDDPA}
+C {devices/lab_pin.sym} 220 280 0 0 {name=l25 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 340 250 0 0 {name=CDC3 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 220 0 0 {name=l26 lab=VDDPA}
+C {devices/lab_pin.sym} 340 280 0 0 {name=l27 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 460 250 0 0 {name=CDC4 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 220 0 0 {name=l28 lab=VDDPA}
+C {devices/lab_pin.sym} 460 280 0 0 {name=l29 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 580 250 0 0 {name=CDC5 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 220 0 0 {name=l30 lab=VDDPA}
+C {devices/lab_pin.sym} 580 280 0 0 {name=l31 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 700 250 0 0 {name=CDC6 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 220 0 0 {name=l32 lab=VDDPA}
+C {devices/lab_pin.sym} 700 280 0 0 {name=l33 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 820 250 0 0 {name=CDC7 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 220 0 0 {name=l34 lab=VDDPA}
+C {devices/lab_pin.sym} 820 280 0 0 {name=l35 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 940 250 0 0 {name=CDC8 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 220 0 0 {name=l36 lab=VDDPA}
+C {devices/lab_pin.sym} 940 280 0 0 {name=l37 lab=VSS}
+T {CDC1 to CDC8: 59 pF in eight tiles within MIM.g. With 1 nH and 0.1 ohm on every rail the pa bench at tt reads 0.1 dB more Pout and 0.6 points less drain efficiency than from ideal supplies, where 44 pF lost 0.8 points} 130 160 0 0 0.2 0.2 {}

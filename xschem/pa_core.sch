@@ -58,6 +58,29 @@ C {devices/lab_pin.sym} 1000 30 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=CG7 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l29 lab=VG2}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l30 lab=VSS}
+T {VDDD decap, 44 pF. Three tiles (22 pF) already held Pout within 0.1 dB at tt with 1 nH and 0.1 ohm on VDDD, but the rail rang 32 mV up on the last inverter's PMOS as EN fell (1.398 V at ss_cold, 1.3 V); six tiles give 1.381 V} 700 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CD1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 170 0 0 {name=l31 lab=VDDD}
+C {devices/lab_pin.sym} 700 230 0 0 {name=l32 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 760 200 0 0 {name=CD2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 170 0 0 {name=l33 lab=VDDD}
+C {devices/lab_pin.sym} 760 230 0 0 {name=l34 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 820 200 0 0 {name=CD3 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l35 lab=VDDD}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 880 200 0 0 {name=CD4 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 170 0 0 {name=l39 lab=VDDD}
+C {devices/lab_pin.sym} 880 230 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 940 200 0 0 {name=CD5 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 170 0 0 {name=l41 lab=VDDD}
+C {devices/lab_pin.sym} 940 230 0 0 {name=l42 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CD6 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 170 0 0 {name=l43 lab=VDDD}
+C {devices/lab_pin.sym} 1000 230 0 0 {name=l44 lab=VSS}
+T {VBAT decap at the well: returns the isolated well's carrier-rate current, which rang the 1 nH of VBAT's supply} 700 280 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=CN1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 370 0 0 {name=l37 lab=NISO}
+C {devices/lab_pin.sym} 700 430 0 0 {name=l38 lab=VSS}
 C {devices/ipin.sym} 1300 -200 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} 1300 -160 0 0 {name=p2 lab=D}
 C {devices/iopin.sym} 1300 -120 0 0 {name=p3 lab=VG2}
