@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS := rf_input drv_taper pa_core x_tank bias out_match ind_q10
+CELLS := rf_input drv_taper pa_core x_tank bias out_match ind_q10 idle_guard
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem

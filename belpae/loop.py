@@ -27,7 +27,7 @@ rsource source rfin 50
 
 * STAGE WITH ITS TAPER AS LOAD
 xinput rfin out en enb vddd 0 probe {probed}
-xtaper out taper_out vddd 0 drv_taper
+xtaper out taper_out vddd 0 0 drv_taper
 
 * INJECTION
 * The voltage source sits between the inverter output (out) and Rf (probe); the current goes into out.

@@ -393,7 +393,7 @@ STATIC_DECK = """belpae model, static block runs
 .option method=gear reltol=1e-4
 
 * bias sets VG2 for every core
-xbias en enb vg2 vddd vbat 0 bias
+xbias en enb vg2 vddd vbat 0 vddd bias
 ven en 0 {{vdd}}
 venb enb 0 0
 vvddd vddd 0 {{vdd}}
@@ -494,10 +494,10 @@ DRIVER_DECK = """belpae model, gate of M1 from the driver chain
 vrf source 0 sin(0 0.6325 {frequency})
 rsource source rfin 50
 xinput rfin carrier en enb vddd 0 rf_input
-xtaper carrier drive vddd 0 drv_taper
+xtaper carrier drive vddd 0 0 drv_taper
 xcore drive d vg2 x vbat vddd 0 pa_core
 xwell x vbat 0 isolbox l={well_l} w={well_w}
-xtank x 0 x_tank
+xtank x 0 mid x_tank
 vdrain d 0 {drain}
 {x_hold}ven en 0 {{vdd}}
 venb enb 0 0

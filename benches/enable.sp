@@ -59,6 +59,6 @@ let gate_to_x = v(xdut.xcore.gate) - v(xdut.x)
 meas tran gate_to_x_peak_v max gate_to_x
 
 * Cb's charge as EN rises again
-meas tran cb_at_rise_v find v(xdut.xtank.mid) at=410n
+meas tran cb_at_rise_v find v(xdut.mid) at=410n
 .endc
 .end

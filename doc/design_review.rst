@@ -187,8 +187,8 @@ Review of the landed design
    * - R22
      - No supply decoupling, so 1 nH and 0.1 ohm on VDDD cost 0.85 dB at tt.
      - Pout and PAE
-     - open: MIM decap on VDDD and VDDPA and the supply impedance in every RF bench.
-     - None yet.
+     - pa_core carries 44 pF of MIM on VDDD beside the last inverter and 7.4 pF on VBAT at the well, both drawn. out_match carries 59 pF on VDDPA at the top of Ldc. The pa, band, enable, idle and off benches feed every rail through 1 nH and 0.1 ohm. VBAT needed its own decap, because the isolated well's junction carries X's carrier current into VBAT. Six VDDD tiles, not three, because the rail rang up on the last inverter's PMOS as EN fell.
+     - The pa bench at tt with the supply impedance reads 12.29 dBm against 12.24 dBm from ideal supplies. The stress rows run with the supply impedance at every corner.
    * - R23
      - Notes and benches disagree with the cells: MNR's note, the driver bench's load, C4's note, EN driven from an ideal source.
      - low
@@ -232,23 +232,23 @@ Review of the landed design
    * - R31
      - The carrier starting while EN is high rings X to 1.77 to 1.94 V on M1.
      - high
-     - open: the carrier-gap work.
-     - None yet.
+     - The idle guard blocks the driver, turns VG2 off and discharges X and Cb whenever the carrier is absent for about 1 ns, whatever EN does, and releases only once VG2 is low and Cb below about 0.5 V.
+     - The gap_short and gap_long benches at every corner at 1.3 V, rows stress_lv_gap_short, stress_hv_gap_short, stress_lv_gap_long and stress_hv_gap_long. The first burst of each bench is the first carrier after power-up.
    * - R32
      - MPS reaches 3.70 V on the first enable after power-up at VBAT 3.6 V.
      - high
-     - open: P held while the bias cell is disabled.
-     - None yet.
+     - MPK, a weak hv PMOS from P to VDDD gated by VS, holds P at VDDD whenever MPS is off.
+     - The enable bench starts every node from its leakage state (rshunt), and the rows stress_lv_vbat_max and stress_hv_vbat_max hold it at VBAT 3.6 V and 1.3 V at every corner. MPS carries at most 2.45 V at ss_cold, 3.70 V before.
    * - R33
      - VDDD up with VBAT at 0 forward-biases an isolated well.
      - medium
-     - open: supply order in the datasheet, or the well path blocked.
-     - None yet.
+     - The datasheet requires VBAT whenever VDDD is up. A longer MPT only limits the current (6.0 uA at 4 um) and leaves the well forward-biased, so the path stays.
+     - The sleep bench with sleep_vddd at the supply and VBAT at 0, run by hand at four corners: 50 to 78 uA from VDDD into VBAT. Not in CI.
    * - R34
      - With VDDD off, MNH sits at the hv limit.
      - low
-     - open.
-     - None yet.
+     - The datasheet states the sleep state. A cascode for MNH would need a bias from VBAT that costs microamps against the 2 uA budget.
+     - The sleep bench at every corner, rows sleep_current, stress_lv_sleep and stress_hv_sleep: MNH's drain to gate is 3.600 V at VBAT 3.6 V, exactly the limit, and VBAT draws at most 2.2 nA.
    * - R35
      - VSWR 3:1 narrows the stress margins to 11.5 mV on lv.
      - medium
@@ -257,18 +257,18 @@ Review of the landed design
    * - R36
      - A guard that acts only on VG2 lets M1 switch on a charged Cb after a short gap.
      - high
-     - open: the carrier-gap work.
-     - None yet.
+     - The guard holds M1 open until VG2 is low and Cb is discharged, then releases the driver and then the bias.
+     - As R31. Cb is below 1 uV when the carrier returns after the 50 and 500 ns gaps.
    * - R37
      - With a guard, the RF benches read a half-risen VG2.
      - high
-     - open: RF benches run to VG2's settled value and print the change of Pout over their last two windows.
-     - None yet.
+     - The pa bench starts from the guard's hold and runs 250 ns, the band bench 150 ns. belpae.rf prints pout_change_db, the last window's Pout less the window's before it, and the pa bench prints VG2's drift over its last 50 ns.
+     - pa and band benches at every corner they run; the gap benches show VG2 within 2 mV of its settled value 250 ns after a hold at ss.
    * - R38
      - P floats while a guard holds the bias off.
      - high
-     - open: with the carrier-gap work.
-     - None yet.
+     - MPK follows VS, which falls whenever MPS is off, so it holds P at VDDD whether EN or the guard disables the bias.
+     - stress_hv_vbat_max on the enable bench; the gap benches at VBAT 3.6 V (ff corners) at 1.3 V.
    * - R39
      - Two of the three trap options cost more than they give.
      - medium
@@ -279,3 +279,68 @@ Review of the landed design
      - medium
      - open: with the switch tables of R24.
      - None yet.
+
+Review of the idle guard
+------------------------
+
+One reviewer, who had no part in it, read the first cut of the idle guard and its gap bench, with hand calculation and runs on a copy, before it was tuned. The second cut answers the findings as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R41
+     - An abrupt carrier stop at 270, 342 or 0 degrees stretches M1's last on-time to about 0.6 ns, since rf_input's output drifts slowly through the taper's trip point, and M2's D to X reaches 3.63 to 3.69 V at ss_cold on ideal supplies. The guard acts only after 1.5 ns.
+     - high
+     - open in the design. With the supply impedance and the VDDPA decap the gap benches give 3.30 to 3.31 V at ss_cold. A limit on M1's on-time in the driver was not tried.
+     - The gap benches stop the carrier at 180, 342, 0 and 88 degrees. No sweep of the stop phase.
+   * - R42
+     - The block in series under the taper's first stage cost 1.1 dB of Pout and 4 points of PAE at ss.
+     - high
+     - The block is MNK, a 20 um NMOS from the taper's N2 to VSS, beside the carrier path.
+     - pa bench at every corner.
+   * - R43
+     - The detector releases at a weaker carrier than the taper needs to switch M1 at tt and ss_cold (-6.8 against -4.6 dBm at ss_cold), so a carrier parked in that window lets VG2 up with M1 idle.
+     - high for slow ramps
+     - open: take the detector's input from the taper's own decision.
+     - None. The gap benches start and stop the carrier within 20 ps.
+   * - R44
+     - A gap just shorter than the time-out does not trip the guard (0.9 ns at ss_cold), and X peaks at 1.28 to 1.36 V.
+     - medium
+     - open: a Schmitt trigger on ACT and a sweep of gaps from 0.4 to 1.5 ns.
+     - gap_short's 1 ns gap only.
+   * - R45
+     - Cb low was the only release condition, and Cb runs at 0.44 to 0.48 V at ss_cold against a 0.475 V trip, so a carrier back just after the time-out was released with VG2 up.
+     - medium
+     - MNX holds CBLO low while VG2 is up, so every hold runs VG2 off, discharge and release.
+     - Gap benches.
+   * - R46
+     - The guard's small devices take the lv limit: the VG2 sense inverter (1.41 to 1.43 V) and the taper's stack node (1.406 V).
+     - medium
+     - Stronger VG2 sense inverter and HOLD driver, no stack node in the taper, 14 fF on CN, RUNB and HOLD against kicks.
+     - stress_lv_gap_short and stress_lv_gap_long at every corner.
+   * - R47
+     - The pa bench's initial condition started the guard latched with X and Cb charged and VG2 up, a state the guard forbids, and its drift figure compared windows 4 ns apart.
+     - medium
+     - The pa bench starts from the guard's hold and prints vg2_drift_mv over its last 50 ns.
+     - pa bench at every corner.
+   * - R48
+     - The idle bench ran without P's keeper, the off bench was not run with the guard, and the enable bench's case of EN rising on a charged Cb is now empty.
+     - medium
+     - The keeper is in. The off bench runs in CI. The enable case of EN rising soon after it falls stays open.
+     - idle and off benches at every corner.
+   * - R49
+     - The gap bench stopped the carrier at four phases only, had no ramp-up, no gaps under 1 ns or of 1.5 to 4 ns, and ran at three corners.
+     - medium
+     - In part: two benches at every corner with stops at 180, 342, 0 and 88 degrees. Ramps and a sweep of gap lengths remain open.
+     - gap_short and gap_long.
+   * - R50
+     - A carrier returning and stopping again during the hold, EN falling or rising in a gap, and power-up were read and hold.
+     - low
+     - None needed.
+     - gap_long's EN fall inside a gap; the first burst of each gap bench.

@@ -1,10 +1,14 @@
 * belpae top level
 .subckt belpae RFIN RFOUT EN VDDPA VDDD VBAT VSS
 xinput RFIN carrier EN ENB VDDD VSS rf_input
-xtaper carrier drive VDDD VSS drv_taper
+xtaper carrier drive VDDD VSS HOLD drv_taper
 xcore drive D VG2 X VBAT VDDD VSS pa_core
-xtank X VSS x_tank
-xbias EN ENB VG2 VDDD VBAT VSS bias
+xtank X VSS mid x_tank
+xbias EN ENB VG2 VDDD VBAT VSS HOLDB bias
+
+* idle guard: no carrier holds M1 open and VG2 at 0, then discharges X and Cb (mid);
+* the carrier back with Cb low releases the driver and then the bias
+xguard carrier mid VG2 X HOLDB HOLD VDDD VSS idle_guard
 xmatch D RFOUT VDDPA VSS out_match
 
 * M2's isolated p-well on X, its deep n-well on VBAT

@@ -10,6 +10,7 @@ C {devices/opin.sym} -400 -320 0 0 {name=p102 lab=VG2}
 C {devices/iopin.sym} -400 -280 0 0 {name=p103 lab=VDDD}
 C {devices/iopin.sym} -400 -240 0 0 {name=p104 lab=VBAT}
 C {devices/iopin.sym} -400 -200 0 0 {name=p105 lab=VSS}
+C {devices/ipin.sym} -400 -160 0 0 {name=p106 lab=HOLDB}
 T {Enable buffer} -400 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 0 0 0 {name=MP1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.36p ps=9.36u pd=0.68u}
@@ -30,7 +31,7 @@ C {devices/lab_pin.sym} -360 210 0 1 {name=p9 lab=VDDD}
 C {devices/lab_pin.sym} -400 240 0 0 {name=p10 lab=ENI}
 C {devices/lab_pin.sym} -360 270 0 1 {name=p11 lab=ENP}
 C {devices/lab_pin.sym} -360 240 0 1 {name=p12 lab=VDDD}
-T {MP2, MN2: drive MP3, MN3 and MNL} -320 220 0 0 0.2 0.2 {}
+T {MP2, MN2: drive MP3, MN3} -320 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 340 0 0 {name=MN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=3.68u pd=3.68u}
 C {devices/lab_pin.sym} -360 310 0 1 {name=p13 lab=ENP}
@@ -43,7 +44,7 @@ C {devices/lab_pin.sym} -360 450 0 1 {name=p17 lab=VDDD}
 C {devices/lab_pin.sym} -400 480 0 0 {name=p18 lab=ENP}
 C {devices/lab_pin.sym} -360 510 0 1 {name=p19 lab=ENB}
 C {devices/lab_pin.sym} -360 480 0 1 {name=p20 lab=VDDD}
-T {MP3, MN3: ENB drives MND in 0.3 ns and tens of fF outside} -320 460 0 0 0.2 0.2 {}
+T {MP3, MN3: ENB drives rf_input alone, whatever HOLDB does, so that the guard still sees the carrier; kept stiff, as a 2/1 um pair let rf_input kick ENB 0.15 V past the rails} -320 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 580 0 0 {name=MN3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.36p ps=9.36u pd=0.68u}
 C {devices/lab_pin.sym} -360 550 0 1 {name=p21 lab=ENB}
@@ -54,21 +55,21 @@ T {Level translation} 200 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 100 0 0 {name=MNL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 240 70 0 1 {name=p25 lab=T}
-C {devices/lab_pin.sym} 200 100 0 0 {name=p26 lab=ENP}
+C {devices/lab_pin.sym} 200 100 0 0 {name=p26 lab=ENV}
 C {devices/lab_pin.sym} 240 130 0 1 {name=p27 lab=VSS}
 C {devices/lab_pin.sym} 240 100 0 1 {name=p28 lab=VSS}
 T {MNL: switches the translation current} 280 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -140 0 0 {name=MPT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.18u pd=1.18u}
 C {devices/lab_pin.sym} 240 -170 0 1 {name=p29 lab=VDDD}
-C {devices/lab_pin.sym} 200 -140 0 0 {name=p30 lab=ENP}
+C {devices/lab_pin.sym} 200 -140 0 0 {name=p30 lab=ENV}
 C {devices/lab_pin.sym} 240 -110 0 1 {name=p31 lab=T}
 C {devices/lab_pin.sym} 240 -140 0 1 {name=p32 lab=VDDD}
 T {MPT: holds T at VDDD when disabled, where the well leakage would lift it above 1.4 V} 280 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 100 0 0 {name=CK model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 70 0 0 {name=p33 lab=G}
-C {devices/lab_pin.sym} 460 130 0 0 {name=p34 lab=ENI}
-T {CK: ENI kicks G down about 1 V before MNL pulls T low, so MNH never sees VBAT} 490 90 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 460 130 0 0 {name=p34 lab=ENVB}
+T {CK: ENVB kicks G down about 1 V before MNL pulls T low, so MNH never sees VBAT, on EN rising and on HOLDB rising} 490 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 0 0 0 {name=MNH l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.6p ad=3.6p ps=7.2u pd=7.2u}
 C {devices/lab_pin.sym} 240 -30 0 1 {name=p35 lab=G}
@@ -180,7 +181,7 @@ C {devices/lab_pin.sym} 2520 190 0 0 {name=p90 lab=NG2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 380 0 0 {name=MND l=0.45u w=480u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=150p ad=144p ps=50u pd=28.8u}
 C {devices/lab_pin.sym} 1820 350 0 1 {name=p91 lab=VG2}
-C {devices/lab_pin.sym} 1780 380 0 0 {name=p92 lab=ENB}
+C {devices/lab_pin.sym} 1780 380 0 0 {name=p92 lab=VG2OFF}
 C {devices/lab_pin.sym} 1820 410 0 1 {name=p93 lab=VSS}
 C {devices/lab_pin.sym} 1820 380 0 1 {name=p94 lab=VSS}
 T {MND: VG2 below 0.3 V in 10 ns against 55 pF at VDDD 1.1 V} 1860 360 0 0 0.2 0.2 {}
@@ -192,3 +193,67 @@ C {devices/capa.sym} 2100 460 0 0 {name=CWV m=1 value=50f}
 C {devices/lab_pin.sym} 2100 430 0 0 {name=p97 lab=VG2}
 C {devices/lab_pin.sym} 2100 490 0 0 {name=p98 lab=VSS}
 T {CWV: wire estimate on VG2} 2130 450 0 0 0.2 0.2 {}
+T {VG2 enable: EN and HOLDB; ENB to rf_input stays on EN alone} -400 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 800 0 0 {name=MP4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.36p ps=9.36u pd=0.68u}
+C {devices/lab_pin.sym} -360 770 0 1 {name=p110 lab=VDDD}
+C {devices/lab_pin.sym} -400 800 0 0 {name=p111 lab=EN}
+C {devices/lab_pin.sym} -360 830 0 1 {name=p112 lab=ENVB}
+C {devices/lab_pin.sym} -360 800 0 1 {name=p113 lab=VDDD}
+T {MP4, MP5, MN4, MN5: ENVB = not (EN and HOLDB), sized as MP1, MN1 for CK} -320 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 900 0 0 {name=MP5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.36p ps=9.36u pd=0.68u}
+C {devices/lab_pin.sym} -360 870 0 1 {name=p114 lab=VDDD}
+C {devices/lab_pin.sym} -400 900 0 0 {name=p115 lab=HOLDB}
+C {devices/lab_pin.sym} -360 930 0 1 {name=p116 lab=ENVB}
+C {devices/lab_pin.sym} -360 900 0 1 {name=p117 lab=VDDD}
+T {MP5: HOLDB low holds the VG2 path off} -320 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 1000 0 0 {name=MN4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.36p ps=9.36u pd=0.68u}
+C {devices/lab_pin.sym} -360 970 0 1 {name=p118 lab=ENVB}
+C {devices/lab_pin.sym} -400 1000 0 0 {name=p119 lab=EN}
+C {devices/lab_pin.sym} -360 1030 0 1 {name=p120 lab=NE}
+C {devices/lab_pin.sym} -360 1000 0 1 {name=p121 lab=VSS}
+T {MN4: series, twice MN1} -320 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 1100 0 0 {name=MN5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.36p ps=9.36u pd=0.68u}
+C {devices/lab_pin.sym} -360 1070 0 1 {name=p122 lab=NE}
+C {devices/lab_pin.sym} -400 1100 0 0 {name=p123 lab=HOLDB}
+C {devices/lab_pin.sym} -360 1130 0 1 {name=p124 lab=VSS}
+C {devices/lab_pin.sym} -360 1100 0 1 {name=p125 lab=VSS}
+T {MN5: series, twice MN1} -320 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 1240 0 0 {name=MP6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=6.68u pd=6.68u}
+C {devices/lab_pin.sym} -360 1210 0 1 {name=p126 lab=VDDD}
+C {devices/lab_pin.sym} -400 1240 0 0 {name=p127 lab=ENVB}
+C {devices/lab_pin.sym} -360 1270 0 1 {name=p128 lab=ENV}
+C {devices/lab_pin.sym} -360 1240 0 1 {name=p129 lab=VDDD}
+T {MP6, MN6: ENV drives MNL, MPT and MP7, MN7, as MP2, MN2 did} -320 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 1340 0 0 {name=MN6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=3.68u pd=3.68u}
+C {devices/lab_pin.sym} -360 1310 0 1 {name=p130 lab=ENV}
+C {devices/lab_pin.sym} -400 1340 0 0 {name=p131 lab=ENVB}
+C {devices/lab_pin.sym} -360 1370 0 1 {name=p132 lab=VSS}
+C {devices/lab_pin.sym} -360 1340 0 1 {name=p133 lab=VSS}
+T {MN6: as MN2} -320 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 1480 0 0 {name=MP7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=4.08p ps=10.72u pd=2.04u}
+C {devices/lab_pin.sym} -360 1450 0 1 {name=p134 lab=VDDD}
+C {devices/lab_pin.sym} -400 1480 0 0 {name=p135 lab=ENV}
+C {devices/lab_pin.sym} -360 1510 0 1 {name=p136 lab=VG2OFF}
+C {devices/lab_pin.sym} -360 1480 0 1 {name=p137 lab=VDDD}
+T {MP7, MN7: VG2OFF, the VG2 path disable, drives MND in 0.3 ns} -320 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 1580 0 0 {name=MN7 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.36p ps=9.36u pd=0.68u}
+C {devices/lab_pin.sym} -360 1550 0 1 {name=p138 lab=VG2OFF}
+C {devices/lab_pin.sym} -400 1580 0 0 {name=p139 lab=ENV}
+C {devices/lab_pin.sym} -360 1610 0 1 {name=p140 lab=VSS}
+C {devices/lab_pin.sym} -360 1580 0 1 {name=p141 lab=VSS}
+T {MN7: as MN3 was} -320 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 1720 0 0 {name=MPNE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} -360 1690 0 1 {name=p150 lab=VDDD}
+C {devices/lab_pin.sym} -400 1720 0 0 {name=p151 lab=HOLDB}
+C {devices/lab_pin.sym} -360 1750 0 1 {name=p152 lab=NE}
+C {devices/lab_pin.sym} -360 1720 0 1 {name=p153 lab=VDDD}
+T {MPNE: holds NE at VDDD while HOLDB is low; floating at VSS under an open MN4, MN5's falling gate kicked it 0.2 V below VSS. 2 um, since at 0.5 um EN's rising edge still kicked NE 0.15 V above VDDD} -320 1700 0 0 0.2 0.2 {}

@@ -8,6 +8,7 @@ C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -400 40 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VDDD}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=HOLD}
 T {FIRST STAGE} 0 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
@@ -65,3 +66,11 @@ C {devices/capa.sym} 1200 400 0 0 {name=C3 m=1 value=20f}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l29 lab=OUT}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l30 lab=VSS}
 T {C3: wire estimate, route to the last inverter} 1240 380 0 0 0.2 0.2 {}
+T {BLOCK: HOLD high pulls N2 low, so OUT stays high and M1 open, whatever the carrier does} -400 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNK l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.7p ad=3.8p ps=31.6u pd=21.1u}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l31 lab=N2}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l32 lab=HOLD}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l34 lab=VSS}
+T {MNK: 20 um against M3's 14 um, N2 below 0.2 V with the carrier on; beside the carrier path, not in series, since 12 um in series under M2 cost 1 dB and 4 points of PAE at ss} 60 580 0 0 0.2 0.2 {}

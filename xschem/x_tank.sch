@@ -28,3 +28,5 @@ C {devices/lab_pin.sym} 100 270 0 0 {name=l9 lab=mid}
 C {devices/lab_pin.sym} 100 330 0 0 {name=l10 lab=VSS}
 C {devices/iopin.sym} 400 -150 0 0 {name=p1 lab=X}
 C {devices/iopin.sym} 400 -110 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} 400 -70 0 0 {name=p3 lab=mid}
+T {mid: Cb's voltage, read by the idle guard} 430 -80 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ vfeed feed 0 {vdd}
 ven enr 0 pulse(0 {vdd} 200n 100p 100p 1500n 10u)
 ren enr en 50
 
-xbias en enb vg2 vddd vbat 0 bias
+xbias en enb vg2 vddd vbat 0 vddd bias
 
 * VG2 decap of pa_core, 7 x 7.1 pF
 xc1 vg2 0 cap_cmim w=69u l=69u

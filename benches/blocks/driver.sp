@@ -22,7 +22,7 @@ renb enb_drive enb 1k
 xrf rfin rfout en enb vddi 0 rf_input
 * The offset source is 0 V except in the trip point sweep.
 voffset dinn rfout dc 0
-xdrv dinn dout vddd 0 drv_taper
+xdrv dinn dout vddd 0 0 drv_taper
 
 * LAST INVERTER AND SWITCH GATE
 xload_n gate dout 0 0 sg13_lv_nmos w=100u l=0.13u ng=50 as=18.7p ad=17p ps=142u pd=140u

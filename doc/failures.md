@@ -106,10 +106,40 @@ Cause: M1's contacts and via1 cuts alone take 0.08 ohm. Each of its source and d
 
 ## Enable bench with no operating point on the redrawn core
 
-The clean-clone CI run of 14083cc, whose pa_core had the new VG2 spines but no path resistances yet, failed the enable bench at ss_cold and 1.3 V. Gmin stepping, source stepping and the transient operating point all failed, with every node of the input stage at nan, so stress_lv and stress_hv gave no value there. With the path resistances in the netlist (221d550 on), the same run converges and gives 1.366 V. We did not find the cause. The nets that only leakage holds with EN low, as in the idle bench's entry, are the likely suspects. The enable bench is to start from its leakage state with the power-up work, which would remove that operating point.
+The clean-clone CI run of 14083cc, whose pa_core had the new VG2 spines but no path resistances yet, failed the enable bench at ss_cold and 1.3 V. Gmin stepping, source stepping and the transient operating point all failed, with every node of the input stage at nan, so stress_lv and stress_hv gave no value there. With the path resistances in the netlist (221d550 on), the same run converges and gives 1.366 V. We did not find the cause. The nets that only leakage holds with EN low, as in the idle bench's entry, are the likely suspects. The enable bench now starts from its leakage state (rshunt, as the idle bench), which removes that operating point, and it converges at every corner and at VBAT 3.6 V.
 
 ## Model more than 0.5 dB above the transistors after the redraw
 
 The model bench gave 0.63 dB at ss_hot once pa_core was redrawn and retuned, the model reading high at every corner. Runs in scratch copies separate the causes: the redrawn core with the old network gives 0.52 dB, the new network without path resistances 0.58 dB, and the resistances add 0.05 dB. The tanh switch took its saturation current at 1 V, which leaves its knee too sharp, so it carries too much current where the on-phase sits, with D and X between 0.2 and 0.8 V.
 
 Fix: each switch's saturation current is now solved so that the tanh passes through the current measured at 0.3 V, where the on-phase sits, as well as through its slope at 50 mV. Fitted at 0.4 V, ss_hot gave 0.43 dB, and at 0.3 V it gives 0.38 dB. The CI run of 60d8900 gives 0.15 to 0.38 dB over the corners, and the model's AM-AM slope at ss_hot fell from 6.60 to 5.75 dB/V.
+
+## VBAT rings with the isolated well's carrier current
+
+With every rail fed through 1 nH and 0.1 ohm, VDDPA and VDDD decoupled by ideal 10 nF capacitors and VBAT left bare, the pa bench at tt gives 50.5 % drain efficiency and 38.8 % PAE against 52.2 % and 39.7 % with VBAT decoupled too (200 ns runs in a scratch copy, extracted core). With 2 pF on VBAT it falls to 24.2 %, and VG2 rises by 90 mV.
+
+Cause: M2's isolated p-well sits on X and its deep n-well on VBAT, so the well's junction capacitance carries X's carrier-rate swing into VBAT. Through the supply's inductance that current moves VBAT, and the bias cell's source follower passes it to VG2.
+
+Fix: one 70 um MIM tile (7.4 pF) from NISO to VSS, drawn above the core next to the ring's upper side, with a 0.11 ohm strap. 7.3 and 15 pF gave the same figures within 0.05 points at tt, ss_hot and ff_cold.
+
+## VDDD rings up as EN falls
+
+With three VDDD tiles (22 pF) and the supply impedance in the enable bench, stress_lv rose from 1.366 to 1.398 V at ss_cold and 1.3 V, and to 1.3996 V at VBAT 3.6 V, on the last inverter's PMOS as EN falls. The inverter's current stops within a cycle, and the supply's inductance rings the rail up against the decap (1 nH and 22 pF, 6.7 ohm).
+
+Attempts, each the enable bench at ss_cold and 1.3 V in a scratch copy with bench elements added:
+
+1. 22 pF more on VDDD: 1.381 V, and 1.383 V at VBAT 3.6 V.
+2. A damper of 7 ohm and 44 pF on VDDD instead: 1.388 and 1.390 V.
+
+Fix: six VDDD tiles (44 pF), which give 1.380 and 1.382 V with the drawn tiles.
+
+## X rings to 1.8 to 2.1 V when the carrier starts with EN high
+
+With EN high and no carrier, M2 charges X and Cb to about 1.06 V (tt). When the carrier starts, M1's first on-time drives Cb's charge through Lx, and X rings to about twice Cb's voltage as M1 opens: 1.85 V at tt in the first nanosecond of the pa bench, and 2.10 V at ss_cold and 1.3 V in the first gap bench, run without a guard. Any gap longer than about 2 ns recharges Cb the same way.
+
+Fix: the idle guard (xschem/idle_guard.sch). Without a carrier for about 1 ns it blocks the driver with M1 open, turns VG2 off through the bias cell's enable path and, once VG2 is low, discharges X and Cb through a 40 um NMOS of about 18 ohm. With the carrier back it releases the driver only once VG2 is low and Cb is below about 0.5 V, and then the bias, so that VG2 rises at the bias cell's own rate with the switch running. Attempts, each a gap bench run at 1.3 V in a scratch copy, on supplies without the supply impedance unless said:
+
+1. First cut, with the block in series under the taper's first stage and a 1.3 ns time-out: M1 stays at 1.348 V at tt, but the taper's stack node was kicked 0.24 V below VSS (1.543 V on its M2).
+2. Pull-ups on the stack nodes and a latch with a keeper: 1.456 V at tt, and at ss_cold the 1 ns gap did not trip the guard (X 1.466 V) and the hv pair reached 3.74 V.
+3. Time-out cut to 0.5 to 0.8 ns: M1 at 1.345 to 1.365 V at ss_cold, tt and ff_cold, but the guard's own VG2 sense inverter took 1.41 to 1.43 V and the series block cost 1.1 dB of Pout and 4 points of PAE at ss, read by the review of the guard.
+4. Second cut after that review, with the supply impedance: the block is a 20 um NMOS beside the taper's second stage, the VG2 sense inverter is stronger, and release waits for VG2 low as well as Cb low. The pa bench at ss_hot gives 10.05 dBm against 10.31 dBm without the guard. A series device for the VG2 condition in the latch had its middle node kicked below VSS (1.53 V on MNB1), so the condition now holds CBLO low instead.
