@@ -11,6 +11,8 @@ RESISTORS = OrderedDict([
     ("gate", ("gate", "gate_m1")),
     ("inverter_vddd", ("VDDD", "vddd_inverter")),
     ("inverter_vss", ("vss_inverter", "VSS")),
+    ("vddd_decap", ("VDDD", "vddd_decap")),
+    ("niso_decap", ("NISO", "niso_decap")),
 ])
 
 # device, model, gate, channel nets, body, port nets to inner nodes
@@ -20,6 +22,9 @@ RULES = [
     ("MP", "sg13_lv_pmos", "IN", {"VDDD", "gate"}, "VDDD", {"VDDD": "vddd_inverter"}),
     ("MN", "sg13_lv_nmos", "IN", {"VSS", "gate"}, "VSS", {"VSS": "vss_inverter"}),
 ]
+
+# decap tiles' upper plates, port net to inner node
+DECAPS = {"VDDD": "vddd_decap", "NISO": "niso_decap"}
 
 
 class PathsError(ValueError):
@@ -85,7 +90,13 @@ def place(lines, paths, models):
     matched = set()
     for number, line in enumerate(lines, 1):
         words = line.split()
-        if words and words[0][0] in "xX" and len(words) > 5 and words[5] in models:
+        if words and words[0][0] in "xX" and len(words) > 3 and words[3] == "cap_cmim":
+            plate = next((net for net in DECAPS if same(net, words[1])), None)
+            if plate is not None:
+                words[1] = DECAPS[plate]
+                matched.add(plate)
+            out.append(" ".join(words))
+        elif words and words[0][0] in "xX" and len(words) > 5 and words[5] in models:
             device, _, _, _, _, inner = rule_of(words, f"line {number}")
             matched.add(device)
             nodes = {net.lower(): node for net, node in inner.items()}
@@ -97,6 +108,7 @@ def place(lines, paths, models):
         else:
             out.append(line)
     unmatched = [rule[0] for rule in RULES if rule[0] not in matched]
+    unmatched += [f"a decap on {net}" for net in DECAPS if net not in matched]
     if unmatched:
         raise PathsError(f"no device for {', '.join(unmatched)}")
     return out

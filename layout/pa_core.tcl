@@ -757,14 +757,16 @@ set figures [list switch_path_ohm [expr {[dict get $path_ohm drain] + [dict get 
     gate_path_ohm [dict get $path_ohm gate] inverter_vddd_ohm [dict get $path_ohm inverter_vddd] \
     inverter_vss_ohm [dict get $path_ohm inverter_vss]]
 foreach {name value} $figures {puts [format "%s = %.4f" $name $value]}
-# The decap straps, printed only: the first VDDD tile's plate edge to the VDDD stripe, and the NISO tile's
-# plate edge down the strap to the ring's Metal1
+# The decap straps: the first VDDD tile's plate edge to the VDDD stripe, and the NISO tile's plate edge
+# down the strap to the ring's Metal1
 set r_vddd [expr {[r_sheet m6] * ($x_u1 - $half_top - ($x_vddd1 + $x_vddd2) / 2) / ($y_vddd2 - $y_vddd_strap)}]
 foreach layer {via5 via4 via3 via2} {set r_vddd [expr {$r_vddd + [dict get $cut_ohm $layer] / [cut_total VDDD_stack $layer]}]}
 set niso_squares [expr {($y_n - $half_top - $y_ring2) / ($x_ring2 - $x_ring1)}]
 set r_niso [expr {[r_sheet m6] * $niso_squares}]
 foreach layer {via5 via4 via3 via2 via1} {set r_niso [expr {$r_niso + [dict get $cut_ohm $layer] / [cut_total NISO_stack $layer]}]}
 puts [format "vddd_decap_strap_ohm = %.4f\nniso_decap_strap_ohm = %.4f" $r_vddd $r_niso]
+dict set path_ohm vddd_decap $r_vddd
+dict set path_ohm niso_decap $r_niso
 file mkdir $out
 set file [open $out/pa_core_paths.txt w]
 puts $file "# written by layout/pa_core.tcl from the drawn geometry; ohm, typical"
