@@ -24,17 +24,17 @@ ven en 0 {vdd}
 
 .save v(rfout)
 .control
-* The operating point is the idle guard's hold, with VG2 at 0; 150 ns bring VG2 within 3 mV of its
+* The operating point is the idle guard's hold, with VG2 at 0; 100 ns bring VG2 within 10 mV of its
 * settled value at tt.
-tran 2p 150n 0 4p
+tran 2p 100n 0 4p
 write band_2p40.raw v(rfout)
 alterparam frequency=2.44e9
 reset
-tran 2p 150n 0 4p
+tran 2p 100n 0 4p
 write band_2p44.raw v(rfout)
 alterparam frequency=2.48e9
 reset
-tran 2p 150n 0 4p
+tran 2p 100n 0 4p
 write band_2p48.raw v(rfout)
 .endc
 .end

@@ -4,15 +4,15 @@ belpae long carrier gaps with EN high, and EN falling inside a gap
 
 * 0 dBm available from 50 ohm, as in pa.sp, switched by gate (0 or 1, 20 ps edges). The
 * operating point is the idle guard's hold, so the first burst is the first carrier after
-* power-up. Bursts of 300 ns let VG2 settle at ss before each gap. EN falls 3 ns into the
+* power-up. Bursts of 200 ns bring VG2 within 5 mV of its settled value at ss before each gap. EN falls 3 ns into the
 * third gap, while the guard acts; the carrier returns with EN low, and EN rises 100 ns later
 * with the carrier on.
-*   burst 1   10 to  310 ns   gap  50 ns, stopping at 180 deg
-*   burst 2  360 to  660 ns   gap 500 ns, stopping at 0 deg
-*   burst 3 1160 to 1460 ns   gap  50 ns, stopping at 88 deg, EN low 1463 to 1610 ns
-*   burst 4 1510 to 1760 ns   (EN rises at 1610 ns with the carrier on)
-vgate gate 0 pwl(0 0 10n 0 10.02n 1 310n 1 310.02n 0 360n 0 360.02n 1
-+ 660n 1 660.02n 0 1160n 0 1160.02n 1 1460.1n 1 1460.12n 0 1510n 0 1510.02n 1)
+*   burst 1   10 to  210 ns   gap  50 ns, stopping at 180 deg
+*   burst 2  260 to  460 ns   gap 500 ns, stopping at 0 deg
+*   burst 3  960 to 1160 ns   gap  50 ns, stopping at 88 deg, EN low 1163 to 1310 ns
+*   burst 4 1210 to 1460 ns   (EN rises at 1310 ns with the carrier on)
+vgate gate 0 pwl(0 0 10n 0 10.02n 1 210n 1 210.02n 0 260n 0 260.02n 1
++ 460n 1 460.02n 0 960n 0 960.02n 1 1160.1n 1 1160.12n 0 1210n 0 1210.02n 1)
 bsource source 0 v = 0.6325 * sin(2 * 3.14159265358979 * 2.45e9 * time) * v(gate)
 rsource source rfin 50
 
@@ -22,7 +22,7 @@ rload rfout 0 50
 vpa vddpa 0 {vdd}
 vdd vddd 0 {vdd}
 vbat vbat 0 {vbat}
-ven en_source 0 pwl(0 {vdd} 1463n {vdd} 1463.1n 0 1610n 0 1610.1n {vdd})
+ven en_source 0 pwl(0 {vdd} 1163n {vdd} 1163.1n 0 1310n 0 1310.1n {vdd})
 rdrive en_source en 50
 
 * supply impedance of the datasheet
@@ -36,22 +36,22 @@ lbat_supply vbat_wire vbat_pin 1n
 * belpae.stressrun adds every device terminal for the stress reader
 .save v(rfout) v(xdut.mid) v(xdut.x) v(xdut.vg2)
 .control
-tran 5p 1760n 0 8p
+tran 5p 1460n 0 8p
 write gap_long.raw
 
 * Cb as the carrier returns, or as EN rises, and X's peak over the 60 ns that follow
-meas tran cb_at_50ns_v find v(xdut.mid) at=360n
-meas tran cb_at_500ns_v find v(xdut.mid) at=1160n
-meas tran cb_at_en_rise_v find v(xdut.mid) at=1610n
-meas tran x_after_50ns_v max v(xdut.x) from=360n to=420n
-meas tran x_after_500ns_v max v(xdut.x) from=1160n to=1220n
-meas tran x_after_en_rise_v max v(xdut.x) from=1610n to=1670n
+meas tran cb_at_50ns_v find v(xdut.mid) at=260n
+meas tran cb_at_500ns_v find v(xdut.mid) at=960n
+meas tran cb_at_en_rise_v find v(xdut.mid) at=1310n
+meas tran x_after_50ns_v max v(xdut.x) from=260n to=320n
+meas tran x_after_500ns_v max v(xdut.x) from=960n to=1020n
+meas tran x_after_en_rise_v max v(xdut.x) from=1310n to=1370n
 
 * the output back within 1 dB of its level before the 500 ns gap
-meas tran final_v max v(rfout) from=630n to=660n
+meas tran final_v max v(rfout) from=430n to=460n
 let threshold = final_v * 0.8913
-meas tran back_at when v(rfout)=$&threshold rise=1 from=1160n
-let recover = (back_at - 1160e-9) * 1e9
+meas tran back_at when v(rfout)=$&threshold rise=1 from=960n
+let recover = (back_at - 960e-9) * 1e9
 echo "recover_ns = $&recover"
 .endc
 .end

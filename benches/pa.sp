@@ -35,25 +35,25 @@ let threshold = @n.xthreshold.nsg13_lv_nmos[vth]
 set threshold = "$&threshold"
 echo "m1_threshold_v = $threshold"
 * The operating point is the idle guard's hold, with VG2 at 0. VG2 rises at the bias's rate once
-* the carrier is seen and is within 2 mV of its settled value 250 ns after at ss (gap benches).
-tran 2p 250n 0 4p
+* the carrier is seen and is within 5 mV of its settled value 200 ns after at ss (gap benches).
+tran 2p 200n 0 4p
 write pa.raw v(rfout) i(vpa) i(vdd) i(vbat) v(vddpa) v(vddd) v(vbat) v(xdut.d) v(xdut.x)
 
 * last 24 whole cycles
-let start = 250e-9 - 24 / 2.45e9
-meas tran d_peak_v max v(xdut.d) from=$&start to=250n
-meas tran x_peak_v max v(xdut.x) from=$&start to=250n
-meas tran x_min_v min v(xdut.x) from=$&start to=250n
-meas tran vg2_v avg v(xdut.vg2) from=$&start to=250n
+let start = 200e-9 - 24 / 2.45e9
+meas tran d_peak_v max v(xdut.d) from=$&start to=200n
+meas tran x_peak_v max v(xdut.x) from=$&start to=200n
+meas tran x_min_v min v(xdut.x) from=$&start to=200n
+meas tran vg2_v avg v(xdut.vg2) from=$&start to=200n
 
 * VG2's drift: its mean over those cycles against the same 50 ns earlier
 let early_start = start - 50e-9
-meas tran vg2_early_v avg v(xdut.vg2) from=$&early_start to=200n
+meas tran vg2_early_v avg v(xdut.vg2) from=$&early_start to=150n
 let vg2_drift_mv = (vg2_v - vg2_early_v) * 1e3
 echo "vg2_drift_mv = $&vg2_drift_mv"
 
 * drain voltage as M1's gate crosses half the supply rising
-meas tran vddd_v avg v(vddd) from=$&start to=250n
+meas tran vddd_v avg v(vddd) from=$&start to=200n
 let half = vddd_v / 2
 meas tran d_turn_on_v find v(xdut.d) when v(xdut.xcore.gate)=$&half rise=1 from=$&start
 
@@ -62,11 +62,11 @@ meas tran d_threshold_v find v(xdut.d) when v(xdut.xcore.gate)=$threshold rise=1
 
 * driver power
 let driver_power = -v(vddd) * i(vdd) * 1e3
-meas tran vddd_mw avg driver_power from=$&start to=250n
+meas tran vddd_mw avg driver_power from=$&start to=200n
 
 * switch path: power into D less the tank's, so that it holds on the extracted core too
 let into_drain = i(l.xdut.xmatch.xldc.l1) - i(l.xdut.xmatch.xls.l1)
 let switch_power = (v(xdut.d) * into_drain - v(xdut.x) * i(l.xdut.xtank.xlx.l1)) * 1e3
-meas tran switch_mw avg switch_power from=$&start to=250n
+meas tran switch_mw avg switch_power from=$&start to=200n
 .endc
 .end

@@ -322,7 +322,7 @@ One reviewer, who had no part in it, read the first cut of the idle guard and it
    * - R46
      - The guard's small devices take the lv limit: the VG2 sense inverter (1.41 to 1.43 V) and the taper's stack node (1.406 V).
      - medium
-     - Stronger VG2 sense inverter and HOLD driver, no stack node in the taper, 14 fF on CN, RUNB and HOLD against kicks.
+     - Stronger VG2 sense inverter, squarer and HOLD driver, no stack node in the taper, and 4 to 14 fF on CN, RUNB and HOLD against kicks.
      - stress_lv_gap_short and stress_lv_gap_long at every corner.
    * - R47
      - The pa bench's initial condition started the guard latched with X and Cb charged and VG2 up, a state the guard forbids, and its drift figure compared windows 4 ns apart.

@@ -14,20 +14,20 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VDDD}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
 T {Idle guard: with no carrier for about 1 ns, HOLDB falls, blocks the driver (M1 off), turns VG2 off through the bias and, once VG2 is low, discharges X and Cb. With the carrier back, HOLDB rises only once VG2 is low and Cb is below about 0.5 V.} -400 -600 0 0 0.3 0.3 {}
 T {Carrier activity} 0 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l8 lab=VDDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l9 lab=CARRIER}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l10 lab=CN}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l11 lab=VDDD}
 T {MPS, MNS: squarer on the carrier, trip point above the taper's so that the carrier's rest level reads idle} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.18u pd=1.18u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l12 lab=CN}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l13 lab=CARRIER}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l15 lab=VSS}
-T {MNS: 0.5 um, 2 fF on the carrier} 60 80 0 0 0.2 0.2 {}
+T {MNS: 1 um, 4 fF on the carrier; 4 and 1 um with CCN keep the squarer within the carrier's half period at ss, 85 C} 60 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MPQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l16 lab=VDDD}
@@ -216,10 +216,10 @@ C {devices/lab_pin.sym} 1780 1100 0 0 {name=l215 lab=HOLDB}
 C {devices/lab_pin.sym} 1820 1130 0 1 {name=l216 lab=VSS}
 C {devices/lab_pin.sym} 1820 1100 0 1 {name=l217 lab=VSS}
 T {Kick loads} 2700 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 1000 0 0 {name=CCN model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 1000 0 0 {name=CCN model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 970 0 0 {name=l230 lab=CN}
 C {devices/lab_pin.sym} 2700 1030 0 0 {name=l231 lab=VSS}
-T {CCN: 14 fF, since the carrier's edges through MNS's and MPS's overlap kicked CN 0.11 V above VDDD as the carrier came back} 2760 980 0 0 0.2 0.2 {}
+T {CCN: 4 fF, since the carrier's edges through MNS's and MPS's overlap kicked CN 0.11 V above VDDD as the carrier came back; 14 fF on a squarer of 2 and 0.5 um held CN high at ss, so the guard never saw the carrier} 2760 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 1150 0 0 {name=CRN model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1120 0 0 {name=l232 lab=RUNB}
 C {devices/lab_pin.sym} 2700 1180 0 0 {name=l233 lab=VSS}

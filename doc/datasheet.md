@@ -92,7 +92,7 @@ Output power at 2.40, 2.44 and 2.48 GHz at tt, from the band bench with the extr
 
 ![pa_core layout](pa_core_layout.png)
 
-pa_core as drawn by layout/pa_core.tcl, 311.8 by 145.4 um (45,340 um2). M2 sits in its isolated well of 54.09 by 50.67 um at the top left, between VG2's two spines, with VG2's bus below it and a TopMetal1 link down to the first of seven MIMs of 70 by 70 um that decouple VG2. M1 and the last inverter lie to its right, with M1's gate spine between the arrays. In the CI run of 60d8900 the core passes DRC and LVS, holds 1,135 fF of extracted wiring capacitance, and its Ron from D to VSS, path resistances included, is 2.45 to 4.37 ohm over the corners (4.5 ohm allowed).
+pa_core as drawn by layout/pa_core.tcl, 386.0 by 293.8 um (113,416 um2), redrawn with `make layout-png` at the decoupling's commit. M2 sits in its isolated well of 54.09 by 50.67 um, between VG2's two spines, with VG2's bus below it and a TopMetal1 link down to the first of seven MIMs of 70 by 70 um that decouple VG2 (the lower rows). M1 and the last inverter lie to its right, with M1's gate spine between the arrays. Six MIMs on VDDD form the top row and the right column, the first beside the last inverter, and one MIM on VBAT sits above M2's well, next to the ring that it decouples. The core passes DRC and LVS in `signoff run signoff/core.toml`.
 
 ## Model
 
