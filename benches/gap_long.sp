@@ -1,18 +1,13 @@
-belpae long carrier gaps with EN high, and EN falling inside a gap
+belpae a long carrier gap with EN high
 .include netlist/belpae.spice
 .option method=gear reltol=1e-4
 
 * 0 dBm available from 50 ohm, as in pa.sp, switched by gate (0 or 1, 20 ps edges). The
 * operating point is the idle guard's hold, so the first burst is the first carrier after
-* power-up. Bursts of 200 ns bring VG2 within 5 mV of its settled value at ss before each gap. EN falls 3 ns into the
-* third gap, while the guard acts; the carrier returns with EN low, and EN rises 100 ns later
-* with the carrier on.
-*   burst 1   10 to  210 ns   gap  50 ns, stopping at 180 deg
-*   burst 2  260 to  460 ns   gap 500 ns, stopping at 0 deg
-*   burst 3  960 to 1160 ns   gap  50 ns, stopping at 88 deg, EN low 1163 to 1310 ns
-*   burst 4 1210 to 1460 ns   (EN rises at 1310 ns with the carrier on)
-vgate gate 0 pwl(0 0 10n 0 10.02n 1 210n 1 210.02n 0 260n 0 260.02n 1
-+ 460n 1 460.02n 0 960n 0 960.02n 1 1160.1n 1 1160.12n 0 1210n 0 1210.02n 1)
+* power-up. A burst of 200 ns brings VG2 within 5 mV of its settled value at ss before the gap.
+*   burst 1   10 to 210 ns   gap 500 ns, stopping at 180 deg
+*   burst 2  710 to 910 ns
+vgate gate 0 pwl(0 0 10n 0 10.02n 1 210n 1 210.02n 0 710n 0 710.02n 1)
 bsource source 0 v = 0.6325 * sin(2 * 3.14159265358979 * 2.45e9 * time) * v(gate)
 rsource source rfin 50
 
@@ -22,8 +17,7 @@ rload rfout 0 50
 vpa vddpa 0 {vdd}
 vdd vddd 0 {vdd}
 vbat vbat 0 {vbat}
-ven en_source 0 pwl(0 {vdd} 1163n {vdd} 1163.1n 0 1310n 0 1310.1n {vdd})
-rdrive en_source en 50
+ven en 0 {vdd}
 
 * supply impedance of the datasheet
 rpa_supply vddpa vddpa_wire 0.1
@@ -36,22 +30,18 @@ lbat_supply vbat_wire vbat_pin 1n
 * belpae.stressrun adds every device terminal for the stress reader
 .save v(rfout) v(xdut.mid) v(xdut.x) v(xdut.vg2)
 .control
-tran 5p 1460n 0 8p
+tran 5p 910n 0 8p
 write gap_long.raw
 
-* Cb as the carrier returns, or as EN rises, and X's peak over the 60 ns that follow
-meas tran cb_at_50ns_v find v(xdut.mid) at=260n
-meas tran cb_at_500ns_v find v(xdut.mid) at=960n
-meas tran cb_at_en_rise_v find v(xdut.mid) at=1310n
-meas tran x_after_50ns_v max v(xdut.x) from=260n to=320n
-meas tran x_after_500ns_v max v(xdut.x) from=960n to=1020n
-meas tran x_after_en_rise_v max v(xdut.x) from=1310n to=1370n
+* Cb as the carrier returns, and X's peak over the 60 ns that follow
+meas tran cb_at_500ns_v find v(xdut.mid) at=710n
+meas tran x_after_500ns_v max v(xdut.x) from=710n to=770n
 
-* the output back within 1 dB of its level before the 500 ns gap
-meas tran final_v max v(rfout) from=430n to=460n
+* the output back within 1 dB of its level before the gap
+meas tran final_v max v(rfout) from=181n to=210n
 let threshold = final_v * 0.8913
-meas tran back_at when v(rfout)=$&threshold rise=1 from=960n
-let recover = (back_at - 960e-9) * 1e9
+meas tran back_at when v(rfout)=$&threshold rise=1 from=710n
+let recover = (back_at - 710e-9) * 1e9
 echo "recover_ns = $&recover"
 .endc
 .end

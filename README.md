@@ -4,7 +4,9 @@ belpae is a 2.45 GHz Class-E power amplifier hard macro on IHP SG13G2, for the B
 
 A tapered lv inverter driver squares the carrier and drives an lv switch M1 under an hv cascode M2, whose gate bias VG2 comes from an rhigh divider on the battery rail with a replica of M2 in its lower leg. Node X between M1 and M2 holds about 4 pF, so a series Lx and Cb from X to VSS (x_tank) tunes most of it out at the carrier and keeps it from loading the drain. An L-match with a second-harmonic trap steps the 50 ohm port up to the Class-E load, and its shunt and series elements are merged into the drain capacitance and the series arm.
 
-pa_core (M1, M2, the last driver inverter and the VG2 decap) is drawn by the Magic script layout/pa_core.tcl, and every bench simulates its extracted netlist. The script also figures the resistance of every path that carries carrier-rate current from its own geometry and the kit's typical sheet, contact and via resistances, which layout/paths.tcl holds with the rules for lines, columns and Activ that tests/test_paths_arithmetic.py checks, and the build puts those figures into the extracted netlist as lumped resistors. The other cells are simulated from their schematics. A switched-resistor model in belpae/model.py predicts the output power and its AM-AM curve against VDDPA from block runs at each corner.
+An idle guard (idle_guard) watches the carrier ahead of the taper. When it has been absent for about 1 ns, whatever EN does, the guard holds M1 open through a block in the taper, turns VG2 off through the bias cell's enable path and then discharges X and Cb, so that the carrier never returns to a charged Cb, which would ring X to about twice its voltage as M1 first opens. With the carrier back it releases the driver once VG2 and Cb are low, and then the bias. The bias cell holds its node P at VDDD whenever it is disabled, so the first enable after power-up stays within the hv limit at VBAT 3.6 V. pa_core carries 44 pF of MIM decap on VDDD and 7.4 pF on VBAT, and out_match 59 pF on VDDPA at the top of Ldc, so that the supply impedance of 1 nH and 0.1 ohm that every bench puts on each rail costs no output power.
+
+pa_core (M1, M2, the last driver inverter and the decaps of VG2, VDDD and VBAT) is drawn by the Magic script layout/pa_core.tcl, and every bench simulates its extracted netlist. The script also figures the resistance of every path that carries carrier-rate current from its own geometry and the kit's typical sheet, contact and via resistances, which layout/paths.tcl holds with the rules for lines, columns and Activ that tests/test_paths_arithmetic.py checks, and the build puts those figures into the extracted netlist as lumped resistors. The other cells are simulated from their schematics. A switched-resistor model in belpae/model.py predicts the output power and its AM-AM curve against VDDPA from block runs at each corner.
 
 doc/datasheet.md is the datasheet, with the block diagram, the ports, the electrical characteristics at every corner and the main curves. doc/amam.md records the AM-AM curve on transistors beside the model's.
 
@@ -46,6 +48,8 @@ The stretch row pae_typ, which gates nothing, is missed at 39.74 %, and signoff/
 make          # netlists from the schematics, then the pa bench at typical
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
+
+The gap_short and gap_long benches stop and start the carrier with EN high (gaps of 1, 5, 50 and 500 ns, and EN falling inside a gap). They run under `python3 -m belpae.stressrun`, which saves only the nodes of the kit's transistors, since saving every node writes the models' internal nodes as well, about 2 GB a run, and then prints the stress reader's figures. The sleep bench holds VDDD and VDDPA at 0 V with VBAT up, and with `--at sleep_vddd=1.3 --at vbat=0` it runs the reversed supply order.
 
 `make layout` draws pa_core in Magic, prints every path's resistance and writes them to build/layout/pa_core_paths.txt, and fails where a path passes its limit and signoff/pending does not list it. `make extract` extracts it, merges its parallel fingers, since Magic writes each of its 620 fingers as a device and a transient then runs fifteen times slower, and adds the path resistances as lumped resistors. `make extract-drawn` does the same for whatever build/layout holds. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) on the drawn core at ss_cold, `make pa CORNER=ss_hot` runs the pa bench at another corner, and `make model CORNER=ss_hot` runs the model bench (the block runs, the model with its AM-AM curve and one pa run). `python3 -m belpae.model solve` reruns the model on a model bench run's blocks.txt and cells.spice. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam` (Pout, DE and PAE at tt against VDDPA from 1.1 to 1.3 V, with the slope of Pout and its largest deviation from a straight line) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout's Python module and Pillow. `make plots` runs the pa and band benches at tt, `make amam` and the model bench at tt, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve). It needs matplotlib, and `make layout-png` needs Pillow, which requirements.txt leaves out since CI draws nothing.
 

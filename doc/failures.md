@@ -145,3 +145,7 @@ Fix: the idle guard (xschem/idle_guard.sch). Without a carrier for about 1 ns it
 4. Second cut after that review, with the supply impedance: the block is a 20 um NMOS beside the taper's second stage, the VG2 sense inverter is stronger, and release waits for VG2 low as well as Cb low. The pa bench at ss_hot gives 10.05 dBm against 10.31 dBm without the guard. A series device for the VG2 condition in the latch had its middle node kicked below VSS (1.53 V on MNB1), so the condition now holds CBLO low instead.
 5. Loads against kicks, 14 fF each on the squarer's output CN, on the latch's RUNB and on HOLD, with a stronger HOLD driver: every gap row met at 1.3 V (gap benches at tt, ff_cold and ff_hot, and ss_cold before the HOLD driver). The clean-clone CI run of 7464cb1 then failed pout, drain_efficiency, pae, startup, the stress rows at ss_hot and model_agreement. At 1.1 V and at ss_hot, the squarer of 2 and 0.5 um could not swing 14 fF within the carrier's half period, so the guard never saw the carrier and held VG2 at 0 (-95.7 dBm at ss_cold). The gap rows at 1.3 V had hidden it, since only ss_hot at 1.3 V showed it there, as a recovery time of 0.17 ns against a level it never reached.
 6. CN with no load: the guard sees the carrier at ss (10.05 dBm at ss_hot), but MNS takes 1.408 V at ss_cold in gap_short. A squarer of 4 and 1 um with 4 fF on CN: 1.396 V there, 9.85 dBm at ss_hot. We kept the last.
+
+## Model 0.62 dB above the transistors at ss_hot with the guard
+
+The clean-clone CI run of 3463832 gave model_agreement 0.616 dB at ss_hot, 0.24 dB before the guard. The guard's squarer of 4 and 1 um loads the carrier ahead of the taper, which costs the transistors 0.2 dB at ss_hot, and the model's driver run, which gives M1's gate waveform, had rf_input and the taper alone. Fix: the driver run carries the guard as a load on the carrier, its outputs on nodes of their own. The model bench then gives 0.238 dB at ss_hot and 0.172 dB at tt.
