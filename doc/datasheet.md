@@ -18,7 +18,9 @@ RFIN --Cc--[rf_input]--[drv_taper]--[ pa_core ]          Ldc
                                                           VSS                    VSS
 ```
 
-pa_core (M1, M2, the last inverter and VG2's decoupling) is drawn in Magic by layout/pa_core.tcl. The script figures the resistance of every path in the core that carries carrier-rate current, and every bench simulates those resistances. The inductors are lumped models with a Q of 10 and sit outside the drawn core.
+An idle guard watches the carrier ahead of the taper. Once it has been absent for about 1 ns, whatever EN does, the guard holds M1 open, turns VG2 off through the bias cell's enable path and discharges X and Cb, and with the carrier back it releases the driver once VG2 and Cb are low, and then the bias.
+
+pa_core (M1, M2, the last inverter and the decoupling of VG2, VDDD and VBAT) is drawn in Magic by layout/pa_core.tcl. The script figures the resistance of every path in the core that carries carrier-rate current, and every bench simulates those resistances. The inductors are lumped models with a Q of 10 and sit outside the drawn core.
 
 ## Ports
 
@@ -34,33 +36,60 @@ pa_core (M1, M2, the last inverter and VG2's decoupling) is drawn in Magic by la
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of commit 60d8900 (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
+Every figure below comes from the clean-clone CI run of commit bcfb88e (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
 
-The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VDDD are both at the corner's supply. The corners are tt (1.2 V, 27 C, VBAT 3.3 V), ss_cold and ss_hot (1.1 V, VBAT 3.0 V), and ff_cold and ff_hot (1.3 V, VBAT 3.6 V), cold at -20 C and hot at 85 C.
+The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VDDD are both at the corner's supply. Every rail reaches the macro through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C, VBAT 3.3 V), ss_cold and ss_hot (1.1 V, VBAT 3.0 V), and ff_cold and ff_hot (1.3 V, VBAT 3.6 V), cold at -20 C and hot at 85 C.
 
 | Parameter | Typical (tt) | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Output power | 12.24 | 10.84 | 10.07 | 13.51 | 12.78 | 10.07 | 13.51 | dBm | extracted core, pa bench |
-| Drain efficiency (VDDPA) | 52.3 | 51.1 | 45.9 | 54.6 | 49.7 | 45.9 | 54.6 | % | extracted core, pa bench |
-| PAE (all rails) | 39.7 | 37.6 | 32.8 | 42.5 | 37.7 | 32.8 | 42.5 | % | extracted core, pa bench |
-| Power from all rails | 39.6 | 29.6 | 27.9 | 50.5 | 47.6 | 27.9 | 50.5 | mW | extracted core, pa bench |
-| Driver power (VDDD) | 7.21 | 5.71 | 5.54 | 8.68 | 8.72 | 5.54 | 8.72 | mW | extracted core, pa bench |
-| Second harmonic | -30.8 | -27.0 | -27.5 | -21.8 | -22.2 | -30.8 | -21.8 | dBc | extracted core, pa bench |
-| D as M1's gate crosses half the supply | 0.92 | 0.90 | 0.92 | 0.75 | 0.81 | 0.75 | 0.92 | V | extracted core, pa bench |
+| Output power | 12.27 | 10.56 | 9.83 | 13.53 | 12.79 | 9.83 | 13.53 | dBm | extracted core, pa bench |
+| Drain efficiency (VDDPA) | 51.8 | 49.8 | 45.0 | 53.9 | 49.0 | 45.0 | 53.9 | % | extracted core, pa bench |
+| PAE (all rails) | 39.4 | 36.1 | 31.7 | 42.0 | 37.2 | 31.7 | 42.0 | % | extracted core, pa bench |
+| Power from all rails | 40.3 | 28.7 | 27.2 | 51.3 | 48.4 | 27.2 | 51.3 | mW | extracted core, pa bench |
+| Driver power (VDDD) | 7.36 | 5.71 | 5.57 | 8.84 | 8.91 | 5.57 | 8.91 | mW | extracted core, pa bench |
+| Second harmonic | -30.3 | -25.9 | -26.3 | -21.4 | -21.7 | -30.3 | -21.4 | dBc | extracted core, pa bench |
+| D as M1's gate crosses half the supply | 0.80 | 0.76 | 0.78 | 0.60 | 0.68 | 0.60 | 0.80 | V | extracted core, pa bench |
+| VG2's rise over the pa bench's last 50 ns | 0.2 | 4.8 | 9.0 | -0.1 | 0.0 | -0.1 | 9.0 | mV | extracted core, pa bench |
 | Output power flatness, 2.40 to 2.48 GHz | 0.09 | | | | | | | dB | extracted core, band bench at tt |
-| Current from all rails when disabled, 85 C | 0.111 | 0.013 | 0.013 | 0.678 | 0.678 | 0.013 | 0.678 | uA | extracted core, off bench |
-| VDDPA current, EN high, no carrier | 1.47 | 1.50 | 2.19 | 1.05 | 2.43 | 1.05 | 2.43 | uA | extracted core, idle bench |
-| Turn-on time, EN to Pout within 1 dB | 42.5 | 87.9 | 89.5 | 21.6 | 26.5 | 21.6 | 89.5 | ns | extracted core, enable bench |
-| Largest lv terminal pair at 1.3 V | 1.348 | 1.366 | 1.348 | 1.347 | 1.340 | 1.340 | 1.366 | V | extracted core, enable bench |
-| Largest hv terminal pair at 1.3 V | 2.575 | 2.345 | 2.329 | 2.836 | 2.888 | 2.329 | 2.888 | V | extracted core, enable bench |
+| Current from all rails when disabled, 85 C | 0.142 | 0.016 | 0.016 | 0.847 | 0.847 | 0.016 | 0.847 | uA | extracted core, off bench |
+| VDDPA current, EN high, no carrier | 0.0001 | 0.0000 | 0.0008 | 0.0000 | 0.0182 | 0.0000 | 0.0182 | uA | extracted core, idle bench |
+| Turn-on time, EN to Pout within 1 dB | 61.3 | 124.2 | 116.9 | 34.7 | 37.6 | 34.7 | 124.2 | ns | extracted core, enable bench |
+| Largest lv terminal pair at 1.3 V, enable edges | 1.364 | 1.381 | 1.362 | 1.389 | 1.376 | 1.362 | 1.389 | V | extracted core, enable bench |
+| Largest hv terminal pair at 1.3 V, enable edges | 2.575 | 2.347 | 2.327 | 2.837 | 2.888 | 2.327 | 2.888 | V | extracted core, enable bench |
+| The same at VBAT 3.6 V from the leakage state, lv | 1.365 | 1.383 | 1.362 | 1.389 | 1.376 | 1.362 | 1.389 | V | extracted core, enable bench |
+| The same at VBAT 3.6 V from the leakage state, hv | 2.872 | 2.904 | 2.921 | 2.837 | 2.888 | 2.837 | 2.921 | V | extracted core, enable bench |
+| Largest lv terminal pair at 1.3 V over carrier gaps | 1.382 | 1.396 | 1.380 | 1.390 | 1.392 | 1.380 | 1.396 | V | extracted core, gap benches |
+| Largest hv terminal pair at 1.3 V over carrier gaps | 2.731 | 3.260 | 2.446 | 2.914 | 2.905 | 2.446 | 3.260 | V | extracted core, gap benches |
+| Output back within 1 dB after a 5 ns gap, 1.3 V | 37.8 | 58.7 | 72.6 | 21.4 | 27.2 | 21.4 | 72.6 | ns | extracted core, gap_short bench |
+| The same after a 500 ns gap, 1.3 V | 34.4 | 50.4 | 63.0 | 21.7 | 27.1 | 21.7 | 63.0 | ns | extracted core, gap_long bench |
+| VBAT current asleep, VBAT 3.6 V | 0.2 | 0.2 | 0.4 | 0.3 | 2.3 | 0.2 | 2.3 | nA | extracted core, sleep bench |
 | Input stage phase margin | 79.0 | 72.1 | 75.7 | 81.1 | 81.5 | 72.1 | 81.5 | deg | schematic, loop bench |
-| Output power, model | 12.47 | 11.03 | 10.45 | 13.66 | 13.06 | 10.45 | 13.66 | dBm | model, model bench |
-| Drain efficiency, model | 54.3 | 53.3 | 48.9 | 56.3 | 52.1 | 48.9 | 56.3 | % | model, model bench |
-| Model less transistors, output power | 0.23 | 0.19 | 0.38 | 0.15 | 0.28 | 0.15 | 0.38 | dB | model bench |
+| Output power, model | 12.45 | 10.59 | 10.07 | 13.65 | 13.05 | 10.07 | 13.65 | dBm | model, model bench |
+| Drain efficiency, model | 54.4 | 52.0 | 48.1 | 56.3 | 52.1 | 48.1 | 56.3 | % | model, model bench |
+| Model less transistors, output power | 0.17 | 0.03 | 0.24 | 0.12 | 0.26 | 0.03 | 0.26 | dB | model bench |
 
-The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, in steady state and across two enable edges, with both supplies at 1.3 V at every corner. They leave 34 mV of margin to the lv limit of 1.4 V (the last inverter's PMOS at the falling edge, ss_cold) and 0.71 V to the hv limit of 3.6 V (the bias cell's MNH, ff_hot). Over ten fixed-seed mismatch samples at tt, the output power stays between 12.14 and 12.33 dBm. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
+The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges, and the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up. They leave 4 mV of margin to the lv limit of 1.4 V (the idle guard's squarer MNS as the carrier returns after 1 ns, ss_cold) and 0.34 V to the hv limit of 3.6 V (M2 as the carrier stops, ss_cold). Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
 
-We miss one aim at typical. PAE is 39.74 % at tt against a stretch aim of 40 %, because VDDD takes 7.2 mW, most of it in the last inverter and M1's gate, and the last inverter is sized for the slow corners.
+At ss_hot VG2 still rises by 9 mV over the pa bench's last 50 ns, so the output power there reads a few hundredths of a dB low. The change of Pout between the last two windows of ten cycles is at most 0.002 dB at every corner.
+
+We miss one aim at typical. PAE is 39.42 % at tt against a stretch aim of 40 %, because VDDD takes 7.4 mW, most of it in the last inverter and M1's gate, and the last inverter is sized for the slow corners.
+
+## Supplies and modes
+
+Each rail reaches the macro through 1 nH and 0.1 ohm in every bench, and the figures above hold for that supply impedance or a lower one. The macro decouples its rails itself, with 44 pF of MIM on VDDD beside the last inverter and 7.4 pF on VBAT at M2's well, both drawn in pa_core, and 59 pF on VDDPA at the top of Ldc in out_match. VBAT needs its own decap because M2's isolated well carries X's carrier-rate swing into VBAT.
+
+| Mode | VDDPA | VDDD | VBAT | EN | Carrier | Behaviour |
+|---|---|---|---|---|---|---|
+| Enabled | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | 0 dBm | the table above |
+| Held | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | absent for more than about 1 ns | the idle guard holds M1 open and VG2 at 0 and discharges X and Cb; the output returns within 73 ns of the carrier |
+| Disabled | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | low | any | at most 0.85 uA from all rails at 85 C |
+| Asleep | 0 | 0 | at most 3.6 V | low | absent | at most 2.3 nA from VBAT |
+
+The carrier may stop and start at any time with EN high, and EN may rise or fall with or without the carrier. The gap rows above hold the stress limits over these changes at every corner.
+
+VBAT must be up whenever VDDD is: raise VBAT before VDDD, and lower VDDD before VBAT. With VDDD at 1.3 V and VBAT at 0, the isolated wells of the bias cell forward-bias and VDDD drives 50 to 78 uA into VBAT (the sleep bench with sleep_vddd at 1.3 V and VBAT at 0, run by hand at tt, ss_cold, ff_cold and ff_hot, not in CI).
+
+Asleep, the bias cell's MNH holds VBAT itself from drain to gate, 3.600 V at VBAT 3.6 V, which is the hv limit with no margin. VBAT must not rise above 3.6 V while VDDD is off. Where it may, keep VDDD up with EN low instead.
 
 The resistances of pa_core's paths come from layout/pa_core.tcl, on the kit's typical sheet, contact and via resistances, and are simulated as lumped resistors where the current flows.
 
@@ -75,20 +104,22 @@ The resistances of pa_core's paths come from layout/pa_core.tcl, on the kit's ty
 | Last inverter's output to M1's gates | 0.786 | 1.0 | ohm |
 | VDDD to the last inverter's sources | 0.382 | | ohm |
 | The last inverter's sources to VSS's bus | 0.375 | | ohm |
+| VDDD's decap tiles to the VDDD stripe | 0.131 | | ohm |
+| VBAT's decap tile to the well's ring | 0.106 | | ohm |
 
 ## Curves
 
 ![Drain and X waveforms at tt](waveforms_tt.png)
 
-Drain D and node X over the last two carrier cycles at tt, from the pa bench with the extracted core and its path resistances (`make plots` at commit 7fe93eb). D peaks at 3.06 V and stands at 0.92 V as M1's gate crosses half its swing. X rises to 0.98 V while M2 is open.
+Drain D and node X over the last two carrier cycles at tt, from the pa bench with the extracted core and its path resistances (`make plots` at commit 7fe93eb, before the decoupling and the idle guard; not rerun since). D peaks at 3.06 V and stands at 0.92 V as M1's gate crosses half its swing. X rises to 0.98 V while M2 is open.
 
 ![Output power and efficiency against the drain supply](supply_sweep.png)
 
-Output power, drain efficiency and PAE against VDDPA from 1.1 to 1.3 V at tt with VDDD at 1.2 V. The solid lines are transistors with the extracted core (`make amam` in the same run), and the dashed lines are the model from the model bench at tt in the same tree. Output power rises by 6.97 dB/V on transistors and 7.22 dB/V in the model, and each curve lies within 0.02 dB of a straight line. doc/amam.md holds the table.
+Output power, drain efficiency and PAE against VDDPA from 1.1 to 1.3 V at tt with VDDD at 1.2 V. The solid lines are transistors with the extracted core (`make amam` in the same run at 7fe93eb, before the decoupling and the idle guard), and the dashed lines are the model from the model bench at tt in the same tree. Output power rises by 6.97 dB/V on transistors and 7.22 dB/V in the model, and each curve lies within 0.02 dB of a straight line. doc/amam.md holds the table.
 
 ![Output power across the band](band_tt.png)
 
-Output power at 2.40, 2.44 and 2.48 GHz at tt, from the band bench with the extracted core (`make plots` in the same run). It falls from 12.29 to 12.20 dBm across the band.
+Output power at 2.40, 2.44 and 2.48 GHz at tt, from the band bench with the extracted core (`make plots` in the same run at 7fe93eb). It falls from 12.29 to 12.20 dBm across the band there, and from 12.32 to 12.23 dBm in the CI run of bcfb88e.
 
 ![pa_core layout](pa_core_layout.png)
 
