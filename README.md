@@ -12,7 +12,7 @@ doc/datasheet.md is the datasheet, with the block diagram, the ports, the electr
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit bcfb88e with an empty HOME, 40.4 minutes on 8 cores, above the 30 asked, which signoff/pending records. belpae.toml then held a sixth planted fault, whose entry is out of the committed configuration, and otherwise as committed. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit bcfb88e with an empty HOME, 40.4 minutes on 8 cores, above the 30 asked, which signoff/pending records. In that run signoff/belpae.toml also held the idle guard's planted fault, whose entry the committed configuration leaves out. The committed tree differs from bcfb88e in that entry, signoff/pending and documents. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -46,11 +46,11 @@ Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of c
 | stress_lv_sleep | at most 1.4 V | 0.1857 V | ss_cold vbat=3.6 | 0.0008 to 0.1857 V | met, extracted core |
 | stress_hv_sleep | at most 3.6 V | 3.6 V | tt vbat=3.6 | 3.6 V | met, extracted core |
 
-signoff/core.toml ends SIGNOFF PASS. signoff/belpae.toml passed all 27 rows, and four of its five planted faults failed their rows. The fifth, the idle guard's discharge left out, stopped the gap benches with no value, which signoff does not count as caught, so its entry is out and signoff/pending holds it. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.369 ohm (ss_hot, 4.5 ohm allowed), 113,416 um2 of core and 1,280 fF of wiring.
+signoff/core.toml ends SIGNOFF PASS. signoff/belpae.toml passed all 27 rows, and four of its five planted faults were caught. The fifth, the idle guard's discharge left out, stopped the gap benches with no value, which signoff does not count as caught, so its entry is out and signoff/pending holds it. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.369 ohm (ss_hot, 4.5 ohm allowed), 113,416 um2 of core and 1,280 fF of wiring.
 
 The stress rows leave 4 mV of margin to the lv limit (the idle guard's squarer as the carrier returns after a 1 ns gap at ss_cold) and 0.34 V to the hv limit (M2 as the carrier stops, ss_cold). Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
 
-`make layout` prints each path's resistance and the current per via or contact that the pa bench's rms currents at ff_hot put through it. The switch path from D to VSS is 0.245 ohm with contacts and Activ, above its 0.15 ohm limit, and stays in signoff/pending with three recorded attempts. The VG2 path is 0.234 ohm (0.3 allowed), M1's gate path 0.786 ohm (1 allowed), the last inverter's VDDD and VSS paths 0.38 ohm each, and the VDDD and VBAT decap straps 0.131 and 0.106 ohm. No cut carries more than its rated current.
+`make layout` prints each path's resistance and the current per via or contact that the pa bench's rms currents at ff_hot put through it. The switch path from D to VSS is 0.245 ohm with contacts and Activ, above its 0.15 ohm limit, and stays in signoff/pending with three recorded attempts. The VG2 path is 0.234 ohm (0.3 allowed), M1's gate path 0.786 ohm (1 allowed), the last inverter's VDDD and VSS paths 0.38 ohm each, and the VDDD and VBAT decap straps 0.131 and 0.106 ohm. No cut of the paths that the script rates carries more than its rated current. The decap straps' via stacks are not rated yet.
 
 The planted faults in the configuration are caught. The VG2 pull-down gated by EN and the series inductor Ls drawn ten times too large fail pout_typ, M2's body taps left out fail lvs, and VG2 drawn through one via1 cut fails `make layout` on the script's own limit and, drawn past that limit, fails drain_efficiency on the simulated resistance alone. The model reads the faulty Ls from the netlist and falls by more than 6 dB in a unit test.
 
