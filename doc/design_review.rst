@@ -233,7 +233,7 @@ Review of the landed design
      - The carrier starting while EN is high rings X to 1.77 to 1.94 V on M1.
      - high
      - The idle guard blocks the driver, turns VG2 off and discharges X and Cb whenever the carrier is absent for about 1 ns, whatever EN does, and releases only once VG2 is low and Cb below about 0.5 V.
-     - The gap_short and gap_long benches at every corner at 1.3 V, rows stress_lv_gap_short, stress_hv_gap_short, stress_lv_gap_long and stress_hv_gap_long. The first burst of each bench is the first carrier after power-up.
+     - The gap_short, gap_long and gap_enable benches at every corner at 1.3 V, rows stress_lv_gap_short, stress_hv_gap_short, stress_lv_gap_long, stress_hv_gap_long, stress_lv_gap_enable and stress_hv_gap_enable. The first burst of each bench is the first carrier after power-up.
    * - R32
      - MPS reaches 3.70 V on the first enable after power-up at VBAT 3.6 V.
      - high
@@ -262,8 +262,8 @@ Review of the landed design
    * - R37
      - With a guard, the RF benches read a half-risen VG2.
      - high
-     - The pa bench starts from the guard's hold and runs 250 ns, the band bench 150 ns. belpae.rf prints pout_change_db, the last window's Pout less the window's before it, and the pa bench prints VG2's drift over its last 50 ns.
-     - pa and band benches at every corner they run; the gap benches show VG2 within 2 mV of its settled value 250 ns after a hold at ss.
+     - The pa bench starts from the guard's hold and runs 200 ns, the band bench 100 ns. belpae.rf prints pout_change_db, the last window's Pout less the window's before it, and the pa bench prints VG2's drift over its last 50 ns.
+     - pa and band benches at every corner they run; the gap benches show VG2 within 5 mV of its settled value 200 ns after a hold at ss, and the pa bench's VG2 drift is 9 mV over its last 50 ns at ss_hot in the CI run of bcfb88e.
    * - R38
      - P floats while a guard holds the bias off.
      - high
@@ -337,8 +337,8 @@ One reviewer, who had no part in it, read the first cut of the idle guard and it
    * - R49
      - The gap bench stopped the carrier at four phases only, had no ramp-up, no gaps under 1 ns or of 1.5 to 4 ns, and ran at three corners.
      - medium
-     - In part: two benches at every corner with stops at 180, 342, 0 and 88 degrees. Ramps and a sweep of gap lengths remain open.
-     - gap_short and gap_long.
+     - In part: three benches at every corner with stops at 180, 342, 0 and 88 degrees. Ramps and a sweep of gap lengths remain open.
+     - gap_short, gap_long and gap_enable.
    * - R50
      - A carrier returning and stopping again during the hold, EN falling or rising in a gap, and power-up were read and hold.
      - low
