@@ -7,7 +7,7 @@ belpae short carrier gaps with EN high
 * power-up. Bursts of 200 ns bring VG2 within 5 mV of its settled value at ss before each gap.
 *   burst 1   10 to 210 ns   gap 1 ns, stopping at 180 deg
 *   burst 2  211 to 411 ns   gap 5 ns, stopping at 342 deg
-*   burst 3  416 to 616 ns
+*   burst 3  416 to 516 ns, the restart after the guard releases
 vgate gate 0 pwl(0 0 10n 0 10.02n 1 210n 1 210.02n 0 211n 0 211.02n 1
 + 411n 1 411.02n 0 416n 0 416.02n 1)
 bsource source 0 v = 0.6325 * sin(2 * 3.14159265358979 * 2.45e9 * time) * v(gate)
@@ -32,7 +32,7 @@ lbat_supply vbat_wire vbat_pin 1n
 * belpae.stressrun adds every device terminal for the stress reader
 .save v(rfout) v(xdut.mid) v(xdut.x) v(xdut.vg2)
 .control
-tran 5p 616n 0 8p
+tran 5p 516n 0 8p
 write gap_short.raw
 
 * Cb as the carrier returns, and X's peak over the 60 ns that follow
@@ -48,12 +48,5 @@ meas tran vg2_b2_v avg v(xdut.vg2) from=401n to=411n
 meas tran vg2_b2_early avg v(xdut.vg2) from=351n to=361n
 let vg2_settle_mv = 1e3 * max(abs(vg2_b1_v - vg2_b1_early), abs(vg2_b2_v - vg2_b2_early))
 echo "vg2_settle_mv = $&vg2_settle_mv"
-
-* the output back within 1 dB of its level before the first gap, after the 5 ns gap
-meas tran final_v max v(rfout) from=181n to=210n
-let threshold = final_v * 0.8913
-meas tran back_at when v(rfout)=$&threshold rise=1 from=416n
-let recover = (back_at - 416e-9) * 1e9
-echo "recover_ns = $&recover"
 .endc
 .end

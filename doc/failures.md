@@ -152,4 +152,4 @@ The clean-clone CI run of 3463832 gave model_agreement 0.616 dB at ss_hot, 0.24 
 
 ## The guard's planted fault gives no value instead of a failed row
 
-With the idle guard's discharge left out (tests/faults/guard_discharge_left_out.patch), the clean-clone CI run of bcfb88e held the output off after the first gap at every corner, as intended, but every gap bench then stopped on its recovery measure, which finds no crossing, so gap_recovery had no value. signoff counts that as an error of the row and not as the row going from pass to fail, so the fault was not caught. The entry is out of signoff/belpae.toml and signoff/pending holds it. The fix is a recovery figure that takes a value when the output never returns, for example the output level at the end of the bench against its level before the gaps.
+With the idle guard's discharge left out (tests/faults/guard_discharge_left_out.patch), the clean-clone CI run of bcfb88e held the output off after the first gap at every corner, as intended, but every gap bench then stopped on its recovery measure, which finds no crossing, so gap_recovery had no value. signoff counts that as an error of the row and not as the row going from pass to fail, so the fault was not caught. Fix: gap_recovery now reads benches/gap_return.sp, a 235 ns bench with one 5 ns gap, whose figure return_db is the output 80 to 100 ns after the carrier returns against its level before the gap, a ratio of two maxima that always takes a value. The recovery times of the gap benches come from a vector search that prints a time past the run when the output never returns. With the fault, a scratch run of gap_return at tt gave -98.3 dB against -1 dB allowed, and the fault's five runs of the short bench take about a minute each, against three minutes for gap_short.
