@@ -233,7 +233,7 @@ Review of the landed design
      - The carrier starting while EN is high rings X to 1.77 to 1.94 V on M1.
      - high
      - The idle guard blocks the driver, turns VG2 off and discharges X and Cb whenever the carrier is absent for about 1 ns, whatever EN does, and releases only once VG2 is low and Cb below about 0.5 V.
-     - The gap_short, gap_long and gap_enable benches at every corner at 1.3 V, rows stress_lv_gap_short, stress_hv_gap_short, stress_lv_gap_long, stress_hv_gap_long, stress_lv_gap_enable and stress_hv_gap_enable. The first burst of each bench is the first carrier after power-up.
+     - The gap_short, gap_long and gap_enable benches at every corner at 1.3 V, rows stress_lv_gap_short, stress_hv_gap_short, stress_lv_gap_long, stress_hv_gap_long, stress_lv_gap_enable and stress_hv_gap_enable. The first burst of each bench is the first carrier after power-up. The gap_return bench at every corner's own supply, row gap_recovery, with the guard's planted fault (discharge left out) caught by it.
    * - R32
      - MPS reaches 3.70 V on the first enable after power-up at VBAT 3.6 V.
      - high
@@ -337,8 +337,8 @@ One reviewer, who had no part in it, read the first cut of the idle guard and it
    * - R49
      - The gap bench stopped the carrier at four phases only, had no ramp-up, no gaps under 1 ns or of 1.5 to 4 ns, and ran at three corners.
      - medium
-     - In part: three benches at every corner with stops at 180, 342, 0 and 88 degrees. Ramps and a sweep of gap lengths remain open.
-     - gap_short, gap_long and gap_enable.
+     - In part: four benches at every corner with stops at 180, 342, 0 and 88 degrees. Ramps and a sweep of gap lengths remain open.
+     - gap_short, gap_long, gap_enable and gap_return.
    * - R50
      - A carrier returning and stopping again during the hold, EN falling or rising in a gap, and power-up were read and hold.
      - low

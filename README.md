@@ -12,7 +12,7 @@ doc/datasheet.md is the datasheet, with the block diagram, the ports, the electr
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit bcfb88e with an empty HOME, 40.4 minutes on 8 cores, above the 30 asked, which signoff/pending records. In that run signoff/belpae.toml also held the idle guard's planted fault, whose entry the committed configuration leaves out. The committed tree differs from bcfb88e in that entry, signoff/pending and documents. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 277e041 with an empty HOME, 20.7 minutes on 8 cores. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -33,28 +33,28 @@ Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of c
 | model_agreement | at most 0.5 dB | 0.2626 dB | ff_hot | 0.0315 to 0.2626 dB | met, model against the extracted core |
 | idle_current | at most 10 uA | 0.018228 uA | ff_hot | 2.0017e-05 to 0.018228 uA | met, extracted core |
 | idle_current_mismatch | at most 10 uA | 9.9851e-05 uA | tt sample 5 | 8.9887e-05 to 9.9851e-05 uA | met, extracted core |
-| stress_lv_vbat_max | at most 1.4 V | 1.3889 V | ff_cold vbat=3.6 vdd=1.3 | 1.3622 to 1.3889 V | met, extracted core |
-| stress_hv_vbat_max | at most 3.6 V | 2.9207 V | ss_hot vbat=3.6 vdd=1.3 | 2.837 to 2.9207 V | met, extracted core |
+| stress_lv_vbat_max | at most 1.4 V | 1.3831 V | ss_cold vbat=3.6 vdd=1.3 | 1.3622 to 1.3831 V | met, extracted core (tt and ss; ff is stress_lv) |
+| stress_hv_vbat_max | at most 3.6 V | 2.9207 V | ss_hot vbat=3.6 vdd=1.3 | 2.8722 to 2.9207 V | met, extracted core (tt and ss; ff is stress_hv) |
 | stress_lv_gap_short | at most 1.4 V | 1.396 V | ss_cold vdd=1.3 | 1.3802 to 1.396 V | met, extracted core |
 | stress_hv_gap_short | at most 3.6 V | 3.2595 V | ss_cold vdd=1.3 | 2.4462 to 3.2595 V | met, extracted core |
-| stress_lv_gap_long | at most 1.4 V | 1.3804 V | ss_cold vdd=1.3 | 1.3643 to 1.3804 V | met, extracted core |
+| stress_lv_gap_long | at most 1.4 V | 1.3804 V | ss_cold vdd=1.3 | 1.3641 to 1.3804 V | met, extracted core |
 | stress_hv_gap_long | at most 3.6 V | 2.9003 V | ff_hot vdd=1.3 | 2.3062 to 2.9003 V | met, extracted core |
 | stress_lv_gap_enable | at most 1.4 V | 1.3812 V | ss_cold vdd=1.3 | 1.3644 to 1.3812 V | met, extracted core |
 | stress_hv_gap_enable | at most 3.6 V | 2.9005 V | ff_hot vdd=1.3 | 2.3062 to 2.9005 V | met, extracted core |
-| gap_recovery | at most 1000 ns | 72.558 ns | ss_hot vdd=1.3 | 21.441 to 72.558 ns | met, extracted core |
+| gap_recovery | at least -1 dB | -0.2362 dB | ss_hot | -0.2362 to -0.0023 dB | met, extracted core |
 | sleep_current | at most 2 uA | 0.00225 uA | ff_hot vbat=3.6 | 0.00016732 to 0.00225 uA | met, extracted core |
 | stress_lv_sleep | at most 1.4 V | 0.1857 V | ss_cold vbat=3.6 | 0.0008 to 0.1857 V | met, extracted core |
 | stress_hv_sleep | at most 3.6 V | 3.6 V | tt vbat=3.6 | 3.6 V | met, extracted core |
 
-signoff/core.toml ends SIGNOFF PASS. signoff/belpae.toml passed all 27 rows, and four of its five planted faults were caught. The fifth, the idle guard's discharge left out, stopped the gap benches with no value, which signoff does not count as caught, so its entry is out and signoff/pending holds it. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.369 ohm (ss_hot, 4.5 ohm allowed), 113,416 um2 of core and 1,280 fF of wiring.
+Both configurations end SIGNOFF PASS. signoff/belpae.toml passed all 27 rows and caught all five planted faults. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.369 ohm (ss_hot, 4.5 ohm allowed), 113,416 um2 of core and 1,280 fF of wiring.
 
-The stress rows leave 4 mV of margin to the lv limit (the idle guard's squarer as the carrier returns after a 1 ns gap at ss_cold) and 0.34 V to the hv limit (M2 as the carrier stops, ss_cold). Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
+The stress rows leave 4 mV of margin to the lv limit (the idle guard's squarer as the carrier returns after a 1 ns gap at ss_cold) and 0.34 V to the hv limit (M2 as the carrier stops, ss_cold). After a 5 ns gap the output is back within 1 dB of its level before the gap in 21 ns at ff_cold to 85 ns at ss_hot (gap_return's recover_ns), and gap_recovery reads it 80 to 100 ns after the carrier returns. Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
 
 `make layout` prints each path's resistance and the current per via or contact that the pa bench's rms currents at ff_hot put through it. The switch path from D to VSS is 0.245 ohm with contacts and Activ, above its 0.15 ohm limit, and stays in signoff/pending with three recorded attempts. The VG2 path is 0.234 ohm (0.3 allowed), M1's gate path 0.786 ohm (1 allowed), the last inverter's VDDD and VSS paths 0.38 ohm each, and the VDDD and VBAT decap straps 0.131 and 0.106 ohm. No cut of the paths that the script rates carries more than its rated current. The decap straps' via stacks are not rated yet.
 
-The planted faults in the configuration are caught. The VG2 pull-down gated by EN and the series inductor Ls drawn ten times too large fail pout_typ, M2's body taps left out fail lvs, and VG2 drawn through one via1 cut fails `make layout` on the script's own limit and, drawn past that limit, fails drain_efficiency on the simulated resistance alone. The model reads the faulty Ls from the netlist and falls by more than 6 dB in a unit test.
+The planted faults in the configuration are caught. The idle guard's discharge left out holds the output off after the gap and fails gap_recovery at every corner (-91.8 to -103.7 dB). The VG2 pull-down gated by EN and the series inductor Ls drawn ten times too large fail pout_typ, M2's body taps left out fail lvs, and VG2 drawn through one via1 cut fails `make layout` on the script's own limit and, drawn past that limit, fails drain_efficiency on the simulated resistance alone. The model reads the faulty Ls from the netlist and falls by more than 6 dB in a unit test.
 
-The stretch row pae_typ, which gates nothing, is missed at 39.42 %, and signoff/pending keeps it, the switch path's figure, the guard's fault and CI's duration with their reasons. Each design failure is in doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
+The stretch row pae_typ, which gates nothing, is missed at 39.42 %, and signoff/pending keeps it and the switch path's figure with their reasons. Each design failure is in doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
 
 ## Use
 
@@ -63,7 +63,7 @@ make          # netlists from the schematics, then the pa bench at typical
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-The gap_short, gap_long and gap_enable benches stop and start the carrier with EN high (gaps of 1, 5, 50 and 500 ns, and EN falling inside a 50 ns gap). They run under `python3 -m belpae.stressrun`, which saves only the nodes of the kit's transistors, since saving every node writes the models' internal nodes as well, about 2 GB a run, and then prints the stress reader's figures. The sleep bench holds VDDD and VDDPA at 0 V with VBAT up, and with `--at sleep_vddd=1.3 --at vbat=0` it runs the reversed supply order.
+The gap_short, gap_long and gap_enable benches stop and start the carrier with EN high (gaps of 1, 5, 50 and 500 ns, and EN falling inside a 50 ns gap), and gap_return times the output's return after a 5 ns gap. They run under `python3 -m belpae.stressrun`, which saves only the nodes of the kit's transistors, since saving every node writes the models' internal nodes as well, about 2 GB a run, and then prints the stress reader's figures. The sleep bench holds VDDD and VDDPA at 0 V with VBAT up, and with `--at sleep_vddd=1.3 --at vbat=0` it runs the reversed supply order.
 
 `make layout` draws pa_core in Magic, prints every path's resistance and writes them to build/layout/pa_core_paths.txt, and fails where a path passes its limit and signoff/pending does not list it. `make extract` extracts it, merges its parallel fingers, since Magic writes each of its 620 fingers as a device and a transient then runs fifteen times slower, and adds the path resistances as lumped resistors. `make extract-drawn` does the same for whatever build/layout holds. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) on the drawn core at ss_cold, `make pa CORNER=ss_hot` runs the pa bench at another corner, and `make model CORNER=ss_hot` runs the model bench (the block runs, the model with its AM-AM curve and one pa run). `python3 -m belpae.model solve` reruns the model on a model bench run's blocks.txt and cells.spice. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam` (Pout, DE and PAE at tt against VDDPA from 1.1 to 1.3 V, with the slope of Pout and its largest deviation from a straight line) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout's Python module and Pillow. `make plots` runs the pa and band benches at tt, `make amam` and the model bench at tt, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve). It needs matplotlib, and `make layout-png` needs Pillow, which requirements.txt leaves out since CI draws nothing.
 

@@ -36,7 +36,7 @@ pa_core (M1, M2, the last inverter and the decoupling of VG2, VDDD and VBAT) is 
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of commit bcfb88e (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
+Every figure below comes from the clean-clone CI run of commit 277e041 (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
 
 The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VDDD are both at the corner's supply. Every rail reaches the macro through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C, VBAT 3.3 V), ss_cold and ss_hot (1.1 V, VBAT 3.0 V), and ff_cold and ff_hot (1.3 V, VBAT 3.6 V), cold at -20 C and hot at 85 C.
 
@@ -60,8 +60,8 @@ The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VD
 | The same at VBAT 3.6 V from the leakage state, hv | 2.872 | 2.904 | 2.921 | 2.837 | 2.888 | 2.837 | 2.921 | V | extracted core, enable bench |
 | Largest lv terminal pair at 1.3 V over carrier gaps | 1.382 | 1.396 | 1.380 | 1.390 | 1.392 | 1.380 | 1.396 | V | extracted core, gap benches |
 | Largest hv terminal pair at 1.3 V over carrier gaps | 2.731 | 3.260 | 2.446 | 2.914 | 2.905 | 2.446 | 3.260 | V | extracted core, gap benches |
-| Output back within 1 dB after a 5 ns gap, 1.3 V | 37.8 | 58.7 | 72.6 | 21.4 | 27.2 | 21.4 | 72.6 | ns | extracted core, gap_short bench |
-| The same after a 500 ns gap, 1.3 V | 34.4 | 50.4 | 63.0 | 21.7 | 27.1 | 21.7 | 63.0 | ns | extracted core, gap_long bench |
+| Output back within 1 dB after a 5 ns gap | 41.7 | 85.0 | 85.1 | 21.2 | 26.9 | 21.2 | 85.1 | ns | extracted core, gap_return bench |
+| Output back within 1 dB after a 500 ns gap, 1.3 V | 34.0 | 50.4 | 63.1 | 21.7 | 27.1 | 21.7 | 63.1 | ns | extracted core, gap_long bench |
 | VBAT current asleep, VBAT 3.6 V | 0.2 | 0.2 | 0.4 | 0.3 | 2.3 | 0.2 | 2.3 | nA | extracted core, sleep bench |
 | Input stage phase margin | 79.0 | 72.1 | 75.7 | 81.1 | 81.5 | 72.1 | 81.5 | deg | schematic, loop bench |
 | Output power, model | 12.45 | 10.59 | 10.07 | 13.65 | 13.05 | 10.07 | 13.65 | dBm | model, model bench |

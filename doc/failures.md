@@ -153,3 +153,7 @@ The clean-clone CI run of 3463832 gave model_agreement 0.616 dB at ss_hot, 0.24 
 ## The guard's planted fault gives no value instead of a failed row
 
 With the idle guard's discharge left out (tests/faults/guard_discharge_left_out.patch), the clean-clone CI run of bcfb88e held the output off after the first gap at every corner, as intended, but every gap bench then stopped on its recovery measure, which finds no crossing, so gap_recovery had no value. signoff counts that as an error of the row and not as the row going from pass to fail, so the fault was not caught. Fix: gap_recovery now reads benches/gap_return.sp, a 235 ns bench with one 5 ns gap, whose figure return_db is the output 80 to 100 ns after the carrier returns against its level before the gap, a ratio of two maxima that always takes a value. The recovery times of the gap benches come from a vector search that prints a time past the run when the output never returns. With the fault, a scratch run of gap_return at tt gave -98.3 dB against -1 dB allowed, and the fault's five runs of the short bench take about a minute each, against three minutes for gap_short.
+
+## CI took 40 minutes
+
+The clean-clone CI run of bcfb88e took 40.4 minutes on 8 cores, against the 30 the specification aims at. The spec stage took 24.6 minutes at full load, and the planted faults 15 minutes, since signoff runs a fault's row at one job, and the guard's fault ran the 616 ns gap_short bench at five corners in turn. Fix: the guard's fault targets gap_recovery on the 235 ns gap_return bench, each gap bench stops 100 ns after its last event (no stress peak of that run lay later), gap_long runs without a maximum step so that the 500 ns gap costs little, the VBAT 3.6 V rows run at tt and ss alone, since ff_cold and ff_hot take VBAT 3.6 V and 1.3 V as their own supplies, where the locked stress rows run the same bench, and the longest project benches are listed first. The clean-clone run of 277e041 took 20.7 minutes, with the spec stage at 14.6 minutes and the faults at 5.5.
