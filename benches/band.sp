@@ -20,7 +20,8 @@ rdd_supply vddd vddd_wire 0.1
 ldd_supply vddd_wire vddd_pin 1n
 rbat_supply vbat vbat_wire 0.1
 lbat_supply vbat_wire vbat_pin 1n
-ven en 0 {vdd}
+ven en_source 0 {vdd}
+rdrive en_source en 50
 
 .save v(rfout)
 .control

@@ -17,7 +17,8 @@ rload rfout 0 50
 vpa vddpa 0 {vdd}
 vdd vddd 0 {vdd}
 vbat vbat 0 {vbat}
-ven en 0 {vdd}
+ven en_source 0 {vdd}
+rdrive en_source en 50
 
 * supply impedance of the datasheet
 rpa_supply vddpa vddpa_wire 0.1

@@ -22,7 +22,7 @@ ldd_supply vddd_wire vddd_pin 1n
 rbat_supply vbat vbat_wire 0.1
 lbat_supply vbat_wire vbat_pin 1n
 ven en_source 0 pwl(0 0 10n 0 10.1n {vdd})
-rdrive en_source en 100
+rdrive en_source en 50
 
 .save i(vpa) i(vdd) v(xdut.drive)
 .control

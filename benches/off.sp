@@ -20,7 +20,7 @@ ldd_supply vddd_wire vddd_pin 1n
 rbat_supply vbat vbat_wire 0.1
 lbat_supply vbat_wire vbat_pin 1n
 ven en_source 0 0
-rdrive en_source en 100
+rdrive en_source en 50
 
 .save i(vpa) i(vdd) i(vbat)
 .control

@@ -16,7 +16,7 @@ vpa vddpa 0 {sleep_vddd}
 vdd vddd 0 {sleep_vddd}
 vbat vbat 0 {vbat}
 ven en_source 0 0
-rdrive en_source en 100
+rdrive en_source en 50
 
 .save all
 .control

@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 1220 290 0 1 {name=p64 lab=N1}
 C {devices/lab_pin.sym} 1180 320 0 0 {name=p65 lab=NG}
 C {devices/lab_pin.sym} 1220 350 0 1 {name=p66 lab=VSS}
 C {devices/lab_pin.sym} 1220 320 0 1 {name=p67 lab=VSS}
-T {MNR: one finger of M2, same width and length} 1260 300 0 0 0.2 0.2 {}
+T {MNR: M2's length, 10 um, the width of two of its 5 um fingers} 1260 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1420 240 0 0 {name=RT w=0.5e-6 l=150e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1420 210 0 0 {name=p68 lab=N1}
 C {devices/lab_pin.sym} 1420 270 0 0 {name=p69 lab=NG}

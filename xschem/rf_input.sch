@@ -56,7 +56,7 @@ T {M3: header, 50 mV drop at the carrier's current} 1060 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C4 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l23 lab=RAIL}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l24 lab=VSS}
-T {C4: 200 fF rail decoupling} 1040 180 0 0 0.2 0.2 {}
+T {C4: 0.40 pF rail decoupling} 1040 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1400 0 0 0 {name=R2 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l25 lab=ENB}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l26 lab=HEADER}

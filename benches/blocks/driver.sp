@@ -25,9 +25,13 @@ voffset dinn rfout dc 0
 xdrv dinn dout vddd 0 0 drv_taper
 
 * LAST INVERTER AND SWITCH GATE
-xload_n gate dout 0 0 sg13_lv_nmos w=100u l=0.13u ng=50 as=18.7p ad=17p ps=142u pd=140u
-xload_p gate dout vddl vddl sg13_lv_pmos w=200u l=0.13u ng=100 as=34.7p ad=34p ps=282u pd=280u
-xgate gate 0 cap_cmim w=25.8e-6 l=25.8e-6
+* pa_core as drawn, so that the taper drives its last inverter and that inverter M1's gate. D is
+* held at 0 V and VG2 near its running level, as in the model's driver run.
+xcore dout d vg2 x vbat vddl 0 pa_core
+xwell x vbat 0 isolbox l=50.67u w=54.09u
+vd d 0 0
+vvg2 vg2 0 1.3
+vvbat vbat 0 {vbat}
 
 .option method=gear reltol=1e-4
 
@@ -35,7 +39,7 @@ xgate gate 0 cap_cmim w=25.8e-6 l=25.8e-6
 set num_threads=1
 let period = 1/2.45e9
 let vhalf = supply/2
-save v(rfin) v(rfout) v(dinn) v(dout) v(gate) v(en) v(enb) v(vddd) v(vddi) i(vddi) i(vddd) i(vddl) v(xrf.gate) v(xrf.rail) v(xrf.header) v(xdrv.n1) v(xdrv.n2)
+save v(rfin) v(rfout) v(dinn) v(dout) v(xcore.gate) v(en) v(enb) v(vddd) v(vddi) i(vddi) i(vddd) i(vddl) v(xrf.gate) v(xrf.rail) v(xrf.header) v(xdrv.n1) v(xdrv.n2)
 
 * RESTING RUN, NO CARRIER
 tran 10p 78n
@@ -80,8 +84,8 @@ meas tran t_up when v(dout)=vhalf rise=1 td=70n
 meas tran t_down when v(dout)=vhalf fall=5 td=$&t_up
 meas tran t_up5 when v(dout)=vhalf rise=6 td=$&t_up
 let duty_pct = 100 * (t_down - t_up - 4 * period) / period
-meas tran g_up when v(gate)=vhalf rise=1 td=70n
-meas tran g_down when v(gate)=vhalf fall=5 td=$&g_up
+meas tran g_up when v(xcore.gate)=vhalf rise=1 td=70n
+meas tran g_down when v(xcore.gate)=vhalf fall=5 td=$&g_up
 let gate_duty_pct = 100 * (g_down - g_up - 4 * period) / period
 
 * supply current over ten carrier cycles
