@@ -65,9 +65,9 @@ phases: netlists extract
 crossings: netlists extract
 	python3 -m belpae.crossings --jobs 2 --out build/crossings --table build/crossings/table.md
 
-# Pout, DE and PAE against VDDPA at tt, VDDD at 1.2 V; not part of CI
+# Pout, DE and PAE against VDDPA at CORNER, VDDD at the corner's supply; not part of CI
 amam: netlists extract
-	python3 -m belpae.amam --jobs 2 --out build/amam
+	python3 -m belpae.amam --corner $(CORNER) --jobs 2 --out build/amam
 
 # block runs, the model with its AM-AM curve and one pa run at a corner
 model: netlists extract

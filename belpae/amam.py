@@ -1,25 +1,14 @@
 import argparse
-import os
-import re
-import shutil
-import subprocess
+import math
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from belpae import raw, rf
+from belpae import raw, runs
 
-ROOT = Path(__file__).resolve().parent.parent
-FREQ = 2.45e9
+CONFIGURATION = "signoff/belpae.toml"
 SUPPLIES = (1.10, 1.15, 1.20, 1.25, 1.30)
-# signoff sim's default output for the pa bench
-SIMULATION = ROOT / "build/signoff/belpae.sim.pa"
-RUN = SIMULATION / "spec/pa/tt"
-INIT = SIMULATION / "spice"
-DRAIN_SOURCE = re.compile(r"(?im)^vpa\s+vddpa\s+0\s+.*$")
 COLUMNS = ["vddpa_v", "pout_dbm", "de_pct", "pae_pct"]
 
 
@@ -61,42 +50,14 @@ def line_fit(supplies, pout_dbm):
     return float(slope), float(deviation)
 
 
-def label(supply):
-    return f"vddpa_{supply:.2f}".replace(".", "p")
-
-
-def prepare(folder, deck, supply):
-    """A copy of the pa run folder with VDDPA set to supply."""
-    text, count = DRAIN_SOURCE.subn(f"vpa vddpa 0 {supply:.4g}", deck)
-    if count != 1:
-        raise AmamError(f"{RUN / 'run.sp'}: {count} lines 'vpa vddpa 0 ...', expected exactly one")
-    if folder.exists():
-        shutil.rmtree(folder)
-    shutil.copytree(RUN, folder)
-    for name in folder.iterdir():
-        if name.suffix == ".raw" or name.name.startswith(("run.log", "post.log")):
-            name.unlink()
-    (folder / "run.sp").write_text(text)
-
-
-def simulate(folder):
-    started = time.monotonic()
-    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(INIT)}
-    with open(folder / "run.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=environment).returncode
-    return code, time.monotonic() - started
-
-
-def measure(path, supply):
-    """Pout, DE and PAE of one run, as the pa bench's post step reads them."""
-    vectors = raw.read(path)
-    rails = {name: (vectors[voltage], vectors[current]) for name, (voltage, current) in rf.RAILS.items()}
+def measure(folder, supply):
+    """Pout, DE and PAE of one run as the pa bench's post step printed them, VDDPA checked in its raw file."""
+    vectors = raw.read(Path(folder) / "pa.raw")
     drain = vectors["v(vddpa)"]
     if np.max(np.abs(drain - supply)) > 1e-6:
-        raise AmamError(f"{path}: VDDPA is {np.mean(drain):.4f} V, expected {supply:.4f} V")
-    figures = rf.measure(vectors["time"], vectors["v(rfout)"], FREQ, rails)
-    return [supply] + [figures[name] for name in COLUMNS[1:]]
+        raise AmamError(f"{folder}: VDDPA is {np.mean(drain):.4f} V, expected {supply:.4f} V")
+    found = runs.printed(folder, COLUMNS[1:])
+    return [supply] + [found[name] for name in COLUMNS[1:]]
 
 
 def table(rows):
@@ -107,67 +68,45 @@ def table(rows):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m belpae.amam",
-                                     description="Runs the pa bench at tt with the drain supply VDDPA swept while "
-                                                 "VDDD stays 1.2 V, and prints Pout, DE and PAE with the slope of "
-                                                 "Pout against VDDPA and its largest deviation from a straight line.")
-    parser.add_argument("--out", default="build/amam")
+                                     description="Runs the pa bench at one corner with the drain supply VDDPA swept "
+                                                 "while VDDD stays at the corner's supply, and prints Pout, DE and "
+                                                 "PAE with the slope of Pout against VDDPA and its largest deviation "
+                                                 "from a straight line.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="build/amam", help="run folders go under OUT/CORNER")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (2)")
     parser.add_argument("--supply", type=float, action="append",
                         help="a VDDPA in V (repeat); 1.10 to 1.30 V in 50 mV steps by default")
+    parser.add_argument("--post-only", action="store_true", help="read the run folders of an earlier run again")
     options = parser.parse_args(arguments)
     supplies = options.supply or SUPPLIES
-    out = Path(options.out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    csv = out / "transistors.csv"
-    csv.unlink(missing_ok=True)
+    out = Path(options.out).resolve() / options.corner
+    csv = out.with_name(f"{options.corner}.csv")
 
-    # pa bench at tt
-    started = time.monotonic()
-    command = ["signoff", "sim", "signoff/belpae.toml", "pa", "--corner", "tt", "--samples", "0"]
-    with open(out / "signoff.log", "w") as log:
-        code = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
-    print(f"# signoff sim pa tt: {time.monotonic() - started:.0f} s, exit {code}", file=sys.stderr)
-    if code or not (RUN / "run.sp").exists() or not (INIT / ".spiceinit").exists():
-        print(f"belpae.amam: signoff sim failed or left no run folder, see {out / 'signoff.log'}", file=sys.stderr)
-        return 1
-
-    # one run a supply
-    deck = (RUN / "run.sp").read_text()
-    folders = [out / label(supply) for supply in supplies]
-    try:
-        for folder, supply in zip(folders, supplies):
-            prepare(folder, deck, supply)
-    except AmamError as error:
-        print(f"belpae.amam: {error}", file=sys.stderr)
-        return 1
-    with ThreadPoolExecutor(options.jobs) as pool:
-        outcomes = list(pool.map(simulate, folders))
+    # pa bench, one run a supply
+    if not options.post_only:
+        csv.unlink(missing_ok=True)
+        code, seconds = runs.simulate(CONFIGURATION, ["pa"], options.corner, out, {"vddpa": supplies}, options.jobs)
+        print(f"# signoff sim pa {options.corner}: {seconds:.0f} s, exit {code}", file=sys.stderr)
 
     # figures
     rows = []
-    failed = 0
-    for folder, supply, (code, seconds) in zip(folders, supplies, outcomes):
-        print(f"# {folder.name}: {seconds:.0f} s, ngspice exit {code}", file=sys.stderr)
-        if code:
-            print(f"belpae.amam: ngspice exited with {code} at {supply} V, see {folder / 'run.log'}", file=sys.stderr)
-            failed += 1
-            continue
-        try:
-            rows.append(measure(folder / "pa.raw", supply))
-        except (raw.RawError, rf.MeasureError, AmamError) as error:
-            print(f"belpae.amam: {error}", file=sys.stderr)
-            failed += 1
-    if failed:
+    try:
+        by_supply = {}
+        for folder in runs.folders(out, "pa", options.corner):
+            by_supply[round(runs.parameters(folder).get("vddpa", math.nan), 6)] = folder
+        for supply in supplies:
+            if round(supply, 6) not in by_supply:
+                raise AmamError(f"no pa run at VDDPA {supply:g} V under {out}, see {runs.log_path(out)}")
+            rows.append(measure(by_supply[round(supply, 6)], supply))
+        slope, deviation = line_fit([row[0] for row in rows], [row[1] for row in rows])
+    except (AmamError, runs.RunsError, raw.RawError) as error:
+        print(f"belpae.amam: {error}", file=sys.stderr)
         return 1
 
     csv.write_text(",".join(COLUMNS) + "\n" + "".join(",".join(f"{value:.6g}" for value in row) + "\n"
                                                       for row in rows))
     print(table(rows))
-    try:
-        slope, deviation = line_fit([row[0] for row in rows], [row[1] for row in rows])
-    except AmamError as error:
-        print(f"belpae.amam: {error}", file=sys.stderr)
-        return 1
     print(f"slope_db_per_v = {slope:.4f}")
     print(f"deviation_db = {deviation:.4f}")
     return 0

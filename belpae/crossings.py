@@ -1,11 +1,11 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
+
+from belpae import runs
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -22,7 +22,6 @@ GROUPS = {
     "blocks": ("benches/blocks/blocks.toml", ["driver", "bias", "core"]),
 }
 LIMITS = ["signoff/belpae.limits.toml", "signoff/belpae.toml", "signoff/core.toml"]
-LOGS = ["run.log", "post.log", "command.log"]
 # A figure's name ends in its unit; the unnamed measures in between are SI steps of the benches.
 FIGURE = re.compile(r"^(\w+_(?:v|mv|ua|na|ma|ns|ps|pct|dbm|dbc|db|mw|ohm|kohm|pf|deg|mhz))\s*=\s*(\S+)")
 
@@ -90,11 +89,14 @@ def describe(bounds):
 
 
 def collect(out, case, group, bench):
-    folders = sorted((out / case / group / "spec" / bench).glob(f"{case}*"))
+    try:
+        folders = runs.folders(out / case / group, bench, case)
+    except runs.RunsError as error:
+        raise CrossingsError(str(error)) from None
     if len(folders) != 1:
         raise CrossingsError(f"{case} {bench}: {len(folders)} run folders")
     found = {}
-    for name in LOGS:
+    for name in runs.LOGS:
         if (folders[0] / name).exists():
             found |= figures((folders[0] / name).read_text(errors="replace"), folders[0] / name)
     if not found:
@@ -125,13 +127,9 @@ def main(arguments=None):
     if not options.post_only:
         for case, (_, _, temp, *_) in CASES.items():
             for group, (_, benches) in GROUPS.items():
-                started = time.monotonic()
-                command = ["signoff", "sim", str(out / f"{group}.toml"), *benches, "--corner", case,
-                           "--at", f"temp={temp}", "--samples", "0", "-j", str(options.jobs),
-                           "--out", str(out / case / group)]
-                with open(out / f"{case}_{group}.log", "w") as log:
-                    code = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
-                print(f"# {case} {group}: {time.monotonic() - started:.0f} s, signoff sim exit {code}", file=sys.stderr)
+                code, seconds = runs.simulate(out / f"{group}.toml", benches, case, out / case / group,
+                                              {"temp": [temp]}, options.jobs)
+                print(f"# {case} {group}: {seconds:.0f} s, signoff sim exit {code}", file=sys.stderr)
 
     bounds = limits()
     values = {}

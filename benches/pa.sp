@@ -2,6 +2,9 @@ belpae steady state at 2.45 GHz
 .include netlist/belpae.spice
 .option method=gear reltol=1e-4
 
+* drain supply, the corner's own unless a sweep sets it (--at vddpa=...)
+.param vddpa = {vdd}
+
 * 0 dBm available from 50 ohm
 vrf source 0 sin(0 0.6325 2.45e9)
 rsource source rfin 50
@@ -9,7 +12,7 @@ rsource source rfin 50
 xdut rfin rfout en vddpa_pin vddd_pin vbat_pin 0 belpae
 rload rfout 0 50
 
-vpa vddpa 0 {vdd}
+vpa vddpa 0 {vddpa}
 vdd vddd 0 {vdd}
 vbat vbat 0 {vbat}
 

@@ -20,13 +20,13 @@ except ImportError:
 FREQ = 2.45e9
 BAND = [2.40e9, 2.44e9, 2.48e9]
 SIMULATION = Path("build/plots/signoff")
-AMAM = Path("build/amam/transistors.csv")
+AMAM = Path("build/amam/tt.csv")
 MODEL = Path("build/signoff/belpae.sim.model/spec/model/tt/amam.csv")
 TRANSISTOR_COLUMNS = ["vddpa_v", "pout_dbm", "de_pct", "pae_pct"]
 MODEL_COLUMNS = ["vddpa_v", "pout_dbm", "de_pct", "h2_dbc"]
-# what transistors.csv is made from
-AMAM_INPUTS = ["benches/pa.sp", "signoff/belpae.toml", "belpae/amam.py", "belpae/rf.py", "belpae/raw.py",
-               "build/extracted/pa_core.merged.spice", "build/netlist/*.spice", "netlist/*.spice"]
+# what tt.csv is made from
+AMAM_INPUTS = ["benches/pa.sp", "signoff/belpae.toml", "belpae/amam.py", "belpae/runs.py", "belpae/rf.py",
+               "belpae/raw.py", "build/extracted/pa_core.merged.spice", "build/netlist/*.spice", "netlist/*.spice"]
 
 
 class PlotsError(Exception):
@@ -185,7 +185,8 @@ def main(arguments=None):
         # transistors' sweep
         if stale(ROOT / AMAM, AMAM_INPUTS):
             print(f"{AMAM} is missing or older than its inputs: python3 -m belpae.amam", file=sys.stderr)
-            run([sys.executable, "-m", "belpae.amam", "--jobs", str(options.jobs), "--out", str(AMAM.parent)],
+            run([sys.executable, "-m", "belpae.amam", "--corner", "tt", "--jobs", str(options.jobs),
+                 "--out", str(AMAM.parent)],
                 out / "amam.log")
         transistors = table(ROOT / AMAM, TRANSISTOR_COLUMNS)
 

@@ -2,6 +2,16 @@
 
 belpae is a 2.45 GHz Class-E power amplifier hard macro on IHP SG13G2, for the Bluetooth-band transmitter of a wearable patch. It takes a 0 dBm carrier from 50 ohm and delivers 10 dBm or more into a 50 ohm antenna port from a 1.2 V supply. The RF choke of the textbook stage is replaced by a finite DC-feed inductor, which is sized with the shunt capacitance and the excess reactance from the explicit polynomial design equations for 1 <= z <= 5 (RF CMOS Class-E Power Amplifier Design, master's thesis, National Chiao Tung University, 2007, Appendix 1, equations A.3 to A.5). The calculator in belpae/design.py reproduces that thesis's 2 nH worked example.
 
+```
+RFIN --[rf_input]--+--[drv_taper]--[ pa_core    ]--D--[out_match]-- RFOUT
+        (VDDD)     |        ^ HOLD   M1 lv, M2 hv  |   Ldc from VDDPA,
+                   |        |        last inverter |   L-match, H2 trap
+                   +--[idle_guard]   decaps        X--[x_tank] Lx, Cb
+                            |            ^ VG2
+   EN --------------------[bias]---------+
+                          (VBAT)
+```
+
 A tapered lv inverter driver squares the carrier and drives an lv switch M1 under an hv cascode M2, whose gate bias VG2 comes from an rhigh divider on the battery rail with a replica of M2 in its lower leg. Node X between M1 and M2 holds about 4 pF, so a series Lx and Cb from X to VSS (x_tank) tunes most of it out at the carrier and keeps it from loading the drain. An L-match with a second-harmonic trap steps the 50 ohm port up to the Class-E load, and its shunt and series elements are merged into the drain capacitance and the series arm.
 
 An idle guard (idle_guard) watches the carrier ahead of the taper. When it has been absent for about 1 ns, whatever EN does, the guard holds M1 open through a block in the taper, turns VG2 off through the bias cell's enable path and then discharges X and Cb, so that the carrier never returns to a charged Cb, which would ring X to about twice its voltage as M1 first opens. With the carrier back it releases the driver once VG2 and Cb are low, and then the bias. The bias cell holds its node P at VDDD whenever it is disabled, so the first enable after power-up stays within the hv limit at VBAT 3.6 V. pa_core carries 44 pF of MIM decap on VDDD and 7.4 pF on VBAT, and out_match 59 pF on VDDPA at the top of Ldc, so that the supply impedance of 1 nH and 0.1 ohm that every bench puts on each rail costs no output power.
@@ -65,6 +75,6 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 
 The gap_short, gap_long and gap_enable benches stop and start the carrier with EN high (gaps of 1, 5, 50 and 500 ns, and EN falling inside a 50 ns gap), and gap_return times the output's return after a 5 ns gap. They run under `python3 -m belpae.stressrun`, which saves only the nodes of the kit's transistors, since saving every node writes the models' internal nodes as well, about 2 GB a run, and then prints the stress reader's figures. The sleep bench holds VDDD and VDDPA at 0 V with VBAT up, and with `--at sleep_vddd=1.3 --at vbat=0` it runs the reversed supply order.
 
-`make layout` draws pa_core in Magic, prints every path's resistance and writes them to build/layout/pa_core_paths.txt, and fails where a path passes its limit and signoff/pending does not list it. `make extract` extracts it, merges its parallel fingers, since Magic writes each of its 620 fingers as a device and a transient then runs fifteen times slower, and adds the path resistances as lumped resistors. `make extract-drawn` does the same for whatever build/layout holds. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) on the drawn core at ss_cold, `make pa CORNER=ss_hot` runs the pa bench at another corner, and `make model CORNER=ss_hot` runs the model bench (the block runs, the model with its AM-AM curve and one pa run). `python3 -m belpae.model solve` reruns the model on a model bench run's blocks.txt and cells.spice. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam` (Pout, DE and PAE at tt against VDDPA from 1.1 to 1.3 V, with the slope of Pout and its largest deviation from a straight line) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout's Python module and Pillow. `make plots` runs the pa and band benches at tt, `make amam` and the model bench at tt, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve). It needs matplotlib, and `make layout-png` needs Pillow, which requirements.txt leaves out since CI draws nothing.
+`make layout` draws pa_core in Magic, prints every path's resistance and writes them to build/layout/pa_core_paths.txt, and fails where a path passes its limit and signoff/pending does not list it. `make extract` extracts it, merges its parallel fingers, since Magic writes each of its 620 fingers as a device and a transient then runs fifteen times slower, and adds the path resistances as lumped resistors. `make extract-drawn` does the same for whatever build/layout holds. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) on the drawn core at ss_cold, `make pa CORNER=ss_hot` runs the pa bench at another corner, and `make model CORNER=ss_hot` runs the model bench (the block runs, the model with its AM-AM curve and one pa run). `python3 -m belpae.model solve` reruns the model on a model bench run's blocks.txt and cells.spice. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam CORNER=ss_hot` (Pout, DE and PAE against VDDPA from 1.1 to 1.3 V with VDDD at the corner's supply, with the slope of Pout and its largest deviation from a straight line) run outside CI. All three run their benches through `signoff sim` with `--at` parameters (belpae/runs.py), so that each run folder is set up as sign-off sets it up, and read the run folders afterwards. doc/crossings.md and doc/amam.md record them. `make layout-png` redraws doc/pa_core_layout.png with KLayout's Python module and Pillow. `make plots` runs the pa and band benches at tt, `make amam` and the model bench at tt, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve). It needs matplotlib, and `make layout-png` needs Pillow, which requirements.txt leaves out since CI draws nothing.
 
 The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice, Magic, netgen, KLayout and `signoff`, the sign-off command of these machines, and Python 3 with numpy and pytest (requirements.txt). `signoff` judges every row of signoff/belpae.toml, which includes the specification's limits in signoff/belpae.limits.toml, and the drawn pa_core in signoff/core.toml (drc, lvs, pex and its Ron). Only its last line SIGNOFF PASS is signed off. While a row of the specification stands in signoff/pending, its verdict is SIGNOFF OPEN.
