@@ -148,17 +148,19 @@ def design_point(vdd=1.2, power=DESIGN_POWER, frequency=2.45e9, z=DESIGN_Z, cs=D
 
 def network_from_design(design, match, ron, cx=1e-15, x_max=10.0, vdd=None, capacitance_scale=1.0,
                         lx=0.0, cb=15e-12):
-    """The model's network for a design point, with Ron split evenly and M2 opening linearly up to x_max."""
-    from belpae.model import Network
+    """The model's network for a design point, with Ron split evenly and M2 closing linearly as X rises to x_max."""
+    from belpae.model import Network, Table
 
     scale = capacitance_scale
+    # M2's gate at x_max, so that its gate to source falls to 0 as X reaches x_max
+    m2 = Table((0.0, x_max), (-10.0, 0.0, 10.0), ((0.0, 0.0, 0.0), (-20 / ron, 0.0, 20 / ron)))
     cd = match.drain_capacitance * scale
     return Network(
         vdd=design.vdd if vdd is None else vdd, frequency=design.frequency, ldc=design.ldc,
         rdc=series_resistance(design.ldc), drain_voltage=(0.0, 10.0), drain_capacitance=(cd, cd), cdx=0.0,
         cx=cx * scale, r1=ron / 2, r2=ron / 2, ls=match.ls, rs=series_resistance(match.ls), cs=match.cs * scale,
         lt=match.lt, rt=series_resistance(match.lt), ct=match.ct * scale, lx=lx, rx=series_resistance(lx),
-        cb=cb * scale, m2_voltage=(0.0, x_max), m2_conductance=(2 / ron, 0.0), m2_saturation=(1.0, 1.0))
+        cb=cb * scale, m2=m2, vg2=x_max)
 
 
 def series_resistance(inductance, q=10.0, frequency=2.45e9):

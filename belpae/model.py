@@ -6,11 +6,12 @@ import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
 from belpae import raw, rf
-from belpae.amam import SUPPLIES, AmamError, line_fit
+from belpae.amam import DRAIN_SOURCE, SUPPLIES, AmamError, line_fit
 
 FREQUENCY = 2.45e9
 LOAD = 50.0
@@ -48,13 +49,11 @@ class Network:
     load: float = LOAD
     duty: float = 0.5          # M1 closed from 0 to duty, when no gate is given
     gate: tuple = ()           # M1's gate at even steps over one period
-    gate_grid: tuple = ()      # M1's conductance and saturation current against its gate
-    m1_conductance: tuple = ()
-    m1_saturation: tuple = ()
+    m1: "Table" = None         # M1's current against its gate and X
+    gate_grid: tuple = ()      # grid of the gate charge
     gate_charge: tuple = ()    # charge that M1's gate pushes into X, against the gate
-    m2_voltage: tuple = ()     # M2's source voltage, grid of its tables
-    m2_conductance: tuple = ()
-    m2_saturation: tuple = ()
+    m2: "Table" = None         # M2's current against its gate to source and drain to source
+    vg2: float = 0.0           # M2's gate
 
 
 @dataclass
@@ -101,21 +100,70 @@ def gate_injection(network, time):
     return (later - earlier) / (2 * step)
 
 
-def m1_drive(network, time):
-    """M1's conductance and saturation current: from its gate where given, else an ideal switch."""
+# SWITCH TABLES
+
+@dataclass(frozen=True)
+class Table:
+    """A switch's current in A on a grid of two terminal voltages, one row a value of the first.
+
+    The second voltage is the one across the switch, and its grid holds 0 V, where the switch carries nothing.
+    """
+    rows: tuple
+    columns: tuple
+    current: tuple             # one tuple a row
+
+    def __post_init__(self):
+        rows, columns = np.asarray(self.rows, float), np.asarray(self.columns, float)
+        current = np.asarray(self.current, float)
+        if rows.ndim != 1 or columns.ndim != 1 or rows.size < 2 or columns.size < 2:
+            raise ModelError("a switch table needs at least two rows and two columns")
+        if current.shape != (rows.size, columns.size):
+            raise ModelError(f"a switch table of {rows.size} by {columns.size} holds {current.shape} currents")
+        if not (np.all(np.isfinite(rows)) and np.all(np.isfinite(columns)) and np.all(np.isfinite(current))):
+            raise ModelError("a switch table holds nan or inf")
+        if np.any(np.diff(rows) <= 0) or np.any(np.diff(columns) <= 0):
+            raise ModelError("a switch table's voltages must rise")
+        zero = np.flatnonzero(np.abs(columns) < 1e-9)
+        if zero.size != 1:
+            raise ModelError("a switch table's voltage across the switch must include 0 V")
+        current = current.copy()
+        current[:, zero[0]] = 0.0
+        object.__setattr__(self, "_arrays", (rows, columns, current))
+
+    def at(self, row, column):
+        """Bilinear interpolation; points beyond the grid take its edge."""
+        rows, columns, current = self._arrays
+        row = np.clip(np.asarray(row, float), rows[0], rows[-1])
+        column = np.clip(np.asarray(column, float), columns[0], columns[-1])
+        i = np.clip(np.searchsorted(rows, row, "right") - 1, 0, rows.size - 2)
+        j = np.clip(np.searchsorted(columns, column, "right") - 1, 0, columns.size - 2)
+        u = (row - rows[i]) / (rows[i + 1] - rows[i])
+        v = (column - columns[j]) / (columns[j + 1] - columns[j])
+        return ((1 - u) * (1 - v) * current[i, j] + (1 - u) * v * current[i, j + 1]
+                + u * (1 - v) * current[i + 1, j] + u * v * current[i + 1, j + 1])
+
+    def conductance(self, row, voltage):
+        """I / V at the voltage across the switch; at 0 V, the slope of the grid's first step from 0."""
+        voltage = np.asarray(voltage, float)
+        safe = np.where(np.abs(voltage) < 1e-9, 1e-9, voltage)
+        return self.at(row, safe) / safe
+
+
+def m1_conductance(network, time, x):
+    """M1's I / V at X: from its table at its gate where given, else an ideal switch."""
     n = network
     if n.gate:
-        gate = gate_at(n, time)
-        return np.interp(gate, n.gate_grid, n.m1_conductance), np.interp(gate, n.gate_grid, n.m1_saturation)
+        return n.m1.conductance(gate_at(n, time), x)
     phase = (time * n.frequency) % 1.0
-    return (1 / n.r1 if phase < n.duty else 0.0), math.inf
+    return np.full_like(x, 1 / n.r1 if phase < n.duty else 0.0)
 
 
-def saturating(conductance, saturation, voltage):
-    """I / V of a switch that carries I = Isat tanh(g V / Isat)."""
-    ratio = conductance * voltage / saturation
-    small = np.abs(ratio) < 1e-6
-    return conductance * np.where(small, 1.0, np.tanh(ratio) / np.where(small, 1.0, ratio))
+def m2_conductance(network, drain, x):
+    """M2's I / V from D to X: from its table where given, else a fixed resistance."""
+    n = network
+    if n.m2 is None:
+        return np.full_like(drain, 1 / n.r2)
+    return n.m2.conductance(n.vg2 - x, drain - x)
 
 
 FEED, DRAIN, X, ARM, SERIES, TRAP, TRAP_CAP, TANK, TANK_CAP = range(9)
@@ -165,14 +213,8 @@ def system(network, fixed, time, state):
     drain, x = state[DRAIN], state[X]
 
     # switches
-    conductance, saturation = m1_drive(n, time)
-    g1 = saturating(conductance, saturation, x)
-    if n.m2_voltage:
-        source = np.minimum(drain, x)
-        g2 = saturating(np.interp(source, n.m2_voltage, n.m2_conductance),
-                        np.interp(source, n.m2_voltage, n.m2_saturation), drain - x)
-    else:
-        g2 = np.full_like(drain, 1 / n.r2)
+    g1 = m1_conductance(n, time, x)
+    g2 = m2_conductance(n, drain, x)
 
     # inverse of the capacitance matrix of D and X
     cd = np.interp(drain, n.drain_voltage, n.drain_capacitance)
@@ -248,6 +290,8 @@ def solve(network, steps=STEPS):
     n = network
     if min(n.r1, n.r2, n.ldc, n.ls, n.cs, n.cx, min(n.drain_capacitance)) <= 0:
         raise ModelError("every switch resistance, inductance and capacitance of the network must be positive")
+    if n.gate and n.m1 is None:
+        raise ModelError("a network with M1's gate needs M1's table")
     period = 1 / n.frequency
     fixed = fixed_part(n)
     function = lambda time, state: system(n, fixed, time, state)
@@ -409,27 +453,8 @@ xopen vddd d_open vg2 x_open vbat vddd 0 pa_core
 vd_open d_open 0 3
 xwell_open x_open vbat 0 isolbox l={well_l} w={well_w}
 
-* M1 against its gate, driven through the core's last inverter, at 50 mV and at the knee
-xsweep in_sweep d_sweep vg2 x_sweep vbat vddd 0 pa_core
-vin_sweep in_sweep 0 0
-vd_sweep d_sweep 0 0.05
-xwell_sweep x_sweep vbat 0 isolbox l={well_l} w={well_w}
-xm1 in_sweep d_m1 vg2 x_m1 vbat vddd 0 pa_core
-vd_m1 d_m1 0 {knee}
-vx_m1 x_m1 0 {knee}
-xwell_m1 x_m1 vbat 0 isolbox l={well_l} w={well_w}
-
-* M2 against its source X, M1 open, at 50 mV and at the knee
-xm2 vddd d_m2 vg2 x_m2 vbat vddd 0 pa_core
-vds_m2 d_m2 x_m2 0.05
-vx_m2 x_m2 0 0
-xwell_m2 x_m2 vbat 0 isolbox l={well_l} w={well_w}
-xm2sat vddd d_m2sat vg2 x_m2 vbat vddd 0 pa_core
-vd_m2sat d_m2sat x_m2 {knee}
-
 {capacitors}
 .control
-set wr_singlescale
 op
 let vg2 = v(vg2)
 let x_max = v(x_open)
@@ -442,14 +467,40 @@ echo "r1_ohm = $&r1"
 echo "r2_ohm = $&r2"
 ac lin 1 {frequency} {frequency}
 {capacitor_lines}
-dc vin_sweep 0 {vdd} 0.005
-let g1 = -i(vd_sweep) / v(x_sweep)
+.endc
+.end
+"""
+
+# M1's gate is a port of the probe core, so that the sweep sets it directly; the last inverter, its
+# input at VDDD, holds it low against the source. D is tied to X, so M2 carries nothing in M1's sweep.
+TABLE_DECK = """belpae model, switch tables
+.include "{header}"
+.include "{cells}"
+{probe}
+.option method=gear reltol=1e-4
+
+vvddd vddd 0 {{vdd}}
+vvbat vbat 0 {{vbat}}
+vvg2 vg2 0 {vg2}
+
+* M1 against its gate and X
+xm1 vddd x_m1 vg2 x_m1 vbat vddd 0 gate_m1 pa_core_probe
+vx_m1 x_m1 0 0
+vgate_m1 gate_m1 0 0
+
+* M2 against X and D less X, M1 open
+xm2 vddd d_m2 vg2 x_m2 vbat vddd 0 pa_core
+vx_m2 x_m2 0 0
+vds_m2 d_m2 x_m2 0
+
+.control
+set wr_singlescale
+dc vx_m1 {x_low} {x_high} {x_step} vgate_m1 0 {vdd} {gate_step}
 let i1 = -i(vx_m1)
-wrdata m1.txt v(xsweep.gate) g1 i1
-dc vx_m2 0 {m2_top} 0.01
-let g2 = -i(vds_m2) / 0.05
-let i2 = -i(vd_m2sat)
-wrdata m2.txt g2 i2
+wrdata m1_table.txt v(gate_m1) v(x_m1) i1
+dc vds_m2 {ds_low} {ds_high} {ds_step} vx_m2 {x_low} {x_high} {x_step}
+let i2 = -i(vds_m2)
+wrdata m2_table.txt v(x_m2) v(d_m2) i2
 .endc
 .end
 """
@@ -517,10 +568,12 @@ wrdata gate.txt v(xcore.gate) {x_current}
 
 GATE_SAMPLES = 100
 GATE_GRID = tuple(round(0.05 * k, 2) for k in range(29))
-SOURCE_GRID = tuple(round(0.05 * k, 2) for k in range(29))
 DRIVER_CYCLES = 40
-# Leakage can turn an open switch's current negative, so every saturation current is floored here.
-LEAST_CURRENT = 1e-12
+# Grids of the switch tables in V. X dips to about -0.1 V and rings to about 1.4 V; D less X reaches
+# about 3.3 V at ff. Steps of 25 mV keep bilinear interpolation of the knee within about 1 percent.
+X_SWEEP = (-0.15, 1.6, 0.025)
+GATE_STEP = 0.025
+DRAIN_SOURCE_SWEEP = (-0.3, 3.6, 0.025)
 
 
 def label(value):
@@ -560,27 +613,68 @@ def read_columns(path, columns):
 
 
 def block_names(passives):
-    return (["vg2_v", "x_max_v", "r1_ohm", "r2_ohm", "cx_total_pf", "cdx_pf"]
+    return (["supply_v", "vg2_v", "x_max_v", "r1_ohm", "r2_ohm", "cx_total_pf", "cdx_pf"]
             + [f"cd_{label(v)}_pf" for v in DRAIN_GRID]
             + [f"{name}_pf" for name in passives.capacitors]
-            + [f"g1_{label(v)}_s" for v in GATE_GRID] + [f"i1_{label(v)}_a" for v in GATE_GRID]
-            + [f"g2_{label(v)}_s" for v in SOURCE_GRID] + [f"i2_{label(v)}_a" for v in SOURCE_GRID]
             + [f"gate_{k:02d}_v" for k in range(GATE_SAMPLES)] + [f"q_{label(v)}_pc" for v in GATE_GRID])
 
 
+def table_lines(name, table):
+    """A switch table as lines of the block file."""
+    rows, columns, current = table._arrays
+    # adding 0.0 writes -0.0 as 0
+    lines = [f"table {name}", "columns " + " ".join(f"{v + 0.0:.6g}" for v in columns)]
+    lines += [f"row {r + 0.0:.6g} " + " ".join(f"{i + 0.0:.6g}" for i in values) for r, values in zip(rows, current)]
+    return "\n".join(lines + [f"end {name}"]) + "\n"
+
+
+def read_table(text, name):
+    """The switch table of that name in the block file; a missing, repeated or garbled one fails."""
+    lines = [line.split() for line in text.split("\n")]
+    starts = [k for k, words in enumerate(lines) if words == ["table", name]]
+    if len(starts) != 1:
+        raise ModelError(f"the block runs hold {len(starts)} tables {name}, expected one")
+    ends = [k for k, words in enumerate(lines) if words == ["end", name] and k > starts[0]]
+    if not ends:
+        raise ModelError(f"table {name} has no end")
+    body = lines[starts[0] + 1:ends[0]]
+    if not body or body[0][:1] != ["columns"] or any(words[:1] != ["row"] for words in body[1:]):
+        raise ModelError(f"table {name} should hold a line of columns and then rows")
+    try:
+        columns = [float(word) for word in body[0][1:]]
+        rows = [[float(word) for word in words[1:]] for words in body[1:]]
+    except ValueError as error:
+        raise ModelError(f"table {name}: {error}") from None
+    if any(len(row) != len(columns) + 1 for row in rows):
+        raise ModelError(f"table {name}: every row needs its voltage and {len(columns)} currents")
+    try:
+        return Table(tuple(row[0] for row in rows), tuple(columns), tuple(tuple(row[1:]) for row in rows))
+    except ModelError as error:
+        raise ModelError(f"table {name}: {error}") from None
+
+
+def read_blocks(text, passives):
+    """Figures and switch tables of a block file."""
+    figures = read_figures(text, block_names(passives))
+    figures["m1"], figures["m2"] = read_table(text, "m1"), read_table(text, "m2")
+    return figures
+
+
 def network_from(figures, passives, vdd, frequency=FREQUENCY):
-    """The switched network of the block runs' figures and the netlists' passives."""
-    positive = ["r1_ohm", "r2_ohm", "cx_total_pf", "x_max_v"] + [f"{name}_pf" for name in passives.capacitors] \
-        + [f"i1_{label(GATE_GRID[-1])}_a", f"i2_{label(SOURCE_GRID[0])}_a"]
+    """The switched network of the block runs' figures and tables and the netlists' passives, at VDDPA vdd."""
+    positive = ["supply_v", "vg2_v", "r1_ohm", "r2_ohm", "cx_total_pf", "x_max_v"] \
+        + [f"{name}_pf" for name in passives.capacitors]
     for name in positive:
         if not figures[name] > 0:
             raise ModelError(f"block figure {name} = {figures[name]} should be positive")
+    m1, m2 = figures["m1"], figures["m2"]
+    if not m1.at(m1.rows[-1], 0.3) > 0 or not m2.at(m2.rows[-1], 0.3) > 0:
+        raise ModelError("a closed switch's table carries no current at 0.3 V")
     capacitance = {name: figures[f"{name}_pf"] * 1e-12 for name in passives.capacitors}
     cdx = figures["cdx_pf"] * 1e-12
     drain = [figures[f"cd_{label(v)}_pf"] * 1e-12 - cdx + capacitance["cp"] for v in DRAIN_GRID]
     if min(drain) <= 0:
         raise ModelError("the capacitance at D less its coupling to X is not positive")
-
 
     inductors = passives.inductors
     return Network(
@@ -590,13 +684,9 @@ def network_from(figures, passives, vdd, frequency=FREQUENCY):
         ls=inductors["ls"][0], rs=inductors["ls"][1], cs=capacitance["cs"],
         lt=inductors["lt"][0], rt=inductors["lt"][1], ct=capacitance["ct"],
         lx=inductors["lx"][0], rx=inductors["lx"][1], cb=capacitance["cb"],
-        gate=tuple(figures[f"gate_{k:02d}_v"] for k in range(GATE_SAMPLES)), gate_grid=GATE_GRID,
-        m1_conductance=tuple(figures[f"g1_{label(v)}_s"] for v in GATE_GRID),
-        m1_saturation=tuple(max(figures[f"i1_{label(v)}_a"], LEAST_CURRENT) for v in GATE_GRID),
-        gate_charge=tuple(figures[f"q_{label(v)}_pc"] * 1e-12 for v in GATE_GRID),
-        m2_voltage=SOURCE_GRID,
-        m2_conductance=tuple(figures[f"g2_{label(v)}_s"] for v in SOURCE_GRID),
-        m2_saturation=tuple(max(figures[f"i2_{label(v)}_a"], LEAST_CURRENT) for v in SOURCE_GRID))
+        gate=tuple(figures[f"gate_{k:02d}_v"] for k in range(GATE_SAMPLES)), m1=m1,
+        gate_grid=GATE_GRID, gate_charge=tuple(figures[f"q_{label(v)}_pc"] * 1e-12 for v in GATE_GRID),
+        m2=m2, vg2=figures["vg2_v"])
 
 
 def spice_init(folder):
@@ -621,33 +711,58 @@ def simulate(folder, name, deck):
     return text
 
 
-# Each tanh switch passes through the measured current at 0.3 V, where the on-phase sits. Taken at
-# 1 V, its knee came out too sharp and it carried up to 17 percent too much current there.
-KNEE = 0.3
-LARGEST_SATURATION = 1e3
+def probe_core(cells):
+    """pa_core again as pa_core_probe, with M1's gate node as its last port."""
+    netlist = re.sub(r"\n\+", " ", cells)
+    found = re.search(r"(?ims)^\.subckt\s+pa_core\s+([^\n]*)\n(.*?)^\.ends[^\n]*", netlist)
+    if not found:
+        raise ModelError("no subcircuit pa_core in the cells")
+    ports, body = found[1].split(), found[2]
+    nodes = {word.lower() for line in body.split("\n") if line.strip()[:1] not in ("*", ".", "")
+             for word in line.split()[1:] if "=" not in word}
+    if "gate" not in nodes or "gate" in (port.lower() for port in ports):
+        raise ModelError("pa_core should hold M1's gate as an inner node named gate")
+    return f".subckt pa_core_probe {' '.join(ports)} gate\n{body}.ends pa_core_probe\n"
 
 
-def through_knee(conductance, current, voltage=KNEE):
-    """Isat of the switch I = Isat tanh(g V / Isat) that carries the current given at the voltage given."""
-    if current <= 0:
-        return LEAST_CURRENT
-    if current >= conductance * voltage:
-        return LARGEST_SATURATION
-    low, high = current, LARGEST_SATURATION
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if middle * math.tanh(conductance * voltage / middle) < current:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+def table_from_sweep(outer, inner, current):
+    """A table from a nested sweep, one row an outer voltage; the points must fill the grid."""
+    outer, inner = np.round(outer, 6), np.round(inner, 6)
+    rows, columns = np.unique(outer), np.unique(inner)
+    if rows.size * columns.size != current.size:
+        raise ModelError(f"a sweep of {current.size} points does not fill {rows.size} by {columns.size}")
+    order = np.lexsort((inner, outer))
+    shape = (rows.size, columns.size)
+    if np.any(outer[order].reshape(shape) != rows[:, None]) or np.any(inner[order].reshape(shape) != columns[None]):
+        raise ModelError("a sweep's points do not fill its grid")
+    return Table(tuple(rows), tuple(columns), tuple(map(tuple, current[order].reshape(shape))))
+
+
+def switch_tables(folder, header, cells, vdd, vg2):
+    """M1's table against its gate and X, and M2's against its gate to source and drain to source, as block lines."""
+    steps = max(round(vdd / GATE_STEP), 1)
+    x_low, x_high, x_step = X_SWEEP
+    ds_low, ds_high, ds_step = DRAIN_SOURCE_SWEEP
+    simulate(folder, "tables", TABLE_DECK.format(
+        header=header, cells=cells, probe=probe_core(Path(cells).read_text()), vdd=vdd, vg2=vg2,
+        gate_step=f"{vdd / steps:.6g}", x_low=x_low, x_high=x_high, x_step=x_step, ds_low=ds_low,
+        ds_high=ds_high, ds_step=ds_step))
+    sweep = read_columns(folder / "m1_table.txt", 4)
+    m1 = table_from_sweep(sweep[:, 1], sweep[:, 2], sweep[:, 3])
+    sweep = read_columns(folder / "m2_table.txt", 4)
+    by_x = table_from_sweep(sweep[:, 1], sweep[:, 2] - sweep[:, 1], sweep[:, 3])
+
+    # rows of M2 by gate to source, rising
+    rows, columns, current = by_x._arrays
+    m2 = Table(tuple(np.round(vg2 - rows[::-1], 6)), tuple(columns), tuple(map(tuple, current[::-1])))
+    return table_lines("m1", m1) + table_lines("m2", m2)
 
 
 def block_runs(folder, header, cells, passives, vdd, well, frequency=FREQUENCY):
-    """Figures of the block runs as lines 'name = number'.
+    """Figures of the block runs as lines 'name = number', and the switch tables.
 
-    Ron, VG2 and X's settled level; the MIMs, Cx and D's capacitance across its swing; M1's
-    conductance against its gate, and the gate over one cycle from the driver chain.
+    The supply, Ron, VG2 and X's settled level; the MIMs, Cx and D's capacitance across its swing;
+    each switch's current against its terminal voltages, and M1's gate over one cycle from the driver chain.
     """
     capacitor_cards, capacitor_lines = [], []
     for name, (_, width, length, count) in passives.capacitors.items():
@@ -656,23 +771,10 @@ def block_runs(folder, header, cells, passives, vdd, well, frequency=FREQUENCY):
         capacitor_lines.append(f"let {name} = -imag(i(v{name})) / (2 * pi * {frequency}) * 1e12\n"
                                f'echo "{name}_pf = $&{name}"')
     text = simulate(folder, "static", STATIC_DECK.format(
-        header=header, cells=cells, frequency=frequency, vdd=vdd, m2_top=SOURCE_GRID[-1], knee=KNEE,
-        capacitors="\n".join(capacitor_cards),
+        header=header, cells=cells, frequency=frequency, capacitors="\n".join(capacitor_cards),
         capacitor_lines="\n".join(capacitor_lines), **well))
     static = read_figures(text, ["vg2_v", "x_max_v"])
-
-    # M1's tables, on an even grid of gate voltage, and M2's against X
-    sweep = read_columns(folder / "m1.txt", 4)
-    sweep = sweep[np.argsort(sweep[:, 1])]
-    g1 = [np.interp(v, sweep[:, 1], sweep[:, 2]) for v in GATE_GRID]
-    i1 = [np.interp(v, sweep[:, 1], sweep[:, 3]) for v in GATE_GRID]
-    lines = [f"g1_{label(v)}_s = {g:.6g}" for v, g in zip(GATE_GRID, g1)]
-    lines += [f"i1_{label(v)}_a = {through_knee(g, i):.6g}" for v, g, i in zip(GATE_GRID, g1, i1)]
-    sweep = read_columns(folder / "m2.txt", 3)
-    g2 = [np.interp(v, sweep[:, 0], sweep[:, 1]) for v in SOURCE_GRID]
-    i2 = [np.interp(v, sweep[:, 0], sweep[:, 2]) for v in SOURCE_GRID]
-    lines += [f"g2_{label(v)}_s = {g:.6g}" for v, g in zip(SOURCE_GRID, g2)]
-    lines += [f"i2_{label(v)}_a = {through_knee(g, i):.6g}" for v, g, i in zip(SOURCE_GRID, g2, i2)]
+    tables = switch_tables(folder, header, cells, vdd, static["vg2_v"])
 
     drain_cards, drain_lines = [], []
     for voltage in DRAIN_GRID:
@@ -686,7 +788,8 @@ def block_runs(folder, header, cells, passives, vdd, well, frequency=FREQUENCY):
         header=header, cells=cells, frequency=frequency, vg2=static["vg2_v"], x_max=static["x_max_v"],
         drain_cards="\n".join(drain_cards), drain_lines="\n".join(drain_lines), **well))
 
-    return text + "\n".join(lines) + "\n" + driver_run(folder, header, cells, frequency, static["vg2_v"], well)
+    gate = driver_run(folder, header, cells, frequency, static["vg2_v"], well)
+    return f"supply_v = {vdd:g}\n" + text + tables + gate
 
 
 def driver_run(folder, header, cells, frequency, vg2, well, drain=None):
@@ -727,20 +830,50 @@ def with_gate(text, gate_lines):
 
 # TRANSISTORS
 
-def transistor_run(folder, header, cells, root, frequency=FREQUENCY):
-    """The pa bench's deck on the same cells; its output power and drain efficiency."""
-    deck = (root / "benches/pa.sp").read_text()
-    top = root / "netlist/belpae.spice"
+# VDDPA of the transistor runs that the model is checked against, VDDD and VBAT at the corner's own
+CHECKED_SUPPLIES = (1.1, 1.2, 1.3)
+
+
+def supply_label(vddpa):
+    return f"{vddpa:g}".replace(".", "p")
+
+
+def transistor_deck(deck, header, cells, top, vddpa):
+    """The pa bench's deck on the given cells, with VDDPA at vddpa and its raw file named after it."""
     if deck.count(".include netlist/belpae.spice") != 1:
         raise ModelError("the pa bench should include netlist/belpae.spice once")
     deck = deck.replace(".include netlist/belpae.spice",
                         f'.include "{header}"\n.include "{cells}"\n.include "{top}"')
-    simulate(folder, "pa", deck)
-    vectors = raw.read(folder / "pa.raw")
-    rails = {name: (vectors[voltage], vectors[current]) for name, (voltage, current) in rf.RAILS.items()}
+    deck, count = DRAIN_SOURCE.subn(f"vpa vddpa 0 {vddpa:.4g}", deck)
+    if count != 1:
+        raise ModelError(f"the pa bench holds {count} lines 'vpa vddpa 0 ...', expected exactly one")
+    if deck.count("write pa.raw ") != 1:
+        raise ModelError("the pa bench should write pa.raw once")
+    return deck.replace("write pa.raw ", f"write pa_{supply_label(vddpa)}.raw ")
+
+
+def transistor_run(folder, header, cells, root, vddpa, frequency=FREQUENCY):
+    """The pa bench's deck on the same cells at VDDPA vddpa; its output power and drain efficiency."""
+    name = f"pa_{supply_label(vddpa)}"
+    deck = transistor_deck((root / "benches/pa.sp").read_text(), header, cells, root / "netlist/belpae.spice", vddpa)
+    simulate(folder, name, deck)
+    vectors = raw.read(folder / f"{name}.raw")
+    if np.max(np.abs(vectors["v(vddpa)"] - vddpa)) > 1e-6:
+        raise ModelError(f"{name}.raw: VDDPA is {np.mean(vectors['v(vddpa)']):.4f} V, expected {vddpa:.4f} V")
+    rails = {rail: (vectors[voltage], vectors[current]) for rail, (voltage, current) in rf.RAILS.items()}
     figures = rf.measure(vectors["time"], vectors["v(rfout)"], frequency, rails)
     figures["pout_change_db"] = rf.pout_change_db(vectors["time"], vectors["v(rfout)"], frequency)
     return figures
+
+
+def supply_errors(model_dbm, transistor_dbm):
+    """Model less transistors in dB at each supply, and the largest in size of them, signed."""
+    if set(model_dbm) != set(transistor_dbm) or not model_dbm:
+        raise ModelError(f"model at {sorted(model_dbm)} V but transistors at {sorted(transistor_dbm)} V")
+    errors = {vddpa: model_dbm[vddpa] - transistor_dbm[vddpa] for vddpa in sorted(model_dbm)}
+    if not all(math.isfinite(error) for error in errors.values()):
+        raise ModelError("an output power is not finite")
+    return errors, max(errors.values(), key=abs)
 
 
 # COMMANDS
@@ -767,27 +900,50 @@ def bench():
     passives = read_passives(Path(cells).read_text())
     well = well_size((root / "netlist/belpae.spice").read_text())
     text = block_runs(folder, header, cells, passives, vdd, well)
-    first = solve(network_from(read_figures(text, block_names(passives)), passives, vdd))
+    first = solve(network_from(read_blocks(text, passives), passives, vdd))
 
     # gate again, with D following the first solution
     drain = first.drain[::len(first.drain) // GATE_SAMPLES]
     vg2 = read_figures(text, ["vg2_v"])["vg2_v"]
     text = with_gate(text, driver_run(folder, header, cells, FREQUENCY, vg2, well, drain))
     (folder / "blocks.txt").write_text(text)
-    figures = read_figures(text, block_names(passives))
+    figures = read_blocks(text, passives)
     network = network_from(figures, passives, vdd)
     print(f"# M1 {network.r1:.3f} ohm, M2 {network.r2:.3f} ohm, Cx {network.cx * 1e12:.3f} pF,"
           f" Cdx {network.cdx * 1e12:.3f} pF, X settles at {figures['x_max_v']:.3f} V")
 
-    model = solve(network)
-    transistors = transistor_run(folder, header, cells, root)
+    # model and transistors at each checked VDDPA and the corner's own, one ngspice at a time
     results, slope, deviation = am_am(network)
     write_am_am(folder / "amam.csv", results)
-    print_state("model_", model)
-    print(f"transistor_pout_dbm = {transistors['pout_dbm']:.4f}")
-    print(f"transistor_de_pct = {transistors['de_pct']:.3f}")
-    print(f"transistor_pout_change_db = {transistors['pout_change_db']:.4f}")
-    print(f"pout_error_db = {abs(model.pout_dbm - transistors['pout_dbm']):.4f}")
+    supplies = sorted(set(CHECKED_SUPPLIES) | {round(vdd, 4)})
+    model = {round(result.network.vdd, 4): result for result in results}
+    model.update({vddpa: solve(replace(network, vdd=vddpa)) for vddpa in supplies if vddpa not in model})
+    transistors = {}
+    for vddpa in supplies:
+        started = monotonic()
+        transistors[vddpa] = transistor_run(folder, header, cells, root, vddpa)
+        print(f"# transistor run at VDDPA {vddpa:g} V: {monotonic() - started:.0f} s")
+    errors, _ = supply_errors({v: model[v].pout_dbm for v in supplies},
+                              {v: transistors[v]["pout_dbm"] for v in supplies})
+    _, largest = supply_errors({v: model[v].pout_dbm for v in CHECKED_SUPPLIES},
+                               {v: transistors[v]["pout_dbm"] for v in CHECKED_SUPPLIES})
+
+    # the corner's own supply
+    own = round(vdd, 4)
+    print_state("model_", model[own])
+    print(f"transistor_pout_dbm = {transistors[own]['pout_dbm']:.4f}")
+    print(f"transistor_de_pct = {transistors[own]['de_pct']:.3f}")
+    print(f"transistor_pout_change_db = {transistors[own]['pout_change_db']:.4f}")
+    print(f"pout_error_db = {abs(errors[own]):.4f}")
+
+    # each checked supply
+    for vddpa in CHECKED_SUPPLIES:
+        name = supply_label(vddpa)
+        print(f"model_pout_{name}_dbm = {model[vddpa].pout_dbm:.4f}")
+        print(f"transistor_pout_{name}_dbm = {transistors[vddpa]['pout_dbm']:.4f}")
+        print(f"transistor_pout_change_{name}_db = {transistors[vddpa]['pout_change_db']:.4f}")
+        print(f"model_error_{name}_db = {errors[vddpa]:.4f}")
+    print(f"supply_error_db = {abs(largest):.4f}")
     print(f"amam_slope_db_per_v = {slope:.3f}")
     print(f"amam_deviation_db = {deviation:.4f}")
 
@@ -796,11 +952,11 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m belpae.model",
                                      description="Switched-resistor Class-E model of belpae")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("bench", help="block runs, the model and one transistor run, inside signoff")
+    commands.add_parser("bench", help="block runs, the model and the transistor runs, inside signoff")
     offline = commands.add_parser("solve", help="the model from saved block runs")
     offline.add_argument("blocks", help="text of the block runs (blocks.txt of a model bench run)")
     offline.add_argument("netlist", help="cells' netlist (cells.spice of the same run)")
-    offline.add_argument("--vdd", type=float, default=1.2)
+    offline.add_argument("--vddpa", type=float, help="drain supply in V; the block runs' own supply by default")
     offline.add_argument("--amam", help="write the AM-AM curve to this CSV")
     options = parser.parse_args(arguments)
     try:
@@ -808,15 +964,21 @@ def main(arguments=None):
             bench()
             return 0
         passives = read_passives(Path(options.netlist).read_text())
-        figures = read_figures(Path(options.blocks).read_text(), block_names(passives))
-        network = network_from(figures, passives, options.vdd)
+        try:
+            text = Path(options.blocks).read_text()
+        except OSError as error:
+            raise ModelError(f"{options.blocks}: {error}") from None
+        figures = read_blocks(text, passives)
+        vddpa = figures["supply_v"] if options.vddpa is None else options.vddpa
+        network = network_from(figures, passives, vddpa)
+        print(f"vddpa_v = {vddpa:g}")
         print_state("", solve(network))
         if options.amam:
             results, slope, deviation = am_am(network)
             write_am_am(options.amam, results)
             print(f"amam_slope_db_per_v = {slope:.3f}")
             print(f"amam_deviation_db = {deviation:.4f}")
-    except (ModelError, AmamError, raw.RawError, rf.MeasureError, KeyError) as error:
+    except (ModelError, AmamError, raw.RawError, rf.MeasureError, KeyError, OSError) as error:
         print(f"belpae.model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -67,25 +67,121 @@ def test_mistuned_class_e_switches_hard(cp_scale):
     assert abs(slope) > 1.0
 
 
-def test_saturating_switch():
-    assert model.saturating(2.0, 0.1, 1e-4) == pytest.approx(2.0, rel=1e-5)
-    assert model.saturating(2.0, 0.1, 3.0) * 3.0 == pytest.approx(0.1, rel=1e-6)
-    assert model.saturating(2.0, 0.1, -3.0) * -3.0 == pytest.approx(-0.1, rel=1e-6)
-    assert model.saturating(2.0, 0.1, 0.0) == pytest.approx(2.0)
+# SWITCH TABLES
+
+def bilinear_device(gate, voltage):
+    # a resistor whose conductance rises with its gate, which bilinear interpolation holds exactly
+    return (1 + 2 * gate) * voltage
+
+
+def table_of(function, rows, columns):
+    return model.Table(tuple(rows), tuple(columns), tuple(tuple(function(r, c) for c in columns) for r in rows))
+
+
+def square_law(gate, voltage, threshold=0.4, k=2.0):
+    """Drain current of a square-law NMOS whose source is at 0 V, for drain voltages of either sign."""
+    overdrive = max(gate - threshold, 0.0)
+    size = min(abs(voltage), overdrive)
+    return math.copysign(k * (overdrive * size - size**2 / 2), voltage)
+
+
+def test_table_interpolates_a_linear_device_exactly_off_its_grid():
+    table = table_of(bilinear_device, np.linspace(0, 1.2, 7), np.linspace(-0.2, 1.0, 13))
+    assert table.at(0.37, 0.81) == pytest.approx(1.74 * 0.81, rel=1e-12)
+    # the voltages in the other order read another current, so a swap is caught
+    assert table.at(0.81, 0.37) == pytest.approx(2.62 * 0.37, rel=1e-12)
+    assert table.conductance(0.37, 0.81) == pytest.approx(1.74, rel=1e-12)
+    assert table.conductance(0.37, -0.13) == pytest.approx(1.74, rel=1e-12)
+
+
+def test_table_of_a_square_law_device_holds_within_one_percent():
+    table = table_of(square_law, np.round(np.arange(0, 1.2001, 0.025), 6), np.round(np.arange(-0.15, 1.6001, 0.025), 6))
+    for gate, voltage in [(1.1, 0.313), (0.93, 0.071), (1.187, 1.42), (0.77, -0.093)]:
+        assert table.at(gate, voltage) == pytest.approx(square_law(gate, voltage), rel=0.01)
+    # off below the threshold
+    assert table.at(0.3, 1.0) == 0.0
+
+
+def test_table_conductance_at_zero_volts_is_its_first_slope():
+    table = table_of(bilinear_device, [0.0, 1.0], [-0.1, 0.0, 0.1])
+    assert table.conductance(0.5, 0.0) == pytest.approx(2.0, rel=1e-9)
+    assert table.conductance(np.array([0.0, 1.0]), np.array([0.0, 0.0])) == pytest.approx([1.0, 3.0], rel=1e-9)
+
+
+def test_table_takes_its_edge_beyond_its_grid():
+    table = table_of(bilinear_device, [0.0, 1.0], [0.0, 1.0])
+    assert table.at(1.5, 0.5) == pytest.approx(3 * 0.5)
+    assert table.at(0.5, 2.0) == pytest.approx(2 * 1.0)
+
+
+def test_table_zeroes_the_current_at_zero_volts():
+    table = model.Table((0.0, 1.0), (0.0, 1.0), ((1e-9, 1.0), (1e-9, 2.0)))
+    assert table.at(1.0, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("rows, columns, current, says", [
+    ((0.0, 1.0), (0.1, 1.0), ((0, 1), (0, 2)), "0 V"),
+    ((1.0, 0.0), (0.0, 1.0), ((0, 1), (0, 2)), "rise"),
+    ((0.0, 1.0), (0.0, 1.0), ((0, 1), (0, math.nan)), "nan"),
+    ((0.0, 1.0), (0.0, 1.0), ((0, 1),), "holds"),
+    ((0.0,), (0.0, 1.0), ((0, 1),), "two rows"),
+])
+def test_garbled_table_fails(rows, columns, current, says):
+    with pytest.raises(model.ModelError, match=says):
+        model.Table(rows, columns, current)
+
+
+def test_table_lines_read_back():
+    table = table_of(bilinear_device, np.linspace(0, 1.2, 7), np.linspace(-0.2, 1.0, 13))
+    back = model.read_table("supply_v = 1.2\n" + model.table_lines("m1", table) + "vg2_v = 1.3\n", "m1")
+    assert back.rows == pytest.approx(table.rows)
+    assert back.at(0.37, 0.81) == pytest.approx(table.at(0.37, 0.81), rel=1e-5)
+
+
+TABLE_TEXT = "table m1\ncolumns -0.1 0 0.1\nrow 0 -0.1 0 0.1\nrow 1 -0.3 0 0.3\nend m1\n"
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "0 tables m1"),
+    (TABLE_TEXT + TABLE_TEXT, "2 tables m1"),
+    (TABLE_TEXT.replace("end m1\n", ""), "no end"),
+    (TABLE_TEXT.replace("row 1 -0.3", "row 1 -0.3x"), "-0.3x"),
+    (TABLE_TEXT.replace("row 1 -0.3 0 0.3", "row 1 -0.3 0"), "every row"),
+    (TABLE_TEXT.replace("columns", "column"), "columns"),
+    (TABLE_TEXT.replace("row 1", "row 0"), "rise"),
+])
+def test_missing_or_garbled_table_in_the_block_file_fails(text, says):
+    assert model.read_table(TABLE_TEXT, "m1").at(1.0, 0.05) == pytest.approx(0.15)
+    with pytest.raises(model.ModelError, match=says):
+        model.read_table(text, "m1")
+
+
+def test_table_from_a_nested_sweep():
+    # ngspice steps the inner source fastest; the order of the points does not matter
+    outer, inner = np.meshgrid([0.0, 0.5, 1.0], [-0.1, 0.0, 0.1, 0.2], indexing="ij")
+    current = bilinear_device(outer, inner)
+    table = model.table_from_sweep(outer.ravel(), inner.ravel(), current.ravel())
+    assert table.rows == (0.0, 0.5, 1.0)
+    assert table.at(0.75, 0.15) == pytest.approx(2.5 * 0.15)
+    order = np.random.default_rng(1).permutation(current.size)
+    shuffled = model.table_from_sweep(outer.ravel()[order], inner.ravel()[order], current.ravel()[order])
+    assert shuffled.at(0.75, 0.15) == pytest.approx(2.5 * 0.15)
+    with pytest.raises(model.ModelError, match="fill"):
+        model.table_from_sweep(outer.ravel()[1:], inner.ravel()[1:], current.ravel()[1:])
 
 
 # BLOCK FIGURES AND NETLISTS
 
 def typical():
     passives = model.read_passives(PASSIVES)
-    return model.read_figures(BLOCKS, model.block_names(passives)), passives
+    return model.read_blocks(BLOCKS, passives), passives
 
 
 def test_typical_block_figures_give_the_typical_output_power():
-    # The pa bench gives 11.83 dBm at tt on the same cells; the model reads 12.05 dBm.
+    # The pa bench gives 12.27 dBm and 51.8 % at tt on the same cells; the model reads 12.41 dBm and 54.2 %.
     figures, passives = typical()
     result = model.solve(model.network_from(figures, passives, 1.2))
-    assert result.pout_dbm == pytest.approx(12.05, abs=0.05)
+    assert result.pout_dbm == pytest.approx(12.41, abs=0.05)
     assert 0.50 < result.efficiency < 0.58
 
 
@@ -100,8 +196,8 @@ def test_supply_moves_the_output_power_up():
 def test_passives_come_from_the_netlists():
     passives = model.read_passives(PASSIVES)
     inductance, resistance = passives.inductors["ldc"]
-    assert inductance == pytest.approx(3.47e-9)
-    assert resistance == pytest.approx(2 * math.pi * 2.45e9 * 3.47e-9 / 10, rel=1e-6)
+    assert inductance == pytest.approx(3.1e-9)
+    assert resistance == pytest.approx(2 * math.pi * 2.45e9 * 3.1e-9 / 10, rel=1e-6)
     assert passives.inductors["lx"][0] == pytest.approx(1.7e-9)
     assert passives.capacitors["cb"] == ("XCB", pytest.approx(64.5e-6), pytest.approx(64.5e-6), 4)
 
@@ -161,8 +257,8 @@ def test_rising_gate_pushes_charge_into_x():
     # Q = 0.4 pF times the gate voltage, and a gate rising by 1 V over the first half period
     frequency = 2.5e9
     network = replace(worked_example(), gate=tuple(np.concatenate([np.linspace(0, 1, 50), np.linspace(1, 0, 50)])),
-                      gate_grid=(0.0, 1.0), m1_conductance=(0.0, 10.0), m1_saturation=(1.0, 1.0),
-                      gate_charge=(0.0, 0.4e-12))
+                      m1=table_of(lambda gate, x: 10 * gate * x, (0.0, 1.0), (0.0, 1.0)),
+                      gate_grid=(0.0, 1.0), gate_charge=(0.0, 0.4e-12))
     rate = 1 / (49 / 100 / frequency)
     assert model.gate_injection(network, 0.1 / frequency) == pytest.approx(0.4e-12 * rate, rel=1e-6)
     assert model.gate_injection(network, 0.7 / frequency) == pytest.approx(-0.4e-12 * rate, rel=1e-6)
@@ -224,18 +320,127 @@ def test_missing_or_garbled_well_fails(card):
         model.well_size(top)
 
 
-def test_knee_fit_recovers_a_known_switch():
-    conductance, saturation = 2.0, 0.25
-    current = saturation * math.tanh(conductance * model.KNEE / saturation)
-    assert model.through_knee(conductance, current) == pytest.approx(saturation, rel=1e-6)
-    # a switch that carries more at the knee saturates higher, so a doubled Isat is caught
-    more = 2 * saturation * math.tanh(conductance * model.KNEE / (2 * saturation))
-    assert model.through_knee(conductance, more) == pytest.approx(2 * saturation, rel=1e-6)
-    assert model.through_knee(conductance, more) > model.through_knee(conductance, current)
+# SUPPLY RANGE
+
+def test_model_above_the_transistors_reads_positive():
+    errors, largest = model.supply_errors({1.1: 10.3, 1.2: 11.0, 1.3: 11.6}, {1.1: 10.0, 1.2: 11.2, 1.3: 11.5})
+    assert errors[1.1] == pytest.approx(0.3)
+    assert errors[1.2] == pytest.approx(-0.2)
+    assert largest == pytest.approx(0.3)
 
 
-@pytest.mark.parametrize("current, expected", [(0.0, "least"), (-0.1, "least"), (0.6, "largest"), (0.7, "largest")])
-def test_knee_fit_at_its_ends(current, expected):
-    # 2 S at 0.3 V carries at most 0.6 A, which only a switch that never saturates reaches
-    value = model.through_knee(2.0, current)
-    assert value == (model.LEAST_CURRENT if expected == "least" else model.LARGEST_SATURATION)
+@pytest.mark.parametrize("model_dbm, largest", [({1.1: 10.1, 1.3: 12.4}, 0.4), ({1.1: 10.4, 1.3: 12.1}, 0.4),
+                                                ({1.1: 9.6, 1.3: 12.1}, -0.4)])
+def test_largest_supply_error_in_either_order(model_dbm, largest):
+    assert model.supply_errors(model_dbm, {1.1: 10.0, 1.3: 12.0})[1] == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("transistor_dbm", [{1.1: 10.0}, {1.1: 10.0, 1.3: math.nan}, {}])
+def test_missing_or_garbled_transistor_power_fails(transistor_dbm):
+    with pytest.raises(model.ModelError):
+        model.supply_errors({1.1: 10.0, 1.3: 12.0} if transistor_dbm else {}, transistor_dbm)
+
+
+PA_DECK = (Path(__file__).parent.parent / "benches/pa.sp").read_text()
+
+
+def test_transistor_deck_moves_vddpa_alone():
+    deck = model.transistor_deck(PA_DECK, "h.spice", "c.spice", "top.spice", 1.3)
+    assert "\nvpa vddpa 0 1.3\n" in deck
+    assert "\nvdd vddd 0 {vdd}\n" in deck and "\nvbat vbat 0 {vbat}\n" in deck
+    assert "write pa_1p3.raw " in deck
+    assert '.include "c.spice"' in deck
+
+
+@pytest.mark.parametrize("broken", [PA_DECK.replace("vpa vddpa 0 {vdd}", "vpa vddpa_in 0 {vdd}"),
+                                    PA_DECK.replace("write pa.raw ", "write out.raw "),
+                                    PA_DECK.replace(".include netlist/belpae.spice", "")])
+def test_transistor_deck_without_its_parts_fails(broken):
+    with pytest.raises(model.ModelError):
+        model.transistor_deck(broken, "h.spice", "c.spice", "top.spice", 1.3)
+
+
+# BLOCK RUNS ON A KNOWN CORE
+
+# M1 carries 2 Vgate VX and M2 3 (VG2 - VX)(VD - VX), which the tables must hold exactly, and IN inverts into gate.
+KNOWN_CORE = """.subckt pa_core IN D VG2 X NISO VDDD VSS
+b1 X VSS i=2*v(gate,VSS)*v(X,VSS)
+b2 D X i=3*v(VG2,X)*v(D,X)
+binverter VDDD gate i=v(VDDD,IN)/1k
+rinverter gate VSS 1k
+.ends pa_core
+"""
+
+
+def test_probe_core_brings_out_the_gate():
+    probe = model.probe_core(KNOWN_CORE)
+    assert probe.startswith(".subckt pa_core_probe IN D VG2 X NISO VDDD VSS gate\n")
+    assert "b2 D X" in probe and probe.rstrip().endswith(".ends pa_core_probe")
+    with pytest.raises(model.ModelError, match="gate"):
+        model.probe_core(KNOWN_CORE.replace("gate", "drive"))
+
+
+def test_switch_tables_of_a_known_core(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n.param vbat=3.3\n")
+    (tmp_path / "cells.spice").write_text(KNOWN_CORE)
+    text = model.switch_tables(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 1.3)
+    m1, m2 = model.read_table(text, "m1"), model.read_table(text, "m2")
+    assert m1.rows[0] == pytest.approx(0.0) and m1.rows[-1] == pytest.approx(1.2)
+    assert m1.at(0.61, 0.33) == pytest.approx(2 * 0.61 * 0.33, rel=1e-4)
+    assert m1.at(1.1, -0.1) == pytest.approx(2 * 1.1 * -0.1, rel=1e-4)
+    # M2's rows are its gate to source, which rises as X falls
+    assert m2.rows[-1] == pytest.approx(1.3 + 0.15)
+    assert m2.at(0.8, 0.5) == pytest.approx(3 * 0.8 * 0.5, rel=1e-4)
+    assert m2.at(0.3, 2.9) == pytest.approx(3 * 0.3 * 2.9, rel=1e-4)
+    assert m2.at(1.0, -0.2) == pytest.approx(3 * 1.0 * -0.2, rel=1e-4)
+
+
+# BLOCK FILE SUPPLY
+
+def test_solve_takes_the_supply_from_the_block_file(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PASSIVES)
+    blocks = tmp_path / "blocks.txt"
+    blocks.write_text(BLOCKS.replace("supply_v = 1.2\n", "supply_v = 1.1\n"))
+    assert model.main(["solve", str(blocks), str(netlist)]) == 0
+    printed = model.read_figures(capsys.readouterr().out, ["vddpa_v", "pout_dbm"])
+    assert printed["vddpa_v"] == 1.1
+    figures, passives = typical()
+    assert printed["pout_dbm"] == pytest.approx(model.solve(model.network_from(figures, passives, 1.1)).pout_dbm,
+                                                abs=1e-4)
+    assert model.main(["solve", str(blocks), str(netlist), "--vddpa", "1.3"]) == 0
+    assert model.read_figures(capsys.readouterr().out, ["vddpa_v"])["vddpa_v"] == 1.3
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("supply_v = 1.2\n", ""),
+                                    lambda text: text.replace("supply_v = 1.2\n", "supply_v = 1.2V\n"),
+                                    lambda text: text.replace("table m2\n", "table m3\n"),
+                                    lambda text: None])
+def test_solve_fails_on_a_missing_or_garbled_block_file(tmp_path, capsys, change):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PASSIVES)
+    blocks = tmp_path / "blocks.txt"
+    text = change(BLOCKS)
+    if text is not None:
+        blocks.write_text(text)
+    assert model.main(["solve", str(blocks), str(netlist)]) == 1
+    assert "belpae.model" in capsys.readouterr().err
+
+
+def test_typical_m2_turns_off_as_x_rises():
+    # open, M2 holds 0.28 V gate to source with 2.8 V across it
+    figures, _ = typical()
+    m2 = figures["m2"]
+    assert m2.at(0.28, 2.8) < 0.01 * m2.at(figures["vg2_v"], 2.8)
+    assert m2.at(figures["vg2_v"], 0.3) > 0.05
+
+
+def test_switches_read_their_tables_at_their_terminals():
+    # M2's gate to source is VG2 less X and its drain to source D less X; M1 sees its gate and X
+    network = replace(worked_example(), m2=table_of(bilinear_device, (0.0, 1.5), (-0.5, 0.0, 3.0)), vg2=1.3,
+                      gate=tuple(np.full(100, 0.9)), m1=table_of(lambda gate, x: 4 * gate * x, (0.0, 1.2), (-0.2, 0.0, 1.5)))
+    drain, x = np.array([1.0, 0.2]), np.array([0.3, 0.5])
+    assert model.m2_conductance(network, drain, x) == pytest.approx([1 + 2 * 1.0, 1 + 2 * 0.8])
+    assert model.m1_conductance(network, 0.0, x) == pytest.approx([3.6, 3.6])
