@@ -197,18 +197,18 @@ Review of the landed design
    * - R24
      - The model reads up to 0.66 dB high off its corner supply at ss_hot, because its tanh switches carry too much current in the knee.
      - model for polar use
-     - In part: each tanh switch now passes through the current measured at 0.3 V, where the on-phase sits. Tables over the supply range remain open.
-     - model_agreement at every corner (0.15 to 0.38 dB in the CI run of 60d8900). No run over the supply range yet.
+     - Each switch is a table of its current against its terminal voltages from nested DC sweeps of the simulated core, interpolated bilinearly. The model bench runs the pa bench at VDDPA 1.1, 1.2 and 1.3 V with VDDD and VBAT at the corner's own, prints the signed error at each, and the project's row model_supply_range holds the largest to 0.5 dB.
+     - Model bench runs in the tree of 16ed070, extracted core: the largest error over 1.1 to 1.3 V is 0.249 dB at ss_hot, 0.150 dB at tt, 0.030 dB at ss_cold, 0.103 dB at ff_cold and 0.211 dB at ff_hot. On 277e041 the tanh model gave 0.32 dB at ss_hot and 1.3 V.
    * - R25
      - Five of fourteen deliberate code changes to the model pass every test.
      - medium
-     - open.
-     - None yet. The knee fit has its own tests with a known switch.
+     - In part: the signed error is printed at each supply, and the table decks run on a known core of behavioural sources whose currents the tables must hold. The mutations of the review are not rerun.
+     - tests/test_model.py.
    * - R26
      - ``solve`` assumes 1.2 V because the block file does not record its supply.
      - low
-     - open.
-     - None yet.
+     - The block file records supply_v, and ``solve`` takes it unless ``--vddpa`` gives another drain supply.
+     - tests/test_model.py, and ``solve`` on the ss_hot block file of 16ed070 returns the 1.1 V point.
    * - R27
      - M2's gates reach their decap through one via1 cut, about 13.7 ohm, which fails Pout, drain efficiency and PAE at ss_hot on the drawn core.
      - high
@@ -277,8 +277,8 @@ Review of the landed design
    * - R40
      - A model table clamped at the on-phase range never turns M2 off.
      - medium
-     - open: with the switch tables of R24.
-     - None yet.
+     - M2's table spans its gate to source from VG2 less 1.6 V to VG2 plus 0.15 V and its drain to source from -0.3 to 3.6 V, so it turns off as X rises. One table a device keeps node X.
+     - The ss_hot run of 16ed070 and a test on the tt block file: at 0.28 V gate to source and 2.8 V drain to source M2 carries under 1 % of its closed current.
 
 Review of the idle guard
 ------------------------

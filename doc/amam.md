@@ -19,4 +19,16 @@ The transistor rows come from `make amam` at commit 7fe93eb (pa bench, pa_core e
 
 An ideal Class-E stage, whose output power goes as the square of its supply, gives 7.24 dB/V at 1.2 V. Both curves are straight to within 0.02 dB over the range, so a supply modulator needs no predistortion table for amplitude at this resolution. The model's slope is 0.25 dB/V steeper. Its gate waveform is not the cause, since rerunning the driven gate at each supply moved the model by 0.01 dB in the review of the landed design. Its switches, which are fitted at one supply, are the likelier cause, and we have not run the model against transistors at other supplies. Its offset of 0.21 to 0.26 dB is the same offset that the model bench prints at tt (model_agreement, 0.23 dB).
 
-We did not run the curve at other corners on transistors. The model bench prints the model's slope and deviation at every corner in CI (5.75 to 7.43 dB/V, deviations within 0.028 dB).
+With each switch a table of its current against its terminal voltages, the model bench now runs the transistors at VDDPA 1.1, 1.2 and 1.3 V at every corner, VDDD and VBAT at the corner's own. Runs of the model bench in the tree of 16ed070 (pa_core extracted) give the model less the transistors in the table below.
+
+| Corner | 1.1 V (dB) | 1.2 V (dB) | 1.3 V (dB) | Slope, transistors (dB/V) | Slope, model (dB/V) |
+|---|---|---|---|---|---|
+| tt | +0.121 | +0.134 | +0.150 | 7.01 | 7.14 |
+| ss_cold | -0.002 | +0.013 | +0.030 | 5.64 | 5.80 |
+| ss_hot | +0.158 | +0.205 | +0.249 | 4.78 | 5.23 |
+| ff_cold | +0.099 | +0.101 | +0.103 | 7.38 | 7.40 |
+| ff_hot | +0.166 | +0.186 | +0.211 | 6.83 | 7.06 |
+
+The transistors' slope is the line through the three runs and the model's the line through its five supplies. The model still reads 0.45 dB/V steeper at ss_hot. Its switches now carry their DC currents, so the rest lies elsewhere, and we have not found it.
+
+Apart from those three supplies, we did not run the curve at other corners on transistors. The model bench prints the model's slope and deviation at every corner in CI (5.75 to 7.43 dB/V, deviations within 0.028 dB).

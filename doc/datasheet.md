@@ -67,6 +67,7 @@ The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VD
 | Output power, model | 12.45 | 10.59 | 10.07 | 13.65 | 13.05 | 10.07 | 13.65 | dBm | model, model bench |
 | Drain efficiency, model | 54.4 | 52.0 | 48.1 | 56.3 | 52.1 | 48.1 | 56.3 | % | model, model bench |
 | Model less transistors, output power | 0.17 | 0.03 | 0.24 | 0.12 | 0.26 | 0.03 | 0.26 | dB | model bench |
+| Model less transistors, largest over VDDPA 1.1 to 1.3 V | 0.150 | 0.030 | 0.249 | 0.103 | 0.211 | 0.030 | 0.249 | dB | model bench, switch tables, runs of 16ed070 |
 
 The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges, and the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up. They leave 4 mV of margin to the lv limit of 1.4 V (the idle guard's squarer MNS as the carrier returns after 1 ns, ss_cold) and 0.34 V to the hv limit of 3.6 V (M2 as the carrier stops, ss_cold). Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
 
@@ -127,4 +128,4 @@ pa_core as drawn by layout/pa_core.tcl, 386.0 by 293.8 um (113,416 um2), redrawn
 
 ## Model
 
-The model in belpae/model.py treats M1 and M2 as switches that carry I = Isat tanh(g V / Isat), with g from each switch's slope at 50 mV and Isat fitted through its current at 0.3 V, where the on-phase sits, and solves the periodic steady state of the drain network with Newton's method on the map of one carrier period. It reads Ldc, Cp, the series arm, the trap and the tank from the netlists, with their Q = 10 resistances from the inductor cell's own expression. Block runs at the same corner give everything else: Ron of M1 and M2, M1's conductance against its gate and M2's against X, the capacitance at D across its swing, the capacitance at X and its coupling to D, each MIM's capacitance, VG2, M1's gate over one cycle from the driver chain with D following the model's first solution, and the charge that the gate pushes into X as it switches. The model bench runs these, the model and one pa run at each corner, and prints the difference in output power, which the specification holds to 0.5 dB.
+The model in belpae/model.py treats M1 and M2 as switches, each a table of its current against its terminal voltages, and solves the periodic steady state of the drain network with Newton's method on the map of one carrier period. M1's table runs over its gate from 0 to VDDD and over X from -0.15 to 1.6 V, and M2's over its gate to source up to VG2 and its drain to source from -0.3 to 3.6 V, so that M2 turns off as X rises. Both come from nested DC sweeps of the core that the bench simulates, in 25 mV steps, and the solver interpolates them bilinearly. It reads Ldc, Cp, the series arm, the trap and the tank from the netlists, with their Q = 10 resistances from the inductor cell's own expression. Block runs at the same corner give everything else: Ron of M1 and M2, the two switch tables, the capacitance at D across its swing, the capacitance at X and its coupling to D, each MIM's capacitance, VG2, M1's gate over one cycle from the driver chain with D following the model's first solution, and the charge that the gate pushes into X as it switches. The block file records the corner's supply, at which `python3 -m belpae.model solve` runs unless `--vddpa` gives another drain supply. The model bench runs these, the model, and three pa runs one after another at VDDPA 1.1, 1.2 and 1.3 V with VDDD and VBAT at the corner's own. It prints the model less the transistors at each supply and the largest of the three in size, which the project holds to 0.5 dB (model_supply_range), and the difference at the corner's own supply, which the specification holds to 0.5 dB.

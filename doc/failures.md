@@ -150,6 +150,12 @@ Fix: the idle guard (xschem/idle_guard.sch). Without a carrier for about 1 ns it
 
 The clean-clone CI run of 3463832 gave model_agreement 0.616 dB at ss_hot, 0.24 dB before the guard. The guard's squarer of 4 and 1 um loads the carrier ahead of the taper, which costs the transistors 0.2 dB at ss_hot, and the model's driver run, which gives M1's gate waveform, had rf_input and the taper alone. Fix: the driver run carries the guard as a load on the carrier, its outputs on nodes of their own. The model bench then gives 0.238 dB at ss_hot and 0.172 dB at tt.
 
+## Model above the transistors off its corner supply
+
+The model was checked at each corner's own supply alone. Held out at VDDPA 1.2 and 1.3 V with VDDD at the corner's 1.1 V, it read high at ss_hot, and more so as VDDPA rose. A DC sweep of the closed stack showed the tanh switches, fitted through their current at 0.3 V, carrying 6 to 17 % more current than the transistors with D between 0.2 and 0.8 V, where the on-phase sits. In the tree of 277e041 the model bench at ss_hot (pa_core extracted) and `python3 -m belpae.model solve` on its blocks.txt at 1.2 and 1.3 V give 10.07, 10.64 and 11.10 dBm against 9.83, 10.36 and 10.78 dBm from the pa runs at VDDPA 1.1, 1.2 and 1.3 V, errors of +0.24, +0.28 and +0.32 dB.
+
+Fix: each switch is now a table of its current against its terminal voltages, from nested DC sweeps of the core that the bench simulates. M1's runs over its gate from 0 to VDDD and X from -0.15 to 1.6 V, and M2's over its gate to source up to VG2 and its drain to source from -0.3 to 3.6 V, so that M2 turns off as X rises. A single table for the closed stack would lose node X, where the tank sits. The model bench now runs the pa bench at VDDPA 1.1, 1.2 and 1.3 V with VDDD and VBAT at the corner's own and prints the signed error at each. Runs of the model bench in the tree of 16ed070 (pa_core extracted) give +0.16, +0.20 and +0.25 dB at ss_hot, +0.12, +0.13 and +0.15 dB at tt, and at most 0.03, 0.10 and 0.21 dB at ss_cold, ff_cold and ff_hot. The error still grows with VDDPA at ss_hot, where the model's AM-AM slope is 5.23 dB/V against 4.78 dB/V on transistors.
+
 ## The guard's planted fault gives no value instead of a failed row
 
 With the idle guard's discharge left out (tests/faults/guard_discharge_left_out.patch), the clean-clone CI run of bcfb88e held the output off after the first gap at every corner, as intended, but every gap bench then stopped on its recovery measure, which finds no crossing, so gap_recovery had no value. signoff counts that as an error of the row and not as the row going from pass to fail, so the fault was not caught. Fix: gap_recovery now reads benches/gap_return.sp, a 235 ns bench with one 5 ns gap, whose figure return_db is the output 80 to 100 ns after the carrier returns against its level before the gap, a ratio of two maxima that always takes a value. The recovery times of the gap benches come from a vector search that prints a time past the run when the output never returns. With the fault, a scratch run of gap_return at tt gave -98.3 dB against -1 dB allowed, and the fault's five runs of the short bench take about a minute each, against three minutes for gap_short.
