@@ -362,14 +362,8 @@ def test_transistor_deck_without_its_parts_fails(broken):
 
 # BLOCK RUNS ON A KNOWN CORE
 
-# M1 carries 2 Vgate VX and M2 3 (VG2 - VX)(VD - VX), which the tables must hold exactly, and IN inverts into gate.
-KNOWN_CORE = """.subckt pa_core IN D VG2 X NISO VDDD VSS
-b1 X VSS i=2*v(gate,VSS)*v(X,VSS)
-b2 D X i=3*v(VG2,X)*v(D,X)
-binverter VDDD gate i=v(VDDD,IN)/1k
-rinverter gate VSS 1k
-.ends pa_core
-"""
+# M1 carries 2 Vgate VX and M2 3 (VG2 - VX)(VD - VX), which the tables must hold exactly.
+KNOWN_CORE = (CASES / "model_known_core.spice").read_text()
 
 
 def test_probe_core_brings_out_the_gate():
