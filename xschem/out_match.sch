@@ -14,23 +14,22 @@ C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CP model=cap_cmim w=5.8e-6 l=5.8e-6 m
 T {CP: 0.05 pF, a trim only. The switch's own drain capacitance, 1.0 pF at 3 V and 2.7 pF at 0 V, already fills the network's 1.015 pF, so M1 closes with D at about 0.7 V at tt, not at zero} 130 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l3 lab=D}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l4 lab=VSS}
-T {Low-pass L-match: series Ls, shunt Ct at the port, Cs the DC block} 400 -260 0 0 0.3 0.3 {}
-T {Target at D, the trap's arm at 2.45 GHz: R + jX = 47.2 + j7.3 ohm, Ls's loss included. Q = w Rl Ct, Re = Rl / (1 + Q^2) = R - w Ls / 10, w Ls - 1 / (w Cs) - Rl Q / (1 + Q^2) = X. Rl = 50 ohm gives Q = 0.38, Ct = 0.494 pF, Ls = 2.26 nH} 400 -230 0 0 0.2 0.2 {}
-C {ind_q10.sym} 400 -150 0 0 {name=XLS l=2.26n}
-T {XLS: 2.26 nH, the L-match's series arm with Cs} 430 -170 0 0 0.2 0.2 {}
+T {Series arm: 36 ohm net, from 50 ohm and the trap up to R + jX} 400 -260 0 0 0.3 0.3 {}
+C {ind_q10.sym} 400 -150 0 0 {name=XLS l=2.2n}
+T {XLS: 2.2 nH against Cs, retuned with Ldc at every corner} 430 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -180 0 0 {name=l5 lab=D}
 C {devices/lab_pin.sym} 400 -120 0 0 {name=l6 lab=arm}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CS model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 T {CS: 6 pF, large for a low loaded Q, and the DC block} 430 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 lab=arm}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l8 lab=RFOUT}
-T {Shunt capacitor of the L-match} 700 -260 0 0 0.3 0.3 {}
-C {ind_q10.sym} 700 -150 0 0 {name=XLT l=0.1n}
-T {XLT: 0.1 nH, Ct's lead, resonant at 22.6 GHz} 730 -170 0 0 0.2 0.2 {}
+T {Second-harmonic trap, series resonant at 4.9 GHz} 700 -260 0 0 0.3 0.3 {}
+C {ind_q10.sym} 700 -150 0 0 {name=XLT l=3n}
+T {XLT: 3 nH, small susceptance at the carrier} 730 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 -180 0 0 {name=l9 lab=RFOUT}
 C {devices/lab_pin.sym} 700 -120 0 0 {name=l10 lab=trap}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CT model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-T {CT: 0.489 pF, 0.495 pF with its lead at the carrier} 730 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CT model=cap_cmim w=15.3e-6 l=15.3e-6 m=1 spiceprefix=X}
+T {CT: 0.352 pF with 3 nH at 4.9 GHz} 730 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l11 lab=trap}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l12 lab=VSS}
 C {devices/iopin.sym} 1000 -150 0 0 {name=p1 lab=D}
