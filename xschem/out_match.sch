@@ -29,7 +29,7 @@ T {XLT: 3 nH, small susceptance at the carrier} 730 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 -180 0 0 {name=l9 lab=RFOUT}
 C {devices/lab_pin.sym} 700 -120 0 0 {name=l10 lab=trap}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CT model=cap_cmim w=15.3e-6 l=15.3e-6 m=1 spiceprefix=X}
-T {CT: 0.352 pF with 3 nH at 4.9 GHz} 730 -10 0 0 0.2 0.2 {}
+T {CT: 0.352 pF with 3 nH at 4.9 GHz. The 10 % MIM corner moves the trap by about 5 %, half its width, so H2 reaches -21.4 dBc at ff_cold} 730 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l11 lab=trap}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l12 lab=VSS}
 C {devices/iopin.sym} 1000 -150 0 0 {name=p1 lab=D}

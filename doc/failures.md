@@ -153,3 +153,35 @@ The clean-clone CI run of 3463832 gave model_agreement 0.616 dB at ss_hot, 0.24 
 ## The guard's planted fault gives no value instead of a failed row
 
 With the idle guard's discharge left out (tests/faults/guard_discharge_left_out.patch), the clean-clone CI run of bcfb88e held the output off after the first gap at every corner, as intended, but every gap bench then stopped on its recovery measure, which finds no crossing, so gap_recovery had no value. signoff counts that as an error of the row and not as the row going from pass to fail, so the fault was not caught. Fix: gap_recovery now reads benches/gap_return.sp, a 235 ns bench with one 5 ns gap, whose figure return_db is the output 80 to 100 ns after the carrier returns against its level before the gap, a ratio of two maxima that always takes a value. The recovery times of the gap benches come from a vector search that prints a time past the run when the output never returns. With the fault, a scratch run of gap_return at tt gave -98.3 dB against -1 dB allowed, and the fault's five runs of the short bench take about a minute each, against three minutes for gap_short.
+
+## Second harmonic above -30 dBc at four corners
+
+The row h2 holds the second harmonic at -30 dBc at every corner. The trap (Lt 3 nH, Ct 0.352 pF, series resonant at 4.9 GHz) meets it at tt alone. Each figure below is a pa bench run (`signoff sim signoff/belpae.toml pa --samples 0`, 200 ns, extracted core) at the commit named. The trap's figures come from e416fb4, whose circuit is that of 277e041.
+
+| Corner | Pout | Drain efficiency | PAE | H2 |
+|---|---|---|---|---|
+| tt | 12.273 dBm | 51.83 % | 39.42 % | -30.26 dBc |
+| ss_cold | 10.562 dBm | 49.78 % | 36.12 % | -25.90 dBc |
+| ss_hot | 9.829 dBm | 44.98 % | 31.72 % | -26.28 dBc |
+| ff_cold | 13.529 dBm | 53.87 % | 41.97 % | -21.40 dBc |
+| ff_hot | 12.791 dBm | 48.95 % | 37.19 % | -21.74 dBc |
+
+Cause: the MIM corner moves Ct by 10 %, so the trap moves by about 5 %. With Q = 10 inductors the trap's Q is near 20 at 4.9 GHz, and that shift costs 8.5 to 8.9 dB at the fast corners and 4.0 to 4.4 dB at the slow ones.
+
+Attempts, each sized by hand in the schematic's comments, with Ldc, Cp and the trap's load at D of 47.2 + j7.3 ohm at the carrier kept:
+
+1. A second-order low-pass L-match in place of the trap (62429ce): Ls 2.26 nH and a shunt Ct of 0.489 pF at the port, with Cs kept as the DC block. The trap's load at D asks for a step of 50 down to 44 ohm only, so the L-match's Q is 0.38 and Ct's reactance at 4.9 GHz is 66 ohm. It gives 11.904 dBm, 47.77 %, 36.15 % and -11.73 dBc at tt, 9.459 dBm, 42.90 %, 29.71 % and -13.19 dBc at ss_hot, and 13.137 dBm, 49.48 %, 38.34 % and -10.34 dBc at ff_cold. It loses on drain efficiency and on H2 at every corner.
+2. The trap kept, and a block of 1.5 nH and 0.703 pF, parallel resonant at 4.9 GHz, in the series arm between Ls and Cs, with Ls cut to 0.21 nH (de82c1c). At 4.9 GHz the block is 924 ohm, about 390 ohm at the MIM corner, and its rejection multiplies the trap's. H2 is -55.65 dBc at tt and -42.24 to -44.54 dBc elsewhere.
+3. The same block at 0.75 nH and 1.41 pF with Ls 1.2 nH, so that the arm stays inductive at the third harmonic (df8efcc). H2 is -49.88 dBc at tt and -36.52 to -37.85 dBc elsewhere.
+
+| Corner | Attempt 2 Pout, DE, PAE, H2 | Attempt 3 Pout, DE, PAE, H2 |
+|---|---|---|
+| tt | 11.815 dBm, 50.22 %, 37.34 %, -55.65 dBc | 11.839 dBm, 50.30 %, 37.47 %, -49.88 dBc |
+| ss_cold | 10.374 dBm, 50.52 %, 36.03 %, -43.71 dBc | 10.403 dBm, 50.91 %, 36.33 %, -36.52 dBc |
+| ss_hot | 9.657 dBm, 45.23 %, 31.43 %, -44.54 dBc | 9.690 dBm, 45.67 %, 31.75 %, -37.41 dBc |
+| ff_cold | 13.094 dBm, 53.21 %, 40.45 %, -42.24 dBc | 13.129 dBm, 53.31 %, 40.62 %, -37.27 dBc |
+| ff_hot | 12.343 dBm, 47.78 %, 35.42 %, -42.80 dBc | 12.389 dBm, 48.05 %, 35.70 %, -37.85 dBc |
+
+The block meets H2 at every corner and raises drain efficiency at ss_hot, but costs 0.43 dB and 2 points of PAE at tt. D stands at 1.33 V as M1's gate crosses half the supply at tt (0.80 V with the trap alone), and its peak falls from 3.11 to 2.71 V. Power at tt falls to 38.1 mW.
+
+We keep the trap for now. The model's network has no state for a block in the series arm, so model_agreement could not be judged with it, and the planted fault of Ls ten times large patches the line of Ls at 2.2 nH. The row h2 stays pending. With the block's states in the model, the planted fault rewritten and the enable and gap benches run, attempt 3 would close it.
