@@ -182,6 +182,6 @@ Attempts, each sized by hand in the schematic's comments, with Ldc, Cp and the t
 | ff_cold | 13.094 dBm, 53.21 %, 40.45 %, -42.24 dBc | 13.129 dBm, 53.31 %, 40.62 %, -37.27 dBc |
 | ff_hot | 12.343 dBm, 47.78 %, 35.42 %, -42.80 dBc | 12.389 dBm, 48.05 %, 35.70 %, -37.85 dBc |
 
-The block meets H2 at every corner and raises drain efficiency at ss_hot, but costs 0.43 dB and 2 points of PAE at tt. D stands at 1.33 V as M1's gate crosses half the supply at tt (0.80 V with the trap alone), and its peak falls from 3.11 to 2.71 V. Power at tt falls to 38.1 mW. The enable bench at 1.3 V with attempt 3 gives 1.3892 and 2.8407 V on the lv and hv pairs at ff_cold and 1.3763 and 2.8916 V at ff_hot, within 4 mV of the trap's figures in the CI run of bcfb88e.
+The block meets H2 at every corner and raises drain efficiency at ss_hot, but costs 0.43 dB and 2 points of PAE at tt. D stands at 1.33 V as M1's gate crosses half the supply at tt (0.80 V with the trap alone), and its peak falls from 3.11 to 2.71 V. Power at tt falls to 38.1 mW. The enable bench at 1.3 V with attempt 3 gives 1.3892 and 2.8407 V on the lv and hv pairs at ff_cold and 1.3763 and 2.8916 V at ff_hot, against the trap's 1.3889 V lv at ff_cold and 2.8881 V hv at ff_hot in the CI run of bcfb88e.
 
 We keep the trap for now. The model's network has no state for a block in the series arm, so model_agreement could not be judged with it, and the planted fault of Ls ten times large patches the line of Ls at 2.2 nH. The row h2 stays pending. With the block's states in the model, the planted fault rewritten and the enable and gap benches run, attempt 3 would close it.
