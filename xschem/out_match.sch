@@ -15,8 +15,8 @@ T {CP: 0.05 pF, a trim only. The switch's own drain capacitance, 1.0 pF at 3 V a
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l3 lab=D}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l4 lab=VSS}
 T {Series arm: Ls, the block and Cs, from 50 ohm and the trap up to R + jX} 400 -260 0 0 0.3 0.3 {}
-C {ind_q10.sym} 400 -150 0 0 {name=XLS l=0.21n}
-T {XLS: 0.21 nH, the rest of the arm's 2.2 nH beside the block's 2.0 nH at the carrier} 430 -170 0 0 0.2 0.2 {}
+C {ind_q10.sym} 400 -150 0 0 {name=XLS l=1.2n}
+T {XLS: 1.2 nH, the rest of the arm's 2.2 nH beside the block's 1.0 nH at the carrier} 430 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -180 0 0 {name=l5 lab=D}
 C {devices/lab_pin.sym} 400 -120 0 0 {name=l6 lab=arm}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CS model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
@@ -63,12 +63,12 @@ C {devices/lab_pin.sym} 940 220 0 0 {name=l36 lab=VDDPA}
 C {devices/lab_pin.sym} 940 280 0 0 {name=l37 lab=VSS}
 T {CDC1 to CDC8: 59 pF in eight tiles within MIM.g. With 1 nH and 0.1 ohm on every rail the pa bench at tt reads 0.1 dB more Pout and 0.6 points less drain efficiency than from ideal supplies, where 44 pF lost 0.8 points} 130 160 0 0 0.2 0.2 {}
 T {Second-harmonic block, parallel resonant at 4.9 GHz in the series arm} 400 -400 0 0 0.3 0.3 {}
-T {Ch = 1 / ((2 w)^2 Lh) = 0.703 pF. At the carrier it is j w Lh / (1 - 1/4) = j30.8 ohm, with 4.1 ohm of loss. At 4.9 GHz it is (2 w Lh)^2 / Rh = 924 ohm, which the MIM corner detunes to about 390 ohm. Its rejection multiplies the trap's, so the detuned pair stays below -30 dBc} 400 -370 0 0 0.2 0.2 {}
-C {ind_q10.sym} 560 -150 0 0 {name=XLH l=1.5n}
-T {XLH: 1.5 nH, so that the arm stays capacitive at 7.35 GHz} 590 -170 0 0 0.2 0.2 {}
+T {Ch = 1 / ((2 w)^2 Lh) = 1.41 pF. At the carrier it is j w Lh / (1 - 1/4) = j15.4 ohm, with 2.1 ohm of loss. At 4.9 GHz it is (2 w Lh)^2 / Rh = 462 ohm, which the MIM corner detunes to about 195 ohm. Its rejection multiplies the trap's, so the detuned pair stays below -30 dBc} 400 -370 0 0 0.2 0.2 {}
+C {ind_q10.sym} 560 -150 0 0 {name=XLH l=0.75n}
+T {XLH: 0.75 nH, so that the arm stays inductive at 7.35 GHz} 590 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 -180 0 0 {name=l13 lab=arm}
 C {devices/lab_pin.sym} 560 -120 0 0 {name=l14 lab=blk}
-C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=CH model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
-T {CH: 0.703 pF against 1.5 nH at 4.9 GHz} 590 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=CH model=cap_cmim w=30.6e-6 l=30.6e-6 m=1 spiceprefix=X}
+T {CH: 1.41 pF against 0.75 nH at 4.9 GHz} 590 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 -30 0 0 {name=l15 lab=arm}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l16 lab=blk}
