@@ -252,8 +252,8 @@ Review of the landed design
    * - R35
      - VSWR 3:1 narrows the stress margins to 11.5 mV on lv.
      - medium
-     - open: a VSWR bench with its own rows.
-     - None yet.
+     - The vswr bench steps a load of VSWR 3:1 through 0, 90, 180 and 270 degrees in one run at each corner at 1.3 V, with rows stress_lv_vswr and stress_hv_vswr.
+     - The vswr bench at every corner (signoff sim at 790b0a3, not yet CI): lv 1.3986 V at ss_cold and hv 3.4522 V at ff_cold, both at 90 degrees.
    * - R36
      - A guard that acts only on VG2 lets M1 switch on a charged Cb after a short gap.
      - high

@@ -63,7 +63,7 @@ make          # netlists from the schematics, then the pa bench at typical
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-The gap_short, gap_long and gap_enable benches stop and start the carrier with EN high (gaps of 1, 5, 50 and 500 ns, and EN falling inside a 50 ns gap). They run under `python3 -m belpae.stressrun`, which saves only the nodes of the kit's transistors, since saving every node writes the models' internal nodes as well, about 2 GB a run, and then prints the stress reader's figures. The sleep bench holds VDDD and VDDPA at 0 V with VBAT up, and with `--at sleep_vddd=1.3 --at vbat=0` it runs the reversed supply order.
+The gap_short, gap_long and gap_enable benches stop and start the carrier with EN high (gaps of 1, 5, 50 and 500 ns, and EN falling inside a 50 ns gap). They run under `python3 -m belpae.stressrun`, which saves only the nodes of the kit's transistors, since saving every node writes the models' internal nodes as well, about 2 GB a run, and then prints the stress reader's figures. The vswr bench, under the same command, steps a load of VSWR 3:1 through 0, 90, 180 and 270 degrees in one run and prints the output power at each phase. The sleep bench holds VDDD and VDDPA at 0 V with VBAT up, and with `--at sleep_vddd=1.3 --at vbat=0` it runs the reversed supply order.
 
 `make layout` draws pa_core in Magic, prints every path's resistance and writes them to build/layout/pa_core_paths.txt, and fails where a path passes its limit and signoff/pending does not list it. `make extract` extracts it, merges its parallel fingers, since Magic writes each of its 620 fingers as a device and a transient then runs fifteen times slower, and adds the path resistances as lumped resistors. `make extract-drawn` does the same for whatever build/layout holds. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) on the drawn core at ss_cold, `make pa CORNER=ss_hot` runs the pa bench at another corner, and `make model CORNER=ss_hot` runs the model bench (the block runs, the model with its AM-AM curve and one pa run). `python3 -m belpae.model solve` reruns the model on a model bench run's blocks.txt and cells.spice. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam` (Pout, DE and PAE at tt against VDDPA from 1.1 to 1.3 V, with the slope of Pout and its largest deviation from a straight line) run outside CI, and doc/crossings.md records them. `make layout-png` redraws doc/pa_core_layout.png with KLayout's Python module and Pillow. `make plots` runs the pa and band benches at tt, `make amam` and the model bench at tt, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve). It needs matplotlib, and `make layout-png` needs Pillow, which requirements.txt leaves out since CI draws nothing.
 

@@ -70,6 +70,23 @@ The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VD
 
 The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges, and the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up. They leave 4 mV of margin to the lv limit of 1.4 V (the idle guard's squarer MNS as the carrier returns after 1 ns, ss_cold) and 0.34 V to the hv limit of 3.6 V (M2 as the carrier stops, ss_cold). Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
 
+### Into an antenna of VSWR 3:1
+
+The vswr bench puts a load of reflection 0.5 from 50 ohm (VSWR 3:1) in place of the 50 ohm load, with both supplies at 1.3 V and the corner's VBAT, the same 0 dBm carrier and the same supply impedance. One run at each corner holds 0 degrees for 180 ns from the idle guard's hold, then steps the load to 90, 180 and 270 degrees, each change a 10 ns ramp followed by 30 ns of hold. Each load is a resistor with an inductor or a capacitor sized at 2.45 GHz (150 ohm, 30 + j40 ohm, 16.67 ohm and 30 - j40 ohm), and every point of each change stays within VSWR 3:1. The power is the mean of the output voltage times the load current over the last 24 carrier cycles of each phase, and the stress figures cover the whole run. The figures below come from `signoff sim signoff/belpae.toml vswr --corner CORNER --samples 0 --at vdd=1.3` at commit 790b0a3, with the extracted core, not yet from CI.
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Unit |
+|---|---|---|---|---|---|---|---|---|
+| Output power, 0 deg (150 ohm) | 10.73 | 10.77 | 10.28 | 10.99 | 10.67 | 10.28 | 10.99 | dBm |
+| Output power, 90 deg (30 + j40 ohm) | 10.86 | 10.97 | 10.44 | 11.10 | 10.65 | 10.44 | 11.10 | dBm |
+| Output power, 180 deg (16.67 ohm) | 12.41 | 12.95 | 10.21 | 13.49 | 11.47 | 10.21 | 13.49 | dBm |
+| Output power, 270 deg (30 - j40 ohm) | 12.32 | 12.45 | 10.72 | 13.11 | 11.95 | 10.72 | 13.11 | dBm |
+| Largest lv terminal pair | 1.3749 | 1.3986 | 1.3755 | 1.3695 | 1.3716 | 1.3695 | 1.3986 | V |
+| Largest hv terminal pair | 3.2174 | 3.0617 | 2.9957 | 3.4522 | 3.3402 | 2.9957 | 3.4522 | V |
+
+Both worst figures come at 90 degrees. The lv figure at ss_cold is the last inverter's PMOS in pa_core, drain to source, 1.4 mV inside the limit of 1.4 V, where the same corner gives 1.396 V over the gap benches into 50 ohm. The hv figure at ff_cold is M2, drain to source, 0.15 V inside the limit of 3.6 V, where the same corner gives 2.84 V over the enable bench and 2.91 V over the gap benches into 50 ohm. In a longer scratch run of the same bench with D saved, D peaked at 4.65 V at ff_cold and 90 degrees.
+
+A change of load in 20 ps, in scratch runs of the same bench at ss_cold and ff_cold, raised the hv figure by 27 and 40 mV and the lv figure by 1.0 and 2.6 mV, in the first nanoseconds after the step. An antenna's match changes far more slowly than that, so the bench ramps each change over 25 carrier cycles, after which the stress takes its level within 3 ns. At ss_cold and ff_cold the output power of each phase is within 0.03 dB of its level after 60 ns of hold in a longer scratch run, and the change between the last two windows is at most 0.015 dB (ss_hot, 180 degrees).
+
 At ss_hot VG2 still rises by 9 mV over the pa bench's last 50 ns, so the output power there reads a few hundredths of a dB low. The change of Pout between the last two windows of ten cycles is at most 0.002 dB at every corner.
 
 We miss one aim at typical. PAE is 39.42 % at tt against a stretch aim of 40 %, because VDDD takes 7.4 mW, most of it in the last inverter and M1's gate, and the last inverter is sized for the slow corners.
