@@ -47,6 +47,9 @@ class Network:
     lx: float = 0.0            # tank at X, none when zero
     rx: float = 0.0
     cb: float = 1.0
+    lh: float = 0.0            # harmonic block in the series arm, none when zero
+    rh: float = 0.0
+    ch: float = 1.0
     load: float = LOAD
     duty: float = 0.5          # M1 closed from 0 to duty, when no gate is given
     gate: tuple = ()           # M1's gate at even steps over one period
@@ -167,8 +170,8 @@ def m2_conductance(network, drain, x):
     return n.m2.conductance(n.vg2 - x, drain - x)
 
 
-FEED, DRAIN, X, ARM, SERIES, TRAP, TRAP_CAP, TANK, TANK_CAP = range(9)
-SIZE = 9
+FEED, DRAIN, X, ARM, SERIES, TRAP, TRAP_CAP, TANK, TANK_CAP, BLOCK, BLOCK_CAP = range(11)
+SIZE = 11
 
 
 def fixed_part(network):
@@ -202,6 +205,14 @@ def fixed_part(network):
         a[TANK, TANK] = -n.rx / n.lx
         a[TANK, TANK_CAP] = -1 / n.lx
         a[TANK_CAP, TANK] = 1 / n.cb
+
+    # harmonic block, Lh parallel to Ch, between Ls and Cs
+    if n.lh > 0:
+        a[ARM, BLOCK_CAP] = -1 / n.ls
+        a[BLOCK_CAP, ARM] = 1 / n.ch
+        a[BLOCK_CAP, BLOCK] = -1 / n.ch
+        a[BLOCK, BLOCK_CAP] = 1 / n.lh
+        a[BLOCK, BLOCK] = -n.rh / n.lh
     return a, b
 
 
@@ -296,11 +307,11 @@ def solve(network, steps=STEPS):
     period = 1 / n.frequency
     fixed = fixed_part(n)
     function = lambda time, state: system(n, fixed, time, state)
-    start = np.array([0, n.vdd, 0, 0, n.vdd, 0, 0, 0, 0], float)
+    start = np.array([0, n.vdd, 0, 0, n.vdd, 0, 0, 0, 0, 0, 0], float)
     current = n.vdd / n.load
-    trap, tank = float(n.lt > 0), float(n.lx > 0)
+    trap, tank, block = float(n.lt > 0), float(n.lx > 0), float(n.lh > 0)
     scale = np.array([current, n.vdd, n.vdd, current, n.vdd, trap * current, trap * n.vdd, tank * current,
-                      tank * n.vdd])
+                      tank * n.vdd, block * current, block * n.vdd])
     state = periodic_state(function, period, start, scale, steps)
     states = cycle(function, period, state[:, None], steps)[:-1, :, 0].T
     time = np.arange(steps) * period / steps
@@ -383,7 +394,8 @@ def inductor_resistance(netlist):
 
 # Instance, its nodes and its model in each cell. The nodes are checked, so a swap fails.
 MATCH_PARTS = {"ldc": ("XLDC", ("VDDPA", "D"), "ind_q10"), "cp": ("XCP", ("D", "VSS"), "cap_cmim"),
-               "ls": ("XLS", ("D", "arm"), "ind_q10"), "cs": ("XCS", ("arm", "RFOUT"), "cap_cmim"),
+               "ls": ("XLS", ("D", "arm"), "ind_q10"), "lh": ("XLH", ("arm", "blk"), "ind_q10"),
+               "ch": ("XCH", ("arm", "blk"), "cap_cmim"), "cs": ("XCS", ("blk", "RFOUT"), "cap_cmim"),
                "lt": ("XLT", ("RFOUT", "trap"), "ind_q10"), "ct": ("XCT", ("trap", "VSS"), "cap_cmim")}
 TANK_PARTS = {"lx": ("XLX", ("X", "mid"), "ind_q10"), "cb": ("XCB", ("mid", "VSS"), "cap_cmim")}
 # Cb is drawn as equal tiles XCB1, XCB2, ..., since one MIM may hold at most 5625 um2.
@@ -685,6 +697,7 @@ def network_from(figures, passives, vdd, frequency=FREQUENCY):
         ls=inductors["ls"][0], rs=inductors["ls"][1], cs=capacitance["cs"],
         lt=inductors["lt"][0], rt=inductors["lt"][1], ct=capacitance["ct"],
         lx=inductors["lx"][0], rx=inductors["lx"][1], cb=capacitance["cb"],
+        lh=inductors["lh"][0], rh=inductors["lh"][1], ch=capacitance["ch"],
         gate=tuple(figures[f"gate_{k:02d}_v"] for k in range(GATE_SAMPLES)), m1=m1,
         gate_grid=GATE_GRID, gate_charge=tuple(figures[f"q_{label(v)}_pc"] * 1e-12 for v in GATE_GRID),
         m2=m2, vg2=figures["vg2_v"])

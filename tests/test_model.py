@@ -178,10 +178,10 @@ def typical():
 
 
 def test_typical_block_figures_give_the_typical_output_power():
-    # The pa bench gives 12.27 dBm and 51.8 % at tt on the same cells; the model reads 12.41 dBm and 54.2 %.
+    # The pa bench gives 11.84 dBm and 50.3 % at tt on the same cells; the model reads 11.98 dBm and 52.3 %.
     figures, passives = typical()
     result = model.solve(model.network_from(figures, passives, 1.2))
-    assert result.pout_dbm == pytest.approx(12.41, abs=0.05)
+    assert result.pout_dbm == pytest.approx(11.98, abs=0.05)
     assert 0.50 < result.efficiency < 0.58
 
 
@@ -282,7 +282,7 @@ def test_series_inductor_fault_moves_the_model(tmp_path):
     tank_and_inductor = PASSIVES[PASSIVES.index(".subckt x_tank"):]
     figures, passives = typical()
     patched = model.read_passives(faulty + tank_and_inductor)
-    assert patched.inductors["ls"][0] == pytest.approx(22e-9)
+    assert patched.inductors["ls"][0] == pytest.approx(12e-9)
     good = model.solve(model.network_from(figures, passives, 1.2))
     bad = model.solve(model.network_from(figures, patched, 1.2))
     assert bad.pout_dbm < good.pout_dbm - 6
@@ -438,3 +438,13 @@ def test_switches_read_their_tables_at_their_terminals():
     drain, x = np.array([1.0, 0.2]), np.array([0.3, 0.5])
     assert model.m2_conductance(network, drain, x) == pytest.approx([1 + 2 * 1.0, 1 + 2 * 0.8])
     assert model.m1_conductance(network, 0.0, x) == pytest.approx([3.6, 3.6])
+
+
+def test_harmonic_block_rejects_the_second_harmonic():
+    # Without the block, and Ls grown by the block's reactance at the carrier, H2 rises by well over 10 dB.
+    figures, passives = typical()
+    network = model.network_from(figures, passives, 1.2)
+    with_block = model.solve(network)
+    without = model.solve(replace(network, lh=0.0, ls=network.ls + network.lh * 4 / 3))
+    assert with_block.h2_dbc < without.h2_dbc - 10
+    assert network.lh == pytest.approx(0.75e-9) and network.ch == pytest.approx(1.41e-12, rel=0.02)

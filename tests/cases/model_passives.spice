@@ -3,8 +3,10 @@
 *.PININFO D:B RFOUT:B VDDPA:B VSS:B
 XLDC VDDPA D ind_q10 l=3.1n
 XCP D VSS cap_cmim w=5.8e-6 l=5.8e-6 m=1
-XLS D arm ind_q10 l=2.2n
-XCS arm RFOUT cap_cmim w=63.2e-6 l=63.2e-6 m=1
+XLS D arm ind_q10 l=1.2n
+XCS blk RFOUT cap_cmim w=63.2e-6 l=63.2e-6 m=1
+XLH arm blk ind_q10 l=0.75n
+XCH arm blk cap_cmim w=30.6e-6 l=30.6e-6 m=1
 XLT RFOUT trap ind_q10 l=3n
 XCT trap VSS cap_cmim w=15.3e-6 l=15.3e-6 m=1
 XCDC1 VDDPA VSS cap_cmim w=70e-6 l=70e-6 m=1
