@@ -2,7 +2,7 @@
 
 belpae is a 2.45 GHz Class-E power amplifier hard macro on IHP SG13G2 for the Bluetooth-band transmitter of a wearable. It takes a 0 dBm carrier from 50 ohm and delivers 10 dBm or more into a 50 ohm antenna port from a 1.2 V drain supply, with 52 % drain efficiency at typical.
 
-The carrier is squared by a self-biased input inverter and a tapered inverter chain. The last inverter drives an lv switch M1 under an hv cascode M2, whose gate VG2 is biased from the battery rail. The drain is fed through a finite DC-feed inductor Ldc, which is sized together with the shunt capacitance and the excess reactance by explicit design equations (RF CMOS Class-E Power Amplifier Design, master's thesis, National Chiao Tung University, 2007, Appendix 1). A series Lx and Cb from node X to VSS tunes most of X's 4 pF out at the carrier. An L-match with a second-harmonic trap steps the 50 ohm port up to the Class-E load.
+The carrier is squared by a self-biased input inverter and a tapered inverter chain. The last inverter drives an lv switch M1 under an hv cascode M2, whose gate VG2 is biased from the battery rail. The drain is fed through a finite DC-feed inductor Ldc, which is sized together with the shunt capacitance and the excess reactance by explicit design equations (RF CMOS Class-E Power Amplifier Design, master's thesis, National Chiao Tung University, 2007, Appendix 1). A series Lx and Cb from node X to VSS tunes most of X's 4 pF out at the carrier. An L-match steps the 50 ohm port up to the Class-E load, with a second-harmonic trap at the port and a block of 0.75 nH and 1.41 pF, parallel resonant at 4.9 GHz, between Ls and Cs, so that the second harmonic stays below -30 dBc at the MIM corners.
 
 ```
             VDDD                                        VDDPA
@@ -11,11 +11,11 @@ RFIN --Cc--[rf_input]--[drv_taper]--[ pa_core ]          Ldc
              self-bias Rf  3 inverters  last inverter      |
                                         M1 lv switch       |
                                         X -- Lx -- Cb -- VSS
-                                        M2 hv cascode -----+-- D --+-- Cs -- Ls --+-- RFOUT
-   EN --[bias]--ENB                     VG2 decap          |       |              |
-          |  \__ VG2 (rhigh divider, hv replica)          Cp      series arm     Lt + Ct trap
-        VBAT                                               |                      |
-                                                          VSS                    VSS
+                                        M2 hv cascode -----+-- D ----- Ls --[Lh||Ch]-- Cs --+-- RFOUT
+   EN --[bias]--ENB                     VG2 decap          |                                |
+          |  \__ VG2 (rhigh divider, hv replica)          Cp           series arm        Lt + Ct trap
+        VBAT                                               |                                |
+                                                          VSS                              VSS
 ```
 
 An idle guard watches the carrier ahead of the taper. Once it has been absent for about 1 ns, whatever EN does, the guard holds M1 open, turns VG2 off through the bias cell's enable path and discharges X and Cb, and with the carrier back it releases the driver once VG2 and Cb are low, and then the bias.
@@ -145,4 +145,4 @@ pa_core as drawn by layout/pa_core.tcl, 386.0 by 293.8 um (113,416 um2), redrawn
 
 ## Model
 
-The model in belpae/model.py treats M1 and M2 as switches, each a table of its current against its terminal voltages, and solves the periodic steady state of the drain network with Newton's method on the map of one carrier period. M1's table runs over its gate from 0 to VDDD and over X from -0.15 to 1.6 V, and M2's over its gate to source up to VG2 and its drain to source from -0.3 to 3.6 V, so that M2 turns off as X rises. Both come from nested DC sweeps of the core that the bench simulates, in 25 mV steps, and the solver interpolates them bilinearly. It reads Ldc, Cp, the series arm, the trap and the tank from the netlists, with their Q = 10 resistances from the inductor cell's own expression. Block runs at the same corner give everything else: Ron of M1 and M2, the two switch tables, the capacitance at D across its swing, the capacitance at X and its coupling to D, each MIM's capacitance, VG2, M1's gate over one cycle from the driver chain with D following the model's first solution, and the charge that the gate pushes into X as it switches. The block file records the corner's supply, at which `python3 -m belpae.model solve` runs unless `--vddpa` gives another drain supply. The model bench runs these, the model, and three pa runs one after another at VDDPA 1.1, 1.2 and 1.3 V with VDDD and VBAT at the corner's own. It prints the model less the transistors at each supply and the largest of the three in size, which the project holds to 0.5 dB (model_supply_range), and the difference at the corner's own supply, which the specification holds to 0.5 dB.
+The model in belpae/model.py treats M1 and M2 as switches, each a table of its current against its terminal voltages, and solves the periodic steady state of the drain network with Newton's method on the map of one carrier period. M1's table runs over its gate from 0 to VDDD and over X from -0.15 to 1.6 V, and M2's over its gate to source up to VG2 and its drain to source from -0.3 to 3.6 V, so that M2 turns off as X rises. Both come from nested DC sweeps of the core that the bench simulates, in 25 mV steps, and the solver interpolates them bilinearly. It reads Ldc, Cp, the series arm with its harmonic block, the trap and the tank from the netlists, with their Q = 10 resistances from the inductor cell's own expression. Block runs at the same corner give everything else: Ron of M1 and M2, the two switch tables, the capacitance at D across its swing, the capacitance at X and its coupling to D, each MIM's capacitance, VG2, M1's gate over one cycle from the driver chain with D following the model's first solution, and the charge that the gate pushes into X as it switches. The block file records the corner's supply, at which `python3 -m belpae.model solve` runs unless `--vddpa` gives another drain supply. The model bench runs these, the model, and three pa runs one after another at VDDPA 1.1, 1.2 and 1.3 V with VDDD and VBAT at the corner's own. It prints the model less the transistors at each supply and the largest of the three in size, which the project holds to 0.5 dB (model_supply_range), and the difference at the corner's own supply, which the specification holds to 0.5 dB.
