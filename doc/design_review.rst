@@ -172,8 +172,8 @@ Review of the landed design
    * - R19
      - The H2 trap's Q = 10 resonance moves with the MIM corner, so H2 is -24.5 dBc at ff_cold against -32.6 dBc at tt.
      - stretch row at tt only
-     - open: H2 at every corner with a row of the project's own configuration, and a second-order low-pass match tried against the trap.
-     - The pa bench prints h2_dbc at every corner (-21.8 dBc at ff_cold in the CI run of 60d8900). No row holds it yet.
+     - A block of 0.75 nH and 1.41 pF, parallel resonant at 4.9 GHz, in the series arm beside the trap, with Ls cut to 1.2 nH. Its rejection multiplies the trap's, so the pair stays below -30 dBc when the MIM corner detunes both. It costs 0.43 dB of Pout and 2 points of PAE at tt.
+     - Row h2 at every corner. pa bench runs at df8efcc, extracted core: -36.5 to -49.9 dBc (-21.4 to -30.3 dBc with the trap alone).
    * - R20
      - D stands at 0.67 V as M1's gate crosses half the supply at tt, and Cp's note claims zero-voltage switching.
      - efficiency, and a stale note
@@ -192,8 +192,8 @@ Review of the landed design
    * - R23
      - Notes and benches disagree with the cells: MNR's note, the driver bench's load, C4's note, EN driven from an ideal source.
      - low
-     - Cp's note is corrected (R20). The rest is open.
-     - Reading the cells against the netlists, for Cp's note only.
+     - Cp's, MNR's and C4's notes are corrected, the driver block bench loads the taper with the drawn pa_core, and every bench drives EN through 50 ohm.
+     - Reading the cells against the netlists, and a run of the driver block bench at tt.
    * - R24
      - The model reads up to 0.66 dB high off its corner supply at ss_hot, because its tanh switches carry too much current in the knee.
      - model for polar use
@@ -272,8 +272,8 @@ Review of the landed design
    * - R39
      - Two of the three trap options cost more than they give.
      - medium
-     - open: the low-pass match against the trap, by drain efficiency at ss_hot.
-     - None yet.
+     - A second-order low-pass match in place of the trap gave -10.3 to -13.2 dBc and 42.9 % drain efficiency at ss_hot, against 45.0 % with the trap, so it was not kept. The harmonic block of R19 wins on both measures (45.7 % at ss_hot).
+     - pa bench runs at 62429ce and df8efcc, recorded in doc/failures.md.
    * - R40
      - A model table clamped at the on-phase range never turns M2 off.
      - medium
