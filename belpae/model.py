@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import os
 import re
@@ -16,7 +17,8 @@ from belpae.amam import SUPPLIES, AmamError, line_fit
 FREQUENCY = 2.45e9
 LOAD = 50.0
 DRAIN_GRID = tuple(round(0.2 * k, 2) for k in range(19))
-STEPS = 1000
+# 500 steps a cycle give Pout within 0.003 dB of 1000 at tt and ss_hot.
+STEPS = 500
 DRAIN_SOURCE = re.compile(r"(?im)^vpa\s+vddpa\s+0\s+.*$")
 
 
@@ -150,11 +152,11 @@ class Table:
         return self.at(row, safe) / safe
 
 
-def m1_conductance(network, time, x):
+def m1_conductance(network, time, x, gate=None):
     """M1's I / V at X: from its table at its gate where given, else an ideal switch."""
     n = network
     if n.gate:
-        return n.m1.conductance(gate_at(n, time), x)
+        return n.m1.conductance(gate_at(n, time) if gate is None else gate, x)
     phase = (time * n.frequency) % 1.0
     return np.full_like(x, 1 / n.r1 if phase < n.duty else 0.0)
 
@@ -205,16 +207,23 @@ def fixed_part(network):
     return a, b
 
 
-def system(network, fixed, time, state):
+def drive_at(network):
+    """M1's gate and the current that it pushes into X against time, each time worked out once."""
+    n = network
+    return functools.cache(lambda time: (gate_at(n, time) if n.gate else None, gate_injection(n, time)))
+
+
+def system(network, fixed, time, state, drive=None):
     """dy/dt = A y + b, with the switches and D's capacitance taken at the state given.
 
-    One column of state a run; A has one matrix a run.
+    One column of state a run; A has one matrix a run. drive gives M1's gate and its injection at a time.
     """
     n = network
     drain, x = state[DRAIN], state[X]
+    gate, injection = (drive or drive_at(n))(time)
 
     # switches
-    g1 = m1_conductance(n, time, x)
+    g1 = m1_conductance(n, time, x, gate)
     g2 = m2_conductance(n, drain, x)
 
     # inverse of the capacitance matrix of D and X
@@ -232,7 +241,6 @@ def system(network, fixed, time, state):
         a[:, node, DRAIN] = g2 * (into_x - into_drain)
         a[:, node, X] = g2 * (into_drain - into_x) - g1 * into_x
         a[:, node, TANK] = -into_x
-    injection = gate_injection(n, time)
     b = np.repeat(fixed[1][None], state.shape[1], axis=0)
     b[:, DRAIN] += inverse[0][1] * injection
     b[:, X] += inverse[1][1] * injection
@@ -262,7 +270,7 @@ def cycle(function, period, state, steps=STEPS):
     return record
 
 
-def periodic_state(function, period, state, scale, steps=STEPS, warmup=10, iterations=12, tolerance=1e-7):
+def periodic_state(function, period, state, scale, steps=STEPS, warmup=1, iterations=12, tolerance=1e-7):
     """Initial state of the periodic solution, by Newton's method on the map of one period.
 
     scale holds each state variable's size, which sets its finite-difference step and its
@@ -294,8 +302,8 @@ def solve(network, steps=STEPS):
     if n.gate and n.m1 is None:
         raise ModelError("a network with M1's gate needs M1's table")
     period = 1 / n.frequency
-    fixed = fixed_part(n)
-    function = lambda time, state: system(n, fixed, time, state)
+    fixed, drive = fixed_part(n), drive_at(n)
+    function = lambda time, state: system(n, fixed, time, state, drive)
     start = np.array([0, n.vdd, 0, 0, n.vdd, 0, 0, 0, 0], float)
     current = n.vdd / n.load
     trap, tank = float(n.lt > 0), float(n.lx > 0)
@@ -431,141 +439,23 @@ def read_passives(netlist):
 
 # BLOCK RUNS
 
-# Gate of M1 low in every run but the closed ones; the core's IN drives its last inverter.
-STATIC_DECK = """belpae model, static block runs
-.include "{header}"
-.include "{cells}"
-.option method=gear reltol=1e-4
+# Decks of the block runs, whose places {{name}} the runs fill. A single brace is ngspice's own.
+DECKS = Path(__file__).resolve().parent.parent / "benches/blocks"
+PLACE = re.compile(r"\{\{(\w+)\}\}")
 
-* bias sets VG2 for every core
-xbias en enb vg2 vddd vbat 0 vddd bias
-ven en 0 {{vdd}}
-venb enb 0 0
-vvddd vddd 0 {{vdd}}
-vvbat vbat 0 {{vbat}}
 
-* switch closed
-xclosed 0 d_closed vg2 x_closed vbat vddd 0 pa_core
-vd_closed d_closed 0 0.05
-xwell_closed x_closed vbat 0 isolbox l={well_l} w={well_w}
+def block_deck(name, **values):
+    """The deck benches/blocks/model_NAME.sp with its places filled; a place or a value left over fails."""
+    path = DECKS / f"model_{name}.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: {error}") from None
+    places = set(PLACE.findall(text))
+    if places != set(values):
+        raise ModelError(f"{path.name} has places {sorted(places)}, filled with {sorted(values)}")
+    return PLACE.sub(lambda found: str(values[found[1]]), text)
 
-* switch open, X left to settle below VG2
-xopen vddd d_open vg2 x_open vbat vddd 0 pa_core
-vd_open d_open 0 3
-xwell_open x_open vbat 0 isolbox l={well_l} w={well_w}
-
-{capacitors}
-.control
-op
-let vg2 = v(vg2)
-let x_max = v(x_open)
-echo "vg2_v = $&vg2"
-echo "x_max_v = $&x_max"
-let current = -i(vd_closed)
-let r1 = v(x_closed) / current
-let r2 = (0.05 - v(x_closed)) / current
-echo "r1_ohm = $&r1"
-echo "r2_ohm = $&r2"
-ac lin 1 {frequency} {frequency}
-{capacitor_lines}
-.endc
-.end
-"""
-
-# M1's gate is a port of the probe core, so that the sweep sets it directly; the last inverter, its
-# input at VDDD, holds it low against the source. D is tied to X, so M2 carries nothing in M1's sweep.
-TABLE_DECK = """belpae model, switch tables
-.include "{header}"
-.include "{cells}"
-{probe}
-.option method=gear reltol=1e-4
-
-vvddd vddd 0 {{vdd}}
-vvbat vbat 0 {{vbat}}
-vvg2 vg2 0 {vg2}
-
-* M1 against its gate and X
-xm1 vddd x_m1 vg2 x_m1 vbat vddd 0 gate_m1 pa_core_probe
-vx_m1 x_m1 0 0
-vgate_m1 gate_m1 0 0
-
-* M2 against X and D less X, M1 open
-xm2 vddd d_m2 vg2 x_m2 vbat vddd 0 pa_core
-vx_m2 x_m2 0 0
-vds_m2 d_m2 x_m2 0
-
-.control
-set wr_singlescale
-dc vx_m1 {x_low} {x_high} {x_step} vgate_m1 0 {vdd} {gate_step}
-let i1 = -i(vx_m1)
-wrdata m1_table.txt v(gate_m1) v(x_m1) i1
-dc vds_m2 {ds_low} {ds_high} {ds_step} vx_m2 {x_low} {x_high} {x_step}
-let i2 = -i(vds_m2)
-wrdata m2_table.txt v(x_m2) v(d_m2) i2
-.endc
-.end
-"""
-
-CAPACITOR_DECK = """belpae model, capacitances of the open switch
-.include "{header}"
-.include "{cells}"
-.option method=gear reltol=1e-4
-
-vvddd vddd 0 {{vdd}}
-vvbat vbat 0 {{vbat}}
-vvg2 vg2 0 {vg2}
-
-* X driven at its settled level, where M2 is just open, with D held at 3 V
-xx vddd d_x vg2 x_x vbat vddd 0 pa_core
-vd_x d_x 0 3
-vx_x x_x 0 dc {x_max} ac 1
-xwell_x x_x vbat 0 isolbox l={well_l} w={well_w}
-
-* D driven across its swing, X held at the lower of D and its settled level
-{drain_cards}
-
-.control
-ac lin 1 {frequency} {frequency}
-let omega = 2 * pi * {frequency}
-let cx = -imag(i(vx_x)) / omega * 1e12
-let cdx = imag(i(vd_x)) / omega * 1e12
-echo "cx_total_pf = $&cx"
-echo "cdx_pf = $&cdx"
-{drain_lines}
-.endc
-.end
-"""
-
-# D is held at 0 V, or follows the model's drain waveform, so that the gate carries the charge
-# that D and X couple into it.
-DRIVER_DECK = """belpae model, gate of M1 from the driver chain
-.include "{header}"
-.include "{cells}"
-.option method=gear reltol=1e-4
-
-vrf source 0 sin(0 0.6325 {frequency})
-rsource source rfin 50
-xinput rfin carrier en enb vddd 0 rf_input
-xtaper carrier drive vddd 0 0 drv_taper
-* the idle guard loads the carrier; its outputs and its discharge go to nodes of their own
-xguard carrier 0 0 guard_x guard_holdb guard_hold vddd 0 idle_guard
-xcore drive d vg2 x vbat vddd 0 pa_core
-xwell x vbat 0 isolbox l={well_l} w={well_w}
-xtank x 0 mid x_tank
-vdrain d 0 {drain}
-{x_hold}ven en 0 {{vdd}}
-venb enb 0 0
-vvddd vddd 0 {{vdd}}
-vvbat vbat 0 {{vbat}}
-vvg2 vg2 0 {vg2}
-
-.control
-set wr_singlescale
-tran 1p {stop} 0 1p
-wrdata gate.txt v(xcore.gate) {x_current}
-.endc
-.end
-"""
 
 GATE_SAMPLES = 100
 GATE_GRID = tuple(round(0.05 * k, 2) for k in range(29))
@@ -744,8 +634,8 @@ def switch_tables(folder, header, cells, vdd, vg2):
     steps = max(round(vdd / GATE_STEP), 1)
     x_low, x_high, x_step = X_SWEEP
     ds_low, ds_high, ds_step = DRAIN_SOURCE_SWEEP
-    simulate(folder, "tables", TABLE_DECK.format(
-        header=header, cells=cells, probe=probe_core(Path(cells).read_text()), vdd=vdd, vg2=vg2,
+    simulate(folder, "tables", block_deck(
+        "tables", header=header, cells=cells, probe=probe_core(Path(cells).read_text()), vdd=vdd, vg2=vg2,
         gate_step=f"{vdd / steps:.6g}", x_low=x_low, x_high=x_high, x_step=x_step, ds_low=ds_low,
         ds_high=ds_high, ds_step=ds_step))
     sweep = read_columns(folder / "m1_table.txt", 4)
@@ -765,29 +655,17 @@ def block_runs(folder, header, cells, passives, vdd, well, frequency=FREQUENCY):
     The supply, Ron, VG2 and X's settled level; the MIMs, Cx and D's capacitance across its swing;
     each switch's current against its terminal voltages, and M1's gate over one cycle from the driver chain.
     """
-    capacitor_cards, capacitor_lines = [], []
+    sizes = {}
     for name, (_, width, length, count) in passives.capacitors.items():
-        capacitor_cards.append(f"x{name} c_{name} 0 cap_cmim w={width:g} l={length:g} m={count}\n"
-                               f"v{name} c_{name} 0 dc 0 ac 1")
-        capacitor_lines.append(f"let {name} = -imag(i(v{name})) / (2 * pi * {frequency}) * 1e12\n"
-                               f'echo "{name}_pf = $&{name}"')
-    text = simulate(folder, "static", STATIC_DECK.format(
-        header=header, cells=cells, frequency=frequency, capacitors="\n".join(capacitor_cards),
-        capacitor_lines="\n".join(capacitor_lines), **well))
+        sizes.update({f"{name}_w": f"{width:g}", f"{name}_l": f"{length:g}", f"{name}_m": count})
+    text = simulate(folder, "static", block_deck("static", header=header, cells=cells, frequency=frequency,
+                                                 **sizes, **well))
     static = read_figures(text, ["vg2_v", "x_max_v"])
     tables = switch_tables(folder, header, cells, vdd, static["vg2_v"])
 
-    drain_cards, drain_lines = [], []
-    for voltage in DRAIN_GRID:
-        name = label(voltage)
-        drain_cards.append(f"xd_{name} vddd d_{name} vg2 x_{name} vbat vddd 0 pa_core\n"
-                           f"vd_{name} d_{name} 0 dc {voltage} ac 1\n"
-                           f"vx_{name} x_{name} 0 {min(voltage, static['x_max_v']):.4f}")
-        drain_lines.append(f"let cd_{name} = -imag(i(vd_{name})) / omega * 1e12\n"
-                           f'echo "cd_{name}_pf = $&cd_{name}"')
-    text += simulate(folder, "capacitance", CAPACITOR_DECK.format(
-        header=header, cells=cells, frequency=frequency, vg2=static["vg2_v"], x_max=static["x_max_v"],
-        drain_cards="\n".join(drain_cards), drain_lines="\n".join(drain_lines), **well))
+    text += simulate(folder, "capacitance", block_deck(
+        "capacitance", header=header, cells=cells, frequency=frequency, vg2=static["vg2_v"],
+        x_max=static["x_max_v"], **well))
 
     gate = driver_run(folder, header, cells, frequency, static["vg2_v"], well)
     return f"supply_v = {vdd:g}\n" + text + tables + gate
@@ -795,17 +673,16 @@ def block_runs(folder, header, cells, passives, vdd, well, frequency=FREQUENCY):
 
 def driver_run(folder, header, cells, frequency, vg2, well, drain=None):
     """M1's gate over the last whole cycle, as lines 'gate_NN_v = number', with D held at 0 V or driven."""
-    if drain is None:
-        source = "0"
+    still = drain is None
+    stop = DRIVER_CYCLES / frequency
+    values = dict(header=header, cells=cells, frequency=frequency, vg2=vg2, stop=f"{stop:.6g}", **well)
+    if still:
+        simulate(folder, "driver", block_deck("driver", **values))
     else:
         period = 1 / frequency
         points = [(k * period / len(drain), value) for k, value in enumerate(drain)] + [(period, drain[0])]
-        source = "pwl(" + " ".join(f"{time:.6g} {value:.5f}" for time, value in points) + ") r=0"
-    still = drain is None
-    stop = DRIVER_CYCLES / frequency
-    simulate(folder, "driver" if still else "driver_driven", DRIVER_DECK.format(
-        header=header, cells=cells, frequency=frequency, vg2=vg2, stop=f"{stop:.6g}", drain=source,
-        x_hold="vxhold x 0 0\n" if still else "", x_current="i(vxhold)" if still else "", **well))
+        pairs = " ".join(f"{time:.6g} {value:.5f}" for time, value in points)
+        simulate(folder, "driver_driven", block_deck("driver_driven", drain=pairs, **values))
     waveform = read_columns(folder / "gate.txt", 3 if still else 2)
     samples = stop - (1 - np.arange(GATE_SAMPLES) / GATE_SAMPLES) / frequency
     gate = np.interp(samples, waveform[:, 0], waveform[:, 1])
@@ -877,6 +754,19 @@ def supply_errors(model_dbm, transistor_dbm):
     return errors, max(errors.values(), key=abs)
 
 
+def error_figures(model_dbm, transistor_dbm, own):
+    """Model less transistors at the corner's own supply and at each checked supply, signed and in size."""
+    errors, _ = supply_errors(model_dbm, transistor_dbm)
+    if own not in errors:
+        raise ModelError(f"no output power at the corner's own VDDPA {own:g} V")
+    _, largest = supply_errors({v: model_dbm[v] for v in CHECKED_SUPPLIES if v in model_dbm},
+                               {v: transistor_dbm[v] for v in CHECKED_SUPPLIES if v in transistor_dbm})
+    figures = {"pout_error_db": abs(errors[own]), "pout_error_signed_db": errors[own]}
+    figures.update({f"model_error_{supply_label(v)}_db": errors[v] for v in CHECKED_SUPPLIES})
+    figures.update(supply_error_db=abs(largest), supply_error_signed_db=largest)
+    return figures
+
+
 # COMMANDS
 
 def print_state(prefix, result):
@@ -916,26 +806,29 @@ def bench():
     # model and transistors at each checked VDDPA and the corner's own, one ngspice at a time
     results, slope, deviation = am_am(network)
     write_am_am(folder / "amam.csv", results)
-    supplies = sorted(set(CHECKED_SUPPLIES) | {round(vdd, 4)})
+    own = round(vdd, 4)
+    supplies = sorted(set(CHECKED_SUPPLIES) | {own})
     model = {round(result.network.vdd, 4): result for result in results}
     model.update({vddpa: solve(replace(network, vdd=vddpa)) for vddpa in supplies if vddpa not in model})
-    transistors = {}
+    started = monotonic()
+    model[own] = solve(replace(network, vdd=own))
+    solve_seconds = monotonic() - started
+    transistors, seconds = {}, {}
     for vddpa in supplies:
         started = monotonic()
         transistors[vddpa] = transistor_run(folder, header, cells, root, vddpa)
-        print(f"# transistor run at VDDPA {vddpa:g} V: {monotonic() - started:.0f} s")
-    errors, _ = supply_errors({v: model[v].pout_dbm for v in supplies},
-                              {v: transistors[v]["pout_dbm"] for v in supplies})
-    _, largest = supply_errors({v: model[v].pout_dbm for v in CHECKED_SUPPLIES},
-                               {v: transistors[v]["pout_dbm"] for v in CHECKED_SUPPLIES})
+        seconds[vddpa] = monotonic() - started
+        print(f"# transistor run at VDDPA {vddpa:g} V: {seconds[vddpa]:.0f} s")
+    errors = error_figures({v: model[v].pout_dbm for v in supplies},
+                           {v: transistors[v]["pout_dbm"] for v in supplies}, own)
 
     # the corner's own supply
-    own = round(vdd, 4)
     print_state("model_", model[own])
     print(f"transistor_pout_dbm = {transistors[own]['pout_dbm']:.4f}")
     print(f"transistor_de_pct = {transistors[own]['de_pct']:.3f}")
     print(f"transistor_pout_change_db = {transistors[own]['pout_change_db']:.4f}")
-    print(f"pout_error_db = {abs(errors[own]):.4f}")
+    print(f"pout_error_db = {errors['pout_error_db']:.4f}")
+    print(f"pout_error_signed_db = {errors['pout_error_signed_db']:.4f}")
 
     # each checked supply
     for vddpa in CHECKED_SUPPLIES:
@@ -943,10 +836,16 @@ def bench():
         print(f"model_pout_{name}_dbm = {model[vddpa].pout_dbm:.4f}")
         print(f"transistor_pout_{name}_dbm = {transistors[vddpa]['pout_dbm']:.4f}")
         print(f"transistor_pout_change_{name}_db = {transistors[vddpa]['pout_change_db']:.4f}")
-        print(f"model_error_{name}_db = {errors[vddpa]:.4f}")
-    print(f"supply_error_db = {abs(largest):.4f}")
+        print(f"model_error_{name}_db = {errors[f'model_error_{name}_db']:.4f}")
+    print(f"supply_error_db = {errors['supply_error_db']:.4f}")
+    print(f"supply_error_signed_db = {errors['supply_error_signed_db']:.4f}")
     print(f"amam_slope_db_per_v = {slope:.3f}")
     print(f"amam_deviation_db = {deviation:.4f}")
+
+    # one solve against one pa run at the corner's own supply, on the same machine
+    print(f"solve_seconds = {solve_seconds:.3f}")
+    print(f"pa_run_seconds = {seconds[own]:.1f}")
+    print(f"speed_ratio = {seconds[own] / solve_seconds:.1f}")
 
 
 def main(arguments=None):

@@ -1,0 +1,29 @@
+belpae model, gate of M1 from the driver chain, D driven
+.include "{{header}}"
+.include "{{cells}}"
+.option method=gear reltol=1e-4
+
+* D follows the model's drain waveform, so that the gate carries the charge that D and X couple into it.
+
+vrf source 0 sin(0 0.6325 {{frequency}})
+rsource source rfin 50
+xinput rfin carrier en enb vddd 0 rf_input
+xtaper carrier drive vddd 0 0 drv_taper
+* the idle guard loads the carrier; its outputs and its discharge go to nodes of their own
+xguard carrier 0 0 guard_x guard_holdb guard_hold vddd 0 idle_guard
+xcore drive d vg2 x vbat vddd 0 pa_core
+xwell x vbat 0 isolbox l={{well_l}} w={{well_w}}
+xtank x 0 mid x_tank
+vdrain d 0 pwl({{drain}}) r=0
+ven en 0 {vdd}
+venb enb 0 0
+vvddd vddd 0 {vdd}
+vvbat vbat 0 {vbat}
+vvg2 vg2 0 {{vg2}}
+
+.control
+set wr_singlescale
+tran 1p {{stop}} 0 1p
+wrdata gate.txt v(xcore.gate)
+.endc
+.end
