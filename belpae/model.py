@@ -690,11 +690,15 @@ def driver_run(folder, header, cells, frequency, vg2, well, drain=None):
     if not still:
         return lines
 
-    # Charge into X over the last rising edge of the gate, with X held at 0 V. What the gate
+    # Charge into X over a whole rising edge of the gate, with X held at 0 V. What the gate
     # pushes into X flows on into the held source's plus terminal, so i(vxhold) is that current.
+    # The edge runs from the lowest gate of the cycle before last to the highest within one period
+    # after it, since the last cycle's lowest gate may fall at its end, with no edge after it.
     time, gate, into_x = waveform[:, 0], waveform[:, 1], waveform[:, 2]
-    low = np.flatnonzero(time >= stop - 1 / frequency)[0] + np.argmin(gate[time >= stop - 1 / frequency])
-    high = low + np.argmax(gate[low:])
+    period = 1 / frequency
+    before_last = (time >= stop - 2 * period) & (time < stop - period)
+    low = np.flatnonzero(before_last)[0] + np.argmin(gate[before_last])
+    high = low + np.argmax(gate[low:][time[low:] <= time[low] + period])
     charge = np.concatenate(([0.0], np.cumsum(np.diff(time[low:high + 1]) * (into_x[low:high] + into_x[low + 1:high + 1]) / 2)))
     rising = np.maximum.accumulate(gate[low:high + 1])
     return lines + "".join(f"q_{label(v)}_pc = {np.interp(v, rising, charge) * 1e12:.6g}\n" for v in GATE_GRID)
