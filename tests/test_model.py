@@ -438,3 +438,223 @@ def test_switches_read_their_tables_at_their_terminals():
     drain, x = np.array([1.0, 0.2]), np.array([0.3, 0.5])
     assert model.m2_conductance(network, drain, x) == pytest.approx([1 + 2 * 1.0, 1 + 2 * 0.8])
     assert model.m1_conductance(network, 0.0, x) == pytest.approx([3.6, 3.6])
+
+
+# LINEAR NETWORK AGAINST PHASORS
+
+# The switches are tables of fixed resistors and D's capacitance is constant, so the network is linear and
+# time-invariant. M1's gate swings with three harmonics of unequal size and pushes 0.8 pF times its voltage
+# into X, the only AC source. Each harmonic of D, X and the output then has a phasor answer from the element
+# values, and the DC of the feed is VDD over the resistors in series.
+OMEGA = 2 * math.pi * 2.45e9
+GATE_MEAN, GATE_HARMONICS, GATE_CHARGE_F = 0.6, (0.3, 0.12 * np.exp(0.5j), -0.05j), 0.8e-12
+
+
+def resistor_table(ohms):
+    return model.Table((-10.0, 10.0), (-10.0, 0.0, 10.0), ((-10 / ohms, 0.0, 10 / ohms),) * 2)
+
+
+def linear_network():
+    phase = np.arange(200) / 200
+    gate = GATE_MEAN + sum((a * np.exp(2j * math.pi * k * phase)).real for k, a in enumerate(GATE_HARMONICS, 1))
+    return model.Network(
+        vdd=1.2, frequency=2.45e9, ldc=3.1e-9, rdc=OMEGA * 3.1e-9 / 10, drain_voltage=(0.0, 4.0),
+        drain_capacitance=(2e-12, 2e-12), cdx=0.5e-12, cx=3.9e-12, r1=25.0, r2=4.0,
+        ls=2.2e-9, rs=OMEGA * 2.2e-9 / 10, cs=6e-12,
+        lt=1.5e-9, rt=OMEGA * 1.5e-9 / 10, ct=1 / ((2 * OMEGA)**2 * 1.5e-9),
+        lx=1.7e-9, rx=OMEGA * 1.7e-9 / 10, cb=25e-12,
+        gate=tuple(gate), m1=resistor_table(25.0), gate_grid=(0.0, 1.4), gate_charge=(0.0, GATE_CHARGE_F * 1.4),
+        m2=resistor_table(4.0), vg2=1.3)
+
+
+def phasor_answer(n, k):
+    """D, X and the output at harmonic k, by nodal analysis of the element values."""
+    w = k * OMEGA
+    feed = 1 / (n.rdc + 1j * w * n.ldc)
+    series = 1 / (n.rs + 1j * w * n.ls + 1 / (1j * w * n.cs))
+    trap = 1 / (n.rt + 1j * w * n.lt + 1 / (1j * w * n.ct))
+    tank = 1 / (n.rx + 1j * w * n.lx + 1 / (1j * w * n.cb))
+    m2 = 1 / n.r2 + 1j * w * n.cdx
+    admittance = np.array([[1j * w * n.drain_capacitance[0] + feed + m2 + series, -m2, -series],
+                           [-m2, 1j * w * n.cx + 1 / n.r1 + tank + m2, 0],
+                           [-series, 0, 1 / n.load + trap + series]])
+    injection = 1j * w * GATE_CHARGE_F * GATE_HARMONICS[k - 1]
+    return np.linalg.solve(admittance, [0, injection, 0])
+
+
+def model_phasors(result, k):
+    return np.array([np.fft.rfft(wave)[k] / len(wave) * 2 for wave in (result.drain, result.x, result.output)])
+
+
+@pytest.fixture(scope="module")
+def linear_result():
+    return model.solve(linear_network())
+
+
+@pytest.mark.parametrize("k", [1, 2, 3])
+def test_linear_network_matches_its_phasors(linear_result, k):
+    # a flipped or doubled gate charge, a doubled loss in any branch or a doubled switch current moves these
+    # by 4 % or more; the model's trapezoidal cycle agrees within 0.2 %
+    answer = phasor_answer(linear_result.network, k)
+    for node, value, expected in zip(("D", "X", "output"), model_phasors(linear_result, k), answer):
+        assert abs(value - expected) < 0.005 * abs(expected), f"{node} at harmonic {k}"
+
+
+def test_linear_network_power_and_second_harmonic_match_the_phasors(linear_result):
+    first, second, third = (phasor_answer(linear_result.network, k)[2] for k in (1, 2, 3))
+    assert linear_result.pout == pytest.approx(abs(first)**2 / (2 * 50), rel=0.005)
+    # the trap holds the second harmonic 7.5 dB below the third, so reading the wrong one is caught
+    assert 20 * math.log10(abs(second / first)) == pytest.approx(-36.55, abs=0.05)
+    assert 20 * math.log10(abs(third / first)) == pytest.approx(-29.02, abs=0.05)
+    assert linear_result.h2_dbc == pytest.approx(20 * math.log10(abs(second / first)), abs=0.05)
+
+
+def test_linear_network_draws_vdd_over_its_resistors(linear_result):
+    n = linear_result.network
+    assert linear_result.pdc == pytest.approx(n.vdd**2 / (n.rdc + n.r1 + n.r2), rel=1e-5)
+    assert np.mean(linear_result.x) == pytest.approx(n.vdd * n.r1 / (n.rdc + n.r1 + n.r2), rel=1e-5)
+
+
+def test_network_takes_its_elements_from_the_block_figures_and_the_netlists():
+    # ind_q10 has Q = 10 at 2.45 GHz; the block file's figures map one to one, in pF and pC. The gate
+    # charge takes 0.04 pC a step of its grid, so that each step differs.
+    figures, passives = typical()
+    figures.update({f"q_{model.label(v)}_pc": 0.04 * k for k, v in enumerate(model.GATE_GRID)})
+    n = model.network_from(figures, passives, 1.2)
+    assert n.rx == pytest.approx(OMEGA * 1.7e-9 / 10, rel=1e-6)
+    assert n.rdc == pytest.approx(OMEGA * 3.1e-9 / 10, rel=1e-6)
+    assert n.rs == pytest.approx(OMEGA * n.ls / 10, rel=1e-6) and n.rt == pytest.approx(OMEGA * n.lt / 10, rel=1e-6)
+    # in pF and pC, since pytest.approx would hold anything within 1e-12 of a value in F or C
+    assert n.cdx * 1e12 == pytest.approx(figures["cdx_pf"])
+    assert n.cx * 1e12 == pytest.approx(figures["cx_total_pf"] - figures["cdx_pf"])
+    assert n.cb * 1e12 == pytest.approx(figures["cb_pf"]) and n.ct * 1e12 == pytest.approx(figures["ct_pf"])
+    assert n.drain_capacitance[6] * 1e12 == pytest.approx(figures["cd_1p20_pf"] - figures["cdx_pf"] + figures["cp_pf"])
+    assert n.gate_grid[12] == 0.6 and n.gate_charge[12] * 1e12 == pytest.approx(0.48)
+    assert n.gate[37] == figures["gate_37_v"] and n.vg2 == figures["vg2_v"]
+    assert n.m2.at(1.0, 0.5) == figures["m2"].at(1.0, 0.5)
+
+
+# BLOCK RUNS ON KNOWN CELLS
+
+# Every deck of the block runs on cells of plain elements and behavioural sources whose answers the test
+# works out: VG2 is 0.4 VBAT, M1 carries 2 Vgate X and M2 3 max(VG2 - X - 0.2, 0) (D - X), with 100 kohm
+# from X to VSS. D holds 1 pF (1 + 0.2 VD) to VSS and 0.4 pF to X, X 3 pF and M1's gate 0.5 pF to X. The well
+# is 0.2 fF and each MIM 1.5 fF per um2. The carrier is 0.6 V (1 + tanh(10 RFIN)), and the gate inverts it.
+KNOWN_CELLS = (CASES / "model_known_cells.spice").read_text()
+WELL = {"well_l": "50u", "well_w": "40u"}
+
+
+@pytest.fixture(scope="module")
+def known_blocks(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("known_blocks")
+    (folder / "header.spice").write_text(".param vdd=1.2\n.param vbat=3.3\n")
+    (folder / "cells.spice").write_text(KNOWN_CELLS)
+    passives = model.read_passives(PASSIVES)
+    text = model.block_runs(folder, folder / "header.spice", folder / "cells.spice", passives, 1.2, WELL)
+    return model.read_blocks(text, passives), passives, folder
+
+
+def test_static_runs_of_known_cells(known_blocks):
+    figures, passives, _ = known_blocks
+    vg2 = 0.4 * 3.3
+    assert figures["vg2_v"] == pytest.approx(vg2, rel=1e-6)
+    # open, M2 holds X where its 3 (VG2 - X - 0.2)(3 - X) carries the 100 kohm's X / 100k
+    assert figures["x_max_v"] == pytest.approx(vg2 - 0.2, abs=1e-4)
+    # closed, the gate at VDDD: 2.4 X = 3 (VG2 - 0.2 - X)(0.05 - X), less the 100 kohm's share
+    x = np.roots([3, -3 * (vg2 - 0.2 + 0.05) - 2.4, 3 * (vg2 - 0.2) * 0.05]).min()
+    current = 2.4 * x + x / 1e5
+    assert figures["r1_ohm"] == pytest.approx(x / current, rel=1e-4)
+    assert figures["r2_ohm"] == pytest.approx((0.05 - x) / current, rel=1e-4)
+    for name, (_, width, length, count) in passives.capacitors.items():
+        assert figures[f"{name}_pf"] == pytest.approx(1.5e-3 * width * length * count * 1e12, rel=1e-4), name
+
+
+def test_capacitance_runs_of_known_cells(known_blocks):
+    figures, _, _ = known_blocks
+    # X: its 3 pF, D's 0.4 pF, the gate's 0.5 pF and the well's 0.4 pF; M1's gate moves 1 mohm with X, 0.02 %
+    assert figures["cx_total_pf"] == pytest.approx(3 + 0.4 + 0.5 + 0.4, rel=1e-3)
+    assert figures["cdx_pf"] == pytest.approx(0.4, rel=1e-4)
+    for voltage in model.DRAIN_GRID:
+        assert figures[f"cd_{model.label(voltage)}_pf"] == pytest.approx(1 + 0.2 * voltage + 0.4, rel=1e-4), voltage
+
+
+def test_table_runs_of_known_cells(known_blocks):
+    figures, _, _ = known_blocks
+    m1, m2 = figures["m1"], figures["m2"]
+    assert m1.at(0.61, 0.33) == pytest.approx(2 * 0.61 * 0.33 + 0.33 / 1e5, rel=1e-4)
+    assert m1.at(1.1, -0.1) == pytest.approx(2 * 1.1 * -0.1 - 0.1 / 1e5, rel=1e-4)
+    assert m2.at(0.8, 0.5) == pytest.approx(3 * 0.6 * 0.5, rel=1e-4)
+    assert m2.at(1.2, 2.9) == pytest.approx(3 * 1.0 * 2.9, rel=1e-4)
+    assert m2.at(0.1, 2.9) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("inverting", [False, True])
+def test_driver_run_of_known_cells(known_blocks, inverting):
+    # The taper passes the carrier on or inverts it, so the gate rises at half the period or at the end of
+    # the run; sample k is at phase k / 100 of the carrier's sine.
+    figures, _, folder = known_blocks
+    cells = folder / f"cells_{inverting}.spice"
+    cells.write_text(KNOWN_CELLS.replace("bout OUT VSS v=v(IN,VSS)", "bout OUT VSS v=v(VDDD,IN)") if inverting else KNOWN_CELLS)
+    lines = model.driver_run(folder, folder / "header.spice", cells, 2.45e9, figures["vg2_v"], WELL)
+    run = model.read_figures(lines, [f"gate_{k:02d}_v" for k in range(100)] + [f"q_{model.label(v)}_pc" for v in model.GATE_GRID])
+    for k in (0, 1, 25, 49, 51, 75, 97):
+        carrier = 0.6 * (1 + math.tanh(10 * 0.6325 * math.sin(2 * math.pi * k / 100)))
+        assert run[f"gate_{k:02d}_v"] == pytest.approx(carrier if inverting else 1.2 - carrier, abs=0.01), k
+    # the gate's 0.5 pF pushes 0.5 pC a volt into the held X as the gate rises
+    for voltage in (0.3, 0.6, 1.0):
+        charge = run[f"q_{model.label(voltage)}_pc"] - run["q_0p10_pc"]
+        assert charge == pytest.approx(0.5 * (voltage - 0.1), rel=0.01), voltage
+
+
+def test_driven_driver_run_of_known_cells(known_blocks):
+    # D driven by a waveform; the gate does not see D in these cells, so it is the held run's gate
+    figures, _, folder = known_blocks
+    drain = 1.2 + np.sin(2 * np.pi * np.arange(100) / 100)
+    lines = model.driver_run(folder, folder / "header.spice", folder / "cells.spice", 2.45e9, figures["vg2_v"],
+                             WELL, drain)
+    gate = model.read_figures(lines, [f"gate_{k:02d}_v" for k in range(100)])
+    assert "q_0p60_pc" not in lines
+    for k in (0, 25, 51, 75):
+        assert gate[f"gate_{k:02d}_v"] == pytest.approx(figures[f"gate_{k:02d}_v"], abs=1e-3)
+
+
+def test_block_decks_have_every_place_filled(tmp_path):
+    deck = model.block_deck("driver", header="h.spice", cells="c.spice", frequency=2.45e9, vg2=1.3, stop="1n",
+                            well_l="50u", well_w="40u")
+    assert "{{" not in deck and ".include \"c.spice\"" in deck and "vvg2 vg2 0 1.3" in deck
+    with pytest.raises(model.ModelError, match="vg2"):
+        model.block_deck("driver", header="h.spice", cells="c.spice", frequency=2.45e9, stop="1n",
+                         well_l="50u", well_w="40u")
+    with pytest.raises(model.ModelError, match="drain"):
+        model.block_deck("driver", header="h.spice", cells="c.spice", frequency=2.45e9, vg2=1.3, stop="1n",
+                         well_l="50u", well_w="40u", drain="0 0")
+    with pytest.raises(model.ModelError, match="model_missing.sp"):
+        model.block_deck("missing")
+
+
+# SIGNED MODEL ERROR
+
+@pytest.mark.parametrize("model_dbm, own, pout_error, largest", [
+    # model above the transistors at 1.1 V and below at 1.3 V, the larger below
+    ({1.1: 10.1, 1.2: 11.05, 1.3: 11.7}, 1.2, 0.05, -0.3),
+    # the same sizes with the signs swapped, the larger above
+    ({1.1: 9.9, 1.2: 10.95, 1.3: 12.3}, 1.2, -0.05, 0.3),
+    # the corner's own supply off the checked ones, and the largest at 1.1 V
+    ({1.1: 10.45, 1.15: 10.4, 1.2: 11.0, 1.3: 12.1}, 1.15, -0.1, 0.45),
+])
+def test_model_error_figures_are_model_less_transistors(model_dbm, own, pout_error, largest):
+    transistors = {1.1: 10.0, 1.15: 10.5, 1.2: 11.0, 1.3: 12.0}
+    figures = model.error_figures(model_dbm, {v: transistors[v] for v in model_dbm}, own)
+    assert figures["pout_error_signed_db"] == pytest.approx(pout_error)
+    assert figures["pout_error_db"] == pytest.approx(abs(pout_error))
+    assert figures["supply_error_signed_db"] == pytest.approx(largest)
+    assert figures["supply_error_db"] == pytest.approx(abs(largest))
+    assert figures["model_error_1p1_db"] == pytest.approx(model_dbm[1.1] - 10.0)
+    assert figures["model_error_1p3_db"] == pytest.approx(model_dbm[1.3] - 12.0)
+
+
+def test_model_error_without_the_own_supply_fails():
+    with pytest.raises(model.ModelError, match="own"):
+        model.error_figures({1.1: 10.0, 1.2: 11.0, 1.3: 12.0}, {1.1: 10.0, 1.2: 11.0, 1.3: 12.0}, 1.15)
