@@ -17,7 +17,7 @@ from belpae.amam import SUPPLIES, AmamError, line_fit
 FREQUENCY = 2.45e9
 LOAD = 50.0
 DRAIN_GRID = tuple(round(0.2 * k, 2) for k in range(19))
-# 500 steps a cycle give Pout within 0.003 dB of 1000 at tt and ss_hot.
+# 500 steps a cycle give Pout within 0.005 dB of 1000 and 2000 at tt and ss_hot.
 STEPS = 500
 DRAIN_SOURCE = re.compile(r"(?im)^vpa\s+vddpa\s+0\s+.*$")
 

@@ -178,11 +178,20 @@ def typical():
 
 
 def test_typical_block_figures_give_the_typical_output_power():
-    # The pa bench gives 12.27 dBm and 51.8 % at tt on the same cells; the model reads 12.41 dBm and 54.2 %.
+    # The pa bench gives 12.27 dBm and 51.8 % at tt on the same cells; the model reads 12.38 dBm and 54.1 %.
     figures, passives = typical()
     result = model.solve(model.network_from(figures, passives, 1.2))
-    assert result.pout_dbm == pytest.approx(12.41, abs=0.05)
+    assert result.pout_dbm == pytest.approx(12.38, abs=0.05)
     assert 0.50 < result.efficiency < 0.58
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_twice_the_steps_moves_the_output_power_by_under_a_hundredth_of_a_db(corner):
+    passives = model.read_passives(PASSIVES)
+    figures = model.read_blocks((CASES / f"model_blocks_{corner}.txt").read_text(), passives)
+    network = model.network_from(figures, passives, figures["supply_v"])
+    coarse, fine = (model.solve(network, steps).pout_dbm for steps in (model.STEPS, 2 * model.STEPS))
+    assert abs(coarse - fine) < 0.01
 
 
 def test_supply_moves_the_output_power_up():

@@ -32,3 +32,12 @@ With each switch a table of its current against its terminal voltages, the model
 The transistors' slope is the line through the three runs and the model's the line through its five supplies. The model still reads 0.45 dB/V steeper at ss_hot. Its switches now carry their DC currents, so the rest lies elsewhere, and we have not found it.
 
 Apart from those three supplies, we did not run the curve at other corners on transistors. The model bench prints the model's slope and deviation at every corner in CI (5.75 to 7.43 dB/V, deviations within 0.028 dB).
+
+The model bench times one solve of the model and one pa run at the corner's own supply on the same machine, one ngspice at a time, and prints solve_seconds, pa_run_seconds and speed_ratio. Runs of the model bench in the tree of 91f8196 (pa_core extracted) give the figures below, with three other jobs on the machine's 8 cores. The solver takes 500 steps a cycle, one warm-up cycle before Newton's method and each step's gate once. On the blocks files of those runs it moves Pout by 0.003 dB at tt and 0.001 dB at ss_hot against 1000 steps with ten warm-up cycles, which took 2.3 and 2.5 s a solve on the same machine.
+
+| Corner | Solve (s) | pa run (s) | Ratio | Model less transistors at 1.1, 1.2, 1.3 V (dB) |
+|---|---|---|---|---|
+| tt | 0.673 | 59.1 | 87.8 | +0.096, +0.106, +0.119 |
+| ss_hot | 0.675 | 49.4 | 73.1 | +0.156, +0.203, +0.249 |
+
+At tt the model reads 0.03 dB lower than in the tree of 16ed070, since its gate charge now comes from a whole edge of the gate (doc/failures.md, "The model's gate charge was flat at tt").

@@ -163,3 +163,7 @@ With the idle guard's discharge left out (tests/faults/guard_discharge_left_out.
 ## CI took 40 minutes
 
 The clean-clone CI run of bcfb88e took 40.4 minutes on 8 cores, against the 30 the specification aims at. The spec stage took 24.6 minutes at full load, and the planted faults 15 minutes, since signoff runs a fault's row at one job, and the guard's fault ran the 616 ns gap_short bench at five corners in turn. Fix: the guard's fault targets gap_recovery on the 235 ns gap_return bench, each gap bench stops 100 ns after its last event (no stress peak of that run lay later), gap_long runs without a maximum step so that the 500 ns gap costs little, the VBAT 3.6 V rows run at tt and ss alone, since ff_cold and ff_hot take VBAT 3.6 V and 1.3 V as their own supplies, where the locked stress rows run the same bench, and the longest project benches are listed first. The clean-clone run of 277e041 took 20.7 minutes, with the spec stage at 14.6 minutes and the faults at 5.5.
+
+## The model's gate charge was flat at tt
+
+Five deliberate changes of the model (the gate charge's sign flipped, the gate charge doubled, the tank's loss doubled, M2's current doubled and the second harmonic read from the third) passed every test of tests/test_model.py, since the tests checked the model against its own earlier output. With tests against independent answers (a linear network with the trap and the tank against its phasors, the block-run decks on known cells), the driver deck on known cells with an inverting taper failed. The driver run took the gate charge from the lowest gate of the last cycle up to the run's end. At tt, in the run of the model bench in the tree of c8b5bb9 (pa_core extracted), the gate's lowest point falls at 0.98 of that cycle, so the edge held 9 mV and every gate charge read 0.0025 pC. The whole edge is 0.53 pC at 1.2 V. Fix: the edge runs from the lowest gate of the cycle before last to the highest within one period after it. The model at tt falls by 0.02 dB with the charge in, toward the transistors, and ss_hot, whose edge was whole, does not move. A pytest.approx on capacitances in farads also held anything within 1e-12, so the element tests compare in pF and pC. Each of the five changes is now a planted fault in signoff/belpae.toml that the tests catch.
