@@ -202,8 +202,8 @@ Review of the landed design
    * - R25
      - Five of fourteen deliberate code changes to the model pass every test.
      - medium
-     - In part: the signed error is printed at each supply, and the table decks run on a known core of behavioural sources whose currents the tables must hold. The mutations of the review are not rerun.
-     - tests/test_model.py.
+     - A linear network with the trap and the tank, its switches tables of fixed resistors and M1's gate charge its only source, is checked against its phasors at three harmonics. Every block-run deck runs on known cells of plain elements and behavioural sources, the network's elements are checked against the block file, and the signed errors are checked in both orders. The five changes are planted faults that the tests catch. The known cells with an inverting taper found the gate charge flat at tt, which is fixed (doc/failures.md).
+     - tests/test_model.py, and the five model faults of signoff/belpae.toml, each applied to a copy, fail it.
    * - R26
      - ``solve`` assumes 1.2 V because the block file does not record its supply.
      - low

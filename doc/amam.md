@@ -33,7 +33,7 @@ The transistors' slope is the line through the three runs and the model's the li
 
 Apart from those three supplies, we did not run the curve at other corners on transistors. The model bench prints the model's slope and deviation at every corner in CI (5.75 to 7.43 dB/V, deviations within 0.028 dB).
 
-The model bench times one solve of the model and one pa run at the corner's own supply on the same machine, one ngspice at a time, and prints solve_seconds, pa_run_seconds and speed_ratio. Runs of the model bench in the tree of 91f8196 (pa_core extracted) give the figures below, with three other jobs on the machine's 8 cores. The solver takes 500 steps a cycle, one warm-up cycle before Newton's method and each step's gate once. On the blocks files of those runs it moves Pout by 0.003 dB at tt and 0.001 dB at ss_hot against 1000 steps with ten warm-up cycles, which took 2.3 and 2.5 s a solve on the same machine.
+The model bench times one solve of the model and one pa run at the corner's own supply on the same machine, one ngspice at a time, and prints solve_seconds, pa_run_seconds and speed_ratio. Runs of the model bench in the tree of 91f8196 (pa_core extracted) give the figures below, while other runs shared the machine. The solver takes 500 steps a cycle, one warm-up cycle before Newton's method and each step's gate once. On the blocks files of those runs it moves Pout by 0.003 dB at tt and 0.001 dB at ss_hot against 1000 steps with ten warm-up cycles, which took 2.3 and 2.5 s a solve on the same machine.
 
 | Corner | Solve (s) | pa run (s) | Ratio | Model less transistors at 1.1, 1.2, 1.3 V (dB) |
 |---|---|---|---|---|
