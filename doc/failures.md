@@ -195,3 +195,7 @@ Attempts, each sized by hand in the schematic's comments, with Ldc, Cp and the t
 The block meets H2 at every corner and raises drain efficiency at ss_hot, but costs 0.43 dB and 2 points of PAE at tt. D stands at 1.33 V as M1's gate crosses half the supply at tt (0.80 V with the trap alone), and its peak falls from 3.11 to 2.71 V. Power at tt falls to 38.1 mW. The enable bench at 1.3 V with attempt 3 gives 1.3892 and 2.8407 V on the lv and hv pairs at ff_cold and 1.3763 and 2.8916 V at ff_hot, against the trap's 1.3889 V lv at ff_cold and 2.8881 V hv at ff_hot in the CI run of bcfb88e.
 
 We keep attempt 3, which wins on drain efficiency at ss_hot and on H2 at every corner, the two measures that the plan set for a new match. The model's network gains the block's two states, and the planted fault of Ls ten times large patches Ls at 1.2 nH.
+
+## The model's gate charge was flat at tt
+
+Five deliberate changes of the model (the gate charge's sign flipped, the gate charge doubled, the tank's loss doubled, M2's current doubled and the second harmonic read from the third) passed every test of tests/test_model.py, since the tests checked the model against its own earlier output. With tests against independent answers (a linear network with the trap and the tank against its phasors, the block-run decks on known cells), the driver deck on known cells with an inverting taper failed. The driver run took the gate charge from the lowest gate of the last cycle up to the run's end. At tt, in the run of the model bench in the tree of c8b5bb9 (pa_core extracted), the gate's lowest point falls at 0.98 of that cycle, so the edge held 9 mV and every gate charge read 0.0025 pC. The whole edge is 0.53 pC at 1.2 V. Fix: the edge runs from the lowest gate of the cycle before last to the highest within one period after it. The model at tt falls by 0.02 dB with the charge in, toward the transistors, and ss_hot, whose edge was whole, does not move. A pytest.approx on capacitances in farads also held anything within 1e-12, so the element tests compare in pF and pC. Each of the five changes is now a planted fault in signoff/belpae.toml that the tests catch.
