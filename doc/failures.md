@@ -199,3 +199,7 @@ We keep attempt 3, which wins on drain efficiency at ss_hot and on H2 at every c
 ## The model's gate charge was flat at tt
 
 Five deliberate changes of the model (the gate charge's sign flipped, the gate charge doubled, the tank's loss doubled, M2's current doubled and the second harmonic read from the third) passed every test of tests/test_model.py, since the tests checked the model against its own earlier output. With tests against independent answers (a linear network with the trap and the tank against its phasors, the block-run decks on known cells), the driver deck on known cells with an inverting taper failed. The driver run took the gate charge from the lowest gate of the last cycle up to the run's end. At tt, in the run of the model bench in the tree of c8b5bb9 (pa_core extracted), the gate's lowest point falls at 0.98 of that cycle, so the edge held 9 mV and every gate charge read 0.0025 pC. The whole edge is 0.53 pC at 1.2 V. Fix: the edge runs from the lowest gate of the cycle before last to the highest within one period after it. The model at tt falls by 0.02 dB with the charge in, toward the transistors, and ss_hot, whose edge was whole, does not move. A pytest.approx on capacitances in farads also held anything within 1e-12, so the element tests compare in pF and pC. Each of the five changes is now a planted fault in signoff/belpae.toml that the tests catch.
+
+## The bias cell's MP5 at 1.4015 V after the harmonic block
+
+The clean-clone CI run of 950a694 met every row but stress_lv_gap_short at ff_hot, 1.3 V: 1.4015 V against 1.4 V, on the bias cell's MP5 from drain to gate as the carrier stops for gap_short's 5 ns gap (411.6 ns, stopping at 342 degrees). With the trap alone the same run gave 1.3915 V there, so the harmonic block raised the kick that reaches the bias cell when the carrier stops. The row stands in signoff/pending with its figure. We have not tried a fix yet; the next step is MP5's drain node, whose swing as VG2 is turned off sets the pair.
