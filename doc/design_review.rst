@@ -253,7 +253,7 @@ Review of the landed design
      - VSWR 3:1 narrows the stress margins to 11.5 mV on lv.
      - medium
      - The vswr bench steps a load of VSWR 3:1 through 0, 90, 180 and 270 degrees in one run at each corner at 1.3 V, with rows stress_lv_vswr and stress_hv_vswr.
-     - The vswr bench at every corner (signoff sim at 790b0a3, not yet CI): lv 1.3986 V at ss_cold and hv 3.4522 V at ff_cold, both at 90 degrees.
+     - The vswr bench at every corner in the clean-clone CI run of 950a694, with the harmonic block: lv 1.3806 V at ss_cold and hv 2.8719 V at ff_cold (1.3986 and 3.4522 V with the trap alone, signoff sim at 790b0a3).
    * - R36
      - A guard that acts only on VG2 lets M1 switch on a charged Cb after a short gap.
      - high

@@ -36,61 +36,61 @@ pa_core (M1, M2, the last inverter and the decoupling of VG2, VDDD and VBAT) is 
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of commit 277e041 (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
+Every figure below comes from the clean-clone CI run of commit 950a694 (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
 
 The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VDDD are both at the corner's supply. Every rail reaches the macro through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C, VBAT 3.3 V), ss_cold and ss_hot (1.1 V, VBAT 3.0 V), and ff_cold and ff_hot (1.3 V, VBAT 3.6 V), cold at -20 C and hot at 85 C.
 
 | Parameter | Typical (tt) | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Output power | 12.27 | 10.56 | 9.83 | 13.53 | 12.79 | 9.83 | 13.53 | dBm | extracted core, pa bench |
-| Drain efficiency (VDDPA) | 51.8 | 49.8 | 45.0 | 53.9 | 49.0 | 45.0 | 53.9 | % | extracted core, pa bench |
-| PAE (all rails) | 39.4 | 36.1 | 31.7 | 42.0 | 37.2 | 31.7 | 42.0 | % | extracted core, pa bench |
-| Power from all rails | 40.3 | 28.7 | 27.2 | 51.3 | 48.4 | 27.2 | 51.3 | mW | extracted core, pa bench |
-| Driver power (VDDD) | 7.36 | 5.71 | 5.57 | 8.84 | 8.91 | 5.57 | 8.91 | mW | extracted core, pa bench |
-| Second harmonic | -30.3 | -25.9 | -26.3 | -21.4 | -21.7 | -30.3 | -21.4 | dBc | extracted core, pa bench |
-| D as M1's gate crosses half the supply | 0.80 | 0.76 | 0.78 | 0.60 | 0.68 | 0.60 | 0.80 | V | extracted core, pa bench |
-| VG2's rise over the pa bench's last 50 ns | 0.2 | 4.8 | 9.0 | -0.1 | 0.0 | -0.1 | 9.0 | mV | extracted core, pa bench |
-| Output power flatness, 2.40 to 2.48 GHz | 0.09 | | | | | | | dB | extracted core, band bench at tt |
+| Output power | 11.84 | 10.40 | 9.69 | 13.13 | 12.39 | 9.69 | 13.13 | dBm | extracted core, pa bench |
+| Drain efficiency (VDDPA) | 50.3 | 50.9 | 45.7 | 53.3 | 48.1 | 45.7 | 53.3 | % | extracted core, pa bench |
+| PAE (all rails) | 37.5 | 36.3 | 31.8 | 40.6 | 35.7 | 31.8 | 40.6 | % | extracted core, pa bench |
+| Power from all rails | 38.1 | 27.4 | 26.2 | 48.1 | 45.8 | 26.2 | 48.1 | mW | extracted core, pa bench |
+| Driver power (VDDD) | 7.38 | 5.73 | 5.58 | 8.95 | 8.99 | 5.58 | 8.99 | mW | extracted core, pa bench |
+| Second harmonic | -49.9 | -36.5 | -37.4 | -37.3 | -37.9 | -49.9 | -36.5 | dBc | extracted core, pa bench |
+| D as M1's gate crosses half the supply | 1.33 | 1.01 | 1.01 | 1.32 | 1.32 | 1.01 | 1.33 | V | extracted core, pa bench |
+| VG2's rise over the pa bench's last 50 ns | 0.2 | 4.9 | 9.0 | -0.1 | 0.0 | -0.1 | 9.0 | mV | extracted core, pa bench |
+| Output power flatness, 2.40 to 2.48 GHz | 0.11 | | | | | | | dB | extracted core, band bench at tt |
 | Current from all rails when disabled, 85 C | 0.142 | 0.016 | 0.016 | 0.847 | 0.847 | 0.016 | 0.847 | uA | extracted core, off bench |
 | VDDPA current, EN high, no carrier | 0.0001 | 0.0000 | 0.0008 | 0.0000 | 0.0182 | 0.0000 | 0.0182 | uA | extracted core, idle bench |
-| Turn-on time, EN to Pout within 1 dB | 61.3 | 124.2 | 116.9 | 34.7 | 37.6 | 34.7 | 124.2 | ns | extracted core, enable bench |
-| Largest lv terminal pair at 1.3 V, enable edges | 1.364 | 1.381 | 1.362 | 1.389 | 1.376 | 1.362 | 1.389 | V | extracted core, enable bench |
-| Largest hv terminal pair at 1.3 V, enable edges | 2.575 | 2.347 | 2.327 | 2.837 | 2.888 | 2.327 | 2.888 | V | extracted core, enable bench |
-| The same at VBAT 3.6 V from the leakage state, lv | 1.365 | 1.383 | 1.362 | 1.389 | 1.376 | 1.362 | 1.389 | V | extracted core, enable bench |
-| The same at VBAT 3.6 V from the leakage state, hv | 2.872 | 2.904 | 2.921 | 2.837 | 2.888 | 2.837 | 2.921 | V | extracted core, enable bench |
-| Largest lv terminal pair at 1.3 V over carrier gaps | 1.382 | 1.396 | 1.380 | 1.390 | 1.392 | 1.380 | 1.396 | V | extracted core, gap benches |
-| Largest hv terminal pair at 1.3 V over carrier gaps | 2.731 | 3.260 | 2.446 | 2.914 | 2.905 | 2.446 | 3.260 | V | extracted core, gap benches |
-| Output back within 1 dB after a 5 ns gap | 41.7 | 85.0 | 85.1 | 21.2 | 26.9 | 21.2 | 85.1 | ns | extracted core, gap_return bench |
-| Output back within 1 dB after a 500 ns gap, 1.3 V | 34.0 | 50.4 | 63.1 | 21.7 | 27.1 | 21.7 | 63.1 | ns | extracted core, gap_long bench |
+| Turn-on time, EN to Pout within 1 dB | 60.9 | 121.8 | 114.5 | 34.7 | 37.1 | 34.7 | 121.8 | ns | extracted core, enable bench |
+| Largest lv terminal pair at 1.3 V, enable edges | 1.361 | 1.377 | 1.361 | 1.389 | 1.376 | 1.361 | 1.389 | V | extracted core, enable bench |
+| Largest hv terminal pair at 1.3 V, enable edges | 2.579 | 2.313 | 2.329 | 2.841 | 2.892 | 2.313 | 2.892 | V | extracted core, enable bench |
+| The same at VBAT 3.6 V from the leakage state, lv | 1.361 | 1.377 | 1.360 | 1.389 | 1.376 | 1.360 | 1.389 | V | extracted core, enable bench |
+| The same at VBAT 3.6 V from the leakage state, hv | 2.875 | 2.906 | 2.923 | 2.841 | 2.892 | 2.841 | 2.923 | V | extracted core, enable bench |
+| Largest lv terminal pair at 1.3 V over carrier gaps | 1.382 | 1.395 | 1.380 | 1.394 | 1.401 | 1.380 | 1.401 | V | extracted core, gap benches |
+| Largest hv terminal pair at 1.3 V over carrier gaps | 2.613 | 3.093 | 2.308 | 2.863 | 2.903 | 2.308 | 3.093 | V | extracted core, gap benches |
+| Output back within 1 dB after a 5 ns gap | 41.3 | 82.6 | 82.6 | 21.2 | 26.5 | 21.2 | 82.6 | ns | extracted core, gap_return bench |
+| Output back within 1 dB after a 500 ns gap, 1.3 V | 34.0 | 50.4 | 59.0 | 21.7 | 27.0 | 21.7 | 59.0 | ns | extracted core, gap_long bench |
 | VBAT current asleep, VBAT 3.6 V | 0.2 | 0.2 | 0.4 | 0.3 | 2.3 | 0.2 | 2.3 | nA | extracted core, sleep bench |
 | Input stage phase margin | 79.0 | 72.1 | 75.7 | 81.1 | 81.5 | 72.1 | 81.5 | deg | schematic, loop bench |
-| Output power, model | 12.45 | 10.59 | 10.07 | 13.65 | 13.05 | 10.07 | 13.65 | dBm | model, model bench |
-| Drain efficiency, model | 54.4 | 52.0 | 48.1 | 56.3 | 52.1 | 48.1 | 56.3 | % | model, model bench |
-| Model less transistors, output power | 0.17 | 0.03 | 0.24 | 0.12 | 0.26 | 0.03 | 0.26 | dB | model bench |
-| Model less transistors, largest over VDDPA 1.1 to 1.3 V | 0.150 | 0.030 | 0.249 | 0.103 | 0.211 | 0.030 | 0.249 | dB | model bench, switch tables, runs of 16ed070 |
+| Output power, model | 11.96 | 10.43 | 9.85 | 13.24 | 12.62 | 9.85 | 13.24 | dBm | model, model bench |
+| Drain efficiency, model | 52.3 | 52.9 | 48.2 | 55.2 | 50.5 | 48.2 | 55.2 | % | model, model bench |
+| Model less transistors, output power | 0.12 | 0.03 | 0.16 | 0.11 | 0.23 | 0.03 | 0.23 | dB | model bench |
+| Model less transistors, largest over VDDPA 1.1 to 1.3 V | 0.139 | 0.050 | 0.260 | 0.108 | 0.233 | 0.050 | 0.260 | dB | model bench |
 
-The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges, and the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up. They leave 4 mV of margin to the lv limit of 1.4 V (the idle guard's squarer MNS as the carrier returns after 1 ns, ss_cold) and 0.34 V to the hv limit of 3.6 V (M2 as the carrier stops, ss_cold). Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
+The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges, and the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up. One row misses: over carrier gaps at ff_hot the bias cell's MP5 takes 1.4015 V from drain to gate as the carrier stops for the 5 ns gap, 1.5 mV over the lv limit of 1.4 V, since the harmonic block went into the match (1.3915 V with the trap alone). signoff/pending holds it. Elsewhere the gap rows leave 5 mV to the lv limit (the idle guard's squarer MNS as the carrier returns after 1 ns, ss_cold) and 0.51 V to the hv limit of 3.6 V (M2 as the carrier stops, ss_cold). Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
 
 ### Into an antenna of VSWR 3:1
 
-The vswr bench puts a load of reflection 0.5 from 50 ohm (VSWR 3:1) in place of the 50 ohm load, with both supplies at 1.3 V and the corner's VBAT, the same 0 dBm carrier and the same supply impedance. One run at each corner holds 0 degrees for 180 ns from the idle guard's hold, then steps the load to 90, 180 and 270 degrees, each change a 10 ns ramp followed by 30 ns of hold. Each load is a resistor with an inductor or a capacitor sized at 2.45 GHz (150 ohm, 30 + j40 ohm, 16.67 ohm and 30 - j40 ohm), and every point of each change stays within VSWR 3:1. The power is the mean of the output voltage times the load current over the last 24 carrier cycles of each phase, and the stress figures cover the whole run. The figures below come from `signoff sim signoff/belpae.toml vswr --corner CORNER --samples 0 --at vdd=1.3` at commit 790b0a3, with the extracted core, not yet from CI.
+The vswr bench puts a load of reflection 0.5 from 50 ohm (VSWR 3:1) in place of the 50 ohm load, with both supplies at 1.3 V and the corner's VBAT, the same 0 dBm carrier and the same supply impedance. One run at each corner holds 0 degrees for 180 ns from the idle guard's hold, then steps the load to 90, 180 and 270 degrees, each change a 10 ns ramp followed by 30 ns of hold. Each load is a resistor with an inductor or a capacitor sized at 2.45 GHz (150 ohm, 30 + j40 ohm, 16.67 ohm and 30 - j40 ohm), and every point of each change stays within VSWR 3:1. The power is the mean of the output voltage times the load current over the last 24 carrier cycles of each phase, and the stress figures cover the whole run. The figures below come from the clean-clone CI run of 950a694, with the extracted core.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Unit |
 |---|---|---|---|---|---|---|---|---|
-| Output power, 0 deg (150 ohm) | 10.73 | 10.77 | 10.28 | 10.99 | 10.67 | 10.28 | 10.99 | dBm |
-| Output power, 90 deg (30 + j40 ohm) | 10.86 | 10.97 | 10.44 | 11.10 | 10.65 | 10.44 | 11.10 | dBm |
-| Output power, 180 deg (16.67 ohm) | 12.41 | 12.95 | 10.21 | 13.49 | 11.47 | 10.21 | 13.49 | dBm |
-| Output power, 270 deg (30 - j40 ohm) | 12.32 | 12.45 | 10.72 | 13.11 | 11.95 | 10.72 | 13.11 | dBm |
-| Largest lv terminal pair | 1.3749 | 1.3986 | 1.3755 | 1.3695 | 1.3716 | 1.3695 | 1.3986 | V |
-| Largest hv terminal pair | 3.2174 | 3.0617 | 2.9957 | 3.4522 | 3.3402 | 2.9957 | 3.4522 | V |
+| Output power, 0 deg (150 ohm) | 10.22 | 10.27 | 9.79 | 10.47 | 10.13 | 9.79 | 10.47 | dBm |
+| Output power, 90 deg (30 + j40 ohm) | 10.36 | 10.28 | 9.69 | 10.77 | 10.31 | 9.69 | 10.77 | dBm |
+| Output power, 180 deg (16.67 ohm) | 12.06 | 12.40 | 9.78 | 13.30 | 11.22 | 9.78 | 13.30 | dBm |
+| Output power, 270 deg (30 - j40 ohm) | 12.32 | 12.57 | 10.85 | 12.97 | 11.85 | 10.85 | 12.97 | dBm |
+| Largest lv terminal pair | 1.3672 | 1.3806 | 1.3629 | 1.3711 | 1.3725 | 1.3629 | 1.3806 | V |
+| Largest hv terminal pair | 2.6053 | 2.4516 | 2.3686 | 2.8719 | 2.7933 | 2.3686 | 2.8719 | V |
 
-Both worst figures come at 90 degrees. The lv figure at ss_cold is the last inverter's PMOS in pa_core, drain to source, 1.4 mV inside the limit of 1.4 V, where the same corner gives 1.396 V over the gap benches into 50 ohm. The hv figure at ff_cold is M2, drain to source, 0.15 V inside the limit of 3.6 V, where the same corner gives 2.84 V over the enable bench and 2.91 V over the gap benches into 50 ohm. In a longer scratch run of the same bench with D saved, D peaked at 4.65 V at ff_cold and 90 degrees.
+With the harmonic block the worst figures are 1.3806 V lv at ss_cold and 2.8719 V hv at ff_cold. With the trap alone, scratch runs of the same bench at 790b0a3 gave 1.3986 V at ss_cold and 3.4522 V at ff_cold, both at 90 degrees, and D peaked at 4.65 V at ff_cold and 90 degrees.
 
 A change of load in 20 ps, in scratch runs of the same bench at ss_cold and ff_cold, raised the hv figure by 27 and 40 mV and the lv figure by 1.0 and 2.6 mV, in the first nanoseconds after the step. An antenna's match changes far more slowly than that, so the bench ramps each change over 25 carrier cycles, after which the stress takes its level within 3 ns. At ss_cold and ff_cold the output power of each phase is within 0.03 dB of its level after 60 ns of hold in a longer scratch run, and the change between the last two windows is at most 0.015 dB (ss_hot, 180 degrees).
 
 At ss_hot VG2 still rises by 9 mV over the pa bench's last 50 ns, so the output power there reads a few hundredths of a dB low. The change of Pout between the last two windows of ten cycles is at most 0.002 dB at every corner.
 
-We miss one aim at typical. PAE is 39.42 % at tt against a stretch aim of 40 %, because VDDD takes 7.4 mW, most of it in the last inverter and M1's gate, and the last inverter is sized for the slow corners.
+We miss one aim at typical. PAE is 37.46 % at tt against a stretch aim of 40 %, because VDDD takes 7.4 mW, most of it in the last inverter and M1's gate, the last inverter is sized for the slow corners, and the harmonic block costs 2 points.
 
 ## Supplies and modes
 
@@ -129,15 +129,15 @@ The resistances of pa_core's paths come from layout/pa_core.tcl, on the kit's ty
 
 ![Drain and X waveforms at tt](waveforms_tt.png)
 
-Drain D and node X over the last two carrier cycles at tt, from the pa bench with the extracted core and its path resistances (`make plots` at commit 7fe93eb, before the decoupling and the idle guard; not rerun since). D peaks at 3.06 V and stands at 0.92 V as M1's gate crosses half its swing. X rises to 0.98 V while M2 is open.
+Drain D and node X over the last two carrier cycles at tt, from the pa bench with the extracted core, its path resistances, the idle guard and the harmonic block (doc/plots.py at commit 91dbf92, whose circuits are those of 950a694). D peaks at 2.71 V and stands at 1.33 V as M1's gate crosses half its swing. X rises to 0.99 V while M2 is open.
 
 ![Output power and efficiency against the drain supply](supply_sweep.png)
 
-Output power, drain efficiency and PAE against VDDPA from 1.1 to 1.3 V at tt with VDDD at 1.2 V. The solid lines are transistors with the extracted core (`make amam` in the same run at 7fe93eb, before the decoupling and the idle guard), and the dashed lines are the model from the model bench at tt in the same tree. Output power rises by 6.97 dB/V on transistors and 7.22 dB/V in the model, and each curve lies within 0.02 dB of a straight line. doc/amam.md holds the table.
+Output power, drain efficiency and PAE against VDDPA from 1.1 to 1.3 V at tt with VDDD at 1.2 V. The solid lines are transistors with the extracted core (`make amam CORNER=tt` in the tree of 87aea9d), and the dashed lines are the model from the model bench at tt in the tree of 91dbf92, drawn by doc/plots.py. Output power rises by 6.92 dB/V on transistors and 7.09 dB/V in the model, and each curve lies within 0.02 dB of a straight line. doc/amam.md holds the table at every corner.
 
 ![Output power across the band](band_tt.png)
 
-Output power at 2.40, 2.44 and 2.48 GHz at tt, from the band bench with the extracted core (`make plots` in the same run at 7fe93eb). It falls from 12.29 to 12.20 dBm across the band there, and from 12.32 to 12.23 dBm in the CI run of bcfb88e.
+Output power at 2.40, 2.44 and 2.48 GHz at tt, from the band bench with the extracted core (doc/plots.py at commit 91dbf92). It falls from 11.91 to 11.79 dBm across the band, as in the CI run of 950a694 (0.11 dB flatness).
 
 ![pa_core layout](pa_core_layout.png)
 
