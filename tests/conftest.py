@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -30,3 +31,18 @@ def runs(tmp_path_factory):
         if run.returncode:
             pytest.fail(f"ngspice failed on {deck}:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
     return folder
+
+
+def ngspice_figures(folder, deck):
+    """The 'name = number' lines that ngspice prints for a deck run in folder."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (folder / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            pass
+    return found

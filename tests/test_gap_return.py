@@ -1,15 +1,12 @@
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import ngspice_figures
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/gap_return.sp"
 OUTPUT = Path(__file__).parent / "cases/gap_return_output.sp"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def control(text):
@@ -20,18 +17,7 @@ def control(text):
 
 def figures(folder, circuit):
     """Figures that the bench's control section prints over a circuit of known signals."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = folder / "deck.sp"
-    deck.write_text(circuit + control(BENCH.read_text()) + "\n.end\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    found = {}
-    for name, value in FIGURE.findall(run.stdout):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pass
-    return found
+    return ngspice_figures(folder, circuit + control(BENCH.read_text()) + "\n.end\n")
 
 
 def output(after, ramp):

@@ -1,17 +1,14 @@
 import cmath
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import ngspice_figures
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/vswr.sp"
 OUTPUT = Path(__file__).parent / "cases/vswr_output.sp"
 LOAD = Path(__file__).parent / "cases/vswr_load.sp"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 PHASES = [0, 90, 180, 270]
 # 24 whole cycles at 2.45 GHz
 WINDOW = 24 / 2.45e9
@@ -34,18 +31,7 @@ def phase_source(text):
 
 
 def figures(folder, deck):
-    """Figures that ngspice prints for a deck."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    found = {}
-    for name, value in FIGURE.findall(run.stdout):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pass
-    return found
+    return ngspice_figures(folder, deck)
 
 
 def load_deck(phases):
