@@ -482,7 +482,8 @@ via VG2_right via2 [expr {$x_vg2_right1 + 0.05}] $y_spine_via [expr {$x_vg2_righ
 
 # Decap tiles: the core takes the first tile of the upper row
 # Rows from the top: VDDD's four tiles beside the core (c = 1..4), VG2's four below (c = 0..3) and VDDD's
-# fifth, a third row of VG2's three (c = 0..2) and VDDD's sixth (c = 4), and NISO's one above the core (c = 0)
+# fifth, a third row of VG2's three (c = 0..2) and VDDD's sixth (c = 4), and NISO's two above the core and
+# the first VDDD tile (c = 0, 1)
 select top cell
 set core [box values]
 set core_x1 [lindex $core 0]
@@ -493,7 +494,7 @@ set decap_size [expr {$decap_w + 1.2}]
 set tile_gap 3.0
 set half_plate [expr {$decap_size / 2}]
 set half_top [expr {($decap_w - 0.4) / 2}]
-set tiles {{1 2 VDDD} {2 2 VDDD} {3 2 VDDD} {4 2 VDDD} {4 1 VDDD} {4 0 VDDD} {0 1 VG2} {1 1 VG2} {2 1 VG2} {3 1 VG2} {0 0 VG2} {1 0 VG2} {2 0 VG2} {0 3 NISO}}
+set tiles {{1 2 VDDD} {2 2 VDDD} {3 2 VDDD} {4 2 VDDD} {4 1 VDDD} {4 0 VDDD} {0 1 VG2} {1 1 VG2} {2 1 VG2} {3 1 VG2} {0 0 VG2} {1 0 VG2} {2 0 VG2} {0 3 NISO} {1 3 NISO}}
 set y_row1 [expr {min($core_y1, $core_y2 - $decap_size) - $tile_gap - $half_plate}]
 set decap_centres {}
 foreach tile $tiles {

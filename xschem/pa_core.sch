@@ -77,10 +77,13 @@ C {devices/lab_pin.sym} 940 230 0 0 {name=l42 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CD6 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l43 lab=VDDD}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l44 lab=VSS}
-T {VBAT decap at the well: returns the isolated well's carrier-rate current, which rang the 1 nH of VBAT's supply} 700 280 0 0 0.3 0.3 {}
+T {VBAT decap at the well, two tiles: returns the isolated well's carrier-rate current, which rang the 1 nH of VBAT's supply and reached the bias cell} 700 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=CN1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 370 0 0 {name=l37 lab=NISO}
 C {devices/lab_pin.sym} 700 430 0 0 {name=l38 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 760 400 0 0 {name=CN2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 370 0 0 {name=l45 lab=NISO}
+C {devices/lab_pin.sym} 760 430 0 0 {name=l46 lab=VSS}
 C {devices/ipin.sym} 1300 -200 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} 1300 -160 0 0 {name=p2 lab=D}
 C {devices/iopin.sym} 1300 -120 0 0 {name=p3 lab=VG2}

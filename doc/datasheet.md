@@ -94,7 +94,7 @@ We miss one aim at typical. PAE is 37.46 % at tt against a stretch aim of 40 %, 
 
 ## Supplies and modes
 
-Each rail reaches the macro through 1 nH and 0.1 ohm in every bench, and the figures above hold for that supply impedance or a lower one. The macro decouples its rails itself, with 44 pF of MIM on VDDD beside the last inverter and 7.4 pF on VBAT at M2's well, both drawn in pa_core, and 59 pF on VDDPA at the top of Ldc in out_match. VBAT needs its own decap because M2's isolated well carries X's carrier-rate swing into VBAT.
+Each rail reaches the macro through 1 nH and 0.1 ohm in every bench, and the figures above hold for that supply impedance or a lower one. The macro decouples its rails itself, with 44 pF of MIM on VDDD beside the last inverter and 14.7 pF on VBAT at M2's well in two tiles, both drawn in pa_core, and 59 pF on VDDPA at the top of Ldc in out_match. VBAT needs its own decap because M2's isolated well carries X's carrier-rate swing into VBAT.
 
 | Mode | VDDPA | VDDD | VBAT | EN | Carrier | Behaviour |
 |---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The resistances of pa_core's paths come from layout/pa_core.tcl, on the kit's ty
 | VDDD to the last inverter's sources | 0.382 | | ohm |
 | The last inverter's sources to VSS's bus | 0.375 | | ohm |
 | VDDD's decap tiles to the VDDD stripe | 0.131 | | ohm |
-| VBAT's decap tile to the well's ring | 0.106 | | ohm |
+| VBAT's first decap tile to the well's ring | 0.106 | | ohm |
 
 ## Curves
 
@@ -141,7 +141,7 @@ Output power at 2.40, 2.44 and 2.48 GHz at tt, from the band bench with the extr
 
 ![pa_core layout](pa_core_layout.png)
 
-pa_core as drawn by layout/pa_core.tcl, 386.0 by 293.8 um (113,416 um2), redrawn with `make layout-png` at the decoupling's commit. M2 sits in its isolated well of 54.09 by 50.67 um, between VG2's two spines, with VG2's bus below it and a TopMetal1 link down to the first of seven MIMs of 70 by 70 um that decouple VG2 (the lower rows). M1 and the last inverter lie to its right, with M1's gate spine between the arrays. Six MIMs on VDDD form the top row and the right column, the first beside the last inverter, and one MIM on VBAT sits above M2's well, next to the ring that it decouples. The core passes DRC and LVS in `signoff run signoff/core.toml`.
+pa_core as drawn by layout/pa_core.tcl, 386.0 by 293.8 um (113,416 um2), redrawn with `make layout-png` with the second VBAT tile. M2 sits in its isolated well of 54.09 by 50.67 um, between VG2's two spines, with VG2's bus below it and a TopMetal1 link down to the first of seven MIMs of 70 by 70 um that decouple VG2 (the lower rows). M1 and the last inverter lie to its right, with M1's gate spine between the arrays. Six MIMs on VDDD form the top row and the right column, the first beside the last inverter, and two MIMs on VBAT sit above M2's well and the first VDDD tile, next to the ring that they decouple. The core passes DRC and LVS in `signoff run signoff/core.toml`.
 
 ## Model
 
