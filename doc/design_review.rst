@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of belpae was reviewed before any design work, and the first cut was reviewed again after it ran at every corner. A second review of the plan worked two cases by hand. The landed design was then probed on copies of CI's run folders, and that revision of the plan was read once more by hand. The table keeps every finding with its failing case, its severity, the fix and the test or run that covers it. Status is as of the last CI run named in the README.
+The plan of belpae was reviewed before any design work, and the first cut was reviewed again after it ran at every corner. A second review of the plan worked two cases by hand. The landed design was then probed on copies of CI's run folders, and that revision of the plan was read once more by hand. The hardened design was probed the same way, and its revision read by hand. The table keeps every finding with its failing case, its severity, the fix and the test or run that covers it. Status is as of the last CI run named in the README.
 
 First review of the plan
 ------------------------
@@ -283,7 +283,72 @@ Review of the landed design
 Review of the idle guard
 ------------------------
 
-One reviewer, who had no part in it, read the first cut of the idle guard and its gap bench, with hand calculation and runs on a copy, before it was tuned. The second cut answers the findings as the table says.
+One reviewer, who had no part in it, read the first cut of the idle guard and its gap bench, with hand calculation and runs on a copy, before it was tuned. The second cut answers the findings as the table says. Its findings are numbered G1 to G10 apart from the reviews of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - An abrupt carrier stop at 270, 342 or 0 degrees stretches M1's last on-time to about 0.6 ns, since rf_input's output drifts slowly through the taper's trip point, and M2's D to X reaches 3.63 to 3.69 V at ss_cold on ideal supplies. The guard acts only after 1.5 ns.
+     - high
+     - open in the design. With the supply impedance and the VDDPA decap the gap benches give 3.30 to 3.31 V at ss_cold. A limit on M1's on-time in the driver was not tried.
+     - The gap benches stop the carrier at 180, 342, 0 and 88 degrees. No sweep of the stop phase.
+   * - G2
+     - The block in series under the taper's first stage cost 1.1 dB of Pout and 4 points of PAE at ss.
+     - high
+     - The block is MNK, a 20 um NMOS from the taper's N2 to VSS, beside the carrier path.
+     - pa bench at every corner.
+   * - G3
+     - The detector releases at a weaker carrier than the taper needs to switch M1 at tt and ss_cold (-6.8 against -4.6 dBm at ss_cold), so a carrier parked in that window lets VG2 up with M1 idle.
+     - high for slow ramps
+     - open: take the detector's input from the taper's own decision.
+     - None. The gap benches start and stop the carrier within 20 ps.
+   * - G4
+     - A gap just shorter than the time-out does not trip the guard (0.9 ns at ss_cold), and X peaks at 1.28 to 1.36 V.
+     - medium
+     - open: a Schmitt trigger on ACT and a sweep of gaps from 0.4 to 1.5 ns.
+     - gap_short's 1 ns gap only.
+   * - G5
+     - Cb low was the only release condition, and Cb runs at 0.44 to 0.48 V at ss_cold against a 0.475 V trip, so a carrier back just after the time-out was released with VG2 up.
+     - medium
+     - MNX holds CBLO low while VG2 is up, so every hold runs VG2 off, discharge and release.
+     - Gap benches.
+   * - G6
+     - The guard's small devices take the lv limit: the VG2 sense inverter (1.41 to 1.43 V) and the taper's stack node (1.406 V).
+     - medium
+     - Stronger VG2 sense inverter, squarer and HOLD driver, no stack node in the taper, and 4 to 14 fF on CN, RUNB and HOLD against kicks.
+     - stress_lv_gap_short and stress_lv_gap_long at every corner.
+   * - G7
+     - The pa bench's initial condition started the guard latched with X and Cb charged and VG2 up, a state the guard forbids, and its drift figure compared windows 4 ns apart.
+     - medium
+     - The pa bench starts from the guard's hold and prints vg2_drift_mv over its last 50 ns.
+     - pa bench at every corner.
+   * - G8
+     - The idle bench ran without P's keeper, the off bench was not run with the guard, and the enable bench's case of EN rising on a charged Cb is now empty.
+     - medium
+     - The keeper is in. The off bench runs in CI. The enable case of EN rising soon after it falls stays open.
+     - idle and off benches at every corner.
+   * - G9
+     - The gap bench stopped the carrier at four phases only, had no ramp-up, no gaps under 1 ns or of 1.5 to 4 ns, and ran at three corners.
+     - medium
+     - In part: four benches at every corner with stops at 180, 342, 0 and 88 degrees. Ramps and a sweep of gap lengths remain open.
+     - gap_short, gap_long, gap_enable and gap_return.
+   * - G10
+     - A carrier returning and stopping again during the hold, EN falling or rising in a gap, and power-up were read and hold.
+     - low
+     - None needed.
+     - gap_long's EN fall inside a gap; the first burst of each gap bench.
+
+Review of the hardened design
+-----------------------------
+
+Four reviewers, who had no part in it, probed the design of 316e34e on copies of CI's run folders: mode changes and the idle guard, the drawn core and its wiring, the model, and the RF path with its budgets. Held-out cases that the project does not run were part of it.
 
 .. list-table::
    :header-rows: 1
@@ -295,52 +360,92 @@ One reviewer, who had no part in it, read the first cut of the idle guard and it
      - Fix
      - Test or run
    * - R41
-     - An abrupt carrier stop at 270, 342 or 0 degrees stretches M1's last on-time to about 0.6 ns, since rf_input's output drifts slowly through the taper's trip point, and M2's D to X reaches 3.63 to 3.69 V at ss_cold on ideal supplies. The guard acts only after 1.5 ns.
+     - EN rising with RFIN silent. rf_input's output swings to 0.80 to 1.04 V as its stage comes back on, the squarer reads it as a carrier and releases the guard, and as the guard holds again MNB1 lifts CBLO above VDDD: MNC takes 1.50 to 1.54 V drain to gate at tt, ss_cold, ss_hot and ff_cold at 1.3 V.
      - high
-     - open in the design. With the supply impedance and the VDDPA decap the gap benches give 3.30 to 3.31 V at ss_cold. A limit on M1's on-time in the driver was not tried.
-     - The gap benches stop the carrier at 180, 342, 0 and 88 degrees. No sweep of the stop phase.
+     - open.
+     - None yet. No bench raises EN without the carrier.
    * - R42
-     - The block in series under the taper's first stage cost 1.1 dB of Pout and 4 points of PAE at ss.
+     - M2's isolated well carries X's swing into VBAT. With one 7.4 pF tile the pins carried 7.9 to 10.3 mA peak of carrier, VBAT inside the macro swung 250 to 345 mV, and the bias cell's MP5 took 1.4015 V at ff_hot in gap_short.
      - high
-     - The block is MNK, a 20 um NMOS from the taper's N2 to VSS, beside the carrier path.
-     - pa bench at every corner.
+     - A second 70 um tile on NISO (14.7 pF). A resistor from VBAT to NISO, or more decap, for under 1 mA at the pin is open.
+     - gap_short at every corner in the CI run of dcd792c: 1.3779 V at ff_hot, 1.3947 V at worst (ss_cold, the guard's squarer). No bench prints the pin's carrier current yet.
    * - R43
-     - The detector releases at a weaker carrier than the taper needs to switch M1 at tt and ss_cold (-6.8 against -4.6 dBm at ss_cold), so a carrier parked in that window lets VG2 up with M1 idle.
-     - high for slow ramps
-     - open: take the detector's input from the taper's own decision.
-     - None. The gap benches start and stop the carrier within 20 ps.
+     - M1's gate path is 1.04 ohm as drawn, not the script's 0.786 ohm: the output stripe is Metal2 alone over the last inverter's NMOS, and M1's poly fingers are counted nowhere.
+     - records wrong
+     - open.
+     - ``make layout`` prints 0.786 ohm, the old arithmetic.
    * - R44
-     - A gap just shorter than the time-out does not trip the guard (0.9 ns at ss_cold), and X peaks at 1.28 to 1.36 V.
-     - medium
-     - open: a Schmitt trigger on ACT and a sweep of gaps from 0.4 to 1.5 ns.
-     - gap_short's 1 ns gap only.
+     - The decaps' VSS return is in no path figure and not in the netlist, and puts the VG2 loop at 0.35 to 0.43 ohm against 0.3 ohm.
+     - records wrong
+     - open.
+     - None yet.
    * - R45
-     - Cb low was the only release condition, and Cb runs at 0.44 to 0.48 V at ss_cold against a 0.475 V trip, so a carrier back just after the time-out was released with VG2 up.
-     - medium
-     - MNX holds CBLO low while VG2 is up, so every hold runs VG2 off, discharge and release.
-     - Gap benches.
+     - D is 1.33 V at tt as M1's gate crosses half the supply, so the switch no longer closes near zero voltage, which costs more than the 2.4 mW that PAE 40 % at tt needs.
+     - stretch row
+     - open.
+     - The pa bench prints d_turn_on_v at every corner (1.38 V at tt in the CI run of dcd792c).
    * - R46
-     - The guard's small devices take the lv limit: the VG2 sense inverter (1.41 to 1.43 V) and the taper's stack node (1.406 V).
-     - medium
-     - Stronger VG2 sense inverter, squarer and HOLD driver, no stack node in the taper, and 4 to 14 fF on CN, RUNB and HOLD against kicks.
-     - stress_lv_gap_short and stress_lv_gap_long at every corner.
+     - The block and the trap detune together, so H2 is -31.7 dBc at ff_cold and 2.40 GHz, and H3 is -21.5 to -23.2 dBc with no row.
+     - erodes margin
+     - open.
+     - h2 at 2.45 GHz at every corner.
    * - R47
-     - The pa bench's initial condition started the guard latched with X and Cb charged and VG2 up, a state the guard forbids, and its drift figure compared windows 4 ns apart.
-     - medium
-     - The pa bench starts from the guard's hold and prints vg2_drift_mv over its last 50 ns.
-     - pa bench at every corner.
+     - VSWR 3:1 at 135 degrees puts 3.17 V on M2 at ff_cold, against 2.87 V at the bench's four phases.
+     - erodes margin
+     - open.
+     - The vswr bench at 0, 90, 180 and 270 degrees.
    * - R48
-     - The idle bench ran without P's keeper, the off bench was not run with the guard, and the enable bench's case of EN rising on a charged Cb is now empty.
-     - medium
-     - The keeper is in. The off bench runs in CI. The enable case of EN rising soon after it falls stays open.
-     - idle and off benches at every corner.
+     - The model's stated cause of its ss_hot slope is not what a run shows: the tables hold the loss, and the model's VG2 and fixed X capacitance set its error.
+     - records wrong
+     - open.
+     - None yet.
    * - R49
-     - The gap bench stopped the carrier at four phases only, had no ramp-up, no gaps under 1 ns or of 1.5 to 4 ns, and ran at three corners.
-     - medium
-     - In part: four benches at every corner with stops at 180, 342, 0 and 88 degrees. Ramps and a sweep of gap lengths remain open.
-     - gap_short, gap_long, gap_enable and gap_return.
+     - The test of ``model solve --vddpa`` reads only the printed supply, so a solve at the wrong supply passes.
+     - a check that cannot fail
+     - open.
+     - None yet.
    * - R50
-     - A carrier returning and stopping again during the hold, EN falling or rising in a gap, and power-up were read and hold.
+     - The datasheet, rf_input's and out_match's notes and the failure note on MP5 disagree with the runs.
      - low
-     - None needed.
-     - gap_long's EN fall inside a gap; the first burst of each gap bench.
+     - The MP5 note names VBAT's carrier, the datasheet's opening drain efficiency and the return after a gap come from the CI run of dcd792c. The cells' notes are open.
+     - Reading the documents against the CI run of dcd792c.
+   * - R51
+     - CI costs 211 CPU minutes, past 105 minutes on 2 cores.
+     - the landing on a smaller machine
+     - open.
+     - The clean-clone run of dcd792c took 178 CPU minutes (29.0 minutes on 8 cores).
+
+Review of the third revision
+----------------------------
+
+One reviewer, who had no part in it, read the revision that answers the review of the hardened design, by hand calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R52
+     - Changing rf_input's disabled state trades R41 for another stress or the off row: a switch on its gate sees the disabled carrier at -0.6 V against VDDD, and without the clamp the carrier toggles the taper while disabled.
+     - high
+     - The guard waits after EN rises until rf_input has settled, and rf_input stays as it is.
+     - open, with R41.
+   * - R53
+     - A retune for zero-voltage switching walks M2 back towards the hv limit, about 3.70 V into VSWR 3:1 at 135 degrees.
+     - high
+     - The eight-phase vswr bench and the gap benches at the fast corners belong in the retune's loop, with about 3.4 V as the hv aim.
+     - open, with R45.
+   * - R54
+     - A NISO filter in the bias cell cannot pass LVS, and the top level's well junction on VBAT hides the current from the benches.
+     - medium
+     - A resistor, if chosen, sits in pa_core beside CN1 with the junction on NISO.
+     - open, with R42.
+   * - R55
+     - A coarser time step does not buy CI's budget, since the carrier's edges set the step.
+     - medium
+     - The benches that share the guard's idle start share one deck a corner.
+     - open, with R51.

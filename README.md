@@ -22,53 +22,53 @@ doc/datasheet.md is the datasheet, with the block diagram, the ports, the electr
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 950a694 with an empty HOME, 25.6 minutes on 8 cores. Commit 8b1aa1c adds only the missed row to signoff/pending and a note to doc/failures.md, and its own clean-clone run was started at the end of the session. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit dcd792c with an empty HOME, 29.0 minutes on 8 cores and 178 CPU minutes (user 10,559 s and system 122 s, read by `/usr/bin/time` around .ci/run). pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
-| pout_typ | at least 10 dBm | 11.839 dBm | tt | 11.839 dBm | met, extracted core |
-| pout | at least 8 dBm | 9.6904 dBm | ss_hot | 9.6904 to 13.129 dBm | met, extracted core |
-| drain_efficiency | at least 40 % | 45.672 % | ss_hot | 45.672 to 53.314 % | met, extracted core |
-| pae | at least 25 % | 31.751 % | ss_hot | 31.751 to 40.621 % | met, extracted core |
-| stress_lv | at most 1.4 V | 1.3892 V | ff_cold vdd=1.3 | 1.3605 to 1.3892 V | met, extracted core |
-| stress_hv | at most 3.6 V | 2.8916 V | ff_hot vdd=1.3 | 2.3134 to 2.8916 V | met, extracted core |
-| band_flatness | at most 1 dB | 0.1147 dB | tt | 0.1147 dB | met, extracted core |
+| pout_typ | at least 10 dBm | 11.83 dBm | tt | 11.83 dBm | met, extracted core |
+| pout | at least 8 dBm | 9.6786 dBm | ss_hot | 9.6786 to 13.121 dBm | met, extracted core |
+| drain_efficiency | at least 40 % | 45.552 % | ss_hot | 45.552 to 53.284 % | met, extracted core |
+| pae | at least 25 % | 31.675 % | ss_hot | 31.675 to 40.579 % | met, extracted core |
+| stress_lv | at most 1.4 V | 1.389 V | ff_cold vdd=1.3 | 1.3605 to 1.389 V | met, extracted core |
+| stress_hv | at most 3.6 V | 2.8911 V | ff_hot vdd=1.3 | 2.3136 to 2.8911 V | met, extracted core |
+| band_flatness | at most 1 dB | 0.1127 dB | tt | 0.1127 dB | met, extracted core |
 | off_current | at most 2 uA | 0.84688 uA | ff_cold temp=85 | 0.015896 to 0.84688 uA | met, extracted core |
-| power_typ | at most 45 mW | 38.095 mW | tt | 38.095 mW | met, extracted core |
-| pae_typ | at least 40 % | 37.465 % | tt | 37.465 % | missed, extracted core (stretch) |
-| h2_typ | at most -30 dBc | -49.891 dBc | tt | -49.891 dBc | met, extracted core (stretch) |
-| startup | at most 1000 ns | 121.8 ns | ss_cold | 34.677 to 121.8 ns | met, extracted core |
+| power_typ | at most 45 mW | 38.082 mW | tt | 38.082 mW | met, extracted core |
+| pae_typ | at least 40 % | 37.393 % | tt | 37.393 % | missed, extracted core (stretch) |
+| h2_typ | at most -30 dBc | -50.019 dBc | tt | -50.019 dBc | met, extracted core (stretch) |
+| startup | at most 1000 ns | 121.8 ns | ss_cold | 34.679 to 121.8 ns | met, extracted core |
 | stability | at least 60 deg | 72.14 deg | ss_cold | 72.14 to 81.46 deg | met (rf_input and the taper alone, schematic) |
-| pout_mismatch | at least 10 dBm | 11.771 dBm | tt sample 1 | 11.771 to 11.923 dBm | met, extracted core |
-| model_agreement | at most 0.5 dB | 0.2329 dB | ff_hot | 0.0278 to 0.2329 dB | met, model against the extracted core |
-| model_supply_range | at most 0.5 dB | 0.26 dB | ss_hot | 0.0501 to 0.26 dB | met, model against the extracted core |
-| stress_lv_gap_long | at most 1.4 V | 1.3805 V | ss_cold vdd=1.3 | 1.3584 to 1.3805 V | met, extracted core |
-| stress_hv_gap_long | at most 3.6 V | 2.9002 V | ff_hot vdd=1.3 | 2.2985 to 2.9002 V | met, extracted core |
-| stress_lv_gap_enable | at most 1.4 V | 1.3805 V | ss_cold vdd=1.3 | 1.3651 to 1.3805 V | met, extracted core |
-| stress_hv_gap_enable | at most 3.6 V | 2.9005 V | ff_hot vdd=1.3 | 2.2989 to 2.9005 V | met, extracted core |
-| stress_lv_gap_short | at most 1.4 V | 1.4015 V | ff_hot vdd=1.3 | 1.38 to 1.4015 V | missed, extracted core (pending) |
-| stress_hv_gap_short | at most 3.6 V | 3.0928 V | ss_cold vdd=1.3 | 2.3077 to 3.0928 V | met, extracted core |
-| stress_lv_vswr | at most 1.4 V | 1.3806 V | ss_cold vdd=1.3 | 1.3629 to 1.3806 V | met, extracted core |
-| stress_hv_vswr | at most 3.6 V | 2.8719 V | ff_cold vdd=1.3 | 2.3686 to 2.8719 V | met, extracted core |
-| stress_lv_vbat_max | at most 1.4 V | 1.3768 V | ss_cold vbat=3.6 vdd=1.3 | 1.3604 to 1.3768 V | met, extracted core (tt and ss; ff is stress_lv) |
-| stress_hv_vbat_max | at most 3.6 V | 2.9231 V | ss_hot vbat=3.6 vdd=1.3 | 2.8753 to 2.9231 V | met, extracted core (tt and ss; ff is stress_hv) |
-| h2 | at most -30 dBc | -36.525 dBc | ss_cold | -49.891 to -36.525 dBc | met, extracted core |
-| gap_recovery | at least -1 dB | -0.17065 dB | ss_hot | -0.17065 to -0.0034559 dB | met, extracted core |
-| idle_current | at most 10 uA | 0.018232 uA | ff_hot | 2.3313e-05 to 0.018232 uA | met, extracted core |
-| idle_current_mismatch | at most 10 uA | 0.00010345 uA | tt sample 5 | 9.3485e-05 to 0.00010345 uA | met, extracted core |
-| sleep_current | at most 2 uA | 0.00225 uA | ff_hot vbat=3.6 | 0.0001673 to 0.00225 uA | met, extracted core |
+| pout_mismatch | at least 10 dBm | 11.745 dBm | tt sample 5 | 11.745 to 11.922 dBm | met, extracted core |
+| model_agreement | at most 0.5 dB | 0.2388 dB | ff_hot | 0.0402 to 0.2388 dB | met, model against the extracted core |
+| model_supply_range | at most 0.5 dB | 0.2657 dB | ss_hot | 0.0629 to 0.2657 dB | met, model against the extracted core |
+| stress_lv_gap_long | at most 1.4 V | 1.3804 V | ss_cold vdd=1.3 | 1.3573 to 1.3804 V | met, extracted core |
+| stress_hv_gap_long | at most 3.6 V | 2.8877 V | ff_hot vdd=1.3 | 2.2959 to 2.8877 V | met, extracted core |
+| stress_lv_gap_enable | at most 1.4 V | 1.3816 V | ss_cold vdd=1.3 | 1.3656 to 1.3816 V | met, extracted core |
+| stress_hv_gap_enable | at most 3.6 V | 2.888 V | ff_hot vdd=1.3 | 2.2964 to 2.888 V | met, extracted core |
+| stress_lv_gap_short | at most 1.4 V | 1.3947 V | ss_cold vdd=1.3 | 1.3779 to 1.3947 V | met, extracted core |
+| stress_hv_gap_short | at most 3.6 V | 3.0946 V | ss_cold vdd=1.3 | 2.3108 to 3.0946 V | met, extracted core |
+| stress_lv_vswr | at most 1.4 V | 1.3806 V | ss_cold vdd=1.3 | 1.3591 to 1.3806 V | met, extracted core |
+| stress_hv_vswr | at most 3.6 V | 2.8856 V | ff_cold vdd=1.3 | 2.3814 to 2.8856 V | met, extracted core |
+| stress_lv_vbat_max | at most 1.4 V | 1.3768 V | ss_cold vbat=3.6 vdd=1.3 | 1.3605 to 1.3768 V | met, extracted core (tt and ss; ff is stress_lv) |
+| stress_hv_vbat_max | at most 3.6 V | 2.9234 V | ss_hot vbat=3.6 vdd=1.3 | 2.8746 to 2.9234 V | met, extracted core (tt and ss; ff is stress_hv) |
+| h2 | at most -30 dBc | -36.884 dBc | ss_cold | -50.019 to -36.884 dBc | met, extracted core |
+| gap_recovery | at least -1 dB | -0.16635 dB | ss_hot | -0.16635 to -0.0044112 dB | met, extracted core |
+| idle_current | at most 10 uA | 0.018232 uA | ff_hot | 2.3312e-05 to 0.018232 uA | met, extracted core |
+| idle_current_mismatch | at most 10 uA | 0.00010344 uA | tt sample 5 | 9.3475e-05 to 0.00010344 uA | met, extracted core |
+| sleep_current | at most 2 uA | 0.0022536 uA | ff_hot vbat=3.6 | 0.00017095 to 0.0022536 uA | met, extracted core |
 | stress_lv_sleep | at most 1.4 V | 0.1857 V | ss_cold vbat=3.6 | 0.0008 to 0.1857 V | met, extracted core |
 | stress_hv_sleep | at most 3.6 V | 3.6 V | tt vbat=3.6 | 3.6 to 3.6 V | met, extracted core |
 
-signoff/core.toml ends SIGNOFF PASS. signoff/belpae.toml met 30 of its 31 rows and caught all ten planted faults. stress_lv_gap_short missed by 1.5 mV at ff_hot (the bias cell's MP5 as the carrier stops for the 5 ns gap), after the harmonic block went into the match, so signoff/pending lists it and the verdict with that row pending is SIGNOFF OPEN. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.369 ohm (ss_hot, 4.5 ohm allowed), 113,416 um2 of core and 1,280 fF of wiring.
+signoff/core.toml and signoff/belpae.toml both end SIGNOFF PASS. belpae.toml meets all 31 of its gating rows and catches all ten planted faults. stress_lv_gap_short, which the harmonic block had pushed to 1.4015 V at ff_hot on the bias cell's MP5, is 1.3779 V there with the second VBAT tile, and 1.3947 V at worst (ss_cold, the idle guard's squarer). The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.369 ohm (ss_hot, 4.5 ohm allowed), 113,416 um2 of core and 1,313 fF of wiring.
 
-Apart from that miss, the stress rows leave 5 mV of margin to the lv limit (the idle guard's squarer as the carrier returns after a 1 ns gap at ss_cold) and 0.51 V to the hv limit (M2 as the carrier stops, ss_cold). Into VSWR 3:1 the largest pairs are 1.381 V (ss_cold) and 2.872 V (ff_cold). The second harmonic is -36.5 dBc at worst (ss_cold) with the harmonic block, against -21.4 dBc at ff_cold with the trap alone. After a 5 ns gap the output is back within 1 dB of its level before the gap in 21 ns at ff_cold to 83 ns at ss_hot (gap_return's recover_ns), and gap_recovery reads it 80 to 100 ns after the carrier returns. Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
+The stress rows leave 5.3 mV of margin to the lv limit (the idle guard's squarer as the carrier returns after a 1 ns gap at ss_cold) and 0.51 V to the hv limit (M2 as the carrier stops, ss_cold). Into VSWR 3:1 the largest pairs are 1.381 V (ss_cold) and 2.886 V (ff_cold). The second harmonic is -36.9 dBc at worst (ss_cold) with the harmonic block, against -21.4 dBc at ff_cold with the trap alone. After a 5 ns gap the output is back within 1 dB of its level before the gap in 21 ns at ff_cold to 83 ns at ss_hot (gap_return's recover_ns), and gap_recovery reads it 80 to 100 ns after the carrier returns. Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
 
 `make layout` prints each path's resistance and the current per via or contact that the pa bench's rms currents at ff_hot put through it. The switch path from D to VSS is 0.245 ohm with contacts and Activ, above its 0.15 ohm limit, and stays in signoff/pending with three recorded attempts. The VG2 path is 0.234 ohm (0.3 allowed), M1's gate path 0.786 ohm (1 allowed), the last inverter's VDDD and VSS paths 0.38 ohm each, and the VDDD and VBAT decap straps 0.131 and 0.106 ohm. No cut of the paths that the script rates carries more than its rated current. The decap straps' via stacks are not rated yet.
 
-The planted faults in the configuration are caught. The idle guard's discharge left out holds the output off after the gap and fails gap_recovery at every corner (-91.8 to -103.7 dB). The VG2 pull-down gated by EN and the series inductor Ls drawn ten times too large fail pout_typ, M2's body taps left out fail lvs, and VG2 drawn through one via1 cut fails `make layout` on the script's own limit and, drawn past that limit, fails drain_efficiency on the simulated resistance alone. The model reads the faulty Ls from the netlist and falls by more than 6 dB in a unit test.
+The planted faults in the configuration are caught. The idle guard's discharge left out holds the output off after the gap and fails gap_recovery at every corner (-93.9 to -104.6 dB). The VG2 pull-down gated by EN and the series inductor Ls drawn ten times too large fail pout_typ, M2's body taps left out fail lvs, and VG2 drawn through one via1 cut fails `make layout` on the script's own limit and, drawn past that limit, fails drain_efficiency on the simulated resistance alone. The model reads the faulty Ls from the netlist and falls by more than 6 dB in a unit test.
 
-The stretch row pae_typ, which gates nothing, is missed at 37.46 %, 2 points of it the harmonic block's price, and signoff/pending keeps it, the switch path's figure and stress_lv_gap_short with their reasons. Each design failure is in doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
+The stretch row pae_typ, which gates nothing, is missed at 37.39 %, 2 points of it the harmonic block's price, and signoff/pending keeps it and the switch path's figure with their reasons. Each design failure is in doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # belpae datasheet
 
-belpae is a 2.45 GHz Class-E power amplifier hard macro on IHP SG13G2 for the Bluetooth-band transmitter of a wearable. It takes a 0 dBm carrier from 50 ohm and delivers 10 dBm or more into a 50 ohm antenna port from a 1.2 V drain supply, with 52 % drain efficiency at typical.
+belpae is a 2.45 GHz Class-E power amplifier hard macro on IHP SG13G2 for the Bluetooth-band transmitter of a wearable. It takes a 0 dBm carrier from 50 ohm and delivers 10 dBm or more into a 50 ohm antenna port from a 1.2 V drain supply, with 50 % drain efficiency at typical.
 
 The carrier is squared by a self-biased input inverter and a tapered inverter chain. The last inverter drives an lv switch M1 under an hv cascode M2, whose gate VG2 is biased from the battery rail. The drain is fed through a finite DC-feed inductor Ldc, which is sized together with the shunt capacitance and the excess reactance by explicit design equations (RF CMOS Class-E Power Amplifier Design, master's thesis, National Chiao Tung University, 2007, Appendix 1). A series Lx and Cb from node X to VSS tunes most of X's 4 pF out at the carrier. An L-match steps the 50 ohm port up to the Class-E load, with a second-harmonic trap at the port and a block of 0.75 nH and 1.41 pF, parallel resonant at 4.9 GHz, between Ls and Cs, so that the second harmonic stays below -30 dBc at the MIM corners.
 
@@ -36,61 +36,60 @@ pa_core (M1, M2, the last inverter and the decoupling of VG2, VDDD and VBAT) is 
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of commit 950a694 (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
+Every figure below comes from the clean-clone CI run of commit dcd792c (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
 
 The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VDDD are both at the corner's supply. Every rail reaches the macro through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C, VBAT 3.3 V), ss_cold and ss_hot (1.1 V, VBAT 3.0 V), and ff_cold and ff_hot (1.3 V, VBAT 3.6 V), cold at -20 C and hot at 85 C.
 
 | Parameter | Typical (tt) | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Output power | 11.84 | 10.40 | 9.69 | 13.13 | 12.39 | 9.69 | 13.13 | dBm | extracted core, pa bench |
-| Drain efficiency (VDDPA) | 50.3 | 50.9 | 45.7 | 53.3 | 48.1 | 45.7 | 53.3 | % | extracted core, pa bench |
-| PAE (all rails) | 37.5 | 36.3 | 31.8 | 40.6 | 35.7 | 31.8 | 40.6 | % | extracted core, pa bench |
+| Output power | 11.83 | 10.39 | 9.68 | 13.12 | 12.38 | 9.68 | 13.12 | dBm | extracted core, pa bench |
+| Drain efficiency (VDDPA) | 50.2 | 50.8 | 45.6 | 53.3 | 48.0 | 45.6 | 53.3 | % | extracted core, pa bench |
+| PAE (all rails) | 37.4 | 36.3 | 31.7 | 40.6 | 35.6 | 31.7 | 40.6 | % | extracted core, pa bench |
 | Power from all rails | 38.1 | 27.4 | 26.2 | 48.1 | 45.8 | 26.2 | 48.1 | mW | extracted core, pa bench |
-| Driver power (VDDD) | 7.38 | 5.73 | 5.58 | 8.95 | 8.99 | 5.58 | 8.99 | mW | extracted core, pa bench |
-| Second harmonic | -49.9 | -36.5 | -37.4 | -37.3 | -37.9 | -49.9 | -36.5 | dBc | extracted core, pa bench |
-| D as M1's gate crosses half the supply | 1.33 | 1.01 | 1.01 | 1.32 | 1.32 | 1.01 | 1.33 | V | extracted core, pa bench |
-| VG2's rise over the pa bench's last 50 ns | 0.2 | 4.9 | 9.0 | -0.1 | 0.0 | -0.1 | 9.0 | mV | extracted core, pa bench |
-| Output power flatness, 2.40 to 2.48 GHz | 0.11 | | | | | | | dB | extracted core, band bench at tt |
+| Driver power (VDDD) | 7.37 | 5.71 | 5.56 | 8.96 | 9.00 | 5.56 | 9.00 | mW | extracted core, pa bench |
+| Second harmonic | -50.0 | -36.9 | -37.7 | -37.4 | -38.0 | -50.0 | -36.9 | dBc | extracted core, pa bench |
+| D as M1's gate crosses half the supply | 1.38 | 1.06 | 1.05 | 1.39 | 1.38 | 1.05 | 1.39 | V | extracted core, pa bench |
+| VG2's rise over the pa bench's last 50 ns | 0.2 | 5.0 | 9.1 | -0.1 | 0.0 | -0.1 | 9.1 | mV | extracted core, pa bench |
 | Current from all rails when disabled, 85 C | 0.142 | 0.016 | 0.016 | 0.847 | 0.847 | 0.016 | 0.847 | uA | extracted core, off bench |
 | VDDPA current, EN high, no carrier | 0.0001 | 0.0000 | 0.0008 | 0.0000 | 0.0182 | 0.0000 | 0.0182 | uA | extracted core, idle bench |
 | Turn-on time, EN to Pout within 1 dB | 60.9 | 121.8 | 114.5 | 34.7 | 37.1 | 34.7 | 121.8 | ns | extracted core, enable bench |
 | Largest lv terminal pair at 1.3 V, enable edges | 1.361 | 1.377 | 1.361 | 1.389 | 1.376 | 1.361 | 1.389 | V | extracted core, enable bench |
-| Largest hv terminal pair at 1.3 V, enable edges | 2.579 | 2.313 | 2.329 | 2.841 | 2.892 | 2.313 | 2.892 | V | extracted core, enable bench |
-| The same at VBAT 3.6 V from the leakage state, lv | 1.361 | 1.377 | 1.360 | 1.389 | 1.376 | 1.360 | 1.389 | V | extracted core, enable bench |
-| The same at VBAT 3.6 V from the leakage state, hv | 2.875 | 2.906 | 2.923 | 2.841 | 2.892 | 2.841 | 2.923 | V | extracted core, enable bench |
-| Largest lv terminal pair at 1.3 V over carrier gaps | 1.382 | 1.395 | 1.380 | 1.394 | 1.401 | 1.380 | 1.401 | V | extracted core, gap benches |
-| Largest hv terminal pair at 1.3 V over carrier gaps | 2.613 | 3.093 | 2.308 | 2.863 | 2.903 | 2.308 | 3.093 | V | extracted core, gap benches |
-| Output back within 1 dB after a 5 ns gap | 41.3 | 82.6 | 82.6 | 21.2 | 26.5 | 21.2 | 82.6 | ns | extracted core, gap_return bench |
-| Output back within 1 dB after a 500 ns gap, 1.3 V | 34.0 | 50.4 | 59.0 | 21.7 | 27.0 | 21.7 | 59.0 | ns | extracted core, gap_long bench |
+| Largest hv terminal pair at 1.3 V, enable edges | 2.578 | 2.314 | 2.330 | 2.840 | 2.891 | 2.314 | 2.891 | V | extracted core, enable bench |
+| The same at VBAT 3.6 V from the leakage state, lv | 1.361 | 1.377 | 1.361 | 1.389 | 1.376 | 1.361 | 1.389 | V | extracted core, enable bench |
+| The same at VBAT 3.6 V from the leakage state, hv | 2.875 | 2.907 | 2.923 | 2.840 | 2.891 | 2.840 | 2.923 | V | extracted core, enable bench |
+| Largest lv terminal pair at 1.3 V over carrier gaps | 1.383 | 1.395 | 1.380 | 1.387 | 1.378 | 1.378 | 1.395 | V | extracted core, gap benches |
+| Largest hv terminal pair at 1.3 V over carrier gaps | 2.620 | 3.095 | 2.311 | 2.831 | 2.888 | 2.311 | 3.095 | V | extracted core, gap benches |
+| Output back within 1 dB after a 5 ns gap | 40.9 | 82.2 | 82.6 | 21.2 | 26.5 | 21.2 | 82.6 | ns | extracted core, gap_return bench |
+| Output back within 1 dB after a 500 ns gap, 1.3 V | 34.0 | 50.4 | 59.4 | 21.7 | 27.0 | 21.7 | 59.4 | ns | extracted core, gap_long bench |
 | VBAT current asleep, VBAT 3.6 V | 0.2 | 0.2 | 0.4 | 0.3 | 2.3 | 0.2 | 2.3 | nA | extracted core, sleep bench |
 | Input stage phase margin | 79.0 | 72.1 | 75.7 | 81.1 | 81.5 | 72.1 | 81.5 | deg | schematic, loop bench |
 | Output power, model | 11.96 | 10.43 | 9.85 | 13.24 | 12.62 | 9.85 | 13.24 | dBm | model, model bench |
 | Drain efficiency, model | 52.3 | 52.9 | 48.2 | 55.2 | 50.5 | 48.2 | 55.2 | % | model, model bench |
-| Model less transistors, output power | 0.12 | 0.03 | 0.16 | 0.11 | 0.23 | 0.03 | 0.23 | dB | model bench |
-| Model less transistors, largest over VDDPA 1.1 to 1.3 V | 0.139 | 0.050 | 0.260 | 0.108 | 0.233 | 0.050 | 0.260 | dB | model bench |
+| Model less transistors, output power | 0.13 | 0.04 | 0.17 | 0.12 | 0.24 | 0.04 | 0.24 | dB | model bench |
+| Model less transistors, largest over VDDPA 1.1 to 1.3 V | 0.147 | 0.063 | 0.266 | 0.116 | 0.239 | 0.063 | 0.266 | dB | model bench |
 
-The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges, and the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up. One row misses: over carrier gaps at ff_hot the bias cell's MP5 takes 1.4015 V from drain to gate as the carrier stops for the 5 ns gap, 1.5 mV over the lv limit of 1.4 V, since the harmonic block went into the match (1.3915 V with the trap alone). signoff/pending holds it. Elsewhere the gap rows leave 5 mV to the lv limit (the idle guard's squarer MNS as the carrier returns after 1 ns, ss_cold) and 0.51 V to the hv limit of 3.6 V (M2 as the carrier stops, ss_cold). Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
+The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges, and the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up. Every stress row is met. The gap rows leave 5.3 mV to the lv limit (the idle guard's squarer MNS as the carrier returns after 1 ns, ss_cold) and 0.51 V to the hv limit of 3.6 V (M2 as the carrier stops, ss_cold). With one VBAT tile the bias cell's MP5 took 1.4015 V at ff_hot as the carrier stopped for the 5 ns gap, because VBAT carried the carrier, and the second tile brings it below the guard's devices. Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
 
 ### Into an antenna of VSWR 3:1
 
-The vswr bench puts a load of reflection 0.5 from 50 ohm (VSWR 3:1) in place of the 50 ohm load, with both supplies at 1.3 V and the corner's VBAT, the same 0 dBm carrier and the same supply impedance. One run at each corner holds 0 degrees for 180 ns from the idle guard's hold, then steps the load to 90, 180 and 270 degrees, each change a 10 ns ramp followed by 30 ns of hold. Each load is a resistor with an inductor or a capacitor sized at 2.45 GHz (150 ohm, 30 + j40 ohm, 16.67 ohm and 30 - j40 ohm), and every point of each change stays within VSWR 3:1. The power is the mean of the output voltage times the load current over the last 24 carrier cycles of each phase, and the stress figures cover the whole run. The figures below come from the clean-clone CI run of 950a694, with the extracted core.
+The vswr bench puts a load of reflection 0.5 from 50 ohm (VSWR 3:1) in place of the 50 ohm load, with both supplies at 1.3 V and the corner's VBAT, the same 0 dBm carrier and the same supply impedance. One run at each corner holds 0 degrees for 180 ns from the idle guard's hold, then steps the load to 90, 180 and 270 degrees, each change a 10 ns ramp followed by 30 ns of hold. Each load is a resistor with an inductor or a capacitor sized at 2.45 GHz (150 ohm, 30 + j40 ohm, 16.67 ohm and 30 - j40 ohm), and every point of each change stays within VSWR 3:1. The power is the mean of the output voltage times the load current over the last 24 carrier cycles of each phase, and the stress figures cover the whole run. The figures below come from the clean-clone CI run of dcd792c, with the extracted core.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Unit |
 |---|---|---|---|---|---|---|---|---|
-| Output power, 0 deg (150 ohm) | 10.22 | 10.27 | 9.79 | 10.47 | 10.13 | 9.79 | 10.47 | dBm |
-| Output power, 90 deg (30 + j40 ohm) | 10.36 | 10.28 | 9.69 | 10.77 | 10.31 | 9.69 | 10.77 | dBm |
-| Output power, 180 deg (16.67 ohm) | 12.06 | 12.40 | 9.78 | 13.30 | 11.22 | 9.78 | 13.30 | dBm |
-| Output power, 270 deg (30 - j40 ohm) | 12.32 | 12.57 | 10.85 | 12.97 | 11.85 | 10.85 | 12.97 | dBm |
-| Largest lv terminal pair | 1.3672 | 1.3806 | 1.3629 | 1.3711 | 1.3725 | 1.3629 | 1.3806 | V |
-| Largest hv terminal pair | 2.6053 | 2.4516 | 2.3686 | 2.8719 | 2.7933 | 2.3686 | 2.8719 | V |
+| Output power, 0 deg (150 ohm) | 10.23 | 10.28 | 9.79 | 10.48 | 10.13 | 9.79 | 10.48 | dBm |
+| Output power, 90 deg (30 + j40 ohm) | 10.35 | 10.26 | 9.69 | 10.76 | 10.30 | 9.69 | 10.76 | dBm |
+| Output power, 180 deg (16.67 ohm) | 12.08 | 12.42 | 9.80 | 13.31 | 11.23 | 9.80 | 13.31 | dBm |
+| Output power, 270 deg (30 - j40 ohm) | 12.32 | 12.58 | 10.84 | 12.98 | 11.84 | 10.84 | 12.98 | dBm |
+| Largest lv terminal pair | 1.3637 | 1.3806 | 1.3636 | 1.3667 | 1.3591 | 1.3591 | 1.3806 | V |
+| Largest hv terminal pair | 2.6194 | 2.4676 | 2.3814 | 2.8856 | 2.8039 | 2.3814 | 2.8856 | V |
 
-With the harmonic block the worst figures are 1.3806 V lv at ss_cold and 2.8719 V hv at ff_cold. With the trap alone, scratch runs of the same bench at 790b0a3 gave 1.3986 V at ss_cold and 3.4522 V at ff_cold, both at 90 degrees, and D peaked at 4.65 V at ff_cold and 90 degrees.
+With the harmonic block the worst figures are 1.3806 V lv at ss_cold and 2.8856 V hv at ff_cold. With the trap alone, scratch runs of the same bench at 790b0a3 gave 1.3986 V at ss_cold and 3.4522 V at ff_cold, both at 90 degrees, and D peaked at 4.65 V at ff_cold and 90 degrees.
 
 A change of load in 20 ps, in scratch runs of the same bench at ss_cold and ff_cold, raised the hv figure by 27 and 40 mV and the lv figure by 1.0 and 2.6 mV, in the first nanoseconds after the step. An antenna's match changes far more slowly than that, so the bench ramps each change over 25 carrier cycles, after which the stress takes its level within 3 ns. At ss_cold and ff_cold the output power of each phase is within 0.03 dB of its level after 60 ns of hold in a longer scratch run, and the change between the last two windows is at most 0.015 dB (ss_hot, 180 degrees).
 
 At ss_hot VG2 still rises by 9 mV over the pa bench's last 50 ns, so the output power there reads a few hundredths of a dB low. The change of Pout between the last two windows of ten cycles is at most 0.002 dB at every corner.
 
-We miss one aim at typical. PAE is 37.46 % at tt against a stretch aim of 40 %, because VDDD takes 7.4 mW, most of it in the last inverter and M1's gate, the last inverter is sized for the slow corners, and the harmonic block costs 2 points.
+We miss one aim at typical. PAE is 37.39 % at tt against a stretch aim of 40 %, because VDDD takes 7.4 mW, most of it in the last inverter and M1's gate, the last inverter is sized for the slow corners, and the harmonic block costs 2 points.
 
 ## Supplies and modes
 
@@ -99,7 +98,7 @@ Each rail reaches the macro through 1 nH and 0.1 ohm in every bench, and the fig
 | Mode | VDDPA | VDDD | VBAT | EN | Carrier | Behaviour |
 |---|---|---|---|---|---|---|
 | Enabled | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | 0 dBm | the table above |
-| Held | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | absent for more than about 1 ns | the idle guard holds M1 open and VG2 at 0 and discharges X and Cb; the output returns within 73 ns of the carrier |
+| Held | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | absent for more than about 1 ns | the idle guard holds M1 open and VG2 at 0 and discharges X and Cb; the output returns within 83 ns of the carrier |
 | Disabled | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | low | any | at most 0.85 uA from all rails at 85 C |
 | Asleep | 0 | 0 | at most 3.6 V | low | absent | at most 2.3 nA from VBAT |
 
@@ -129,15 +128,15 @@ The resistances of pa_core's paths come from layout/pa_core.tcl, on the kit's ty
 
 ![Drain and X waveforms at tt](waveforms_tt.png)
 
-Drain D and node X over the last two carrier cycles at tt, from the pa bench with the extracted core, its path resistances, the idle guard and the harmonic block (doc/plots.py at commit 91dbf92, whose circuits are those of 950a694). D peaks at 2.71 V and stands at 1.33 V as M1's gate crosses half its swing. X rises to 0.99 V while M2 is open.
+Drain D and node X over the last two carrier cycles at tt, from the pa bench with the extracted core, its path resistances, the idle guard, the harmonic block and the second VBAT tile (`make plots` in the tree of dcd792c). D peaks at 2.70 V and stands at 1.38 V as M1's gate crosses half its swing. X rises to 0.96 V while M2 is open.
 
 ![Output power and efficiency against the drain supply](supply_sweep.png)
 
-Output power, drain efficiency and PAE against VDDPA from 1.1 to 1.3 V at tt with VDDD at 1.2 V. The solid lines are transistors with the extracted core (`make amam CORNER=tt` in the tree of 87aea9d), and the dashed lines are the model from the model bench at tt in the tree of 91dbf92, drawn by doc/plots.py. Output power rises by 6.92 dB/V on transistors and 7.09 dB/V in the model, and each curve lies within 0.02 dB of a straight line. doc/amam.md holds the table at every corner.
+Output power, drain efficiency and PAE against VDDPA from 1.1 to 1.3 V at tt with VDDD at 1.2 V. The solid lines are transistors with the extracted core (`make amam CORNER=tt`), and the dashed lines are the model from the model bench at tt, both run by `make plots` in the tree of dcd792c and drawn by doc/plots.py. Output power rises by 6.94 dB/V on transistors and 7.09 dB/V in the model, and each curve lies within 0.02 dB of a straight line. doc/amam.md holds the table at every corner.
 
 ![Output power across the band](band_tt.png)
 
-Output power at 2.40, 2.44 and 2.48 GHz at tt, from the band bench with the extracted core (doc/plots.py at commit 91dbf92). It falls from 11.91 to 11.79 dBm across the band, as in the CI run of 950a694 (0.11 dB flatness).
+Output power at 2.40, 2.44 and 2.48 GHz at tt, from the band bench with the extracted core (`make plots` in the tree of dcd792c). It falls from 11.90 to 11.78 dBm across the band, as in the CI run of dcd792c (0.11 dB flatness).
 
 ![pa_core layout](pa_core_layout.png)
 
