@@ -7,8 +7,9 @@ xtank X VSS mid x_tank
 xbias EN ENB VG2 VDDD VBAT VSS HOLDB bias
 
 * idle guard: no carrier holds M1 open and VG2 at 0, then discharges X and Cb (mid);
-* the carrier back with VG2 and Cb low releases the driver and then the bias
-xguard carrier mid VG2 X HOLDB HOLD VDDD VSS idle_guard
+* the carrier back with VG2 and Cb low releases the driver and then the bias; after EN rises
+* the guard waits until rf_input has settled
+xguard carrier mid VG2 X HOLDB HOLD EN ENB VDDD VSS idle_guard
 xmatch D RFOUT VDDPA VSS out_match
 
 * M2's isolated p-well on X, its deep n-well on VBAT

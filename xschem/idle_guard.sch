@@ -10,6 +10,8 @@ C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=VG2}
 C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=X}
 C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=HOLDB}
 C {devices/opin.sym} -400 -120 0 0 {name=p8 lab=HOLD}
+C {devices/ipin.sym} -400 -80 0 0 {name=p9 lab=EN}
+C {devices/ipin.sym} -400 -40 0 0 {name=p10 lab=ENB}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VDDD}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
 T {Idle guard: with no carrier for about 1 ns, HOLDB falls, blocks the driver (M1 off), turns VG2 off through the bias and, once VG2 is low, discharges X and Cb. With the carrier back, HOLDB rises only once VG2 is low and Cb is below about 0.5 V.} -400 -600 0 0 0.3 0.3 {}
@@ -228,3 +230,42 @@ C {sg13g2_pr/cap_cmim.sym} 2700 1300 0 0 {name=CHO model=cap_cmim w=3e-6 l=3e-6 
 C {devices/lab_pin.sym} 2700 1270 0 0 {name=l234 lab=HOLD}
 C {devices/lab_pin.sym} 2700 1330 0 0 {name=l235 lab=VSS}
 T {CHO: 14 fF against MNK's overlap} 2760 1280 0 0 0.2 0.2 {}
+T {Wait after EN rises} 0 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1340 0 0 {name=RW w=0.5e-6 l=75e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1310 0 0 {name=l300 lab=EN}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l301 lab=EW}
+T {RW, CW: about 40 ns at tt before WAIT falls; rf_input's own header RC (R2, C5) and self-bias settle about 25 ns after EN rises, and the same rhigh and MIM track them over the corners} 30 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1460 0 0 {name=CW model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l302 lab=EW}
+C {devices/lab_pin.sym} 0 1490 0 0 {name=l303 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l304 lab=EW}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l305 lab=ENB}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l307 lab=VSS}
+T {MNW0: empties CW whenever EN is low, so that every EN rise waits in full} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1740 0 0 {name=MPW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 20 1710 0 1 {name=l308 lab=VDDD}
+C {devices/lab_pin.sym} -20 1740 0 0 {name=l309 lab=EW}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l310 lab=WAIT}
+C {devices/lab_pin.sym} 20 1740 0 1 {name=l311 lab=VDDD}
+T {MPW, MNW: EW squared to WAIT, high while EN is low or has just risen} 60 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1840 0 0 {name=MNW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.18u pd=1.18u}
+C {devices/lab_pin.sym} 20 1810 0 1 {name=l312 lab=WAIT}
+C {devices/lab_pin.sym} -20 1840 0 0 {name=l313 lab=EW}
+C {devices/lab_pin.sym} 20 1870 0 1 {name=l314 lab=VSS}
+C {devices/lab_pin.sym} 20 1840 0 1 {name=l315 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MNQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 20 1950 0 1 {name=l316 lab=Q}
+C {devices/lab_pin.sym} -20 1980 0 0 {name=l317 lab=WAIT}
+C {devices/lab_pin.sym} 20 2010 0 1 {name=l318 lab=VSS}
+C {devices/lab_pin.sym} 20 1980 0 1 {name=l319 lab=VSS}
+T {MNQ: holds Q and ACT low while WAIT is high, against MPQ's pulses, so that rf_input's start-up swing never reads as a carrier} 60 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1300 0 0 {name=CCB model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1270 0 0 {name=l320 lab=CBLO}
+C {devices/lab_pin.sym} 900 1330 0 0 {name=l321 lab=VSS}
+T {CCB: 20 fF on CBLO, held only by RC's 240 kohm, so that MNB1's channel cannot lift it past VDDD as RUNB rises} 930 1290 0 0 0.2 0.2 {}

@@ -28,7 +28,7 @@ bout OUT VSS v=0.5*v(VDDD,VSS)*(1+tanh(10*v(IN,VSS)))
 bout OUT VSS v=v(IN,VSS)
 .ends drv_taper
 
-.subckt idle_guard CARRIER CB VG2 X HOLDB HOLD VDDD VSS
+.subckt idle_guard CARRIER CB VG2 X HOLDB HOLD EN ENB VDDD VSS
 rholdb HOLDB VSS 1k
 rhold HOLD VSS 1k
 rx X VSS 1k
