@@ -13,6 +13,9 @@ RESISTORS = OrderedDict([
     ("inverter_vss", ("vss_inverter", "VSS")),
     ("vddd_decap", ("VDDD", "vddd_decap")),
     ("niso_decap", ("NISO", "niso_decap")),
+    ("vddd_return", ("vddd_return", "VSS")),
+    ("vg2_return", ("vg2_return", "VSS")),
+    ("niso_return", ("niso_return", "VSS")),
 ])
 
 # device, model, gate, channel nets, body, port nets to inner nodes
@@ -25,6 +28,8 @@ RULES = [
 
 # decap tiles' upper plates, port net to inner node
 DECAPS = {"VDDD": "vddd_decap", "NISO": "niso_decap"}
+# each bank's lower plates, by the upper plate's port net, to its return node
+RETURNS = {"VDDD": "vddd_return", "VG2": "vg2_return", "NISO": "niso_return"}
 
 
 class PathsError(ValueError):
@@ -91,10 +96,15 @@ def place(lines, paths, models):
     for number, line in enumerate(lines, 1):
         words = line.split()
         if words and words[0][0] in "xX" and len(words) > 3 and words[3] == "cap_cmim":
-            plate = next((net for net in DECAPS if same(net, words[1])), None)
-            if plate is not None:
-                words[1] = DECAPS[plate]
-                matched.add(plate)
+            bank = next((net for net in RETURNS if same(net, words[1])), None)
+            if bank is None:
+                raise PathsError(f"line {number}: {words[0]} is a decap on {words[1]}, in no bank")
+            if not same(words[2], "VSS"):
+                raise PathsError(f"line {number}: {words[0]}'s lower plate is on {words[2]}, not VSS")
+            words[2] = RETURNS[bank]
+            if bank in DECAPS:
+                words[1] = DECAPS[bank]
+            matched.add(bank)
             out.append(" ".join(words))
         elif words and words[0][0] in "xX" and len(words) > 5 and words[5] in models:
             device, _, _, _, _, inner = rule_of(words, f"line {number}")
@@ -108,7 +118,7 @@ def place(lines, paths, models):
         else:
             out.append(line)
     unmatched = [rule[0] for rule in RULES if rule[0] not in matched]
-    unmatched += [f"a decap on {net}" for net in DECAPS if net not in matched]
+    unmatched += [f"a decap on {net}" for net in RETURNS if net not in matched]
     if unmatched:
         raise PathsError(f"no device for {', '.join(unmatched)}")
     return out

@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] paths.tcl]
 # Parameters, in um; the environment overrides them (M2_NG=16 make layout)
 proc parameter {name default} {
     if {[info exists ::env($name)]} {return $::env($name)}
@@ -243,7 +244,7 @@ label_port NISO m1 [expr {$x_well_left + 2}] [expr {$y_well_low - 0.055}] [expr 
 # Between the arrays VG2's right spine reaches over the ring in Metal2 and Metal3, M1's gate spine
 # follows, and X crosses both in Metal4 and above.
 set x_vg2_right_upper [expr {$x_well_right + 1.2}]
-set gate_spine_width [parameter GATE_SPINE 3.0]
+set gate_spine_width [parameter GATE_SPINE 5.0]
 set x_spine1 [expr {$x_vg2_right_upper + 0.25}]
 set x_spine1_right [expr {$x_spine1 + $gate_spine_width}]
 set x_m1_left [expr {$x_spine1_right + 0.6}]
@@ -407,12 +408,12 @@ place $cell_mp [expr {($x_mp_left + $x_mp_right) / 2}] $y_inv
 place $cell_mn [expr {($x_mn_left + $x_mn_right) / 2}] $y_inv
 set k 0
 foreach c [columns $x_mp_left $mp_fingers $pi_] {
-    if {$k % 2 == 0} {column_via VDDD $c $y_inv lower $fp} else {column_via gate $c $y_inv upper $fp}
+    if {$k % 2 == 0} {column_via VDDD $c $y_inv lower $fp} else {column_via gate_mp $c $y_inv upper $fp}
     incr k
 }
 set k 0
 foreach c [columns $x_mn_left $mn_fingers $pi_] {
-    if {$k % 2 == 0} {column_via inverter_VSS $c $y_inv lower $fn} else {column_via gate $c $y_inv upper $fn}
+    if {$k % 2 == 0} {column_via inverter_VSS $c $y_inv lower $fn} else {column_via gate_mn $c $y_inv upper $fn}
     incr k
 }
 tap n $x_ntap1 $y_inv lower $fp
@@ -424,14 +425,17 @@ foreach s {-1 1} {
     rect m1 [expr {$x_mp_left}] [expr {$y - 0.08}] $x_mn_right [expr {$y + 0.08}]
 }
 label_port IN m1 $x_ntap2 [expr {$y_inv + $f_inv / 2 + 0.14}] [expr {$x_ntap2 + 0.5}] [expr {$y_inv + $f_inv / 2 + 0.3}]
-# Output stripe in Metal2 to Metal5, and M1's gate spine in Metal1 to Metal3 up the array, since X
-# crosses above it. The output's upper layers stop short of VSS's riser to the bus.
+# Output stripe in Metal2 to Metal5 over the whole inverter, and M1's gate spine in Metal1 to Metal3 up
+# the array, since X crosses above it
 set y_out1 [expr {$y_inv + $gap / 2}]
 set y_out2 [expr {$y_inv + $f_inv / 2 + 0.35}]
 set y_spine1_top [lindex $gate_bands1 end 1]
-set x_out_upper [expr {min($x_ptap + 0.3, $x_bus_left - 0.3)}]
-rect m2 $x_spine1 $y_out1 [expr {$x_ptap + 0.3}] $y_out2
-foreach layer {m3 m4 m5} {rect $layer $x_spine1 $y_out1 $x_out_upper $y_out2}
+set x_out_end [expr {$x_ptap + 0.3}]
+set out_drawn {}
+foreach layer {m2 m3 m4 m5} {
+    rect $layer $x_spine1 $y_out1 $x_out_end $y_out2
+    lappend out_drawn [list $layer $x_spine1 $x_out_end [expr {$y_out2 - $y_out1}]]
+}
 foreach layer {m1 m2 m3} {rect $layer $x_spine1 $y_out1 $x_spine1_right $y_spine1_top}
 foreach layer {via1 via2} {
     via gate_spine $layer [expr {$x_spine1 + 0.05}] [expr {$y_out2 + 0.3}] [expr {$x_spine1_right - 0.05}] [expr {$y_spine1_top - 0.05}]
@@ -440,22 +444,41 @@ foreach layer {via1 via2 via3 via4} {
     via gate_out $layer [expr {$x_spine1 + 0.05}] [expr {$y_out1 + 0.05}] [expr {$x_spine1_right - 0.05}] [expr {$y_out2 - 0.05}]
 }
 foreach layer {via2 via3 via4} {
-    via gate_out $layer [expr {$x_spine1_right + 0.3}] [expr {$y_out1 + 0.05}] [expr {$x_out_upper - 0.05}] [expr {$y_out2 - 0.05}]
+    via gate_stripe $layer [expr {$x_spine1_right + 0.3}] [expr {$y_out1 + 0.05}] [expr {$x_out_end - 0.05}] [expr {$y_out2 - 0.05}]
 }
 # supply stripes
 rect m2 [expr {$x_ntap1 - 0.3}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ntap2 + 0.3}] [expr {$y_inv - $gap / 2}]
 label_port VDDD m2 $x_ntap1 [expr {$y_inv - $f_inv / 2 - 0.35}] $x_ntap2 [expr {$y_inv - $gap / 2}]
-rect m2 [expr {$x_mn_left - 0.4}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ptap + 0.3}] [expr {$y_inv - $gap / 2}]
-rect m3 [expr {$x_mn_left - 0.4}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ptap + 0.3}] [expr {$y_inv - $gap / 2}]
-via inverter_VSS via2 [expr {$x_mn_left - 0.4}] [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {$x_ptap + 0.3}] [expr {$y_inv - $gap / 2}]
-rect m3 $x_bus_left [expr {$y_inv - $f_inv / 2 - 0.35}] [expr {max($x_bus_right, $x_ptap + 0.3)}] [expr {$y_low + 0.5}]
+# MN's VSS stripe runs on to a riser beyond the output stripe's end, which joins the bus above the
+# output stripe and later carries the decaps' returns down to their rows
+set riser_width [parameter RISER_W 16.0]
+set x_riser1 [expr {$x_out_end + 0.6}]
+set x_riser2 [expr {$x_riser1 + $riser_width}]
+set y_vss1 [expr {$y_inv - $f_inv / 2 - 0.35}]
+set y_vss2 [expr {$y_inv - $gap / 2}]
+set y_joint1 [expr {$y_out2 + 0.6}]
+set y_joint2 [expr {$y_low + 0.5}]
+set vss_drawn {}
+foreach layer {m2 m3} {
+    rect $layer [expr {$x_mn_left - 0.4}] $y_vss1 $x_riser1 $y_vss2
+    lappend vss_drawn [list $layer [expr {$x_mn_left - 0.4}] $x_riser1 [expr {$y_vss2 - $y_vss1}]]
+}
+via inverter_VSS via2 [expr {$x_mn_left - 0.4}] $y_vss1 [expr {$x_riser1 - 0.3}] $y_vss2
+foreach layer {m2 m3 m4 m5} {
+    rect $layer $x_riser1 $y_vss1 $x_riser2 $y_joint2
+    rect $layer $x_bus_left $y_joint1 $x_riser2 $y_joint2
+}
+foreach layer {via2 via3 via4} {
+    via riser $layer [expr {$x_riser1 + 0.05}] [expr {$y_vss1 + 0.05}] [expr {$x_riser2 - 0.05}] [expr {$y_joint1 - 0.3}]
+    via riser $layer [expr {$x_bus_right + 0.3}] [expr {$y_joint1 + 0.05}] [expr {$x_riser2 - 0.05}] [expr {$y_joint2 - 0.05}]
+}
 
 # VG2 spines and the bus below M2 that joins them, the spines' Metal1 inside the ring
 set y_vg2_top [expr {$y_well_high - 0.3}]
 set y_vg2_m1_low [expr {$y_well_low + 0.3}]
 set y_bus_top [expr {$y_low - 0.3}]
 set y_bus_top_tm1 [expr {$y_low - 1.7}]
-set y_bus_low [expr {$y_bus_top_tm1 - 3.0}]
+set y_bus_low [expr {$y_bus_top_tm1 - 5.0}]
 set x_bus_vg2_left [expr {$x_well_left - 2.5}]
 rect m1 $x_vg2_left1 $y_vg2_m1_low $x_vg2_right2 [lindex $gate_bands2 0 1]
 rect m1 $x_vg2_left1 $y_vg2_m1_low $x_vg2_left2 $y_vg2_top
@@ -511,26 +534,105 @@ foreach tile $tiles {
     lappend decap_centres [list $c $row $net $x $y]
     dict set tile_at "$c $row" [list $x $y]
 }
-# neighbours joined: bottom plates (Metal5) all to VSS, top plates (TopMetal1) only within a net
+# Metal wider than 30 um needs slits, so a wide run is drawn as bars of at most 28 um with 2 um between
+proc bars {lo hi} {
+    set n [expr {int(ceil(($hi - $lo + 2.0) / 30.0))}]
+    set width [expr {($hi - $lo - 2.0 * ($n - 1)) / $n}]
+    set result {}
+    for {set k 0} {$k < $n} {incr k} {
+        set a [expr {$lo + $k * ($width + 2.0)}]
+        lappend result [list [snap $a] [snap [expr {$a + $width}]]]
+    }
+    return $result
+}
+proc bars_width {bars} {
+    set sum 0
+    foreach bar $bars {set sum [expr {$sum + [lindex $bar 1] - [lindex $bar 0]}]}
+    return $sum
+}
+# Neighbours joined across their whole width, in bars where the join is long: bottom plates (Metal5) all
+# to VSS, top plates (TopMetal1) only within a net. Each join is a mesh edge {a b ohm}, half a plate
+# on either side and the bars between.
+set bottom_edges {}
+set top_edges {}
 foreach a $decap_centres {
     lassign $a ca ra na xa ya
     foreach b $decap_centres {
         lassign $b cb rb nb xb yb
-        set plates [list m5 $half_plate]
-        if {$na eq $nb} {lappend plates m6 $half_top}
-        foreach {layer h} $plates {
+        set plates [list m5 $half_plate bottom_edges]
+        if {$na eq $nb} {lappend plates m6 $half_top top_edges}
+        foreach {layer h edges} $plates {
+            # the VG2 rows' bottom plates meet in the return column instead
+            if {$layer eq "m5" && $ca == 0 && $ra < 2 && $cb == 1 && $rb == $ra} continue
             if {$cb == $ca + 1 && $rb == $ra} {
-                rect $layer [expr {$xa + $h - 1}] [expr {$ya - 10}] [expr {$xb - $h + 1}] [expr {$ya + 10}]
-            }
-            if {$cb == $ca && $rb == $ra - 1} {
-                rect $layer [expr {$xa - 10}] [expr {$yb + $h - 1}] [expr {$xa + 10}] [expr {$ya - $h + 1}]
-            }
+                set gap_length [expr {$xb - $xa - 2 * $h}]
+                set join_bars [expr {$gap_length + 2 > 30 ? [bars [expr {$ya - $h}] [expr {$ya + $h}]] : [list [list [expr {$ya - $h}] [expr {$ya + $h}]]]}]
+                foreach bar $join_bars {rect $layer [expr {$xa + $h - 1}] [lindex $bar 0] [expr {$xb - $h + 1}] [lindex $bar 1]}
+            } elseif {$cb == $ca && $rb == $ra - 1} {
+                set gap_length [expr {$ya - $yb - 2 * $h}]
+                set join_bars [list [list [expr {$xa - $h}] [expr {$xa + $h}]]]
+                rect $layer [expr {$xa - $h}] [expr {$yb + $h - 1}] [expr {$xa + $h}] [expr {$ya - $h + 1}]
+            } else continue
+            set squares [expr {1.0 + $gap_length / [bars_width $join_bars]}]
+            lappend $edges [list "$ca $ra" "$cb $rb" [expr {[r_sheet $layer] * $squares}]]
         }
     }
 }
-# VSS's bus joins the first VDDD tile's bottom plate
+# VSS's bus joins the first VDDD tile's bottom plate through a strip in Metal2 to Metal5
 lassign [dict get $tile_at "1 2"] x_u1 y_u1
-rect m5 [expr {$x_bus_right - 1}] [expr {$y_low}] [expr {$x_u1 - $half_plate + 1}] [expr {$y_high}]
+set x_strip2 [expr {$x_u1 - $half_plate}]
+set strip_bars [bars $y_low $y_high]
+foreach bar $strip_bars {
+    lassign $bar y1 y2
+    foreach layer {m2 m3 m4} {rect $layer [expr {$x_bus_right - 1}] $y1 $x_strip2 $y2}
+    rect m5 [expr {$x_bus_right - 1}] $y1 [expr {$x_strip2 + 1}] $y2
+    foreach layer {via2 via3 via4} {
+        via strip $layer [expr {$x_bus_right + 0.3}] [expr {max($y1, $y_joint2) + 0.3}] [expr {$x_strip2 - 0.05}] [expr {$y2 - 0.05}]
+    }
+}
+set sheet4 [expr {[r_sheet m2] / 4}]
+lappend bottom_edges [list "1 2" bus [expr {[r_sheet m5] / 2 + $sheet4 * ($x_strip2 - $x_bus_right) / [bars_width $strip_bars]}]]
+
+# The VG2 rows return to VSS through a column between their first and second tiles, Metal2 to Metal5,
+# which rises beside VDDD's stack to the riser
+lassign [dict get $tile_at "0 1"] x_c0 y_r1
+lassign [dict get $tile_at "1 1"] x_c1
+lassign [dict get $tile_at "0 0"] - y_r0
+set x_column1 [expr {$x_c0 + $half_plate}]
+set x_column2 [expr {$x_c1 - $half_plate}]
+set y_column1 [expr {$y_r0 - $half_plate}]
+set y_column2 [expr {$y_r1 + $half_plate}]
+set x_vddd2 [expr {$x_bus_left - 0.6}]
+set x_up1 [expr {$x_vddd2 + 0.5}]
+set y_up2 [expr {$y_vss1 - 0.3}]
+set column_bars [bars $x_column1 $x_column2]
+foreach layer {m2 m3 m4 m5} {
+    foreach bar $column_bars {rect $layer [lindex $bar 0] $y_column1 [lindex $bar 1] $y_column2}
+    rect $layer $x_up1 [expr {$y_column2 - 1}] $x_riser2 $y_up2
+    rect $layer $x_riser1 $y_up2 $x_riser2 [expr {$y_vss1 + 0.5}]
+}
+foreach layer {via2 via3 via4} {
+    foreach bar $column_bars {
+        via column $layer [expr {[lindex $bar 0] + 0.05}] [expr {$y_column1 + 0.05}] [expr {[lindex $bar 1] - 0.05}] [expr {$y_column2 - 0.05}]
+    }
+    via column $layer [expr {$x_up1 + 0.05}] [expr {$y_column2 + 0.3}] [expr {$x_riser2 - 0.05}] [expr {$y_up2 - 0.05}]
+}
+set column_width [bars_width $column_bars]
+set half_column [expr {[r_sheet m5] / 2 + $sheet4 * $column_width / 2 / (2 * $half_plate)}]
+foreach {tile node} {"0 1" column1 "1 1" column1 "0 0" column0 "1 0" column0} {
+    lappend bottom_edges [list $tile $node $half_column]
+}
+lappend bottom_edges [list column0 column1 [expr {$sheet4 * ($y_r1 - $y_r0) / $column_width}]]
+set up_width [expr {$x_riser2 - $x_up1}]
+lappend bottom_edges [list column1 riser [expr {$sheet4 * ($y_vss1 - $y_r1) / $up_width}]]
+# Above the riser the joint and the strip are one plate. We count the current up the riser to the joint
+# and then across to the bus through a height that spreads at 45 degrees from the joint.
+set run_to_bus [expr {($x_riser1 + $x_riser2) / 2 - $x_bus_right}]
+set joint_height [expr {min([lindex $strip_bars 0 1] - $y_joint1, $y_joint2 - $y_joint1 + $run_to_bus)}]
+proc r_riser {y_from} {
+    return [expr {$::sheet4 * (($::y_joint1 - $y_from) / $::riser_width + $::run_to_bus / $::joint_height)}]
+}
+lappend bottom_edges [list riser bus [r_riser $y_vss1]]
 # VG2's bus runs down to the tile below it across the bus's whole width
 lassign [dict get $tile_at "0 1"] x y
 set x_link1 [expr {max($x_bus_vg2_left, $x - $half_top)}]
@@ -543,7 +645,6 @@ label_port VG2 m6 $x_link1 $y_link $x_link2 [expr {$y_bus_low + 0.5}]
 # the output stripe above and of VSS's Metal3 riser on the right; a TopMetal1 strap joins it to the first
 # VDDD tile
 set x_vddd1 [expr {$x_ntap1 - 0.3}]
-set x_vddd2 [expr {$x_bus_left - 0.6}]
 set y_vddd2 [expr {$y_inv - $gap / 2 - 0.3}]
 set y_vddd_strap [expr {$y_u1 - $half_top + 1}]
 set y_vddd1 $y_vddd_strap
@@ -570,17 +671,13 @@ foreach layer {via1 via2 via3 via4} {
 }
 via NISO_stack via5 [expr {$x_ring1 + 0.32}] [expr {$y_ring_top + 0.32}] [expr {$x_ring2 - 0.32}] [expr {$y_ring2 - 0.32}]
 rect m6 $x_ring1 $y_ring_top $x_ring2 [expr {$y_n - $half_top + 1}]
-# the NISO tile's bottom plate reaches VSS through the first VDDD tile's, above the core
-set y_link_low [expr {$core_y2 + 0.6}]
-rect m5 [expr {$x_n + $half_plate - 1}] $y_link_low [expr {$x_u1 - $half_plate + 10}] [expr {$y_link_low + 10}]
-rect m5 [expr {$x_u1 - $half_plate}] [expr {$core_y2 - 1}] [expr {$x_u1 - $half_plate + 10}] [expr {$y_link_low + 10}]
+# the NISO tiles' bottom plates reach VSS through the first VDDD tile's, by the joins above
 
 # PATH RESISTANCE
-source [file join [file dirname [info script]] paths.tcl]
 # rms current of each path in mA, read through the netlist's path resistors in the pa bench at ff_hot
 set path_current_ma {drain 42.9 source_m2 38.9 drain_m1 41.4 source_m1 41.9 vg2 26.6 gate 10.5
     inverter_vddd 9.5 inverter_vss 11.0}
-set path_limit_ohm {switch 0.15 vg2 0.3 gate 1.0}
+set path_limit_ohm {switch_path_ohm {switch path} 0.15 vg2_loop_ohm {vg2 path with its return} 0.3 gate_path_ohm {gate path} 1.0}
 
 # Each part is a series resistance for the path's whole current. A part that carries a share q of it
 # counts q^2 of its own resistance, and its cuts carry q of the current.
@@ -699,6 +796,7 @@ cut_part vg2 "via1" {VG2_bus VG2_left VG2_right} via1
 set band_ohm [expr {[r_sheet m1] * ($x_vg2_right2 - $x_vg2_left1) / $gate_line}]
 part vg2 "gate lines" [r_lines $band_ohm $band_shares 2]
 contact_part vg2 "gate contacts" cont_poly [expr {2 * $m2_fingers}]
+part vg2 "poly fingers" [expr {[r_sheet poly] * $f2 / $m2_l / 12 / $m2_fingers}]
 
 # M1's gate: the last inverter's drains along the output stripe, up the spine and along the gate lines
 set mn_columns [expr {$mn_fingers / 2}]
@@ -706,10 +804,16 @@ set column_inverter [list [contacts $fn 100] {*}[cut_span $fn $gap]]
 # MP and MN drive the gate in turn, so the smaller drain count takes the whole current
 contact_part gate "drain contacts" cont_activ [expr {[contact_count $fn 100] * $mn_columns}]
 part gate "drain columns" [r_columns {*}$column_inverter $mn_columns $column_w]
-part gate "drain via1" [expr {[dict get $cut_ohm via1] * 2 / [cut_total gate via1]}] via1 [expr {[cut_total gate via1] / 2}]
+cut_part gate "drain via1" gate_mn via1
+# The drains feed the stripe evenly over MN and it drains into the spine; its Metal4 and Metal5 come
+# down to the spine's Metal3 through the spine's cuts.
 set out_height [expr {$y_out2 - $y_out1}]
-set g_out [expr {4 * $out_height / [r_sheet m2]}]
-part gate "output stripe" [expr {(($x_mn_left - $x_spine1_right) + ($x_mn_right - $x_mn_left) / 3) / $g_out}]
+set out_pieces [line_pieces $out_drawn $x_spine1_right $x_mn_right]
+part gate "output stripe" [r_fed $out_pieces [expr {$x_mn_left - $x_spine1_right}] [expr {$x_mn_right - $x_spine1_right}]]
+set g_out [lindex $out_pieces 0 2]
+set g_out45 [expr {$out_height / [r_sheet m4] + $out_height / [r_sheet m5]}]
+cut_part gate "spine via4" gate_out via4 [expr {$out_height / [r_sheet m5] / $g_out}]
+cut_part gate "spine via3" gate_out via3 [expr {$g_out45 / $g_out}]
 cut_part gate "spine via1" gate_spine via1 [expr {1 - ($gate_spine_width / [r_sheet m1]) / ($gate_spine_width / [r_sheet m1] + 2 * $gate_spine_width / [r_sheet m2])}]
 set g_spine1 [expr {$gate_spine_width / [r_sheet m1] + 2 * $gate_spine_width / [r_sheet m2]}]
 set band1_low [lindex $gate_bands1 0 0]
@@ -717,6 +821,8 @@ set band1_high [lindex $gate_bands1 end 1]
 part gate "spine" [expr {(($band1_low - $y_out2) + ($band1_high - $band1_low) / 3) / $g_spine1}]
 part gate "gate lines" [r_lines [expr {[r_sheet m1] * ($x_m1_right - $x_spine1_right) / $gate_line}] $band_shares 1]
 contact_part gate "gate contacts" cont_poly [expr {2 * $m1_fingers}]
+# each finger is contacted at both ends and charged along its width
+part gate "poly fingers" [expr {[r_sheet poly] * $f1 / $m1_l / 12 / $m1_fingers}]
 
 # The last inverter's supplies: VDDD's stripe to MP's sources, MN's sources to VSS's bus
 set mp_columns [expr {$mp_fingers / 2 + 1}]
@@ -730,10 +836,39 @@ contact_part inverter_vss "contacts" cont_activ [expr {[contact_count $fn 100] *
 part inverter_vss "columns" [r_columns {*}$column_inverter $mn_source_columns $column_w]
 cut_part inverter_vss "via1" inverter_VSS via1
 cut_part inverter_vss "via2" inverter_VSS via2 0.5
-set g_supply [expr {$supply_height / [r_sheet m2] + $supply_height / [r_sheet m3]}]
-part inverter_vss "stripe" [expr {(($x_mn_right - $x_mn_left) / 3 + max(0.0, $x_bus_left - $x_mn_right)) / $g_supply}]
-set riser_width [expr {max($x_bus_right, $x_ptap + 0.3) - $x_bus_left}]
-part inverter_vss "riser" [expr {[r_sheet m3] * ($y_low - $y_inv) / $riser_width}]
+# MN's sources feed the stripe, which drains right into the riser, and the riser joins the bus above
+set vss_mirrored {}
+foreach drawn $vss_drawn {
+    lassign $drawn layer x1 x2 width
+    lappend vss_mirrored [list $layer [expr {$x_riser1 - $x2}] [expr {$x_riser1 - $x1}] $width]
+}
+part inverter_vss "stripe" [r_fed [line_pieces $vss_mirrored 0 [expr {$x_riser1 - $x_mn_left}]] \
+    [expr {$x_riser1 - $x_mn_right}] [expr {$x_riser1 - $x_mn_left}]]
+part inverter_vss "riser" [r_riser [expr {($y_vss1 + $y_vss2) / 2}]]
+cut_part inverter_vss "riser via3" riser via3 0.5
+cut_part inverter_vss "riser via4" riser via4 0.25
+
+# Decap banks: the entry tile's upper plate spread to each tile's, and each tile's lower plate back to
+# VSS's bus through the joins, the column and the strip, with an equal share of the current in each tile
+set banks {vddd VDDD "1 2" vg2 VG2 "0 1" niso NISO "0 3"}
+foreach {bank net entry} $banks {
+    set bank_tiles {}
+    foreach tile $decap_centres {
+        lassign $tile c row tile_net
+        if {$tile_net eq $net} {lappend bank_tiles "$c $row"}
+    }
+    set bank_edges {}
+    foreach edge $top_edges {if {[lindex $edge 0] in $bank_tiles} {lappend bank_edges $edge}}
+    # the entry tile's own share crosses no join
+    set others [lsearch -all -inline -not -exact $bank_tiles $entry]
+    set spread 0.0
+    if {[llength $others]} {
+        set spread [expr {[mesh_mean $bank_edges $others $entry] * [llength $others] / [llength $bank_tiles]}]
+    }
+    set return [mesh_mean $bottom_edges $bank_tiles bus]
+    puts [format "%s_spread_ohm = %.4f\n%s_return_ohm = %.4f" $bank $spread $bank $return]
+    dict set bank_ohm ${bank}_return [expr {$spread + $return}]
+}
 
 # Report, the netlist's resistors and the limits
 set path_ohm {}
@@ -768,6 +903,10 @@ foreach layer {via5 via4 via3 via2 via1} {set r_niso [expr {$r_niso + [dict get 
 puts [format "vddd_decap_strap_ohm = %.4f\nniso_decap_strap_ohm = %.4f" $r_vddd $r_niso]
 dict set path_ohm vddd_decap $r_vddd
 dict set path_ohm niso_decap $r_niso
+dict for {name ohm} $bank_ohm {dict set path_ohm $name $ohm}
+set vg2_loop [expr {[dict get $path_ohm vg2] + [dict get $bank_ohm vg2_return]}]
+puts [format "vg2_loop_ohm = %.4f" $vg2_loop]
+lappend figures vg2_loop_ohm $vg2_loop
 file mkdir $out
 set file [open $out/pa_core_paths.txt w]
 puts $file "# written by layout/pa_core.tcl from the drawn geometry; ohm, typical"
@@ -809,14 +948,13 @@ if {[file exists signoff/pending]} {
     foreach line [split [read $file] "\n"] {lappend pending [lindex [split [string trim $line]] 0]}
     close $file
 }
-foreach {path limit} $path_limit_ohm {
-    set name ${path}_path_ohm
+foreach {name label limit} $path_limit_ohm {
     set value [dict get $figures $name]
     if {$value < $limit} continue
     if {$name in $pending} {
         puts [format "%s %.3f ohm is above its %.2f ohm limit, listed in signoff/pending" $name $value $limit]
     } else {
-        fail [format "%s path %.3f ohm, %.2f allowed" $path $value $limit]
+        fail [format "%s %.3f ohm, %.2f allowed" $label $value $limit]
     }
 }
 if {[info exists overloaded]} {fail "cuts above their rating at ff_hot: [join $overloaded {, }]"}

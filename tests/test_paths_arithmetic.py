@@ -60,3 +60,69 @@ def test_activ_beyond_the_contacts():
 def test_missing_or_garbled_inputs_fail(expression):
     with pytest.raises(ValueError):
         tcl(expression)
+
+
+def test_line_fed_along_its_end():
+    # uniform line of 2 S um, fed over 4 to 10 um: the whole current over 4 um and a third of 6 um
+    assert tcl("r_fed {{0 10 2.0}} 4 10") == pytest.approx((4 + 6 / 3) / 2, rel=1e-9)
+
+
+def test_upper_layer_stopping_short_of_the_line_end():
+    # Metal2 and Metal3 (0.088 ohm a square, 1 um tall) run the whole 10 um; Metal4 stops at 6 um
+    pieces = "[line_pieces {{m2 0 10 1.0} {m3 0 10 1.0} {m4 0 6 1.0}} 0 10]"
+    g3 = 3 / 0.088
+    g2 = 2 / 0.088
+    whole = 4 / g3
+    fed_upper = (6**3 - 4**3) / (3 * 36) / g3
+    fed_lower = 4**3 / (3 * 36) / g2
+    expected = whole + fed_upper + fed_lower
+    assert tcl(f"r_fed {pieces} 4 10") == pytest.approx(expected, rel=1e-9)
+    # counting Metal4 over the whole length reads 4.7 percent low
+    full = tcl("r_fed [line_pieces {{m2 0 10 1.0} {m3 0 10 1.0} {m4 0 10 1.0}} 0 10] 4 10")
+    assert full == pytest.approx(6 / g3, rel=1e-9)
+    assert full < 0.96 * expected
+
+
+def test_pieces_between_layer_edges():
+    # a line from 2 to 12 um cut where Metal3 ends at 7 um; pieces start at the line's own 0
+    assert tcl("llength [line_pieces {{m2 0 20 1.0} {m3 2 7 1.0}} 2 12]") == 2
+    assert tcl("lindex [line_pieces {{m2 0 20 1.0} {m3 2 7 1.0}} 2 12] 0 1") == pytest.approx(5.0)
+    assert tcl("lindex [line_pieces {{m2 0 20 1.0} {m3 2 7 1.0}} 2 12] 1 2") == pytest.approx(1 / 0.088)
+
+
+@pytest.mark.parametrize("expression", [
+    "r_fed {{0 10 2.0}} 6 4",
+    "r_fed {{0 5 2.0}} 4 10",
+    "r_fed {{0 5 2.0} {6 10 2.0}} 4 10",
+    "r_fed {{0 10 0}} 4 10",
+    "line_pieces {{m2 0 5 1.0}} 0 10",
+    "line_pieces {{m9 0 10 1.0}} 0 10",
+    "line_pieces {{m2 0 10}} 0 10",
+])
+def test_garbled_lines_fail(expression):
+    with pytest.raises(ValueError):
+        tcl(expression)
+
+
+def test_mesh_of_a_chain_and_of_parallel_legs():
+    # two tiles in a chain, 1 ohm each: the near one carries the whole current, the far one half
+    assert tcl("mesh_mean {{bus a 1.0} {a b 1.0}} {a b} bus") == pytest.approx(1.25, rel=1e-12)
+    # the order of the sources does not matter
+    assert tcl("mesh_mean {{bus a 1.0} {a b 1.0}} {b a} bus") == pytest.approx(1.25, rel=1e-12)
+    # one tile fed through 2 and 3 ohm in parallel
+    assert tcl("mesh_mean {{bus a 2.0} {a bus 3.0}} {a} bus") == pytest.approx(1.2, rel=1e-12)
+    # a tile between two legs of 1 ohm, one to the bus and one to a dead end, sees 1 ohm
+    assert tcl("mesh_mean {{bus a 1.0} {a c 1.0}} {a} bus") == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("expression", [
+    "mesh_mean {{bus a 1.0}} {b} bus",
+    "mesh_mean {{bus a 0}} {a} bus",
+    "mesh_mean {{bus a x}} {a} bus",
+    "mesh_mean {{a b 1.0}} {a} bus",
+    "mesh_mean {{bus a}} {a} bus",
+    "mesh_mean {} {a} bus",
+])
+def test_garbled_meshes_fail(expression):
+    with pytest.raises(ValueError):
+        tcl(expression)
