@@ -372,13 +372,13 @@ Four reviewers, who had no part in it, probed the design of 316e34e on copies of
    * - R43
      - M1's gate path is 1.04 ohm as drawn, not the script's 0.786 ohm: the output stripe is Metal2 alone over the last inverter's NMOS, and M1's poly fingers are counted nowhere.
      - records wrong
-     - open.
-     - ``make layout`` prints 0.786 ohm, the old arithmetic.
+     - Each line is figured piece by piece from the layers drawn over it, and the poly fingers count. The output stripe is drawn in Metal2 to Metal5 over the whole inverter and the spine is 5 um wide, for 0.930 ohm.
+     - ``make layout`` prints gate_path_ohm and fails above 1 ohm. tests/test_paths_arithmetic.py holds a line whose Metal4 stops short of its end.
    * - R44
      - The decaps' VSS return is in no path figure and not in the netlist, and puts the VG2 loop at 0.35 to 0.43 ohm against 0.3 ohm.
      - records wrong
-     - open.
-     - None yet.
+     - Each bank's spread and return to VSS's bus come from a nodal solve of its plates' joins, and the merged netlist carries them under each bank. VG2's bus grew 2 um deeper, for 0.294 ohm with its return.
+     - ``make layout`` prints vg2_loop_ohm and fails above 0.3 ohm. The pa bench at tt on 8be73ec gives 11.81 dBm and 37.20 % PAE with the returns in.
    * - R45
      - D is 1.33 V at tt as M1's gate crosses half the supply, so the switch no longer closes near zero voltage, which costs more than the 2.4 mW that PAE 40 % at tt needs.
      - stretch row

@@ -108,21 +108,25 @@ VBAT must be up whenever VDDD is: raise VBAT before VDDD, and lower VDDD before 
 
 Asleep, the bias cell's MNH holds VBAT itself from drain to gate, 3.600 V at VBAT 3.6 V, which is the hv limit with no margin. VBAT must not rise above 3.6 V while VDDD is off. Where it may, keep VDDD up with EN low instead.
 
-The resistances of pa_core's paths come from layout/pa_core.tcl, on the kit's typical sheet, contact and via resistances, and are simulated as lumped resistors where the current flows.
+The resistances of pa_core's paths come from layout/pa_core.tcl at 8be73ec, on the kit's typical sheet, contact and via resistances, and are simulated as lumped resistors where the current flows. A decap bank's return is its plates' spread and joins to VSS's bus, with an equal share of the current in each tile.
 
 | Path | Resistance | Limit | Unit |
 |---|---|---|---|
 | D's port to M2's drains | 0.051 | | ohm |
-| M2's sources to X's port | 0.057 | | ohm |
+| M2's sources to X's port | 0.058 | | ohm |
 | X's port to M1's drains | 0.076 | | ohm |
 | M1's sources to VSS's port | 0.061 | | ohm |
-| Switch path, D to VSS | 0.245 | 0.15, missed | ohm |
-| VG2's decap to M2's gates | 0.234 | 0.3 | ohm |
-| Last inverter's output to M1's gates | 0.786 | 1.0 | ohm |
+| Switch path, D to VSS | 0.246 | 0.15, missed | ohm |
+| VG2's decap to M2's gates | 0.228 | | ohm |
+| VG2's decap to M2's gates, with the bank's return | 0.294 | 0.3 | ohm |
+| Last inverter's output to M1's gates | 0.930 | 1.0 | ohm |
 | VDDD to the last inverter's sources | 0.382 | | ohm |
-| The last inverter's sources to VSS's bus | 0.375 | | ohm |
-| VDDD's decap tiles to the VDDD stripe | 0.131 | | ohm |
+| The last inverter's sources to VSS's bus | 0.390 | | ohm |
+| VDDD's decap tiles to the VDDD stripe | 0.159 | | ohm |
 | VBAT's first decap tile to the well's ring | 0.106 | | ohm |
+| VDDD's decap bank to VSS's bus | 0.132 | | ohm |
+| VG2's decap bank to VSS's bus | 0.066 | | ohm |
+| VBAT's decap bank to VSS's bus | 0.182 | | ohm |
 
 ## Curves
 

@@ -207,3 +207,9 @@ The clean-clone CI run of 950a694 met every row but stress_lv_gap_short at ff_ho
 Cause: VBAT carries the carrier. M2's isolated well couples X's swing into NISO, and the single 7.4 pF tile on NISO resonates with the bench's 1 nH of VBAT supply near 1.86 GHz, so at 2.45 GHz the supply's inductance dominates and VBAT inside the macro swings by 250 to 345 mV at every corner. The bias cell's gate node and ENVB follow it, and MP5 takes the ripple on top of its kick as the guard trips. The review of the hardened design found this on copies of CI's run folders, with 10.3 mA peak of carrier current at the VBAT source at ff_hot.
 
 Fix: a second 70 um tile on NISO (CN2), drawn above the first VDDD tile beside CN1 and joined to it by its TopMetal1 plate, 14.7 pF in all. The core's area does not change, and core.toml passes drc and lvs with it. gap_short at ff_hot and 1.3 V (`signoff sim signoff/belpae.toml gap_short --corner ff_hot --at vdd=1.3`, extracted core) then gives 1.3779 V, and the worst lv pair moves to the idle guard's MNB2 as the carrier returns after the 1 ns gap. MP5 is no longer the worst device. The pa bench at tt gives 11.83 dBm and 37.39 % PAE, against 11.84 dBm and 37.47 % with one tile. The clean-clone CI run of dcd792c meets stress_lv_gap_short at every corner, 1.3779 V at ff_hot and 1.3947 V at worst (ss_cold, the guard's squarer MNS). The carrier current at the VBAT pin is not printed by any bench yet.
+
+## M1's gate path 1.05 ohm as drawn
+
+layout/pa_core.tcl gave M1's gate path as 0.786 ohm, but counted the output stripe as four layers over the whole inverter where only Metal2 ran over the NMOS, and left M1's poly fingers out. Figured piece by piece from the layers drawn, with the poly fingers at 0.175 ohm, the path was 1.05 ohm against 1 ohm. The decap banks' returns to VSS were in no figure, and the VG2 loop with its return came to 0.329 ohm against 0.3 ohm.
+
+Fix: the output stripe is drawn in Metal2 to Metal5 over the whole inverter, and the gate spine is 5 um wide instead of 3 (0.930 ohm). VG2's bus grew 2 um deeper (0.228 ohm), and its bank's return is 0.066 ohm (0.294 ohm in all). The return column and the joins between tiles first drew Metal wider than 30 um and failed the kit's slit rules, so long joins are drawn in bars of at most 28 um. core.toml passes drc and lvs on 8be73ec.
