@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 820 280 0 0 {name=l35 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 940 250 0 0 {name=CDC8 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l36 lab=VDDPA}
 C {devices/lab_pin.sym} 940 280 0 0 {name=l37 lab=VSS}
-T {CDC1 to CDC8: 59 pF in eight tiles within MIM.g. With 1 nH and 0.1 ohm on every rail the pa bench at tt reads 0.1 dB more Pout and 0.6 points less drain efficiency than from ideal supplies, where 44 pF lost 0.8 points} 130 160 0 0 0.2 0.2 {}
+T {CDC1 to CDC8: 59 pF in eight tiles within MIM.g. With 1 nH and 0.1 ohm on every rail they cost 0.04 dB of Pout and 0.47 points of drain efficiency against ideal supplies at tt (pa bench on the tree of 316e34e), where 44 pF lost 0.8 points} 130 160 0 0 0.2 0.2 {}
 T {Second-harmonic block, parallel resonant at 4.9 GHz in the series arm} 400 -400 0 0 0.3 0.3 {}
 T {Ch = 1 / ((2 w)^2 Lh) = 1.41 pF. At the carrier it is j w Lh / (1 - 1/4) = j15.4 ohm, with 2.1 ohm of loss. At 4.9 GHz it is (2 w Lh)^2 / Rh = 462 ohm, which the MIM corner detunes to about 195 ohm. Its rejection multiplies the trap's, so the detuned pair stays below -30 dBc} 400 -370 0 0 0.2 0.2 {}
 C {ind_q10.sym} 560 -150 0 0 {name=XLH l=0.75n}

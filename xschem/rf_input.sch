@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l7 lab=RAIL}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=GATE}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l9 lab=OUT}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l10 lab=RAIL}
-T {M1: half of M2, trip point below the taper's} 460 -20 0 0 0.2 0.2 {}
+T {M1: 10 um against M2's 6 um, trip point below the taper's} 460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.02p ps=13.36u pd=6.68u}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l11 lab=OUT}
