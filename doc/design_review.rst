@@ -449,3 +449,43 @@ One reviewer, who had no part in it, read the revision that answers the review o
      - medium
      - The benches that share the guard's idle start share one deck a corner.
      - open, with R51.
+
+Review of the guard's wait after EN rises
+-----------------------------------------
+
+One reviewer, who had no part in it, read the idle guard's wait after EN rises (0c99f65) before it was tuned, with eleven runs of the no-carrier, enable and three review decks on a copy at ss_cold, ff_cold and ff_hot. EN rising with RFIN silent released the guard in no run (HOLDB below 3 mV), and MNC stayed within 19 mV of VDDD. The wait ended 2.1 to 2.2 times later than the squarer's last read of rf_input's start-up swing at ss_cold and ff_cold. EN pulses shorter than the wait, glitches of 0.3 to 3 ns and EN falling inside the wait restarted the wait and released nothing. Its findings are numbered W1 to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - No row read the no-carrier bench at the commit reviewed.
+     - medium
+     - Rows stress_lv_no_carrier, stress_hv_no_carrier, their VBAT 3.6 V rows at tt and ss, and guard_hold_no_carrier (b5376c3).
+     - no_carrier at every corner in CI.
+   * - W2
+     - The wait starts when ENB falls, at EN of about 0.66 V, while rf_input starts near VDDD less M4's threshold. On EN edges of 0.5 us and longer at ff_cold, and 1 us at ff_hot, rf_input's rail comes up 47 to 101 ns after the wait ends. No swing was read there, since rf_input does not overshoot on such edges.
+     - medium
+     - open.
+     - The review's EN ramps of 100 ns to 1 us at ss_cold, ff_cold and ff_hot.
+   * - W3
+     - WAIT has no hysteresis. With the carrier on it crossed half of VDDD 3 to 7 times as it fell, and at ff_cold HOLDB released, held and released again within 0.35 ns with VG2 at 0.
+     - low to medium
+     - open.
+     - The review's carrier-during-the-wait deck at ff_cold.
+   * - W4
+     - As EN falls with the carrier on, MNQ pulls Q down in 0.15 ns and QB kicks ACT 87 mV past VDDD, for 1.3845 V on MNI2 at ss_cold and VBAT 3.6 V, the worst lv pair of that run.
+     - low
+     - open.
+     - enable at ss_cold, 1.3 V and VBAT 3.6 V.
+   * - W5
+     - After short bursts with EN high (1 to 20 ns), the hold lifts CBLO 61 to 106 mV past VDDD through MNB1, and MNC takes 1.3798 V at ff_cold. No CI bench makes short bursts, and ss_cold was not run for them.
+     - medium
+     - open.
+     - The review's burst runs at ff_cold.
