@@ -102,7 +102,7 @@ Each rail reaches the macro through 1 nH and 0.1 ohm in every bench, and the fig
 | Disabled | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | low | any | at most 0.85 uA from all rails at 85 C |
 | Asleep | 0 | 0 | at most 3.6 V | low | absent | at most 2.3 nA from VBAT |
 
-The carrier may stop and start at any time with EN high, and EN may rise or fall with or without the carrier. The gap rows above hold the stress limits over these changes at every corner.
+The carrier may stop and start at any time with EN high, and EN may rise or fall with or without the carrier. The gap rows above hold the stress limits over these changes at every corner, and the no-carrier rows hold them as EN rises and falls with RFIN silent. Drive EN with edges of 100 ns or less. After EN rises the idle guard waits about 40 ns at tt (25 to 61 ns over the corners) before it reads the carrier, so that rf_input's own start-up swing is not taken for one. The wait starts as the bias cell's ENB falls, and on EN edges of 0.5 us and longer rf_input may still be starting when it ends. A review's runs found no release there, since rf_input does not overshoot on such edges, but no bench of the project runs them.
 
 VBAT must be up whenever VDDD is: raise VBAT before VDDD, and lower VDDD before VBAT. With VDDD at 1.3 V and VBAT at 0, the isolated wells of the bias cell forward-bias and VDDD drives 50 to 78 uA into VBAT (the sleep bench with sleep_vddd at 1.3 V and VBAT at 0, run by hand at tt, ss_cold, ff_cold and ff_hot, not in CI).
 
