@@ -38,9 +38,12 @@ core: netlists extract
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Magic draws pa_core into build/layout, with its path resistances in build/layout/pa_core_paths.txt,
-# and fails when a path passes its limit
+# and fails when a path passes its limit. Magic writes RN without EXTBlock, which KLayout adds to the GDS
+# that sign-off reads. KLayout runs on a path's failure too, since Magic has written the GDS by then and
+# extract-drawn takes it as drawn.
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl; status=$$?; \
+	klayout -zz -r layout/extblock.py -rd gds=build/layout/pa_core.gds && exit $$status
 
 # Magic's extraction, its parallel fingers merged so that a transient runs at the schematic's pace,
 # with the layout's path resistances as lumped resistors

@@ -68,6 +68,14 @@ meas tran d_threshold_v find v(xdut.d) when v(xdut.xcore.gate)=$threshold rise=1
 let driver_power = -v(vddd) * i(vdd) * 1e3
 meas tran vddd_mw avg driver_power from=$&start to=200n
 
+* carrier current at the VBAT pin
+* The battery's current through the supply's 1 nH, as its largest deviation from its own mean.
+meas tran vbat_mean_a avg i(vbat) from=$&start to=200n
+let vbat_deviation_ma = abs(i(vbat) - vbat_mean_a) * 1e3
+meas tran vbat_deviation_max max vbat_deviation_ma from=$&start to=200n
+let vbat_carrier_ma = vbat_deviation_max
+echo "vbat_carrier_ma = $&vbat_carrier_ma"
+
 * switch path: power into D less the tank's, so that it holds on the extracted core too
 let into_drain = i(l.xdut.xmatch.xldc.l1) - i(l.xdut.xmatch.xls.l1)
 let switch_power = (v(xdut.d) * into_drain - v(xdut.x) * i(l.xdut.xtank.xlx.l1)) * 1e3

@@ -33,10 +33,10 @@ echo "vddpa_ua = $&vddpa_ua"
 echo "vddd_ua = $&vddd_ua"
 echo "vbat_ua = $&vbat_ua"
 * forward bias of the isolated p-wells (T in IWT, VG2 in IWO, X in the core's well) and of P (MPS's
-* drain) against VBAT, which they rest on: above 0.4 V a junction conducts
+* drain) against the n-wells they rest on, VBAT and the core's NISO: above 0.4 V a junction conducts
 let t_well = v(xdut.xbias.t) - v(vbat)
 let vg2_well = v(xdut.vg2) - v(vbat)
-let x_well = v(xdut.x) - v(vbat)
+let x_well = v(xdut.x) - v(xdut.niso)
 let p_well = v(xdut.xbias.p) - v(vbat)
 meas tran t_well_fwd_v avg t_well from=100n to=200n
 meas tran vg2_well_fwd_v avg vg2_well from=100n to=200n

@@ -21,6 +21,9 @@ set mn_ng [parameter MN_NG 20]
 set mn_m [parameter MN_M 1]
 set inverter_l [parameter INVERTER_L 0.13]
 set decap_w [parameter DECAP_W 70]
+# RN, NISO's feed from VBAT: 510 ohm by the kit's rppd formula, 70 ohm of heads and 260 ohm a square
+set rn_w [parameter RN_W 1.0]
+set rn_l [parameter RN_L 1.7]
 set decap_l [parameter DECAP_L 70]
 # rows shared by M1 and M2, and M2 groups in a row, each group with a body tap on both sides
 set rows [parameter ROWS 8]
@@ -124,6 +127,8 @@ set cell_m2 [device m2 sg13_hv_nmos w $f2 l $m2_l nf $group_fingers diffcov $m2_
 set cell_m1 [device m1 sg13_lv_nmos w $f1 l $m1_l nf $m1_row_fingers {*}$mos]
 set cell_mp [device mp sg13_lv_pmos w $fp l $inverter_l nf [expr {$mp_ng * $mp_m}] {*}$mos]
 set cell_mn [device mn sg13_lv_nmos w $fn l $inverter_l nf [expr {$mn_ng * $mn_m}] {*}$mos]
+# bar 0 keeps the heads' contacts within the kit's rule CntB.h1
+set cell_rn [device rn rppd w $rn_w l $rn_l guard 0 bar 0]
 # guard 1 would make it a cap_rfcmim
 set cell_decap [device decap cap_cmim w $decap_w l $decap_l wmax $decap_w lmax $decap_l guard 0]
 proc place {cell x y} {
@@ -574,6 +579,24 @@ rect m6 $x_ring1 $y_ring_top $x_ring2 [expr {$y_n - $half_top + 1}]
 set y_link_low [expr {$core_y2 + 0.6}]
 rect m5 [expr {$x_n + $half_plate - 1}] $y_link_low [expr {$x_u1 - $half_plate + 10}] [expr {$y_link_low + 10}]
 rect m5 [expr {$x_u1 - $half_plate}] [expr {$core_y2 - 1}] [expr {$x_u1 - $half_plate + 10}] [expr {$y_link_low + 10}]
+
+# RN beside the second NISO tile, upright: its upper head joins the tile's top plate through a via stack
+# and a TopMetal1 strap, its lower head carries the VBAT port on Metal2
+lassign [dict get $tile_at "1 3"] x_n2 y_n2
+set x_rn [expr {$x_n2 + $half_plate + 6}]
+set y_rn [expr {$y_n2 - 5}]
+place $cell_rn $x_rn $y_rn
+set y_rn_stack1 [expr {$y_rn + 2}]
+set y_rn_stack2 [expr {$y_rn_stack1 + 3}]
+rect m2 [expr {$x_rn - 0.43}] [expr {$y_rn + 0.9}] [expr {$x_rn + 0.43}] [expr {$y_rn_stack1 + 0.5}]
+foreach layer {m2 m3 m4 m5} {rect $layer [expr {$x_rn - 1.5}] $y_rn_stack1 [expr {$x_rn + 1.5}] $y_rn_stack2}
+foreach layer {via2 via3 via4} {
+    via NISO_rn $layer [expr {$x_rn - 1.45}] [expr {$y_rn_stack1 + 0.05}] [expr {$x_rn + 1.45}] [expr {$y_rn_stack2 - 0.05}]
+}
+via NISO_rn via5 [expr {$x_rn - 1.18}] [expr {$y_rn_stack1 + 0.32}] [expr {$x_rn + 1.18}] [expr {$y_rn_stack2 - 0.32}]
+rect m6 [expr {$x_n2 + $half_top - 1}] $y_rn_stack1 [expr {$x_rn + 1.5}] [expr {$y_rn_stack2 + 5}]
+rect m2 [expr {$x_rn - 1}] [expr {$y_rn - 4}] [expr {$x_rn + 1}] [expr {$y_rn - 0.95}]
+label_port VBAT m2 [expr {$x_rn - 1}] [expr {$y_rn - 4}] [expr {$x_rn + 1}] [expr {$y_rn - 2}]
 
 # PATH RESISTANCE
 source [file join [file dirname [info script]] paths.tcl]

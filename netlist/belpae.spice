@@ -2,7 +2,7 @@
 .subckt belpae RFIN RFOUT EN VDDPA VDDD VBAT VSS
 xinput RFIN carrier EN ENB VDDD VSS rf_input
 xtaper carrier drive VDDD VSS HOLD drv_taper
-xcore drive D VG2 X VBAT VDDD VSS pa_core
+xcore drive D VG2 X NISO VBAT VDDD VSS pa_core
 xtank X VSS mid x_tank
 xbias EN ENB VG2 VDDD VBAT VSS HOLDB bias
 
@@ -12,7 +12,7 @@ xbias EN ENB VG2 VDDD VBAT VSS HOLDB bias
 xguard carrier mid VG2 X HOLDB HOLD EN ENB VDDD VSS idle_guard
 xmatch D RFOUT VDDPA VSS out_match
 
-* M2's isolated p-well on X, its deep n-well on VBAT
+* M2's isolated p-well on X, its deep n-well on NISO, which pa_core feeds from VBAT through RN
 * Magic does not extract well junctions, so they stay here, sized from the drawn well.
-xwell X VBAT VSS isolbox l=50.67u w=54.09u
+xwell X NISO VSS isolbox l=50.67u w=54.09u
 .ends

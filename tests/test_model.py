@@ -322,9 +322,9 @@ def test_well_comes_from_the_top_level():
     assert model.spice_number(well["well_w"]) == pytest.approx(54.09e-6)
 
 
-@pytest.mark.parametrize("card", ["", "xwell X VBAT VSS isolbox l=47.31u", "xwell X VBAT VSS isolbox l=47.31u w=5x4u"])
+@pytest.mark.parametrize("card", ["", "xwell X NISO VSS isolbox l=47.31u", "xwell X NISO VSS isolbox l=47.31u w=5x4u"])
 def test_missing_or_garbled_well_fails(card):
-    top = ".subckt belpae RFIN RFOUT EN VDDPA VDDD VBAT VSS\nxcore drive D VG2 X VBAT VDDD VSS pa_core\n" + card + "\n.ends\n"
+    top = ".subckt belpae RFIN RFOUT EN VDDPA VDDD VBAT VSS\nxcore drive D VG2 X NISO VBAT VDDD VSS pa_core\n" + card + "\n.ends\n"
     with pytest.raises(model.ModelError):
         model.well_size(top)
 
@@ -377,7 +377,7 @@ KNOWN_CORE = (CASES / "model_known_core.spice").read_text()
 
 def test_probe_core_brings_out_the_gate():
     probe = model.probe_core(KNOWN_CORE)
-    assert probe.startswith(".subckt pa_core_probe IN D VG2 X NISO VDDD VSS gate\n")
+    assert probe.startswith(".subckt pa_core_probe IN D VG2 X NISO VBAT VDDD VSS gate\n")
     assert "b2 D X" in probe and probe.rstrip().endswith(".ends pa_core_probe")
     with pytest.raises(model.ModelError, match="gate"):
         model.probe_core(KNOWN_CORE.replace("gate", "drive"))

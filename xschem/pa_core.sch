@@ -84,10 +84,16 @@ C {devices/lab_pin.sym} 700 430 0 0 {name=l38 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 760 400 0 0 {name=CN2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 370 0 0 {name=l45 lab=NISO}
 C {devices/lab_pin.sym} 760 430 0 0 {name=l46 lab=VSS}
+T {NISO fed from VBAT through RN, 510 ohm, so that CN1 and CN2 return the well's carrier current
+inside the core. RN with the two tiles settles in 7.5 ns, well inside VG2's rise.} 700 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 880 400 0 0 {name=RN w=1.0e-6 l=1.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 880 370 0 0 {name=l47 lab=VBAT}
+C {devices/lab_pin.sym} 880 430 0 0 {name=l48 lab=NISO}
 C {devices/ipin.sym} 1300 -200 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} 1300 -160 0 0 {name=p2 lab=D}
 C {devices/iopin.sym} 1300 -120 0 0 {name=p3 lab=VG2}
 C {devices/iopin.sym} 1300 -80 0 0 {name=p4 lab=X}
 C {devices/iopin.sym} 1300 -40 0 0 {name=p5 lab=NISO}
+C {devices/iopin.sym} 1300 -20 0 0 {name=p8 lab=VBAT}
 C {devices/iopin.sym} 1300 0 0 0 {name=p6 lab=VDDD}
 C {devices/iopin.sym} 1300 40 0 0 {name=p7 lab=VSS}

@@ -5,16 +5,16 @@ pa_core switch and capacitances
 .option method=gear reltol=1e-4
 
 * switch closed: Ron of M1 plus M2
-xon in_on d_on vg2 x_on niso vddd 0 pa_core
+xon in_on d_on vg2 x_on niso niso vddd 0 pa_core
 vin_on in_on 0 0
 vd_on d_on 0 0.05
 
 * switch open: capacitance at D at 0 V and 3 V, and at X
-xd0 vddd d0 vg2 x_d0 niso vddd 0 pa_core
+xd0 vddd d0 vg2 x_d0 niso niso vddd 0 pa_core
 vd0 d0 0 dc 0 ac 1
-xd3 vddd d3 vg2 x_d3 niso vddd 0 pa_core
+xd3 vddd d3 vg2 x_d3 niso niso vddd 0 pa_core
 vd3 d3 0 dc 3 ac 1
-xx vddd d_x vg2 xx niso vddd 0 pa_core
+xx vddd d_x vg2 xx niso niso vddd 0 pa_core
 vdx d_x 0 dc 3
 vxx xx 0 dc 1.0 ac 1
 

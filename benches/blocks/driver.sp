@@ -27,7 +27,7 @@ xdrv dinn dout vddd 0 0 drv_taper
 * LAST INVERTER AND SWITCH GATE
 * pa_core as drawn, so that the taper drives its last inverter and that inverter M1's gate. D is
 * held at 0 V and VG2 near its running level, as in the model's driver run.
-xcore dout d vg2 x vbat vddl 0 pa_core
+xcore dout d vg2 x vbat vbat vddl 0 pa_core
 xwell x vbat 0 isolbox l=50.67u w=54.09u
 vd d 0 0
 vvg2 vg2 0 1.3

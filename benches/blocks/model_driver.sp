@@ -11,7 +11,7 @@ xinput rfin carrier en enb vddd 0 rf_input
 xtaper carrier drive vddd 0 0 drv_taper
 * the idle guard loads the carrier; its outputs and its discharge go to nodes of their own
 xguard carrier 0 0 guard_x guard_holdb guard_hold en enb vddd 0 idle_guard
-xcore drive d vg2 x vbat vddd 0 pa_core
+xcore drive d vg2 x vbat vbat vddd 0 pa_core
 xwell x vbat 0 isolbox l={{well_l}} w={{well_w}}
 xtank x 0 mid x_tank
 vdrain d 0 0

@@ -13,12 +13,12 @@ vvddd vddd 0 {vdd}
 vvbat vbat 0 {vbat}
 
 * switch closed
-xclosed 0 d_closed vg2 x_closed vbat vddd 0 pa_core
+xclosed 0 d_closed vg2 x_closed vbat vbat vddd 0 pa_core
 vd_closed d_closed 0 0.05
 xwell_closed x_closed vbat 0 isolbox l={{well_l}} w={{well_w}}
 
 * switch open, X left to settle below VG2
-xopen vddd d_open vg2 x_open vbat vddd 0 pa_core
+xopen vddd d_open vg2 x_open vbat vbat vddd 0 pa_core
 vd_open d_open 0 3
 xwell_open x_open vbat 0 isolbox l={{well_l}} w={{well_w}}
 

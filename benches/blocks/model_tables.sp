@@ -12,12 +12,12 @@ vvbat vbat 0 {vbat}
 vvg2 vg2 0 {{vg2}}
 
 * M1 against its gate and X
-xm1 vddd x_m1 vg2 x_m1 vbat vddd 0 gate_m1 pa_core_probe
+xm1 vddd x_m1 vg2 x_m1 vbat vbat vddd 0 gate_m1 pa_core_probe
 vx_m1 x_m1 0 0
 vgate_m1 gate_m1 0 0
 
 * M2 against X and D less X, M1 open
-xm2 vddd d_m2 vg2 x_m2 vbat vddd 0 pa_core
+xm2 vddd d_m2 vg2 x_m2 vbat vbat vddd 0 pa_core
 vx_m2 x_m2 0 0
 vds_m2 d_m2 x_m2 0
 

@@ -1,7 +1,7 @@
 * Cells of behavioural sources and plain elements for every deck of the model's block runs, a test input.
 * M1 carries 2 Vgate VX and M2 3 max(VG2 - X - 0.2, 0) (D - X). D holds 1 pF (1 + 0.2 VD) to VSS and
 * 0.4 pF to X, X holds 3 pF, and M1's gate 0.5 pF to X. IN inverts into the gate through 1 mohm.
-.subckt pa_core IN D VG2 X NISO VDDD VSS
+.subckt pa_core IN D VG2 X NISO VBAT VDDD VSS
 b1 X VSS i=2*v(gate,VSS)*v(X,VSS)
 b2 D X i=3*max(v(VG2,X)-0.2,0)*v(D,X)
 rleak X VSS 100k

@@ -20,7 +20,7 @@ RFIN --Cc--[rf_input]--[drv_taper]--[ pa_core ]          Ldc
 
 An idle guard watches the carrier ahead of the taper. Once it has been absent for about 1 ns, whatever EN does, the guard holds M1 open, turns VG2 off through the bias cell's enable path and discharges X and Cb, and with the carrier back it releases the driver once VG2 and Cb are low, and then the bias.
 
-pa_core (M1, M2, the last inverter and the decoupling of VG2, VDDD and VBAT) is drawn in Magic by layout/pa_core.tcl. The script figures the resistance of every path in the core that carries carrier-rate current, and every bench simulates those resistances. The inductors are lumped models with a Q of 10 and sit outside the drawn core.
+pa_core (M1, M2, the last inverter and the decoupling of VG2, VDDD and M2's deep n-well, with its feed from VBAT) is drawn in Magic by layout/pa_core.tcl. The script figures the resistance of every path in the core that carries carrier-rate current, and every bench simulates those resistances. The inductors are lumped models with a Q of 10 and sit outside the drawn core.
 
 ## Ports
 
@@ -93,7 +93,7 @@ We miss one aim at typical. PAE is 37.39 % at tt against a stretch aim of 40 %, 
 
 ## Supplies and modes
 
-Each rail reaches the macro through 1 nH and 0.1 ohm in every bench, and the figures above hold for that supply impedance or a lower one. The macro decouples its rails itself, with 44 pF of MIM on VDDD beside the last inverter and 14.7 pF on VBAT at M2's well in two tiles, both drawn in pa_core, and 59 pF on VDDPA at the top of Ldc in out_match. VBAT needs its own decap because M2's isolated well carries X's carrier-rate swing into VBAT.
+Each rail reaches the macro through 1 nH and 0.1 ohm in every bench, and the figures above hold for that supply impedance or a lower one. The macro decouples its rails itself, with 44 pF of MIM on VDDD beside the last inverter and 59 pF on VDDPA at the top of Ldc in out_match. M2's isolated well carries X's carrier-rate swing into its deep n-well (NISO), which pa_core feeds from VBAT through a 510 ohm poly resistor and decouples with 14.7 pF in two tiles, so that this current returns inside the macro and not through the VBAT pin.
 
 | Mode | VDDPA | VDDD | VBAT | EN | Carrier | Behaviour |
 |---|---|---|---|---|---|---|
