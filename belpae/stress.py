@@ -202,6 +202,23 @@ def line(result):
     return f"{device.name} in {device.cell}, {pair} {volts:.4f} V at {time * 1e9:.3f} ns"
 
 
+def report(results, prefix=""):
+    """lv_max_v and hv_max_v under prefix, then as # lines the worst device of each class and of each leaf cell."""
+    worst_of = {kind: worst(results, kind) for kind in ("lv", "hv")}
+    label = f"{prefix.rstrip('_')} " if prefix else ""
+    lines = [f"{prefix}{kind}_max_v = {worst_of[kind][0]:.4f}" for kind in worst_of]
+    lines += [f"# {label}{kind} worst: {line(worst_of[kind])}" for kind in worst_of]
+
+    # worst of each leaf cell
+    cells = {}
+    for result in results:
+        key = (result[3].cell, result[3].kind)
+        cells[key] = max(cells.get(key, result), result, key=lambda result: result[0])
+    for (cell, kind), result in sorted(cells.items(), key=lambda item: -item[1][0]):
+        lines.append(f"# {label}cell {cell} {kind}: {line(result)}")
+    return lines
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m belpae.stress",
@@ -217,22 +234,11 @@ def main(arguments=None):
         results = stress(devices(options.netlist), raw.read(options.rawfile),
                          None if options.start is None else options.start * 1e-9,
                          None if options.stop is None else options.stop * 1e-9)
-        worst_of = {kind: worst(results, kind) for kind in ("lv", "hv")}
+        lines = report(results)
     except (raw.RawError, StressError) as error:
         print(f"belpae.stress: {error}", file=sys.stderr)
         return 1
-    for kind in worst_of:
-        print(f"{kind}_max_v = {worst_of[kind][0]:.4f}")
-    for kind in worst_of:
-        print(f"# {kind} worst: {line(worst_of[kind])}")
-
-    # worst of each leaf cell
-    cells = {}
-    for result in results:
-        key = (result[3].cell, result[3].kind)
-        cells[key] = max(cells.get(key, result), result, key=lambda result: result[0])
-    for (cell, kind), result in sorted(cells.items(), key=lambda item: -item[1][0]):
-        print(f"# cell {cell} {kind}: {line(result)}")
+    print("\n".join(lines))
     return 0
 
 

@@ -34,13 +34,13 @@ def runs(tmp_path_factory):
 
 
 def ngspice_figures(folder, deck):
-    """The 'name = number' lines that ngspice prints for a deck run in folder."""
+    """The 'name = number' lines that ngspice prints for a deck run in folder, its measures' too."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     (folder / "deck.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M):
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M):
         try:
             found[name] = float(value)
         except ValueError:
