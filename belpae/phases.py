@@ -94,7 +94,8 @@ def main(arguments=None):
             try:
                 phase = runs.parameters(folder)["carrier_phase"]
                 vectors = raw.read(folder / rawname[1])
-                found = stress.devices(folder / "run.sp")
+                # belpae.stressrun writes the deck that it ran under the bench's name
+                found = stress.devices(folder / f"{BENCH}.sp")
                 end = float(vectors["time"][-1])
                 for edge, start, stop in windows(times, end, options.settle * 1e-9):
                     results = stress.stress(found, vectors, start, stop)
