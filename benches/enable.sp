@@ -8,9 +8,11 @@ belpae enable and disable with the carrier on
 * is the carrier's phase at every edge. 180 deg stresses the lv devices most as EN falls.
 .param carrier_phase = 180
 
-* carrier on throughout; EN high from 30 ns to 250 ns and again from 330 ns
-* EN stays high for 220 ns, 20 ns past the 200 ns in which VG2 comes within 5 mV of its settled
-* value at ss, and the run stops 100 ns after EN rises again, as the gap benches stop.
+* carrier on throughout; EN high from 10 ns to 230 ns and again from 310 ns
+* With EN low and the carrier on, every device node at 10 ns lies within 1.2 mV of its value 20 ns
+* later at ss_cold and tt, so EN rises at 10 ns. It stays high for 220 ns, 20 ns past the 200 ns in
+* which VG2 comes within 5 mV of its settled value at ss, and the run stops 100 ns after EN rises
+* again, as the gap benches stop.
 * EN rises again while Cb still holds the first burst's charge.
 vrf source 0 sin(0 0.6325 2.45e9 0 0 {carrier_phase + 180})
 rsource source rfin 50
@@ -29,28 +31,28 @@ rdd_supply vddd vddd_wire 0.1
 ldd_supply vddd_wire vddd_pin 1n
 rbat_supply vbat vbat_wire 0.1
 lbat_supply vbat_wire vbat_pin 1n
-ven en_source 0 pwl(0 0 30n 0 30.1n {vdd} 250n {vdd} 250.1n 0 330n 0 330.1n {vdd})
+ven en_source 0 pwl(0 0 10n 0 10.1n {vdd} 230n {vdd} 230.1n 0 310n 0 310.1n {vdd})
 rdrive en_source en 50
 
 * belpae.stressrun adds every device terminal for the stress reader
 .save v(rfout) i(vpa) v(xdut.vg2) v(xdut.x) v(xdut.d) v(xdut.xcore.gate) v(xdut.mid)
 .control
-tran 5p 430n 0 8p
+tran 5p 410n 0 8p
 write enable.raw
 
 * turn-on: output amplitude within 1 dB of its level before EN falls
-meas tran final_v max v(rfout) from=220n to=250n
+meas tran final_v max v(rfout) from=200n to=230n
 let threshold = final_v * 0.8913
-meas tran on_at when v(rfout)=$&threshold rise=1 from=30n
-let turn_on = (on_at - 30.1e-9) * 1e9
+meas tran on_at when v(rfout)=$&threshold rise=1 from=10n
+let turn_on = (on_at - 10.1e-9) * 1e9
 echo "turn_on_ns = $&turn_on"
 
 * disable: feed current and VG2 fall
-meas tran feed_min min i(vpa) from=250n to=330n
+meas tran feed_min min i(vpa) from=230n to=310n
 let feed_peak_ma = -feed_min * 1e3
 echo "feed_peak_after_disable_ma = $&feed_peak_ma"
-meas tran vg2_low when v(xdut.vg2)=0.3 fall=1 from=250n
-let vg2_fall = (vg2_low - 250.1e-9) * 1e9
+meas tran vg2_low when v(xdut.vg2)=0.3 fall=1 from=230n
+let vg2_fall = (vg2_low - 230.1e-9) * 1e9
 echo "vg2_fall_ns = $&vg2_fall"
 
 * peaks of X and of D less X; X's floor under M1's gate
@@ -62,6 +64,6 @@ let gate_to_x = v(xdut.xcore.gate) - v(xdut.x)
 meas tran gate_to_x_peak_v max gate_to_x
 
 * Cb's charge as EN rises again
-meas tran cb_at_rise_v find v(xdut.mid) at=330n
+meas tran cb_at_rise_v find v(xdut.mid) at=310n
 .endc
 .end

@@ -10,7 +10,7 @@ ROOT = Path(__file__).parent.parent
 def test_edges_of_the_enable_bench():
     found = phases.edges((ROOT / "benches/enable.sp").read_text())
     assert [kind for _, kind in found] == ["rise", "fall", "rise"]
-    assert [start for start, _ in found] == pytest.approx([30e-9, 250e-9, 330e-9])
+    assert [start for start, _ in found] == pytest.approx([10e-9, 230e-9, 310e-9])
 
 
 def test_edges_start_on_half_carrier_periods():
