@@ -82,3 +82,29 @@ The gaps bench stops and starts the carrier with EN high in three sequences, one
 `make layout` draws pa_core in Magic, prints every path's resistance and writes them to build/layout/pa_core_paths.txt, and fails where a path passes its limit and signoff/pending does not list it. `make extract` extracts it, merges its parallel fingers, since Magic writes each of its 620 fingers as a device and a transient then runs fifteen times slower, and adds the path resistances as lumped resistors. `make extract-drawn` does the same for whatever build/layout holds. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) on the drawn core at ss_cold, `make pa CORNER=ss_hot` runs the pa bench at another corner, and `make model CORNER=ss_hot` runs the model bench (the block runs with the switch tables, the model with its AM-AM curve, and pa runs at VDDPA 1.1, 1.2 and 1.3 V one after another). The block runs' decks are benches/blocks/model_*.sp, whose places {{name}} belpae/model.py fills, and the bench prints one solve's time against one pa run's at the corner's own supply (solve_seconds, pa_run_seconds and speed_ratio). `python3 -m belpae.model solve` reruns the model on a model bench run's blocks.txt and cells.spice at the supply that blocks.txt records. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam CORNER=ss_hot` (Pout, DE and PAE against VDDPA from 1.1 to 1.3 V with VDDD at the corner's supply, with the slope of Pout and its largest deviation from a straight line) run outside CI. All three run their benches through `signoff sim` with `--at` parameters (belpae/runs.py), so that each run folder is set up as sign-off sets it up, and read the run folders afterwards. doc/crossings.md and doc/amam.md record them. `make layout-png` redraws doc/pa_core_layout.png with KLayout's Python module and Pillow. `make plots` runs the pa and band benches at tt, `make amam` and the model bench at tt, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve). It needs matplotlib, and `make layout-png` needs Pillow, which requirements.txt leaves out since CI draws nothing.
 
 The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice, Magic, netgen, KLayout and `signoff`, the sign-off command of these machines, and Python 3 with numpy and pytest (requirements.txt). `signoff` judges every row of signoff/belpae.toml, which includes the specification's limits in signoff/belpae.limits.toml, and the drawn pa_core in signoff/core.toml (drc, lvs, pex and its Ron). Only its last line SIGNOFF PASS is signed off. While a row of the specification stands in signoff/pending, its verdict is SIGNOFF OPEN.
+
+## CI's cost
+
+A clean-clone `.ci/run` must stay within 150 CPU minutes, so that it also lands on a machine of 2 cores, and it prints its own CPU time at its end (ci_cpu_minutes). Each row runs its bench at each of its corners, once for each combination of its `at` values and once for each mismatch sample, and each planted fault runs its row again at that row's corners. At ff_cold and ff_hot the corner's own supplies are 1.3 V and VBAT 3.6 V, so there the enable and no_carrier benches run the same case twice.
+
+The table lists each bench's runs in a clean-clone CI, the carrier-on time of one run and the CPU time of one run. The CPU times are user plus system time of `signoff sim` at tt, read by `/usr/bin/time`, on commit da80f6c with pa_core extracted and the other cells as schematics, while other runs shared the machine's 8 cores. The enable bench's time is a third of its three runs at tt, and each time holds about a second of signoff's own start. A pa run takes 69 s at ss_hot, 75 s at ss_cold and 107 s at ff_cold, so tt lies near the middle.
+
+| Bench | Runs in CI | Carrier on a run (us) | CPU a run (s) |
+|---|---|---|---|
+| gaps | 5 | 1.214 | 645 |
+| enable | 13 | 0.41 | 147 |
+| model | 5 | 0.633 | 330 |
+| pa | 22, 7 of them for faults | 0.2 | 95 |
+| vswr | 5 | 0.3 | 156 |
+| gap_return | 10, 5 of them for a fault | 0.22 | 100 |
+| band | 1 | 0.3 | 128 |
+| off | 5 | 0.2 | 38 |
+| no_carrier | 18, 5 of them for a fault | 0 | 18 |
+| idle | 15 | 0 | 6.3 |
+| sleep | 5 | 0 | 5.2 |
+| loop | 5 | 0 | 1.3 |
+| core, in signoff/core.toml | 5 | 0 | 5.9 |
+
+The model bench's carrier is its three pa runs at VDDPA 1.1, 1.2 and 1.3 V and two driver runs of 40 cycles. In all, CI simulates 24 us of carrier. From these runs we estimate about 196 CPU minutes for a clean-clone CI. The benches take 191 of them, the unit tests with the five model faults that rerun tests/test_model.py about 4 (not timed), and the layout, its extraction and DRC, LVS and PEX of pa_core about 1. The same times a run give about 218 minutes for dcd792c, whose clean-clone run took 178, so a machine as quiet as that run's may need about 160. Both are past the 150 allowed.
+
+No settle could be shortened with its figures unchanged. At ss_hot VG2 still moves 9.1 mV over the last 50 ns of a pa run, and the same record cut at 150 ns reads 0.034 dB less output power and 0.20 points less PAE. In the enable bench the lv peak at ss_cold comes 65 ns after EN rises again, and the peaks of D less X and of X's floor still grow by up to 1 mV in the last 10 ns.
