@@ -367,8 +367,8 @@ Four reviewers, who had no part in it, probed the design of 316e34e on copies of
    * - R42
      - M2's isolated well carries X's swing into VBAT. With one 7.4 pF tile the pins carried 7.9 to 10.3 mA peak of carrier, VBAT inside the macro swung 250 to 345 mV, and the bias cell's MP5 took 1.4015 V at ff_hot in gap_short.
      - high
-     - A second 70 um tile on NISO (14.7 pF). A resistor from VBAT to NISO, or more decap, for under 1 mA at the pin is open.
-     - gap_short at every corner in the CI run of dcd792c: 1.3779 V at ff_hot, 1.3947 V at worst (ss_cold, the guard's squarer). No bench prints the pin's carrier current yet.
+     - A second 70 um tile on NISO (14.7 pF), then NISO fed from VBAT through RN, about 510 ohm in pa_core beside the tile, with the top level's well junction on NISO (c675dc4).
+     - The pa bench prints vbat_carrier_ma at every corner, and the row vbat_carrier holds it to 1 mA: 0.16 to 0.40 mA on c675dc4. gap_short at ff_hot gives 1.3796 V (MNB2), MP5 1.3623 V.
    * - R43
      - M1's gate path is 1.04 ohm as drawn, not the script's 0.786 ohm: the output stripe is Metal2 alone over the last inverter's NMOS, and M1's poly fingers are counted nowhere.
      - records wrong
@@ -442,8 +442,8 @@ One reviewer, who had no part in it, read the revision that answers the review o
    * - R54
      - A NISO filter in the bias cell cannot pass LVS, and the top level's well junction on VBAT hides the current from the benches.
      - medium
-     - A resistor, if chosen, sits in pa_core beside CN1 with the junction on NISO.
-     - open, with R42.
+     - RN sits in pa_core beside the VBAT tiles, and the top level's well junction is on NISO.
+     - core.toml passes lvs with RN, and the pa bench prints the pin's carrier current at every corner.
    * - R55
      - A coarser time step does not buy CI's budget, since the carrier's edges set the step.
      - medium

@@ -204,9 +204,11 @@ Five deliberate changes of the model (the gate charge's sign flipped, the gate c
 
 The clean-clone CI run of 950a694 met every row but stress_lv_gap_short at ff_hot, 1.3 V: 1.4015 V against 1.4 V, on the bias cell's MP5 from drain to gate as the carrier stops for gap_short's 5 ns gap (411.6 ns, stopping at 342 degrees). With the trap alone the same run gave 1.3915 V there. Our first note blamed VG2 turning off as the guard trips, which no run showed.
 
-Cause: VBAT carries the carrier. M2's isolated well couples X's swing into NISO, and the single 7.4 pF tile on NISO resonates with the bench's 1 nH of VBAT supply near 1.86 GHz, so at 2.45 GHz the supply's inductance dominates and VBAT inside the macro swings by 250 to 345 mV at every corner. The bias cell's gate node and ENVB follow it, and MP5 takes the ripple on top of its kick as the guard trips. The review of the hardened design found this on copies of CI's run folders, with 10.3 mA peak of carrier current at the VBAT source at ff_hot.
+Cause: VBAT carries the carrier. M2's isolated well couples X's swing into NISO, which sat on VBAT. One 7.4 pF tile on NISO is 8.8 ohm at 2.45 GHz against 15.4 ohm of the bench's 1 nH of VBAT supply, and the pair is parallel resonant at 1.86 GHz, so the pin carried about as much of the carrier as the well injects and VBAT inside the macro swung by 250 to 345 mV at every corner. The bias cell's gate node and ENVB follow it, and MP5 takes the ripple on top of its kick as the guard trips. The review of the hardened design found this on copies of CI's run folders, with 10.3 mA peak of carrier current at the VBAT source at ff_hot. Our earlier note here said that the supply's inductance dominated at 2.45 GHz, which the reactances above contradict.
 
-Fix: a second 70 um tile on NISO (CN2), drawn above the first VDDD tile beside CN1 and joined to it by its TopMetal1 plate, 14.7 pF in all. The core's area does not change, and core.toml passes drc and lvs with it. gap_short at ff_hot and 1.3 V (`signoff sim signoff/belpae.toml gap_short --corner ff_hot --at vdd=1.3`, extracted core) then gives 1.3779 V, and the worst lv pair moves to the idle guard's MNB2 as the carrier returns after the 1 ns gap. MP5 is no longer the worst device. The pa bench at tt gives 11.83 dBm and 37.39 % PAE, against 11.84 dBm and 37.47 % with one tile. The clean-clone CI run of dcd792c meets stress_lv_gap_short at every corner, 1.3779 V at ff_hot and 1.3947 V at worst (ss_cold, the guard's squarer MNS). The carrier current at the VBAT pin is not printed by any bench yet.
+First fix: a second 70 um tile on NISO (CN2), 14.7 pF in all. gap_short at ff_hot and 1.3 V then gave 1.3779 V with the worst lv pair on the idle guard's MNB2, and the clean-clone CI run of dcd792c met stress_lv_gap_short at every corner. The second tile only lowered the pin's share of the carrier, and the pin still carried 3.83 mA peak at tt (pa bench on 3d0d2bc), with VBAT inside the macro swinging 121 mV from peak to peak at ff_hot in gap_short.
+
+Fix: NISO is fed from VBAT through RN, a poly resistor of about 510 ohm in pa_core beside CN2, and the top level's well junction sits on NISO. RN with the 14.7 pF is 7.5 ns, well below VG2's rise of 32 to 86 ns. The pa bench on c675dc4 prints 0.16 to 0.40 mA peak of carrier current at the VBAT pin at the five corners (1 mA aimed at). In gap_short at ff_hot VBAT inside the macro swings 18.1 mV and ENVB 10.4 mV, MP5 takes 1.3623 V, its own kick as the guard trips, and the worst lv pair stays on MNB2 at 1.3796 V.
 
 ## M1's gate path 1.05 ohm as drawn
 
