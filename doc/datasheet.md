@@ -144,7 +144,7 @@ Output power at 2.40, 2.44 and 2.48 GHz at tt, from the band bench with the extr
 
 ![pa_core layout](pa_core_layout.png)
 
-pa_core as drawn by layout/pa_core.tcl, 386.0 by 293.8 um (113,416 um2), redrawn with `make layout-png` with the second VBAT tile. M2 sits in its isolated well of 54.09 by 50.67 um, between VG2's two spines, with VG2's bus below it and a TopMetal1 link down to the first of seven MIMs of 70 by 70 um that decouple VG2 (the lower rows). M1 and the last inverter lie to its right, with M1's gate spine between the arrays. Six MIMs on VDDD form the top row and the right column, the first beside the last inverter, and two MIMs on VBAT sit above M2's well and the first VDDD tile, next to the ring that they decouple. The core passes DRC and LVS in `signoff run signoff/core.toml`.
+pa_core as drawn by layout/pa_core.tcl at 1507965, 404.6 by 293.8 um (118,880 um2), redrawn with `make layout-png`. M2 sits in its isolated well of 54.09 by 50.67 um, between VG2's two spines, with VG2's bus below it and a TopMetal1 link down to the first of seven MIMs of 70 by 70 um that decouple VG2 (the lower rows). M1 and the last inverter lie to its right, with M1's gate spine between the arrays, and VSS's riser beside the inverter carries the VG2 rows' return up from the column between their first two tiles. Six MIMs on VDDD form the top row and the right column, the first beside the last inverter, and two MIMs on NISO sit above M2's well and the first VDDD tile, next to the ring that they decouple, with RN beside them at the VBAT port. Joins longer than 30 um are drawn in bars of at most 28 um, as the kit's slit rules ask. The core passes DRC and LVS in `signoff run signoff/core.toml`.
 
 ## Model
 
