@@ -362,8 +362,8 @@ Four reviewers, who had no part in it, probed the design of 316e34e on copies of
    * - R41
      - EN rising with RFIN silent. rf_input's output swings to 0.80 to 1.04 V as its stage comes back on, the squarer reads it as a carrier and releases the guard, and as the guard holds again MNB1 lifts CBLO above VDDD: MNC takes 1.50 to 1.54 V drain to gate at tt, ss_cold, ss_hot and ff_cold at 1.3 V.
      - high
-     - open.
-     - None yet. No bench raises EN without the carrier.
+     - The idle guard waits about 40 ns at tt after EN rises (25 to 61 ns over the corners) before it reads the carrier, with RW and CW tracking rf_input's own RC, and 20 fF on CBLO (0c99f65). A fresh review read it before it was tuned.
+     - no_carrier at every corner in CI, rows stress_lv_no_carrier, stress_hv_no_carrier, their VBAT 3.6 V rows and guard_hold_no_carrier. The planted fault guard_wait_left_out fails stress_lv_no_carrier.
    * - R42
      - M2's isolated well carries X's swing into VBAT. With one 7.4 pF tile the pins carried 7.9 to 10.3 mA peak of carrier, VBAT inside the macro swung 250 to 345 mV, and the bias cell's MP5 took 1.4015 V at ff_hot in gap_short.
      - high
@@ -433,7 +433,7 @@ One reviewer, who had no part in it, read the revision that answers the review o
      - Changing rf_input's disabled state trades R41 for another stress or the off row: a switch on its gate sees the disabled carrier at -0.6 V against VDDD, and without the clamp the carrier toggles the taper while disabled.
      - high
      - The guard waits after EN rises until rf_input has settled, and rf_input stays as it is.
-     - open, with R41.
+     - As R41.
    * - R53
      - A retune for zero-voltage switching walks M2 back towards the hv limit, about 3.70 V into VSWR 3:1 at 135 degrees.
      - high

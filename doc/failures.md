@@ -215,3 +215,11 @@ Fix: NISO is fed from VBAT through RN, a poly resistor of about 510 ohm in pa_co
 layout/pa_core.tcl gave M1's gate path as 0.786 ohm, but counted the output stripe as four layers over the whole inverter where only Metal2 ran over the NMOS, and left M1's poly fingers out. Figured piece by piece from the layers drawn, with the poly fingers at 0.175 ohm, the path was 1.05 ohm against 1 ohm. The decap banks' returns to VSS were in no figure, and the VG2 loop with its return came to 0.329 ohm against 0.3 ohm.
 
 Fix: the output stripe is drawn in Metal2 to Metal5 over the whole inverter, and the gate spine is 5 um wide instead of 3 (0.930 ohm). VG2's bus grew 2 um deeper (0.228 ohm), and its bank's return is 0.066 ohm (0.294 ohm in all). The return column and the joins between tiles first drew Metal wider than 30 um and failed the kit's slit rules, so long joins are drawn in bars of at most 28 um. core.toml passes drc and lvs on 8be73ec.
+
+## EN rising with no carrier released the idle guard
+
+The review of the hardened design raised EN with RFIN silent, a state that no bench ran. rf_input's output swings to 0.80 to 1.04 V as its stage comes back on, the guard's squarer read that as a carrier and released, and as the guard held again MNB1 lifted CBLO above VDDD. MNC took 1.50 to 1.54 V from drain to gate at tt, ss_cold, ss_hot and ff_cold at 1.3 V, against 1.4 V.
+
+Changing rf_input's disabled state instead trades the fault for another stress or for the off row, since a switch on its gate sees the disabled carrier at -0.6 V against VDDD. We left rf_input as it is.
+
+Fix (0c99f65): the guard's activity waits after EN rises until rf_input's rail and self-bias have settled. RW and CW, an rhigh resistor and a MIM like rf_input's own R2 and C5, so that they track over the corners, give about 40 ns at tt. MNW0 empties CW whenever EN is low, MPW and MNW square it to WAIT, and MNQ holds the latch's Q low while WAIT is high. 20 fF on CBLO keeps it from being kicked past VDDD. The no_carrier bench raises EN with RFIN silent, holds it for some tens of ns and lowers it, and rows hold its stress at every corner at 1.3 V, at VBAT 3.6 V at tt and the slow corners, and HOLDB below 0.1 V. A fresh review of the fix ran it at ss_cold, ff_cold and ff_hot, with EN glitches, short pulses and ramps, and found no release and MNC within 19 mV of VDDD. Its five weaker findings are in the review table. The planted fault guard_wait_left_out takes the wait out again and fails stress_lv_no_carrier.
