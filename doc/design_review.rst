@@ -402,8 +402,8 @@ Four reviewers, who had no part in it, probed the design of 316e34e on copies of
    * - R49
      - The test of ``model solve --vddpa`` reads only the printed supply, so a solve at the wrong supply passes.
      - a check that cannot fail
-     - open.
-     - None yet.
+     - The test compares the Pout printed at --vddpa 1.3 with a solve of the network at 1.3 V, and with the one at 1.1 V.
+     - tests/test_model.py. A copy of the model that solves at the block file's supply while printing 1.3 V fails it.
    * - R50
      - The datasheet, rf_input's and out_match's notes and the failure note on MP5 disagree with the runs.
      - low

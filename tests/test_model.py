@@ -413,8 +413,13 @@ def test_solve_takes_the_supply_from_the_block_file(tmp_path, capsys):
     figures, passives = typical()
     assert printed["pout_dbm"] == pytest.approx(model.solve(model.network_from(figures, passives, 1.1)).pout_dbm,
                                                 abs=1e-4)
+    # the printed Pout at --vddpa 1.3 is the network's at 1.3 V, not at the block file's 1.1 V
     assert model.main(["solve", str(blocks), str(netlist), "--vddpa", "1.3"]) == 0
-    assert model.read_figures(capsys.readouterr().out, ["vddpa_v"])["vddpa_v"] == 1.3
+    printed = model.read_figures(capsys.readouterr().out, ["vddpa_v", "pout_dbm"])
+    assert printed["vddpa_v"] == 1.3
+    assert printed["pout_dbm"] == pytest.approx(model.solve(model.network_from(figures, passives, 1.3)).pout_dbm,
+                                                abs=1e-4)
+    assert abs(printed["pout_dbm"] - model.solve(model.network_from(figures, passives, 1.1)).pout_dbm) > 0.5
 
 
 @pytest.mark.parametrize("change", [lambda text: text.replace("supply_v = 1.2\n", ""),
