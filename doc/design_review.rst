@@ -397,8 +397,8 @@ Four reviewers, who had no part in it, probed the design of 316e34e on copies of
    * - R48
      - The model's stated cause of its ss_hot slope is not what a run shows: the tables hold the loss, and the model's VG2 and fixed X capacitance set its error.
      - records wrong
-     - open.
-     - None yet.
+     - doc/amam.md states the review's reading. VG2 with the carrier on and X's capacitance against its voltage in the model are open.
+     - The review's evaluation of the ss_hot tables at the transistors' waveforms, as doc/amam.md gives it. No run of a corrected model yet.
    * - R49
      - The test of ``model solve --vddpa`` reads only the printed supply, so a solve at the wrong supply passes.
      - a check that cannot fail
