@@ -382,17 +382,17 @@ Four reviewers, who had no part in it, probed the design of 316e34e on copies of
    * - R45
      - D is 1.33 V at tt as M1's gate crosses half the supply, so the switch no longer closes near zero voltage, which costs more than the 2.4 mW that PAE 40 % at tt needs.
      - stretch row
-     - open.
+     - open. A retune of Cp, Ls, the block and Ldc with D at turn-on as its aim is the next design step, with the eight-phase vswr bench and the gap benches at the fast corners in its loop (R53).
      - The pa bench prints d_turn_on_v at every corner (1.38 V at tt in the CI run of dcd792c).
    * - R46
      - The block and the trap detune together, so H2 is -31.7 dBc at ff_cold and 2.40 GHz, and H3 is -21.5 to -23.2 dBc with no row.
      - erodes margin
-     - open.
+     - open. H2 at the band edges and H3 in the pa bench go with the retune of R45.
      - h2 at 2.45 GHz at every corner.
    * - R47
      - VSWR 3:1 at 135 degrees puts 3.17 V on M2 at ff_cold, against 2.87 V at the bench's four phases.
      - erodes margin
-     - open.
+     - open. The vswr bench at every 45 degrees goes with the retune of R45.
      - The vswr bench at 0, 90, 180 and 270 degrees.
    * - R48
      - The model's stated cause of its ss_hot slope is not what a run shows: the tables hold the loss, and the model's VG2 and fixed X capacitance set its error.
