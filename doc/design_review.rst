@@ -407,8 +407,8 @@ Four reviewers, who had no part in it, probed the design of 316e34e on copies of
    * - R50
      - The datasheet, rf_input's and out_match's notes and the failure note on MP5 disagree with the runs.
      - low
-     - The MP5 note names VBAT's carrier, the datasheet's opening drain efficiency and the return after a gap come from the CI run of dcd792c. The cells' notes are open.
-     - Reading the documents against the CI run of dcd792c.
+     - The MP5 note names VBAT's carrier and the reactances behind it, the datasheet's figures come from the last clean-clone CI run, and rf_input's and out_match's notes give 10 against 6 um and 0.04 dB and 0.47 points (40036f7).
+     - Reading the documents against the clean-clone CI run named in the README.
    * - R51
      - CI costs 211 CPU minutes, past 105 minutes on 2 cores.
      - the landing on a smaller machine
