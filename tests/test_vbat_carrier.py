@@ -54,14 +54,14 @@ def test_the_larger_excursion_of_either_sign_is_read(tmp_path, sign):
 
 
 def test_a_burst_before_the_last_24_cycles_is_left_out(tmp_path):
-    # 3 mA of carrier until 180 ns, 0.2 mA after; the window starts 9.8 ns before the end at 200 ns
-    found = figures(tmp_path, f"1m + (time < 180n ? 3m : 0.2m) * sin({CARRIER})")
+    # 3 mA of carrier until 30 ns, 0.2 mA after; the window starts 9.8 ns before the end at 50 ns
+    found = figures(tmp_path, f"1m + (time < 30n ? 3m : 0.2m) * sin({CARRIER})")
     assert found["vbat_carrier_ma"] == pytest.approx(0.2, rel=5e-3)
-    # moved to 195 ns, the burst's last 12 cycles fall inside and are read
-    time = np.linspace(200e-9 - 24 / 2.45e9, 200e-9, 200001)
-    values = np.where(time < 195e-9, 3.0, 0.2) * np.sin(2 * math.pi * 2.45e9 * time)
+    # moved to 45 ns, the burst's last 12 cycles fall inside and are read
+    time = np.linspace(50e-9 - 24 / 2.45e9, 50e-9, 200001)
+    values = np.where(time < 45e-9, 3.0, 0.2) * np.sin(2 * math.pi * 2.45e9 * time)
     expected = np.max(np.abs(values - values.mean()))
-    found = figures(tmp_path, f"1m + (time < 195n ? 3m : 0.2m) * sin({CARRIER})")
+    found = figures(tmp_path, f"1m + (time < 45n ? 3m : 0.2m) * sin({CARRIER})")
     assert found["vbat_carrier_ma"] == pytest.approx(expected, rel=5e-3)
 
 
@@ -72,5 +72,5 @@ def test_a_missing_battery_source_prints_no_figure(tmp_path):
 
 def test_the_window_is_the_last_24_cycles():
     text = measure_lines(BENCH.read_text())
-    assert re.search(r"let start = 200e-9 - 24 / 2\.45e9", text)
-    assert "from=$&start to=200n" in text
+    assert re.search(r"let start = 50e-9 - 24 / 2\.45e9", text)
+    assert "from=$&start to=50n" in text
