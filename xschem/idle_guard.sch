@@ -245,13 +245,13 @@ C {devices/lab_pin.sym} -20 1600 0 0 {name=l305 lab=ENB}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l306 lab=VSS}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l307 lab=VSS}
 T {MNW0: empties CW whenever EN is low, so that every EN rise waits in full} 60 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1740 0 0 {name=MPW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1740 0 0 {name=MPW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 20 1710 0 1 {name=l308 lab=VDDD}
 C {devices/lab_pin.sym} -20 1740 0 0 {name=l309 lab=EW}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l310 lab=WAIT}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l310 lab=PW}
 C {devices/lab_pin.sym} 20 1740 0 1 {name=l311 lab=VDDD}
-T {MPW, MNW: EW squared to WAIT, high while EN is low or has just risen} 60 1720 0 0 0.2 0.2 {}
+T {MPW, MPW2, MNW, MPWF: Schmitt trigger from EW to WAIT, high while EN is low or has just risen. MPW: 2 um, in series with MPW2 as strong as the 1 um MPW it replaces, so that the wait keeps its length} 60 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1840 0 0 {name=MNW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.18u pd=1.18u}
 C {devices/lab_pin.sym} 20 1810 0 1 {name=l312 lab=WAIT}
@@ -269,3 +269,22 @@ C {sg13g2_pr/cap_cmim.sym} 900 1300 0 0 {name=CCB model=cap_cmim w=3.6e-6 l=3.6e
 C {devices/lab_pin.sym} 900 1270 0 0 {name=l320 lab=CBLO}
 C {devices/lab_pin.sym} 900 1330 0 0 {name=l321 lab=VSS}
 T {CCB: 20 fF on CBLO, held only by RC's 240 kohm, so that MNB1's channel cannot lift it past VDDD as RUNB rises} 930 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2120 0 0 {name=MPW2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 20 2090 0 1 {name=l322 lab=PW}
+C {devices/lab_pin.sym} -20 2120 0 0 {name=l323 lab=EW}
+C {devices/lab_pin.sym} 20 2150 0 1 {name=l324 lab=WAIT}
+C {devices/lab_pin.sym} 20 2120 0 1 {name=l325 lab=VDDD}
+T {MPW2: 2 um, as MPW. WAIT falls at EW of 0.57 to 0.66 V over the corners, where the plain inverter tripped} 60 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2260 0 0 {name=MPWF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l326 lab=PW}
+C {devices/lab_pin.sym} -20 2260 0 0 {name=l327 lab=WAIT}
+C {devices/lab_pin.sym} 20 2290 0 1 {name=l328 lab=VSS}
+C {devices/lab_pin.sym} 20 2260 0 1 {name=l329 lab=VDDD}
+T {MPWF: 1 um, pulls PW down once WAIT falls, so that WAIT rises again only with EW 0.11 to 0.20 V lower. Without it, VDDD's carrier ripple made WAIT cross half of VDDD up to 7 times as EW rose, and the latch followed. The feedback sits on the p side, since an n-side middle node was kicked 0.16 V below VSS as MNW0 emptied CW} 60 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 1450 0 0 {name=CACT model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 1420 0 0 {name=l330 lab=ACT}
+C {devices/lab_pin.sym} 2700 1480 0 0 {name=l331 lab=VSS}
+T {CACT: 10 fF, since QB's fast rise as MNQ emptied Q with EN falling kicked ACT 87 mV above VDDD through MPI2's and MNI2's overlap; it slows ACT by about 50 ps against the 0.5 ns of a gap} 2760 1430 0 0 0.2 0.2 {}
+T {MNW: 0.5 um, the trip against the p pair} 60 1820 0 0 0.2 0.2 {}
