@@ -472,18 +472,18 @@ One reviewer, who had no part in it, read the idle guard's wait after EN rises (
    * - W2
      - The wait starts when ENB falls, at EN of about 0.66 V, while rf_input starts near VDDD less M4's threshold. On EN edges of 0.5 us and longer at ff_cold, and 1 us at ff_hot, rf_input's rail comes up 47 to 101 ns after the wait ends. No swing was read there, since rf_input does not overshoot on such edges.
      - medium
-     - open.
-     - The review's EN ramps of 100 ns to 1 us at ss_cold, ff_cold and ff_hot.
+     - The datasheet asks for EN edges of 100 ns or less. Starting the wait from rf_input's own header, whatever EN's edge, is open.
+     - The review's EN ramps of 100 ns to 1 us at ss_cold, ff_cold and ff_hot. No bench of the project runs slow EN edges.
    * - W3
      - WAIT has no hysteresis. With the carrier on it crossed half of VDDD 3 to 7 times as it fell, and at ff_cold HOLDB released, held and released again within 0.35 ns with VG2 at 0.
      - low to medium
-     - open.
-     - The review's carrier-during-the-wait deck at ff_cold.
+     - WAIT comes from a Schmitt trigger with its feedback on the p side (a295135).
+     - The review's carrier-during-the-wait deck at ff_cold: WAIT crosses once at each edge and HOLDB releases once.
    * - W4
      - As EN falls with the carrier on, MNQ pulls Q down in 0.15 ns and QB kicks ACT 87 mV past VDDD, for 1.3845 V on MNI2 at ss_cold and VBAT 3.6 V, the worst lv pair of that run.
      - low
-     - open.
-     - enable at ss_cold, 1.3 V and VBAT 3.6 V.
+     - CACT, 10 fF on ACT (a295135).
+     - enable at ss_cold, 1.3 V and VBAT 3.6 V: ACT 34 mV past VDDD, MNI2 1.3491 V.
    * - W5
      - After short bursts with EN high (1 to 20 ns), the hold lifts CBLO 61 to 106 mV past VDDD through MNB1, and MNC takes 1.3798 V at ff_cold. No CI bench makes short bursts, and ss_cold was not run for them.
      - medium

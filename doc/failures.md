@@ -223,3 +223,15 @@ The review of the hardened design raised EN with RFIN silent, a state that no be
 Changing rf_input's disabled state instead trades the fault for another stress or for the off row, since a switch on its gate sees the disabled carrier at -0.6 V against VDDD. We left rf_input as it is.
 
 Fix (0c99f65): the guard's activity waits after EN rises until rf_input's rail and self-bias have settled. RW and CW, an rhigh resistor and a MIM like rf_input's own R2 and C5, so that they track over the corners, give about 40 ns at tt. MNW0 empties CW whenever EN is low, MPW and MNW square it to WAIT, and MNQ holds the latch's Q low while WAIT is high. 20 fF on CBLO keeps it from being kicked past VDDD. The no_carrier bench raises EN with RFIN silent, holds it for some tens of ns and lowers it, and rows hold its stress at every corner at 1.3 V, at VBAT 3.6 V at tt and the slow corners, and HOLDB below 0.1 V. A fresh review of the fix ran it at ss_cold, ff_cold and ff_hot, with EN glitches, short pulses and ramps, and found no release and MNC within 19 mV of VDDD. Its five weaker findings are in the review table. The planted fault guard_wait_left_out takes the wait out again and fails stress_lv_no_carrier.
+
+## The guard's wait chattered as it ended with the carrier on
+
+The review of the wait found that WAIT, a plain inverter on the slow EW, crossed half of VDDD 3 to 7 times as it fell with the carrier on, since VDDD carries about 60 mV of carrier ripple, and at ff_cold HOLDB released, held and released again within 0.35 ns with VG2 at 0. It also found that MNQ, emptying Q in 0.15 ns as EN fell with the carrier on, kicked ACT 87 mV past VDDD, for 1.3845 V on MNI2 at ss_cold and VBAT 3.6 V.
+
+Fix (a295135): WAIT comes from a Schmitt trigger (MPW, MPW2, MNW and MPWF), which falls at EW of 0.57 to 0.66 V and rises again only 0.11 to 0.20 V lower, and CACT of 10 fF sits on ACT. A first trigger with its feedback on the n side had its middle node kicked 0.16 V below VSS as MNW0 emptied CW, so the feedback sits on the p side. The review's deck of the carrier during the wait at ff_cold then shows WAIT crossing once at each edge and one release, and the enable bench at ss_cold and 1.3 V gives ACT 34 mV past VDDD and MNI2 1.3491 V at VBAT 3.6 V. The wait's length and the turn-on time did not move.
+
+## The pa bench was not settled at ss in 200 ns
+
+The pa bench started from the guard's hold, and VG2 rose at the bias cell's rate once the carrier was seen. A run of the same deck to 400 ns at ss_hot showed VG2 at 1.3094 V over its last cycles at 200 ns and 1.3162 V at 400 ns, so the pa figures at ss_hot read 0.025 dB of output power and 0.12 points of drain efficiency low, and at ss_cold VG2 was 4.1 mV short. The bench also took 80 to 120 CPU seconds a run, a third of CI's time with the model bench's runs of the same deck.
+
+Fix (1252777): the operating point is the guard's released state, with VG2 and the bias at their settled values, and VG2 is held at its operating point through 1 ohm that grows e-fold every 2 ns, since M2's gate charge pulls it down 20 mV as the carrier starts. The run stops at 50 ns. At ss_hot and ss_cold every figure then lies within the tolerances of the 400 ns run (0.002 dB of output power, 0.4 mV of VG2), and at tt and the fast corners within them of the 200 ns run. A hold cut at once left a 17 mV step on VG2, and one fading e-fold every 1 ns left VG2 1.5 mV low, so the fade is 2 ns. A run takes 28 to 36 CPU seconds.
