@@ -487,5 +487,5 @@ One reviewer, who had no part in it, read the idle guard's wait after EN rises (
    * - W5
      - After short bursts with EN high (1 to 20 ns), the hold lifts CBLO 61 to 106 mV past VDDD through MNB1, and MNC takes 1.3798 V at ff_cold. No CI bench makes short bursts, and ss_cold was not run for them.
      - medium
-     - open.
-     - The review's burst runs at ff_cold.
+     - A burst sweep at ss_cold and ss_hot at 1.3 V and VBAT 3.6 V broke no limit (lv 1.3804 V on MNC, and 3.36 V on the bias cell's MNH after a 1 ns burst), so CBLO's drive is unchanged. The bursts bench now runs bursts of 1, 3, 10 and 20 ns at every corner.
+     - bursts at every corner in CI, rows stress_lv_burst, stress_hv_burst, their VBAT 3.6 V rows and guard_hold_after_bursts.
