@@ -14,7 +14,7 @@ RFIN --[rf_input]--+--[drv_taper]--[ pa_core    ]--D--[out_match]-- RFOUT
 
 A tapered lv inverter driver squares the carrier and drives an lv switch M1 under an hv cascode M2, whose gate bias VG2 comes from an rhigh divider on the battery rail with a replica of M2 in its lower leg. Node X between M1 and M2 holds about 4 pF, so a series Lx and Cb from X to VSS (x_tank) tunes most of it out at the carrier and keeps it from loading the drain. An L-match with a second-harmonic trap at the port and a block parallel resonant at 4.9 GHz in its series arm steps the 50 ohm port up to the Class-E load, and its shunt and series elements are merged into the drain capacitance and the series arm. The trap alone detunes with the MIM corner, and the block keeps the second harmonic below -30 dBc at every corner.
 
-An idle guard (idle_guard) watches the carrier ahead of the taper. When it has been absent for about 1 ns, whatever EN does, the guard holds M1 open through a block in the taper, turns VG2 off through the bias cell's enable path and then discharges X and Cb, so that the carrier never returns to a charged Cb, which would ring X to about twice its voltage as M1 first opens. With the carrier back it releases the driver once VG2 and Cb are low, and then the bias. The bias cell holds its node P at VDDD whenever it is disabled, so the first enable after power-up stays within the hv limit at VBAT 3.6 V. pa_core carries 44 pF of MIM decap on VDDD and 14.7 pF on VBAT in two tiles, and out_match 59 pF on VDDPA at the top of Ldc, so that the supply impedance of 1 nH and 0.1 ohm that every bench puts on each rail costs no output power.
+An idle guard (idle_guard) watches the carrier ahead of the taper. When it has been absent for about 1 ns, whatever EN does, the guard holds M1 open through a block in the taper, turns VG2 off through the bias cell's enable path and then discharges X and Cb, so that the carrier never returns to a charged Cb, which would ring X to about twice its voltage as M1 first opens. With the carrier back it releases the driver once VG2 and Cb are low, and then the bias. The bias cell holds its node P at VDDD whenever it is disabled, so the first enable after power-up stays within the hv limit at VBAT 3.6 V. After EN rises the guard waits about 40 ns at tt before it reads the carrier, so that rf_input's own start-up swing is not taken for one, and a Schmitt trigger ends the wait cleanly with the carrier's ripple on VDDD. pa_core carries 44 pF of MIM decap on VDDD and 14.7 pF in two tiles on M2's deep n-well (NISO), which it feeds from VBAT through a 510 ohm poly resistor, so that the well's carrier current returns inside the macro. out_match carries 59 pF on VDDPA at the top of Ldc, so that the supply impedance of 1 nH and 0.1 ohm that every bench puts on each rail costs no output power.
 
 pa_core (M1, M2, the last driver inverter and the decaps of VG2, VDDD and M2's deep n-well, with its feed from VBAT) is drawn by the Magic script layout/pa_core.tcl, and every bench simulates its extracted netlist. The script also figures the resistance of every path that carries carrier-rate current from its own geometry and the kit's typical sheet, contact and via resistances, which layout/paths.tcl holds with the rules for lines, columns and Activ that tests/test_paths_arithmetic.py checks, and the build puts those figures into the extracted netlist as lumped resistors. The other cells are simulated from their schematics. A switched-resistor model in belpae/model.py predicts the output power and its AM-AM curve against VDDPA from block runs at each corner.
 
