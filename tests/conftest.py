@@ -46,3 +46,10 @@ def ngspice_figures(folder, deck):
         except ValueError:
             pass
     return found
+
+
+def bench_control(bench):
+    """A bench's .control section, its tran and measures, as the bench runs it."""
+    text = Path(bench).read_text()
+    start = text.index(".control")
+    return text[start:text.index(".endc", start) + len(".endc")]

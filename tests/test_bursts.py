@@ -1,7 +1,7 @@
 from pathlib import Path
 
 import pytest
-from conftest import ngspice_figures
+from conftest import bench_control, ngspice_figures
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/bursts.sp"
@@ -9,16 +9,12 @@ GUARD = Path(__file__).parent / "cases/bursts_guard.sp"
 DEFAULTS = ".param first_v = 0 first_at = 410n second_v = 0 second_at = 430n"
 
 
-def control(text):
-    start = text.index(".control")
-    return text[start:text.index(".endc", start) + len(".endc")]
-
 
 def figures(folder, first_v=0.0, first_at=410, second_v=0.0, second_at=430, circuit=None):
     circuit = GUARD.read_text() if circuit is None else circuit
     circuit = circuit.replace(DEFAULTS, f".param first_v = {first_v} first_at = {first_at}n "
                                         f"second_v = {second_v} second_at = {second_at}n")
-    return ngspice_figures(folder, circuit + control(BENCH.read_text()) + "\n.end\n")
+    return ngspice_figures(folder, circuit + bench_control(BENCH) + "\n.end\n")
 
 
 def test_release_and_peaks_over_the_whole_run(tmp_path):

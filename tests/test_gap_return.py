@@ -2,22 +2,17 @@ import math
 from pathlib import Path
 
 import pytest
-from conftest import ngspice_figures
+from conftest import bench_control, ngspice_figures
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/gap_return.sp"
 OUTPUT = Path(__file__).parent / "cases/gap_return_output.sp"
 
 
-def control(text):
-    """The bench's .control section, its tran and measures, as the bench runs it."""
-    start = text.index(".control")
-    return text[start:text.index(".endc", start) + len(".endc")]
-
 
 def figures(folder, circuit):
     """Figures that the bench's control section prints over a circuit of known signals."""
-    return ngspice_figures(folder, circuit + control(BENCH.read_text()) + "\n.end\n")
+    return ngspice_figures(folder, circuit + bench_control(BENCH) + "\n.end\n")
 
 
 def output(after, ramp):

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 import pytest
-from conftest import ngspice_figures
+from conftest import bench_control, ngspice_figures
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/gaps.sp"
@@ -9,18 +9,13 @@ OUTPUT = Path(__file__).parent / "cases/gaps_output.sp"
 DEFAULTS = ".param long_after = 1 long_ramp = 40n enable_after = 1 enable_ramp = 40n"
 
 
-def control(text):
-    """The bench's .control section, its tran and measures, as the bench runs it."""
-    start = text.index(".control")
-    return text[start:text.index(".endc", start) + len(".endc")]
-
 
 def figures(folder, long_after=1, long_ramp=40, enable_after=1, enable_ramp=40):
     """Figures that the bench's control section prints over the known signals."""
     circuit = OUTPUT.read_text().replace(
         DEFAULTS, f".param long_after = {long_after} long_ramp = {long_ramp}n enable_after = {enable_after} "
                   f"enable_ramp = {enable_ramp}n")
-    return ngspice_figures(folder, circuit + control(BENCH.read_text()) + "\n.end\n")
+    return ngspice_figures(folder, circuit + bench_control(BENCH) + "\n.end\n")
 
 
 @pytest.fixture(scope="module")
