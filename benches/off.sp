@@ -24,11 +24,12 @@ rdrive en_source en 50
 
 .save i(vpa) i(vdd) i(vbat)
 .control
-tran 5p 200n 0 8p
-* 245 whole carrier cycles at the end
-meas tran ipa avg i(vpa) from=100n to=200n
-meas tran idd avg i(vdd) from=100n to=200n
-meas tran ibat avg i(vbat) from=100n to=200n
+tran 5p 100n 0 8p
+* 120 whole carrier cycles at the end
+let start = 100e-9 - 120 / 2.45e9
+meas tran ipa avg i(vpa) from=$&start to=100n
+meas tran idd avg i(vdd) from=$&start to=100n
+meas tran ibat avg i(vbat) from=$&start to=100n
 let total = -(ipa + idd + ibat) * 1e6
 echo "current_ua = $&total"
 let ipa_ua = -ipa * 1e6
