@@ -23,19 +23,26 @@ lbat_supply vbat_wire vbat_pin 1n
 ven en_source 0 {vdd}
 rdrive en_source en 50
 
+* settled start, as in pa.sp, for each of the three runs
+.ic v(xdut.xguard.q)={vdd} v(xdut.xguard.runb)=0
+
+* VG2 held at its operating point through 1 ohm that grows e-fold every 2 ns
+chold vg2_hold 0 1u
+bhold xdut.vg2 vg2_hold i = (v(xdut.vg2) - v(vg2_hold)) * exp(-time / 2n)
+
 .save v(rfout)
 .control
-* The operating point is the idle guard's hold, with VG2 at 0; 100 ns bring VG2 within 10 mV of its
-* settled value at tt.
-tran 2p 100n 0 4p
+* Each run's figures come from its last 20 cycles, from 42 ns at 2.40 GHz, long after the carrier's
+* start and the hold's fade.
+tran 2p 50n 0 4p
 write band_2p40.raw v(rfout)
 alterparam frequency=2.44e9
 reset
-tran 2p 100n 0 4p
+tran 2p 50n 0 4p
 write band_2p44.raw v(rfout)
 alterparam frequency=2.48e9
 reset
-tran 2p 100n 0 4p
+tran 2p 50n 0 4p
 write band_2p48.raw v(rfout)
 .endc
 .end
