@@ -31,13 +31,26 @@ xdut rfin rfout en vddpa_pin vddd_pin vbat_pin 0 belpae
 vload rfout antenna 0
 xantenna antenna phase vswr_load
 
+* settled start
+* The operating point is the idle guard's released state, its latch set and Q charged as a running
+* carrier keeps them, so that VG2 and the bias start at their settled values, as in pa.sp. With no
+* carrier at that point X and Cb sit near 1 V, so the carrier's start rings X far above its running
+* level. That start is no state of the macro, and the gaps bench holds the first carrier after
+* power-up, so the stress figures cover from 30 ns to the end (belpae.stressrun --window).
+.ic v(xdut.xguard.q)={vdd} v(xdut.xguard.runb)=0
+
+* VG2 held at its operating point through 1 ohm that grows e-fold every 2 ns
+* M2's gate charge as the carrier starts pulls VG2 down 20 mV, which the bias returns only over
+* hundreds of ns at ss. A hold cut at once leaves the carrier current it carried as a step on VG2.
+chold vg2_hold 0 1u
+bhold xdut.vg2 vg2_hold i = (v(xdut.vg2) - v(vg2_hold)) * exp(-time / 2n)
+
 * Load phase over the run
-* The operating point is the idle guard's hold, so phase 0 holds 180 ns while VG2 rises (its output
-* then reads 0.002 dB below its level at 200 ns, ss_cold). Each change is a 10 ns ramp, since a switch
-* in 20 ps adds a transient of 27 to 40 mV to the hv figure that a slow antenna change would not. In
-* the 30 ns of hold that follow, the stress reaches its level within 3 ns and the output is within
-* 0.02 dB of its level 30 ns later.
-vphase phase 0 pwl(0 0 180n 0 190n 1 220n 1 230n 2 260n 2 270n 3)
+* Phase 0 holds 50 ns, as the start settles within about 40 ns. Each change is a 10 ns ramp, since a
+* switch in 20 ps adds a transient of 27 to 40 mV to the hv figure that a slow antenna change would
+* not. In the 30 ns of hold that follow, the stress reaches its level within 3 ns and the output is
+* within 0.02 dB of its level 30 ns later.
+vphase phase 0 pwl(0 0 50n 0 60n 1 90n 1 100n 2 130n 2 140n 3)
 
 vpa vddpa 0 {vdd}
 vdd vddd 0 {vdd}
@@ -55,7 +68,7 @@ lbat_supply vbat_wire vbat_pin 1n
 * belpae.stressrun adds every device terminal for the stress reader
 .save v(rfout) i(vload)
 .control
-tran 5p 300n 0 8p
+tran 5p 170n 0 8p
 write vswr.raw
 
 * Power into the load over the last 24 whole cycles of each phase, and over the 24 cycles before
@@ -63,7 +76,7 @@ let delivered = v(rfout) * i(vload)
 let cycles = 24 / 2.45e9
 
 * phase 0
-let stop = 180e-9
+let stop = 50e-9
 let start = stop - cycles
 let before = start - cycles
 meas tran pout_0_w avg delivered from=$&start to=$&stop
@@ -73,7 +86,7 @@ let change0 = abs(pout_0_dbm - 10 * log10(pout_0_before_w / 1e-3))
 echo "pout_0_dbm = $&pout_0_dbm"
 
 * phase 90
-let stop = 220e-9
+let stop = 90e-9
 let start = stop - cycles
 let before = start - cycles
 meas tran pout_90_w avg delivered from=$&start to=$&stop
@@ -83,7 +96,7 @@ let change90 = abs(pout_90_dbm - 10 * log10(pout_90_before_w / 1e-3))
 echo "pout_90_dbm = $&pout_90_dbm"
 
 * phase 180
-let stop = 260e-9
+let stop = 130e-9
 let start = stop - cycles
 let before = start - cycles
 meas tran pout_180_w avg delivered from=$&start to=$&stop
@@ -93,7 +106,7 @@ let change180 = abs(pout_180_dbm - 10 * log10(pout_180_before_w / 1e-3))
 echo "pout_180_dbm = $&pout_180_dbm"
 
 * phase 270
-let stop = 300e-9
+let stop = 170e-9
 let start = stop - cycles
 let before = start - cycles
 meas tran pout_270_w avg delivered from=$&start to=$&stop
