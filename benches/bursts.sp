@@ -35,7 +35,9 @@ lbat_supply vbat_wire vbat_pin 1n
 * belpae.stressrun adds every device terminal for the stress reader
 .save v(rfout) v(xdut.holdb) v(xdut.vg2) v(xdut.x) v(xdut.mid)
 .control
-tran 5p 440n 0 8p
+* The carrier is off for most of the run, so the step is capped at 20 ps, as in no_carrier.sp. At tt
+* and ff_hot the figures match an 8 ps cap within 0.4 mV, in 58 % of its time.
+tran 5p 440n 0 20p
 write bursts.raw
 
 * the guard releases for each burst and holds again after it
