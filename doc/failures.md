@@ -235,3 +235,13 @@ Fix (a295135): WAIT comes from a Schmitt trigger (MPW, MPW2, MNW and MPWF), whic
 The pa bench started from the guard's hold, and VG2 rose at the bias cell's rate once the carrier was seen. A run of the same deck to 400 ns at ss_hot showed VG2 at 1.3094 V over its last cycles at 200 ns and 1.3162 V at 400 ns, so the pa figures at ss_hot read 0.025 dB of output power and 0.12 points of drain efficiency low, and at ss_cold VG2 was 4.1 mV short. The bench also took 80 to 120 CPU seconds a run, a third of CI's time with the model bench's runs of the same deck.
 
 Fix (1252777): the operating point is the guard's released state, with VG2 and the bias at their settled values, and VG2 is held at its operating point through 1 ohm that grows e-fold every 2 ns, since M2's gate charge pulls it down 20 mV as the carrier starts. The run stops at 50 ns. At ss_hot and ss_cold every figure then lies within the tolerances of the 400 ns run (0.002 dB of output power, 0.4 mV of VG2), and at tt and the fast corners within them of the 200 ns run. A hold cut at once left a 17 mV step on VG2, and one fading e-fold every 1 ns left VG2 1.5 mV low, so the fade is 2 ns. A run takes 28 to 36 CPU seconds.
+
+## gap_return and vswr were not settled at ss either
+
+gap_return ran a burst of 120 ns from the guard's hold before its 5 ns gap. Against the same deck with a burst of 360 ns, at ss_hot it read the output before the gap 1.3 % low, return_db 0.13 dB too good (-0.269 against -0.395 dB) and Cb 28 mV low at the return, and at ss_cold Cb 20 mV low. The vswr bench held its first phase 180 ns from the guard's hold, and at ss_cold VG2 still rose 5.5 mV over the four phases, which read the output at 180 degrees 0.01 dB low.
+
+Fix (267d84b, 12cbe56, d398e03): both benches and the band bench start as the pa bench does, from the guard's released state with VG2 held at its operating point as the carrier starts. gap_return's gap comes at 60 ns, with the carrier started at 180 degrees so that it still stops there, and its figures at ss_hot and ss_cold lie within 0.001 dB and 0.3 mV of the 360 ns run. The vswr bench holds its first phase 50 ns. At that start X and Cb sit near 1 V with no carrier, and the carrier's start rings X far above its running level, a state the macro never meets, so the vswr bench reads its stress from 30 ns on. The old run's largest lv pair at ss_cold, 1.3797 V on the guard's squarer MNS 2.3 ns after the carrier's first start from the hold, falls outside that window. That start is an input-side event, which the gaps bench holds at every corner (1.3914 V on the same device). After 30 ns the two runs agree within 0.1 mV.
+
+## Shorter runs that changed their figures
+
+To bring CI within 150 CPU minutes we tried four more cuts, each against the unchanged bench at the same corner. Bursts 60 ns apart in place of 100 ns read MNC 5 mV lower after the 10 ns burst at ff_cold (1.3816 against 1.3867 V), since the guard has not fully returned to its hold in 60 ns, so the bursts stay 100 ns apart. A 20 ps step cap in the gaps, enable and vswr benches left their figures within 0.5 mV but saved no time, since the carrier's edges and the guard's settling set the step, and only the bursts bench, idle for most of its run, kept it. The off bench over 100 ns in place of 200 ns reads the same currents within 0.01 %, and keeps the shorter run.
