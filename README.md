@@ -77,7 +77,7 @@ make          # netlists from the schematics, then the pa bench at typical
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-The gaps bench stops and starts the carrier with EN high in three sequences, one after another in one run a corner: gaps of 1 and 5 ns after the first carrier since power-up (short), a gap of 500 ns (long), and gaps of 50 ns with EN falling inside the second (enable). gap_return times the output's return after a 5 ns gap. They run under `python3 -m belpae.stressrun`, which saves only the nodes of the kit's transistors, since saving every node writes the models' internal nodes as well, about 2 GB a run, and then prints the stress reader's figures. For gaps it prints them for each sequence's time window (`--window NAME FROM TO`, in ns), as short_lv_max_v, long_lv_max_v and so on, which the rows stress_lv_gap_short to stress_hv_gap_enable read. Each window opens before its first gap, and the short one holds the power-up. The vswr bench, under the same command, steps a load of VSWR 3:1 through 0, 90, 180 and 270 degrees in one run and prints the output power at each phase. The sleep bench holds VDDD and VDDPA at 0 V with VBAT up, and with `--at sleep_vddd=1.3 --at vbat=0` it runs the reversed supply order.
+The gaps bench stops and starts the carrier with EN high in three sequences, one after another in one run a corner: gaps of 1 and 5 ns after the first carrier since power-up (short), a gap of 500 ns (long), and gaps of 50 ns with EN falling inside the second (enable). gap_return times the output's return after a 5 ns gap. They run under `python3 -m belpae.stressrun`, which saves only the nodes of the kit's transistors, since saving every node writes the models' internal nodes as well, about 2 GB a run, and then prints the stress reader's figures. For gaps it prints them for each sequence's time window (`--window NAME FROM TO`, in ns), as short_lv_max_v, long_lv_max_v and so on, which the rows stress_lv_gap_short to stress_hv_gap_enable read. Each window opens before its first gap, and the short one holds the power-up. The vswr bench, under the same command, steps a load of VSWR 3:1 through 0, 90, 180 and 270 degrees in one run and prints the output power at each phase, with its stress read from 30 ns on (`--window phases 30 170`). The bursts bench releases the guard with carrier bursts of 1, 3, 10 and 20 ns from its hold with EN high, 100 ns apart, and the no_carrier bench raises and lowers EN with RFIN silent. The pa, band, gap_return and vswr benches start from the guard's released state, with VG2 held at its operating point through a hold that fades out over about 30 ns as the carrier starts, since from the guard's hold VG2 was still short of its settled value after 200 ns at ss. That start is no state of the macro, and the gaps and bursts benches hold the first carrier from the hold. The sleep bench holds VDDD and VDDPA at 0 V with VBAT up, and with `--at sleep_vddd=1.3 --at vbat=0` it runs the reversed supply order.
 
 `make layout` draws pa_core in Magic, prints every path's resistance and writes them to build/layout/pa_core_paths.txt, and fails where a path passes its limit and signoff/pending does not list it. `make extract` extracts it, merges its parallel fingers, since Magic writes each of its 620 fingers as a device and a transient then runs fifteen times slower, and adds the path resistances as lumped resistors. `make extract-drawn` does the same for whatever build/layout holds. `make core` runs the pa_core block bench (Ron of M1 plus M2, the capacitances at D and X) on the drawn core at ss_cold, `make pa CORNER=ss_hot` runs the pa bench at another corner, and `make model CORNER=ss_hot` runs the model bench (the block runs with the switch tables, the model with its AM-AM curve, and pa runs at VDDPA 1.1, 1.2 and 1.3 V one after another). The block runs' decks are benches/blocks/model_*.sp, whose places {{name}} belpae/model.py fills, and the bench prints one solve's time against one pa run's at the corner's own supply (solve_seconds, pa_run_seconds and speed_ratio). `python3 -m belpae.model solve` reruns the model on a model bench run's blocks.txt and cells.spice at the supply that blocks.txt records. `python3 -m belpae.design --sweep` prints the calculator's lossy sweep. `make phases` (the enable edges at eight carrier phases), `make crossings` (each block's shortest bench at four crossed cases) and `make amam CORNER=ss_hot` (Pout, DE and PAE against VDDPA from 1.1 to 1.3 V with VDDD at the corner's supply, with the slope of Pout and its largest deviation from a straight line) run outside CI. All three run their benches through `signoff sim` with `--at` parameters (belpae/runs.py), so that each run folder is set up as sign-off sets it up, and read the run folders afterwards. doc/crossings.md and doc/amam.md record them. `make layout-png` redraws doc/pa_core_layout.png with KLayout's Python module and Pillow. `make plots` runs the pa and band benches at tt, `make amam` and the model bench at tt, and draws doc/waveforms_tt.png (D and X over the last two carrier cycles), doc/band_tt.png (Pout at 2.40, 2.44 and 2.48 GHz) and doc/supply_sweep.png (Pout, DE and PAE against VDDPA beside the model's curve). It needs matplotlib, and `make layout-png` needs Pillow, which requirements.txt leaves out since CI draws nothing.
 
