@@ -46,7 +46,9 @@ lbat_supply vbat_wire vbat_pin 1n
 * belpae.stressrun adds every device terminal for the stress reader
 .save v(rfout) v(xdut.mid) v(xdut.x) v(xdut.vg2)
 .control
-tran 5p 1830n 0 8p
+* A quarter of the run has no carrier or EN low, where an 8 ps cap set the step. With 20 ps the
+* figures at tt stay within 0.4 mV of it, in 93 % of its time.
+tran 5p 1830n 0 20p
 write gaps.raw
 
 * SHORT GAPS
