@@ -15,7 +15,13 @@ def figures(folder, long_after=1, long_ramp=40, enable_after=1, enable_ramp=40):
     circuit = OUTPUT.read_text().replace(
         DEFAULTS, f".param long_after = {long_after} long_ramp = {long_ramp}n enable_after = {enable_after} "
                   f"enable_ramp = {enable_ramp}n")
-    return ngspice_figures(folder, circuit + bench_control(BENCH) + "\n.end\n")
+    # In the bench the carrier's edges hold the step near 4 ps while the carrier runs, under its cap.
+    # The known signals set no step, so the test caps it there, where a sampled sine's peak is true.
+    control = bench_control(BENCH)
+    if "\ntran 5p 1830n 0 20p\n" not in control:
+        pytest.fail("the bench's tran line is not the one that this test caps")
+    control = control.replace("\ntran 5p 1830n 0 20p\n", "\ntran 5p 1830n 0 4p\n")
+    return ngspice_figures(folder, circuit + control + "\n.end\n")
 
 
 @pytest.fixture(scope="module")

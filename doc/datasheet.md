@@ -18,7 +18,7 @@ RFIN --Cc--[rf_input]--[drv_taper]--[ pa_core ]          Ldc
                                                           VSS                              VSS
 ```
 
-An idle guard watches the carrier ahead of the taper. Once it has been absent for about 1 ns, whatever EN does, the guard holds M1 open, turns VG2 off through the bias cell's enable path and discharges X and Cb, and with the carrier back it releases the driver once VG2 and Cb are low, and then the bias.
+An idle guard watches the carrier ahead of the taper. Once it has been absent for about 1 ns, whatever EN does, the guard holds M1 open, turns VG2 off through the bias cell's enable path and discharges X and Cb, and with the carrier back it releases the driver once VG2 and Cb are low, and then the bias. After EN rises it waits about 40 ns at tt before it reads the carrier, so that the input stage's own start-up swing is not taken for one.
 
 pa_core (M1, M2, the last inverter and the decoupling of VG2, VDDD and M2's deep n-well, with its feed from VBAT) is drawn in Magic by layout/pa_core.tcl. The script figures the resistance of every path in the core that carries carrier-rate current, and every bench simulates those resistances. The inductors are lumped models with a Q of 10 and sit outside the drawn core.
 
@@ -68,11 +68,11 @@ The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VD
 | Model less transistors, output power | 0.13 | 0.04 | 0.17 | 0.12 | 0.24 | 0.04 | 0.24 | dB | model bench |
 | Model less transistors, largest over VDDPA 1.1 to 1.3 V | 0.147 | 0.063 | 0.266 | 0.116 | 0.239 | 0.063 | 0.266 | dB | model bench |
 
-The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges, and the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up. Every stress row is met. The gap rows leave 5.3 mV to the lv limit (the idle guard's squarer MNS as the carrier returns after 1 ns, ss_cold) and 0.51 V to the hv limit of 3.6 V (M2 as the carrier stops, ss_cold). With one VBAT tile the bias cell's MP5 took 1.4015 V at ff_hot as the carrier stopped for the 5 ns gap, because VBAT carried the carrier, and the second tile brings it below the guard's devices. Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
+The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges with the carrier on, the no-carrier rows EN rising, held for 120 ns and falling with RFIN silent, the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up, and the burst rows bursts of 1, 3, 10 and 20 ns from the guard's hold with EN high. Every stress row is met. The gap rows leave 5.3 mV to the lv limit (the idle guard's squarer MNS as the carrier returns after 1 ns, ss_cold) and 0.51 V to the hv limit of 3.6 V (M2 as the carrier stops, ss_cold). With one VBAT tile the bias cell's MP5 took 1.4015 V at ff_hot as the carrier stopped for the 5 ns gap, because VBAT carried the carrier, and the second tile brings it below the guard's devices. Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
 
 ### Into an antenna of VSWR 3:1
 
-The vswr bench puts a load of reflection 0.5 from 50 ohm (VSWR 3:1) in place of the 50 ohm load, with both supplies at 1.3 V and the corner's VBAT, the same 0 dBm carrier and the same supply impedance. One run at each corner holds 0 degrees for 180 ns from the idle guard's hold, then steps the load to 90, 180 and 270 degrees, each change a 10 ns ramp followed by 30 ns of hold. Each load is a resistor with an inductor or a capacitor sized at 2.45 GHz (150 ohm, 30 + j40 ohm, 16.67 ohm and 30 - j40 ohm), and every point of each change stays within VSWR 3:1. The power is the mean of the output voltage times the load current over the last 24 carrier cycles of each phase, and the stress figures cover the whole run. The figures below come from the clean-clone CI run of dcd792c, with the extracted core.
+The vswr bench puts a load of reflection 0.5 from 50 ohm (VSWR 3:1) in place of the 50 ohm load, with both supplies at 1.3 V and the corner's VBAT, the same 0 dBm carrier and the same supply impedance. One run at each corner starts as the pa bench does, from the guard's released state with VG2 held at its operating point, holds 0 degrees for 50 ns, then steps the load to 90, 180 and 270 degrees, each change a 10 ns ramp followed by 30 ns of hold. Each load is a resistor with an inductor or a capacitor sized at 2.45 GHz (150 ohm, 30 + j40 ohm, 16.67 ohm and 30 - j40 ohm), and every point of each change stays within VSWR 3:1. The power is the mean of the output voltage times the load current over the last 24 carrier cycles of each phase, and the stress figures cover the run from 30 ns on, after the carrier's start from that state has died out. The figures below come from the clean-clone CI run of dcd792c, with the extracted core.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Unit |
 |---|---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ With the harmonic block the worst figures are 1.3806 V lv at ss_cold and 2.8856 
 
 A change of load in 20 ps, in scratch runs of the same bench at ss_cold and ff_cold, raised the hv figure by 27 and 40 mV and the lv figure by 1.0 and 2.6 mV, in the first nanoseconds after the step. An antenna's match changes far more slowly than that, so the bench ramps each change over 25 carrier cycles, after which the stress takes its level within 3 ns. At ss_cold and ff_cold the output power of each phase is within 0.03 dB of its level after 60 ns of hold in a longer scratch run, and the change between the last two windows is at most 0.015 dB (ss_hot, 180 degrees).
 
-At ss_hot VG2 still rises by 9 mV over the pa bench's last 50 ns, so the output power there reads a few hundredths of a dB low. The change of Pout between the last two windows of ten cycles is at most 0.002 dB at every corner.
+The pa bench starts from the guard's released state with VG2 held at its operating point as the carrier starts, and reads its figures over the last 24 cycles of 50 ns. Started from the guard's hold, VG2 was still 7 mV short of its settled value after 200 ns at ss_hot, and that run read the output 0.025 dB low. VG2 now moves by less than 0.05 mV between the last 24 cycles and the 24 before at every corner.
 
 We miss one aim at typical. PAE is 37.39 % at tt against a stretch aim of 40 %, because VDDD takes 7.4 mW, most of it in the last inverter and M1's gate, the last inverter is sized for the slow corners, and the harmonic block costs 2 points.
 
