@@ -412,8 +412,8 @@ Four reviewers, who had no part in it, probed the design of 316e34e on copies of
    * - R51
      - CI costs 211 CPU minutes, past 105 minutes on 2 cores.
      - the landing on a smaller machine
-     - open.
-     - The clean-clone run of dcd792c took 178 CPU minutes (29.0 minutes on 8 cores).
+     - .ci/run prints its own CPU time. The gap benches share one deck a corner with their stress kept apart by window, the enable bench saves only the devices' nodes and stops 100 ns after EN rises again, the pa, band, gap_return and vswr benches start from the guard's released state with VG2 held as the carrier starts, the off bench runs 100 ns, and the gaps and bursts benches cap their step at 20 ps. No row, corner or fault was dropped.
+     - The clean-clone run of d71c94c took 129.6 CPU minutes (21.8 minutes on 8 cores), against 178 for dcd792c.
 
 Review of the third revision
 ----------------------------
@@ -447,8 +447,8 @@ One reviewer, who had no part in it, read the revision that answers the review o
    * - R55
      - A coarser time step does not buy CI's budget, since the carrier's edges set the step.
      - medium
-     - The benches that share the guard's idle start share one deck a corner.
-     - open, with R51.
+     - The benches that share the guard's idle start share one deck a corner. A 20 ps cap saved time only where the carrier is off for long, in the gaps and bursts benches, and none in enable and vswr.
+     - As R51. Side by side at tt the gaps bench took 507 CPU seconds at a 20 ps cap against 546 at 8 ps, and the enable bench 176 against 164.
 
 Review of the guard's wait after EN rises
 -----------------------------------------
@@ -487,5 +487,5 @@ One reviewer, who had no part in it, read the idle guard's wait after EN rises (
    * - W5
      - After short bursts with EN high (1 to 20 ns), the hold lifts CBLO 61 to 106 mV past VDDD through MNB1, and MNC takes 1.3798 V at ff_cold. No CI bench makes short bursts, and ss_cold was not run for them.
      - medium
-     - A burst sweep at ss_cold and ss_hot at 1.3 V and VBAT 3.6 V broke no limit (lv 1.3804 V on MNC, and 3.36 V on the bias cell's MNH after a 1 ns burst), so CBLO's drive is unchanged. The bursts bench now runs bursts of 1, 3, 10 and 20 ns at every corner.
+     - A burst sweep at ss_cold and ss_hot at 1.3 V and VBAT 3.6 V broke no limit (lv 1.3804 V on MNC, and 3.36 V on the bias cell's MNH after a 1 ns burst), so CBLO's drive is unchanged. The bursts bench now runs bursts of 1, 3, 10 and 20 ns at every corner. Its worst lv pair is MNC after the 10 ns burst at ff_hot, 1.3958 V, which leaves little margin: driving CBLO from a gate, not through RC, is open.
      - bursts at every corner in CI, rows stress_lv_burst, stress_hv_burst, their VBAT 3.6 V rows and guard_hold_after_bursts.
