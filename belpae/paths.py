@@ -16,6 +16,7 @@ RESISTORS = OrderedDict([
     ("vddd_return", ("vddd_return", "VSS")),
     ("vg2_return", ("vg2_return", "VSS")),
     ("niso_return", ("niso_return", "VSS")),
+    ("rn_strap", ("NISO", "niso_rn")),
 ])
 
 # device, model, gate, channel nets, body, port nets to inner nodes
@@ -106,6 +107,13 @@ def place(lines, paths, models):
                 words[1] = DECAPS[bank]
             matched.add(bank)
             out.append(" ".join(words))
+        elif words and words[0][0] in "xX" and len(words) > 4 and same(words[4], "rppd"):
+            ends = {words[1].lower(), words[2].lower()}
+            if ends != {"niso", "vbat"}:
+                raise PathsError(f"line {number}: {words[0]} is an rppd from {words[1]} to {words[2]}, not RN")
+            words[1:3] = ["niso_rn" if same(net, "NISO") else net for net in words[1:3]]
+            matched.add("RN")
+            out.append(" ".join(words))
         elif words and words[0][0] in "xX" and len(words) > 5 and words[5] in models:
             device, _, _, _, _, inner = rule_of(words, f"line {number}")
             matched.add(device)
@@ -119,6 +127,7 @@ def place(lines, paths, models):
             out.append(line)
     unmatched = [rule[0] for rule in RULES if rule[0] not in matched]
     unmatched += [f"a decap on {net}" for net in RETURNS if net not in matched]
+    unmatched += ["RN"] if "RN" not in matched else []
     if unmatched:
         raise PathsError(f"no device for {', '.join(unmatched)}")
     return out

@@ -926,6 +926,13 @@ foreach layer {via5 via4 via3 via2 via1} {set r_niso [expr {$r_niso + [dict get 
 puts [format "vddd_decap_strap_ohm = %.4f\nniso_decap_strap_ohm = %.4f" $r_vddd $r_niso]
 dict set path_ohm vddd_decap $r_vddd
 dict set path_ohm niso_decap $r_niso
+# RN's strap: the second NISO tile's plate edge along TopMetal1 to the stack, down its cuts and along
+# the Metal2 strip to RN's upper head
+set r_rn [expr {[r_sheet m6] * ($x_rn - ($x_n2 + $half_top)) / ($y_rn_stack2 + 5 - $y_rn_stack1) \
+    + [r_sheet m2] * ($y_rn_stack1 - ($y_rn + 0.9)) / 0.86}]
+foreach layer {via5 via4 via3 via2} {set r_rn [expr {$r_rn + [dict get $cut_ohm $layer] / [cut_total NISO_rn $layer]}]}
+puts [format "rn_strap_ohm = %.4f" $r_rn]
+dict set path_ohm rn_strap $r_rn
 dict for {name ohm} $bank_ohm {dict set path_ohm $name $ohm}
 set vg2_loop [expr {[dict get $path_ohm vg2] + [dict get $bank_ohm vg2_return]}]
 puts [format "vg2_loop_ohm = %.4f" $vg2_loop]

@@ -62,7 +62,7 @@ CORE = Path(__file__).parent / "cases" / "paths_core.spice"
 # distinct values, so that a value on the wrong resistor shows
 VALUES = {"drain": 1.5, "source_m2": 2.5, "drain_m1": 3.5, "source_m1": 4.5,
           "vg2": 5.5, "gate": 6.5, "inverter_vddd": 7.5, "inverter_vss": 8.5, "vddd_decap": 9.5, "niso_decap": 10.5,
-          "vddd_return": 11.5, "vg2_return": 12.5, "niso_return": 13.5}
+          "vddd_return": 11.5, "vg2_return": 12.5, "niso_return": 13.5, "rn_strap": 14.5}
 
 
 def paths_text(values=VALUES, extra=""):
@@ -88,6 +88,7 @@ def test_devices_move_to_inner_nodes_and_resistors_join_them(tmp_path, capsys):
         "X6 VG2 vg2_return cap_cmim l=70u w=70u",
         "X7 vddd_decap vddd_return cap_cmim l=70u w=70u",
         "X8 niso_decap niso_return cap_cmim l=70u w=70u",
+        "X9 niso_rn VBAT VSS rppd l=1.7u w=1u",
         "Cw0 D X 1e-15",
         "Cw1 X gate 2e-15"]
     assert [line for line in lines if line[0] == "R"] == [
@@ -103,7 +104,8 @@ def test_devices_move_to_inner_nodes_and_resistors_join_them(tmp_path, capsys):
         "Rniso_decap NISO niso_decap 10.5",
         "Rvddd_return vddd_return VSS 11.5",
         "Rvg2_return vg2_return VSS 12.5",
-        "Rniso_return niso_return VSS 13.5"]
+        "Rniso_return niso_return VSS 13.5",
+        "Rrn_strap NISO niso_rn 14.5"]
     assert lines[-1] == ".ends pa_core"
 
 
@@ -111,7 +113,7 @@ def test_paths_file_as_the_layout_writes_it():
     assert paths.read(CORE.parent / "pa_core_paths.txt") == {
         "drain": 0.035, "source_m2": 0.030, "drain_m1": 0.030, "source_m1": 0.046,
         "vg2": 0.25, "gate": 0.60, "inverter_vddd": 0.10, "inverter_vss": 0.10, "vddd_decap": 0.13,
-        "niso_decap": 0.11, "vddd_return": 0.13, "vg2_return": 0.066, "niso_return": 0.18}
+        "niso_decap": 0.11, "vddd_return": 0.13, "vg2_return": 0.066, "niso_return": 0.18, "rn_strap": 1.1}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -136,6 +138,8 @@ def test_bad_paths_fail(tmp_path, capsys, text, message):
     ("X6 VG2 VSS cap_cmim l=70u w=70u\n", "", "no device for a decap on VG2"),
     ("X8 NISO VSS cap_cmim", "X8 NISO X cap_cmim", "lower plate is on X, not VSS"),
     ("X8 NISO VSS cap_cmim", "X8 D VSS cap_cmim", "decap on D, in no bank"),
+    ("X9 NISO VBAT VSS rppd l=1.7u w=1u\n", "", "no device for RN"),
+    ("X9 NISO VBAT VSS rppd", "X9 NISO X VSS rppd", "not RN"),
 ])
 def test_devices_outside_the_rules_fail(old, new, message):
     lines = CORE.read_text().replace(old, new).splitlines()

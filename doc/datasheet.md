@@ -135,6 +135,7 @@ The resistances of pa_core's paths come from layout/pa_core.tcl at 8be73ec, on t
 | VDDD's decap bank to VSS's bus | 0.132 | | ohm |
 | VG2's decap bank to VSS's bus | 0.066 | | ohm |
 | VBAT's decap bank to VSS's bus | 0.182 | | ohm |
+| The second VBAT tile to RN's head | 1.122 | | ohm |
 
 ## Curves
 

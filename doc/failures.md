@@ -251,3 +251,9 @@ To bring CI within 150 CPU minutes we tried four more cuts, each against the unc
 The clean-clone run of dcd792c took 178 CPU minutes, past the 150 that CI may take to land on a machine of 2 cores. One gaps deck a corner and the enable bench through the stress reader saved some of it, but the no_carrier and bursts benches came in, and the run of 5ea1f39 took 160.8 CPU minutes. The settled starts of the pa, band, gap_return and vswr benches, the off bench over 100 ns and a 20 ps step cap in the bursts bench brought the run of c906075 to 150.4, still over.
 
 Fix: a 20 ps step cap in the gaps bench, whose carrier is off for a quarter of its run, for 129.6 CPU minutes in the run of d71c94c on a machine that ran nothing else (21.8 minutes on 8 cores). Its first CI run failed the gaps measures' own test on known signals, since the coarser step sampled their sine off its peak and the return read 0.1 ns late, so that test caps the step at 4 ps, as the carrier's edges hold it in the bench. Part of the drop from 150.4 comes from the quieter machine, so we expect about 145 CPU minutes where other work shares it.
+
+## The planted VG2 fault lost RN, and the sleep row read as unprinted
+
+With RN drawn, the planted fault vg2_single_via1_simulated stopped at Magic's path limit before KLayout marked RN's body for extraction, so its extracted core had no rppd against the schematic's one and extract-drawn failed. Fix: the Makefile runs KLayout on the GDS whatever Magic returns and then leaves with Magic's status, and the fault fails drain_efficiency again (34.1 % at ss_hot in the run of d71c94c).
+
+The sleep bench's battery current is about 0.2 nA at tt, and signoff took 0.00022 uA for a figure printed without its prefix and reported sleep_current as not measured. Fix: the bench's as_printed lists vbat_ua, as the tool asks, since the bench prints it in uA.
