@@ -22,58 +22,58 @@ doc/datasheet.md is the datasheet, with the block diagram, the ports, the electr
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit d71c94c with an empty HOME, 21.8 minutes on 8 cores and 129.6 CPU minutes as .ci/run prints them (user 7,699 s and system 79 s, read by `/usr/bin/time` around .ci/run). pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit a92aeda with an empty HOME, 22.1 minutes on 8 cores and 133.7 CPU minutes as .ci/run prints them (user 7,939 s and system 82 s, read by `/usr/bin/time` around .ci/run). pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
 | pout_typ | at least 10 dBm | 11.8172 dBm | tt | 11.8172 dBm | met, extracted core |
 | pout | at least 8 dBm | 9.6712 dBm | ss_hot | 9.6712 to 13.112 dBm | met, extracted core |
-| drain_efficiency | at least 40 % | 45.4944 % | ss_hot | 45.494 to 53.164 % | met, extracted core |
-| pae | at least 25 % | 31.5764 % | ss_hot | 31.576 to 40.384 % | met, extracted core |
+| drain_efficiency | at least 40 % | 45.4945 % | ss_hot | 45.495 to 53.162 % | met, extracted core |
+| pae | at least 25 % | 31.5764 % | ss_hot | 31.576 to 40.383 % | met, extracted core |
 | stress_lv | at most 1.4 V | 1.3801 V | ss_cold vdd=1.3 | 1.3602 to 1.3801 V | met, extracted core |
 | stress_hv | at most 3.6 V | 2.89 V | ff_hot vdd=1.3 | 2.3132 to 2.89 V | met, extracted core |
 | band_flatness | at most 1 dB | 0.1129 dB | tt | 0.1129 dB | met, extracted core |
 | off_current | at most 2 uA | 0.853158 uA | ff_cold temp=85 | 0.015991 to 0.85316 uA | met, extracted core |
-| power_typ | at most 45 mW | 38.1374 mW | tt | 38.1374 mW | met, extracted core |
+| power_typ | at most 45 mW | 38.1375 mW | tt | 38.1375 mW | met, extracted core |
 | pae_typ | at least 40 % | 37.2221 % | tt | 37.2221 % | missed, extracted core (stretch) |
 | h2_typ | at most -30 dBc | -50.1166 dBc | tt | -50.1166 dBc | met, extracted core (stretch) |
 | startup | at most 1000 ns | 150.779 ns | ss_cold | 51.835 to 150.78 ns | met, extracted core |
 | stability | at least 60 deg | 72.14 deg | ss_cold | 72.14 to 81.46 deg | met, extracted core |
-| pout_mismatch | at least 10 dBm | 11.7371 dBm | tt sample 1 | 11.737 to 11.857 dBm | met, extracted core |
+| pout_mismatch | at least 10 dBm | 11.7372 dBm | tt sample 1 | 11.737 to 11.857 dBm | met, extracted core |
 | model_agreement | at most 0.5 dB | 0.2394 dB | ff_hot | 0.0362 to 0.2394 dB | met, extracted core |
 | model_supply_range | at most 0.5 dB | 0.2394 dB | ff_hot | 0.0539 to 0.2394 dB | met, extracted core |
-| stress_lv_gap_long | at most 1.4 V | 1.3803 V | ss_cold vdd=1.3 | 1.3573 to 1.3803 V | met, extracted core |
-| stress_hv_gap_long | at most 3.6 V | 2.883 V | ff_hot vdd=1.3 | 2.3024 to 2.883 V | met, extracted core |
-| stress_lv_gap_enable | at most 1.4 V | 1.381 V | ss_cold vdd=1.3 | 1.3589 to 1.381 V | met, extracted core |
-| stress_hv_gap_enable | at most 3.6 V | 2.8833 V | ff_hot vdd=1.3 | 2.3025 to 2.8833 V | met, extracted core |
+| stress_lv_gap_long | at most 1.4 V | 1.3803 V | ss_cold vdd=1.3 | 1.3572 to 1.3803 V | met, extracted core |
+| stress_hv_gap_long | at most 3.6 V | 2.8831 V | ff_hot vdd=1.3 | 2.3025 to 2.8831 V | met, extracted core |
+| stress_lv_gap_enable | at most 1.4 V | 1.3806 V | ss_cold vdd=1.3 | 1.3588 to 1.3806 V | met, extracted core |
+| stress_hv_gap_enable | at most 3.6 V | 2.8834 V | ff_hot vdd=1.3 | 2.3025 to 2.8834 V | met, extracted core |
 | stress_lv_gap_short | at most 1.4 V | 1.3913 V | ss_cold vdd=1.3 | 1.3664 to 1.3913 V | met, extracted core |
-| stress_hv_gap_short | at most 3.6 V | 3.0926 V | ss_cold vdd=1.3 | 2.315 to 3.0926 V | met, extracted core |
-| stress_lv_no_carrier | at most 1.4 V | 1.3802 V | ss_cold vdd=1.3 | 1.3504 to 1.3802 V | met, extracted core |
+| stress_hv_gap_short | at most 3.6 V | 3.0929 V | ss_cold vdd=1.3 | 2.315 to 3.0929 V | met, extracted core |
+| stress_lv_no_carrier | at most 1.4 V | 1.3803 V | ss_cold vdd=1.3 | 1.3504 to 1.3803 V | met, extracted core |
 | stress_hv_no_carrier | at most 3.6 V | 2.3174 V | ff_hot vdd=1.3 | 1.7202 to 2.3174 V | met, extracted core |
-| stress_lv_no_carrier_vbat_max | at most 1.4 V | 1.3807 V | ss_cold vbat=3.6 vdd=1.3 | 1.361 to 1.3807 V | met, extracted core |
+| stress_lv_no_carrier_vbat_max | at most 1.4 V | 1.3805 V | ss_cold vbat=3.6 vdd=1.3 | 1.361 to 1.3805 V | met, extracted core |
 | stress_hv_no_carrier_vbat_max | at most 3.6 V | 2.3219 V | ss_hot vbat=3.6 vdd=1.3 | 2.3195 to 2.3219 V | met, extracted core |
-| guard_hold_no_carrier | at most 0.1 V | 0.002836363 V | ss_hot | 0.001937 to 0.0028364 V | met, extracted core |
+| guard_hold_no_carrier | at most 0.1 V | 0.002831624 V | ss_hot | 0.0019371 to 0.0028316 V | met, extracted core |
 | stress_lv_burst | at most 1.4 V | 1.3958 V | ff_hot vdd=1.3 | 1.3644 to 1.3958 V | met, extracted core |
 | stress_hv_burst | at most 3.6 V | 3.3207 V | ff_hot vdd=1.3 | 2.7223 to 3.3207 V | met, extracted core |
-| stress_lv_burst_vbat_max | at most 1.4 V | 1.3808 V | ss_cold vbat=3.6 vdd=1.3 | 1.3642 to 1.3808 V | met, extracted core |
-| stress_hv_burst_vbat_max | at most 3.6 V | 3.3226 V | ss_hot vbat=3.6 vdd=1.3 | 3.2985 to 3.3226 V | met, extracted core |
-| guard_hold_after_bursts | at most 0.1 V | 5.537404e-06 V | ff_hot vdd=1.3 | 8.1643e-08 to 5.5374e-06 V | met, extracted core |
-| stress_lv_vswr | at most 1.4 V | 1.3716 V | ss_cold vdd=1.3 | 1.3548 to 1.3716 V | met, extracted core |
-| stress_hv_vswr | at most 3.6 V | 2.8788 V | ff_cold vdd=1.3 | 2.3756 to 2.8788 V | met, extracted core |
-| stress_lv_vbat_max | at most 1.4 V | 1.3802 V | ss_cold vbat=3.6 vdd=1.3 | 1.3603 to 1.3802 V | met, extracted core |
-| stress_hv_vbat_max | at most 3.6 V | 2.9235 V | ss_hot vbat=3.6 vdd=1.3 | 2.8733 to 2.9235 V | met, extracted core |
-| h2 | at most -30 dBc | -36.9703 dBc | ss_cold | -50.117 to -36.97 dBc | met, extracted core |
-| vbat_carrier | at most 1 mA | 0.391902 mA | ff_cold | 0.15593 to 0.3919 mA | met, extracted core |
-| gap_recovery | at least -1 dB | -0.394985 dB | ss_hot | -0.39498 to -0.0026788 dB | met, extracted core |
-| idle_current | at most 10 uA | 0.0182319 uA | ff_hot | 2.3342e-05 to 0.018232 uA | met, extracted core |
+| stress_lv_burst_vbat_max | at most 1.4 V | 1.3807 V | ss_cold vbat=3.6 vdd=1.3 | 1.3643 to 1.3807 V | met, extracted core |
+| stress_hv_burst_vbat_max | at most 3.6 V | 3.3225 V | ss_hot vbat=3.6 vdd=1.3 | 3.2985 to 3.3225 V | met, extracted core |
+| guard_hold_after_bursts | at most 0.1 V | 5.537386e-06 V | ff_hot vdd=1.3 | 8.1643e-08 to 5.5374e-06 V | met, extracted core |
+| stress_lv_vswr | at most 1.4 V | 1.3717 V | ss_cold vdd=1.3 | 1.3548 to 1.3717 V | met, extracted core |
+| stress_hv_vswr | at most 3.6 V | 2.8788 V | ff_cold vdd=1.3 | 2.3754 to 2.8788 V | met, extracted core |
+| stress_lv_vbat_max | at most 1.4 V | 1.3805 V | ss_cold vbat=3.6 vdd=1.3 | 1.3603 to 1.3805 V | met, extracted core |
+| stress_hv_vbat_max | at most 3.6 V | 2.9234 V | ss_hot vbat=3.6 vdd=1.3 | 2.8733 to 2.9234 V | met, extracted core |
+| h2 | at most -30 dBc | -36.9704 dBc | ss_cold | -50.117 to -36.97 dBc | met, extracted core |
+| vbat_carrier | at most 1 mA | 0.391761 mA | ff_cold | 0.15599 to 0.39176 mA | met, extracted core |
+| gap_recovery | at least -1 dB | -0.394995 dB | ss_hot | -0.39499 to -0.0026788 dB | met, extracted core |
+| idle_current | at most 10 uA | 0.0182319 uA | ff_hot | 2.3341e-05 to 0.018232 uA | met, extracted core |
 | idle_current_mismatch | at most 10 uA | 0.000103174 uA | tt sample 5 | 9.2637e-05 to 0.00010317 uA | met, extracted core |
-| sleep_current | at most 2 uA | 0.00226445 uA | ff_hot vbat=3.6 | 0.00018173 to 0.0022644 uA | met, extracted core |
+| sleep_current | at most 2 uA | 0.00226806 uA | ff_hot vbat=3.6 | 0.00018534 to 0.0022681 uA | met, extracted core |
 | stress_lv_sleep | at most 1.4 V | 0.1857 V | ss_cold vbat=3.6 | 0.0008 to 0.1857 V | met, extracted core |
 | stress_hv_sleep | at most 3.6 V | 3.6 V | tt vbat=3.6 | 3.6 to 3.6 V | met, extracted core |
 
 signoff/core.toml and signoff/belpae.toml both end SIGNOFF PASS. belpae.toml meets all 42 of its gating rows and catches all eleven of its planted faults, and core.toml its one. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.369 ohm (ss_hot, 4.5 ohm allowed).
 
-The stress rows leave 4.2 mV of margin to the lv limit, on the idle guard's MNC as it holds again after a 10 ns burst at ff_hot (stress_lv_burst), and 8.6 mV over carrier gaps (the guard's squarer MNS as the carrier returns after a 1 ns gap at ss_cold). They leave 0.28 V to the hv limit, on the bias cell's MNH after a 1 ns burst at ss_hot and VBAT 3.6 V. With EN rising and falling and RFIN silent, the largest lv pair is 1.3807 V (ss_cold, VBAT 3.6 V) and HOLDB stays below 2.9 mV. Into VSWR 3:1 the largest pairs are 1.3716 V (ss_cold) and 2.8788 V (ff_cold). The second harmonic is -36.97 dBc at worst (ss_cold). The carrier current at the VBAT pin is 0.16 to 0.39 mA peak. After a 5 ns gap the output is back within 1 dB of its level before the gap in 23 ns at ff_cold to 90 ns at ss_cold (gap_return's recover_ns), and gap_recovery reads it 80 to 100 ns after the carrier returns. Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
+The stress rows leave 4.2 mV of margin to the lv limit, on the idle guard's MNC as it holds again after a 10 ns burst at ff_hot (stress_lv_burst), and 8.7 mV over carrier gaps (the guard's squarer MNS as the carrier returns after a 1 ns gap at ss_cold). They leave 0.28 V to the hv limit, on the bias cell's MNH after a 1 ns burst at ss_hot and VBAT 3.6 V. With EN rising and falling and RFIN silent, the largest lv pair is 1.3805 V (ss_cold, VBAT 3.6 V) and HOLDB stays below 2.9 mV. Into VSWR 3:1 the largest pairs are 1.3717 V (ss_cold) and 2.8788 V (ff_cold). The second harmonic is -36.97 dBc at worst (ss_cold). The carrier current at the VBAT pin is 0.16 to 0.39 mA peak. After a 5 ns gap the output is back within 1 dB of its level before the gap in 23 ns at ff_cold to 90 ns at ss_cold (gap_return's recover_ns), and gap_recovery reads it 80 to 100 ns after the carrier returns. Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
 
 `make layout` prints each path's resistance and the current per via or contact that the pa bench's rms currents at ff_hot put through it. Each line is figured from the layers drawn over it, piece by piece between their ends, and M1's and M2's poly fingers count. The switch path from D to VSS is 0.246 ohm with contacts and Activ, above its 0.15 ohm limit, and stays in signoff/pending with three recorded attempts. M1's gate path is 0.930 ohm (1 allowed), of which the poly fingers take 0.175 ohm. Each decap bank's return to VSS's bus comes from a nodal solve of its plates' joins with an equal share in each tile, and the merged netlist carries it as a resistor under the bank: 0.132 ohm for VDDD, 0.066 ohm for VG2 and 0.182 ohm for VBAT. VG2's path from its decap to M2's gates is 0.228 ohm, and 0.294 ohm with its return (0.3 allowed). The last inverter's VDDD and VSS paths are 0.38 and 0.39 ohm, and the VDDD and VBAT decap straps 0.159 and 0.106 ohm (`make layout` at 8be73ec). RN's strap from the second VBAT tile to its head is 1.12 ohm, beside RN's 510 ohm. No cut of the paths that the script rates carries more than its rated current. The decap straps' via stacks are not rated yet.
 
@@ -98,21 +98,21 @@ The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, 
 
 A clean-clone `.ci/run` must stay within 150 CPU minutes, so that it also lands on a machine of 2 cores, and it prints its own CPU time at its end (ci_cpu_minutes). Each row runs its bench at each of its corners, once for each combination of its `at` values and once for each mismatch sample, and each planted fault runs its row again at that row's corners. At ff_cold and ff_hot the corner's own supplies are 1.3 V and VBAT 3.6 V, so there the enable and no_carrier benches run the same case twice.
 
-The clean-clone run of d71c94c named above took 129.6 CPU minutes and 21.8 minutes on 8 cores. The table lists each bench's runs in that run, the carrier-on time of one run and the mean time of one run. Each run is one ngspice process of one thread, and with eight of them on eight cores its wall time, from its folder's first file to its last, stands in for its CPU time. The faults ran the pa bench 7 more times, gap_return 5 and no_carrier 5, which the table leaves out.
+The clean-clone run of a92aeda named above took 133.7 CPU minutes and 22.1 minutes on 8 cores. The table lists each bench's runs in that run, the carrier-on time of one run and the mean time of one run. Each run is one ngspice process of one thread, and with eight of them on eight cores its wall time, from its folder's first file to its last, stands in for its CPU time. The faults ran the pa bench 7 more times, gap_return 5 and no_carrier 5, which the table leaves out.
 
 | Bench | Runs | Carrier on a run (us) | Time a run (s) | Time in all (min) |
 |---|---|---|---|---|
-| gaps | 5 | 1.214 | 574 | 47.8 |
-| enable | 13 | 0.41 | 142 | 30.8 |
-| model | 5 | 0.182 | 111 | 9.3 |
-| vswr | 5 | 0.17 | 86 | 7.2 |
-| gap_return | 5 | 0.16 | 73 | 6.1 |
-| pa | 15 | 0.05 | 22 | 5.6 |
-| bursts | 8 | 0.034 | 38 | 5.1 |
+| gaps | 5 | 1.214 | 612 | 51.0 |
+| enable | 13 | 0.41 | 137 | 29.7 |
+| model | 5 | 0.182 | 114 | 9.5 |
+| vswr | 5 | 0.17 | 101 | 8.5 |
+| gap_return | 5 | 0.16 | 72 | 6.0 |
+| pa | 15 | 0.05 | 22 | 5.4 |
+| bursts | 8 | 0.034 | 40 | 5.4 |
 | no_carrier | 13 | 0 | 13 | 2.9 |
-| off | 5 | 0.1 | 15 | 1.3 |
-| band | 1 | 0.15 | 64 | 1.1 |
-| idle | 15 | 0 | 2 | 0.6 |
+| off | 5 | 0.1 | 18 | 1.5 |
+| band | 1 | 0.15 | 67 | 1.1 |
+| idle | 15 | 0 | 3 | 0.6 |
 | sleep | 5 | 0 | 1 | 0.1 |
 | loop | 5 | 0 | 1 | 0.0 |
 

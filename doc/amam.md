@@ -44,4 +44,4 @@ An ideal Class-E stage, whose output power goes as the square of its supply, giv
 
 We looked for the cause at ss_hot with scratch runs on the model bench's run folder of that corner (not committed). The gate waveform is not the cause: driving the gate again with D following the model's own solution at 1.1, 1.2 and 1.3 V moved the model by at most 0.003 dB. The drain waveform is not the cause either: the model's D at M1's turn-on (1.03 and 1.10 V at 1.1 and 1.3 V) and its peak (2.24 and 2.64 V) lie within 40 mV of the transistors', and its supply current within 1.5 %. The switch power differs: the pa bench's switch power (switch_mw, power into D less power out to the tank) is 6.71 and 9.41 mW on transistors at 1.1 and 1.3 V, against 6.28 and 8.49 mW of g V^2 in the model's switch tables at the model's own waveforms. A review of this record evaluated the same ss_hot tables at the transistors' own gate, X, D and VG2 and found 7.23 and 8.52 mW against the transistors' 7.31 and 8.65 mW at 1.15 and 1.25 V, so the tables do hold the loss, and our first reading here, that they cannot, was wrong. The gap is the model's waveform. M2's loss is set by D less X while it conducts, which a 40 mV error in D moves a lot. VG2 at M2's gates averages 1.308 V in the pa runs, with 64 mV from peak to peak of carrier ripple, against the 1.317 V of the idle static run that the model uses, and with 1.308 V the model's errors fall from +0.163 to +0.260 dB to +0.133 to +0.217 dB. The model also takes X's capacitance at X's peak alone, while M2's channel adds about 1.35 pF below it. We have not yet run a model with VG2 taken with the carrier on and X's capacitance against its voltage, so the share of each in the slope at ss_hot is open.
 
-The model bench times one solve and one pa run at the corner's own supply on the same machine, one ngspice at a time, and prints solve_seconds, pa_run_seconds and speed_ratio. In the clean-clone CI run of d71c94c, with eight runs sharing the machine, a solve took 0.83 to 0.99 s and a pa run 19.1 to 26.3 s, a ratio of 21.6 to 31.5 against the 20 aimed at. The pa run is now 50 ns from a settled start, where it was 200 ns from the guard's hold and the ratio 77 to 119 in the run of 950a694. The solver takes 500 steps a cycle and one warm-up cycle before Newton's method, which moved Pout by 0.003 dB at tt and 0.001 dB at ss_hot against 1000 steps with ten warm-up cycles.
+The model bench times one solve and one pa run at the corner's own supply on the same machine, one ngspice at a time, and prints solve_seconds, pa_run_seconds and speed_ratio. In the clean-clone CI run of a92aeda, with eight runs sharing the machine, a solve took 0.85 to 1.04 s and a pa run 18.7 to 29.1 s, a ratio of 18.2 to 29.1 against the 20 aimed at, so the aim is met at four corners and missed narrowly at one. The pa run is now 50 ns from a settled start, where it was 200 ns from the guard's hold and the ratio 77 to 119 in the run of 950a694. The solver takes 500 steps a cycle and one warm-up cycle before Newton's method, which moved Pout by 0.003 dB at tt and 0.001 dB at ss_hot against 1000 steps with ten warm-up cycles.

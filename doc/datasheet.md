@@ -36,7 +36,7 @@ pa_core (M1, M2, the last inverter and the decoupling of VG2, VDDD and M2's deep
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of commit d71c94c (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
+Every figure below comes from the clean-clone CI run of commit a92aeda (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
 
 The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VDDD are both at the corner's supply. Every rail reaches the macro through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C, VBAT 3.3 V), ss_cold and ss_hot (1.1 V, VBAT 3.0 V), and ff_cold and ff_hot (1.3 V, VBAT 3.6 V), cold at -20 C and hot at 85 C.
 
@@ -49,49 +49,49 @@ The input is 0 dBm at 2.45 GHz from 50 ohm, the load is 50 ohm, and VDDPA and VD
 | Driver power (VDDD) | 7.46 | 5.76 | 5.62 | 9.07 | 9.10 | 5.62 | 9.10 | mW | extracted core, pa bench |
 | Second harmonic | -50.1 | -37.0 | -37.8 | -37.5 | -38.0 | -50.1 | -37.0 | dBc | extracted core, pa bench |
 | D as M1's gate crosses half the supply | 1.39 | 1.07 | 1.06 | 1.40 | 1.39 | 1.06 | 1.40 | V | extracted core, pa bench |
-| VG2's drift, last 24 cycles against the 24 before | -0.03 | 0.01 | -0.02 | -0.02 | -0.03 | -0.03 | 0.01 | mV | extracted core, pa bench |
+| VG2's drift, last 24 cycles against the 24 before | -0.03 | 0.01 | -0.02 | -0.03 | -0.03 | -0.03 | 0.01 | mV | extracted core, pa bench |
 | Carrier current at the VBAT pin, peak | 0.267 | 0.176 | 0.156 | 0.392 | 0.341 | 0.156 | 0.392 | mA | extracted core, pa bench |
 | Current from all rails when disabled, 85 C | 0.143 | 0.016 | 0.016 | 0.853 | 0.853 | 0.016 | 0.853 | uA | extracted core, off bench |
 | VDDPA current, EN high, no carrier | 0.0001 | 0.0000 | 0.0008 | 0.0000 | 0.0182 | 0.0000 | 0.0182 | uA | extracted core, idle bench |
 | Turn-on time, EN to Pout within 1 dB, carrier on | 84.1 | 150.8 | 138.1 | 53.1 | 51.8 | 51.8 | 150.8 | ns | extracted core, enable bench |
-| Largest lv terminal pair at 1.3 V, enable edges with the carrier | 1.3602 | 1.3801 | 1.3683 | 1.3700 | 1.3673 | 1.3602 | 1.3801 | V | extracted core, enable bench |
+| Largest lv terminal pair at 1.3 V, enable edges with the carrier | 1.3602 | 1.3801 | 1.3682 | 1.3700 | 1.3673 | 1.3602 | 1.3801 | V | extracted core, enable bench |
 | Largest hv terminal pair at 1.3 V, enable edges with the carrier | 2.5762 | 2.3132 | 2.3289 | 2.8372 | 2.8900 | 2.3132 | 2.8900 | V | extracted core, enable bench |
-| The same at VBAT 3.6 V, lv | 1.3603 | 1.3802 | 1.3686 | 1.3700 | 1.3673 | 1.3603 | 1.3802 | V | extracted core, enable bench |
-| The same at VBAT 3.6 V, hv | 2.8733 | 2.9075 | 2.9235 | 2.8372 | 2.8900 | 2.8372 | 2.9235 | V | extracted core, enable bench |
-| Largest lv terminal pair at 1.3 V, enable edges with no carrier | 1.3614 | 1.3802 | 1.3612 | 1.3593 | 1.3504 | 1.3504 | 1.3802 | V | extracted core, no_carrier bench |
+| The same at VBAT 3.6 V, lv | 1.3603 | 1.3805 | 1.3689 | 1.3700 | 1.3673 | 1.3603 | 1.3805 | V | extracted core, enable bench |
+| The same at VBAT 3.6 V, hv | 2.8733 | 2.9075 | 2.9234 | 2.8372 | 2.8900 | 2.8372 | 2.9234 | V | extracted core, enable bench |
+| Largest lv terminal pair at 1.3 V, enable edges with no carrier | 1.3613 | 1.3803 | 1.3610 | 1.3593 | 1.3504 | 1.3504 | 1.3803 | V | extracted core, no_carrier bench |
 | Largest hv terminal pair at 1.3 V, enable edges with no carrier | 2.0195 | 1.7202 | 1.7219 | 2.3160 | 2.3174 | 1.7202 | 2.3174 | V | extracted core, no_carrier bench |
-| The idle guard's HOLDB with no carrier, highest | 2.33 | 2.54 | 2.84 | 1.94 | 2.23 | 1.94 | 2.84 | mV | extracted core, no_carrier bench |
-| Largest lv terminal pair at 1.3 V over carrier gaps | 1.3792 | 1.3913 | 1.3781 | 1.3753 | 1.3664 | 1.3664 | 1.3913 | V | extracted core, gaps bench |
-| Largest hv terminal pair at 1.3 V over carrier gaps | 2.6260 | 3.0926 | 2.3150 | 2.8228 | 2.8833 | 2.3150 | 3.0926 | V | extracted core, gaps bench |
+| The idle guard's HOLDB with no carrier, highest | 2.33 | 2.54 | 2.83 | 1.94 | 2.23 | 1.94 | 2.83 | mV | extracted core, no_carrier bench |
+| Largest lv terminal pair at 1.3 V over carrier gaps | 1.3792 | 1.3913 | 1.3781 | 1.3749 | 1.3664 | 1.3664 | 1.3913 | V | extracted core, gaps bench |
+| Largest hv terminal pair at 1.3 V over carrier gaps | 2.6259 | 3.0929 | 2.3150 | 2.8228 | 2.8834 | 2.3150 | 3.0929 | V | extracted core, gaps bench |
 | Largest lv terminal pair at 1.3 V over bursts | 1.3757 | 1.3808 | 1.3644 | 1.3867 | 1.3958 | 1.3644 | 1.3958 | V | extracted core, bursts bench |
-| Largest hv terminal pair at 1.3 V over bursts | 2.9992 | 2.7223 | 2.7238 | 3.2913 | 3.3207 | 2.7223 | 3.3207 | V | extracted core, bursts bench |
-| The same at VBAT 3.6 V, lv | 1.3756 | 1.3808 | 1.3642 | 1.3867 | 1.3958 | 1.3642 | 1.3958 | V | extracted core, bursts bench |
-| The same at VBAT 3.6 V, hv | 3.2985 | 3.3205 | 3.3226 | 3.2913 | 3.3207 | 3.2913 | 3.3226 | V | extracted core, bursts bench |
+| Largest hv terminal pair at 1.3 V over bursts | 2.9992 | 2.7223 | 2.7239 | 3.2913 | 3.3207 | 2.7223 | 3.3207 | V | extracted core, bursts bench |
+| The same at VBAT 3.6 V, lv | 1.3756 | 1.3807 | 1.3643 | 1.3867 | 1.3958 | 1.3643 | 1.3958 | V | extracted core, bursts bench |
+| The same at VBAT 3.6 V, hv | 3.2985 | 3.3205 | 3.3225 | 3.2913 | 3.3207 | 3.2913 | 3.3225 | V | extracted core, bursts bench |
 | Output back within 1 dB after a 5 ns gap | 44.6 | 90.4 | 89.2 | 23.3 | 27.8 | 23.3 | 90.4 | ns | extracted core, gap_return bench |
 | Output back within 1 dB after a 500 ns gap, 1.3 V | 34.0 | 50.4 | 59.8 | 22.1 | 27.0 | 22.1 | 59.8 | ns | extracted core, gaps bench |
-| VBAT current asleep, VBAT 3.6 V | 0.22 | 0.18 | 0.37 | 0.33 | 2.26 | 0.18 | 2.26 | nA | extracted core, sleep bench |
+| VBAT current asleep, VBAT 3.6 V | 0.22 | 0.19 | 0.37 | 0.34 | 2.27 | 0.19 | 2.27 | nA | extracted core, sleep bench |
 | Input stage phase margin | 79.0 | 72.1 | 75.7 | 81.1 | 81.5 | 72.1 | 81.5 | deg | schematic, loop bench |
 | Output power, model | 11.95 | 10.39 | 9.82 | 13.23 | 12.62 | 9.82 | 13.23 | dBm | model, model bench |
 | Drain efficiency, model | 52.4 | 52.8 | 48.1 | 55.2 | 50.5 | 48.1 | 55.2 | % | model, model bench |
 | Model less transistors, output power | 0.13 | 0.04 | 0.15 | 0.12 | 0.24 | 0.04 | 0.24 | dB | model bench |
 | Model less transistors, largest over VDDPA 1.1 to 1.3 V | 0.149 | 0.054 | 0.217 | 0.122 | 0.239 | 0.054 | 0.239 | dB | model bench |
 
-The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges with the carrier on, the no-carrier rows EN rising, held for 120 ns and falling with RFIN silent, the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up, and the burst rows bursts of 1, 3, 10 and 20 ns from the guard's hold with EN high. Every stress row is met. The lv limit keeps 4.2 mV of margin on the idle guard's MNC as it holds again after a 10 ns burst at ff_hot, and 8.6 mV over carrier gaps on the guard's squarer MNS as the carrier returns after a 1 ns gap at ss_cold. The hv limit keeps 0.28 V on the bias cell's MNH after a 1 ns burst at ss_hot and VBAT 3.6 V. Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
+The stress rows are the largest voltage across any terminal pair of an sg13_lv or sg13_hv device, with both supplies at 1.3 V at every corner. The enable rows cover steady state and two enable edges with the carrier on, the no-carrier rows EN rising, held for 120 ns and falling with RFIN silent, the gap rows gaps of 1, 5, 50 and 500 ns with EN high, EN falling inside a 50 ns gap, and the first carrier after power-up, and the burst rows bursts of 1, 3, 10 and 20 ns from the guard's hold with EN high. Every stress row is met. The lv limit keeps 4.2 mV of margin on the idle guard's MNC as it holds again after a 10 ns burst at ff_hot, and 8.7 mV over carrier gaps on the guard's squarer MNS as the carrier returns after a 1 ns gap at ss_cold. The hv limit keeps 0.28 V on the bias cell's MNH after a 1 ns burst at ss_hot and VBAT 3.6 V. Over ten fixed-seed mismatch samples at tt, the output power stays within the range that the README gives. The merged fingers of the extracted core share one mismatch draw, so we expect this spread to overstate the core's part.
 
 ### Into an antenna of VSWR 3:1
 
-The vswr bench puts a load of reflection 0.5 from 50 ohm (VSWR 3:1) in place of the 50 ohm load, with both supplies at 1.3 V and the corner's VBAT, the same 0 dBm carrier and the same supply impedance. One run at each corner starts as the pa bench does, from the guard's released state with VG2 held at its operating point, holds 0 degrees for 50 ns, then steps the load to 90, 180 and 270 degrees, each change a 10 ns ramp followed by 30 ns of hold. Each load is a resistor with an inductor or a capacitor sized at 2.45 GHz (150 ohm, 30 + j40 ohm, 16.67 ohm and 30 - j40 ohm), and every point of each change stays within VSWR 3:1. The power is the mean of the output voltage times the load current over the last 24 carrier cycles of each phase, and the stress figures cover the run from 30 ns on, after the carrier's start from that state has died out. The figures below come from the clean-clone CI run of d71c94c, with the extracted core.
+The vswr bench puts a load of reflection 0.5 from 50 ohm (VSWR 3:1) in place of the 50 ohm load, with both supplies at 1.3 V and the corner's VBAT, the same 0 dBm carrier and the same supply impedance. One run at each corner starts as the pa bench does, from the guard's released state with VG2 held at its operating point, holds 0 degrees for 50 ns, then steps the load to 90, 180 and 270 degrees, each change a 10 ns ramp followed by 30 ns of hold. Each load is a resistor with an inductor or a capacitor sized at 2.45 GHz (150 ohm, 30 + j40 ohm, 16.67 ohm and 30 - j40 ohm), and every point of each change stays within VSWR 3:1. The power is the mean of the output voltage times the load current over the last 24 carrier cycles of each phase, and the stress figures cover the run from 30 ns on, after the carrier's start from that state has died out. The figures below come from the clean-clone CI run of a92aeda, with the extracted core.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | Min | Max | Unit |
 |---|---|---|---|---|---|---|---|---|
 | Output power, 0 deg (150 ohm) | 10.21 | 10.26 | 9.79 | 10.47 | 10.12 | 9.79 | 10.47 | dBm |
 | Output power, 90 deg (30 + j40 ohm) | 10.34 | 10.25 | 9.70 | 10.75 | 10.30 | 9.70 | 10.75 | dBm |
 | Output power, 180 deg (16.67 ohm) | 12.11 | 12.46 | 9.86 | 13.31 | 11.25 | 9.86 | 13.31 | dBm |
-| Output power, 270 deg (30 - j40 ohm) | 12.30 | 12.56 | 10.84 | 12.96 | 11.83 | 10.84 | 12.96 | dBm |
-| Largest lv terminal pair | 1.3629 | 1.3716 | 1.3548 | 1.3663 | 1.3587 | 1.3548 | 1.3716 | V |
-| Largest hv terminal pair | 2.6153 | 2.4739 | 2.3756 | 2.8788 | 2.8013 | 2.3756 | 2.8788 | V |
+| Output power, 270 deg (30 - j40 ohm) | 12.30 | 12.57 | 10.84 | 12.96 | 11.83 | 10.84 | 12.96 | dBm |
+| Largest lv terminal pair | 1.3629 | 1.3717 | 1.3548 | 1.3663 | 1.3588 | 1.3548 | 1.3717 | V |
+| Largest hv terminal pair | 2.6150 | 2.4739 | 2.3754 | 2.8788 | 2.8013 | 2.3754 | 2.8788 | V |
 
-The worst figures are 1.3716 V lv at ss_cold and 2.8788 V hv at ff_cold. With the trap alone, scratch runs of the same bench at 790b0a3 gave 1.3986 V at ss_cold and 3.4522 V at ff_cold, both at 90 degrees, and D peaked at 4.65 V at ff_cold and 90 degrees.
+The worst figures are 1.3717 V lv at ss_cold and 2.8788 V hv at ff_cold. With the trap alone, scratch runs of the same bench at 790b0a3 gave 1.3986 V at ss_cold and 3.4522 V at ff_cold, both at 90 degrees, and D peaked at 4.65 V at ff_cold and 90 degrees.
 
 A change of load in 20 ps, in scratch runs of the same bench at ss_cold and ff_cold, raised the hv figure by 27 and 40 mV and the lv figure by 1.0 and 2.6 mV, in the first nanoseconds after the step. An antenna's match changes far more slowly than that, so the bench ramps each change over 25 carrier cycles, after which the stress takes its level within 3 ns. At ss_cold and ff_cold the output power of each phase is within 0.03 dB of its level after 60 ns of hold in a longer scratch run, and the change between the last two windows is at most 0.015 dB (ss_hot, 180 degrees).
 

@@ -250,7 +250,7 @@ To bring CI within 150 CPU minutes we tried four more cuts, each against the unc
 
 The clean-clone run of dcd792c took 178 CPU minutes, past the 150 that CI may take to land on a machine of 2 cores. One gaps deck a corner and the enable bench through the stress reader saved some of it, but the no_carrier and bursts benches came in, and the run of 5ea1f39 took 160.8 CPU minutes. The settled starts of the pa, band, gap_return and vswr benches, the off bench over 100 ns and a 20 ps step cap in the bursts bench brought the run of c906075 to 150.4, still over.
 
-Fix: a 20 ps step cap in the gaps bench, whose carrier is off for a quarter of its run, for 129.6 CPU minutes in the run of d71c94c on a machine that ran nothing else (21.8 minutes on 8 cores). Its first CI run failed the gaps measures' own test on known signals, since the coarser step sampled their sine off its peak and the return read 0.1 ns late, so that test caps the step at 4 ps, as the carrier's edges hold it in the bench. Part of the drop from 150.4 comes from the quieter machine, so we expect about 145 CPU minutes where other work shares it.
+Fix: a 20 ps step cap in the gaps bench, whose carrier is off for a quarter of its run, for 129.6 CPU minutes in the run of d71c94c on a machine that ran nothing else (21.8 minutes on 8 cores). Its first CI run failed the gaps measures' own test on known signals, since the coarser step sampled their sine off its peak and the return read 0.1 ns late, so that test caps the step at 4 ps, as the carrier's edges hold it in the bench. Part of the drop from 150.4 comes from the quieter machine, so we expect about 145 CPU minutes where other work shares it. The run of a92aeda, with RN's strap added to the netlist, took 133.7 CPU minutes and 22.1 minutes on 8 cores.
 
 ## The planted VG2 fault lost RN, and the sleep row read as unprinted
 
