@@ -344,6 +344,11 @@ One reviewer, who had no part in it, read the first cut of the idle guard and it
      - low
      - None needed.
      - gap_long's EN fall inside a gap; the first burst of each gap bench.
+   * - G11
+     - A 1 ns gap fading over 0.1 to 0.2 ns (ss_cold, 1.3 V, VBAT 3.3 V or more), or EN through 1 kohm, puts M1 or EN's lv gates past the lv limit.
+     - medium
+     - open.
+     - a92aeda, not in CI.
 
 Review of the hardened design
 -----------------------------

@@ -34,6 +34,8 @@ pa_core (M1, M2, the last inverter and the decoupling of VG2, VDDD and M2's deep
 | VBAT | supply | 3.0 to 3.6 V | cascode bias and isolation wells |
 | VSS | ground | | |
 
+Drive EN from 50 ohm or less, as every bench does. Through 1 kohm the guard's hold and release kick EN above VDDD, and the lv devices whose gates are on EN (the bias cell's MP1 and rf_input's M4 and M6) exceed the lv limit over carrier gaps and bursts.
+
 ## Electrical characteristics
 
 Every figure below comes from the clean-clone CI run of commit a92aeda (`bash .ci/run` with an empty HOME), unless a row says otherwise. pa_core is its Magic layout, extracted with capacitance only and with the layout script's path resistances as lumped resistors, in every bench, and the other cells are their schematics. Model rows come from the switched-resistor model in belpae/model.py, run by the model bench at each corner on block runs of the same cells.
@@ -106,11 +108,11 @@ Each rail reaches the macro through 1 nH and 0.1 ohm in every bench, and the fig
 | Mode | VDDPA | VDDD | VBAT | EN | Carrier | Behaviour |
 |---|---|---|---|---|---|---|
 | Enabled | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | 0 dBm | the table above |
-| Held | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | absent for more than about 1 ns | the idle guard holds M1 open and VG2 at 0 and discharges X and Cb; the output returns within 91 ns of the carrier |
+| Held | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | absent for more than about 1 ns, stopping and starting within 20 ps | the idle guard holds M1 open and VG2 at 0 and discharges X and Cb, and VDDD keeps drawing current while it holds. The output returns within 91 ns of the carrier. A gap of about 1 ns whose carrier fades over 0.1 to 0.2 ns escapes the guard, as the text below says |
 | Disabled | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | low | any | at most 0.85 uA from all rails at 85 C |
 | Asleep | 0 | 0 | at most 3.6 V | low | absent | at most 2.3 nA from VBAT |
 
-The carrier may stop and start at any time with EN high, and EN may rise or fall with or without the carrier. The gap rows above hold the stress limits over these changes at every corner, and the no-carrier rows hold them as EN rises and falls with RFIN silent. Drive EN with edges of 100 ns or less. After EN rises the idle guard waits about 40 ns at tt (25 to 61 ns over the corners) before it reads the carrier, so that rf_input's own start-up swing is not taken for one. The wait starts as the bias cell's ENB falls, and on EN edges of 0.5 us and longer rf_input may still be starting when it ends. A review's runs found no release there, since rf_input does not overshoot on such edges, but no bench of the project runs them.
+The gap rows hold the stress limits at every corner for gaps whose carrier stops and starts within 20 ps, at each corner's own VBAT, and the enable and no-carrier rows hold them as EN rises and falls with and without the carrier. A gap of about 1 ns whose carrier fades and returns over 0.1 to 0.2 ns, at ss and -20 C with both supplies at 1.3 V and VBAT at 3.3 V or more, is not caught by the guard and puts more than the lv limit across M1's drain and source. Drive EN with edges of 100 ns or less. After EN rises the idle guard waits about 40 ns at tt (25 to 61 ns over the corners) before it reads the carrier, so that rf_input's own start-up swing is not taken for one. The wait starts as the bias cell's ENB falls, and on EN edges of 0.5 us and longer rf_input may still be starting when it ends. A review's runs found no release there, since rf_input does not overshoot on such edges, but no bench of the project runs them.
 
 VBAT must be up whenever VDDD is: raise VBAT before VDDD, and lower VDDD before VBAT. With VDDD at 1.3 V and VBAT at 0, the isolated wells of the bias cell forward-bias and VDDD drives 50 to 78 uA into VBAT (the sleep bench with sleep_vddd at 1.3 V and VBAT at 0, run by hand at tt, ss_cold, ff_cold and ff_hot, not in CI).
 
