@@ -22,7 +22,7 @@ doc/datasheet.md is the datasheet, with the block diagram, the ports, the electr
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit a92aeda with an empty HOME, 22.1 minutes on 8 cores and 133.7 CPU minutes as .ci/run prints them (user 7,939 s and system 82 s, read by `/usr/bin/time` around .ci/run). pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 3415977 with an empty HOME, 25.2 minutes on 8 cores and 151.8 CPU minutes as .ci/run prints them (user 9,017 s and system 91 s, read by `/usr/bin/time` around .ci/run). They equal the figures of the run of a92aeda, which the datasheet names, except h2_typ, which read -50.1166 dBc there. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of c
 | off_current | at most 2 uA | 0.853158 uA | ff_cold temp=85 | 0.015991 to 0.85316 uA | met, extracted core |
 | power_typ | at most 45 mW | 38.1375 mW | tt | 38.1375 mW | met, extracted core |
 | pae_typ | at least 40 % | 37.2221 % | tt | 37.2221 % | missed, extracted core (stretch) |
-| h2_typ | at most -30 dBc | -50.1166 dBc | tt | -50.1166 dBc | met, extracted core (stretch) |
+| h2_typ | at most -30 dBc | -50.1169 dBc | tt | -50.1169 dBc | met, extracted core (stretch) |
 | startup | at most 1000 ns | 150.779 ns | ss_cold | 51.835 to 150.78 ns | met, extracted core |
 | stability | at least 60 deg | 72.14 deg | ss_cold | 72.14 to 81.46 deg | met, extracted core |
 | pout_mismatch | at least 10 dBm | 11.7372 dBm | tt sample 1 | 11.737 to 11.857 dBm | met, extracted core |
@@ -98,21 +98,21 @@ The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, 
 
 A clean-clone `.ci/run` must stay within 150 CPU minutes, so that it also lands on a machine of 2 cores, and it prints its own CPU time at its end (ci_cpu_minutes). Each row runs its bench at each of its corners, once for each combination of its `at` values and once for each mismatch sample, and each planted fault runs its row again at that row's corners. At ff_cold and ff_hot the corner's own supplies are 1.3 V and VBAT 3.6 V, so there the enable and no_carrier benches run the same case twice.
 
-The clean-clone run of a92aeda named above took 133.7 CPU minutes and 22.1 minutes on 8 cores. The table lists each bench's runs in that run, the carrier-on time of one run and the mean time of one run. Each run is one ngspice process of one thread, and with eight of them on eight cores its wall time, from its folder's first file to its last, stands in for its CPU time. The faults ran the pa bench 7 more times, gap_return 5 and no_carrier 5, which the table leaves out.
+The clean-clone run of 3415977 named above took 151.8 CPU minutes and 25.2 minutes on 8 cores, above the 150 allowed, and signoff/pending lists it. The run of a92aeda made the same runs in 133.7 CPU minutes and 22.1 minutes, so the same work took 14 % more CPU time on this run's machine. The table lists each bench's runs in the run of 3415977, the carrier-on time of one run and the mean time of one run. Each run is one ngspice process of one thread, and with eight of them on eight cores its wall time, from its folder's first file to its last, stands in for its CPU time. The faults ran the pa bench 7 more times, gap_return 5 and no_carrier 5, which the table leaves out.
 
 | Bench | Runs | Carrier on a run (us) | Time a run (s) | Time in all (min) |
 |---|---|---|---|---|
-| gaps | 5 | 1.214 | 612 | 51.0 |
-| enable | 13 | 0.41 | 137 | 29.7 |
-| model | 5 | 0.182 | 114 | 9.5 |
-| vswr | 5 | 0.17 | 101 | 8.5 |
-| gap_return | 5 | 0.16 | 72 | 6.0 |
-| pa | 15 | 0.05 | 22 | 5.4 |
-| bursts | 8 | 0.034 | 40 | 5.4 |
-| no_carrier | 13 | 0 | 13 | 2.9 |
-| off | 5 | 0.1 | 18 | 1.5 |
-| band | 1 | 0.15 | 67 | 1.1 |
-| idle | 15 | 0 | 3 | 0.6 |
+| gaps | 5 | 1.214 | 663 | 55.2 |
+| enable | 13 | 0.41 | 170 | 36.9 |
+| model | 5 | 0.182 | 124 | 10.3 |
+| vswr | 5 | 0.17 | 99 | 8.2 |
+| gap_return | 5 | 0.16 | 84 | 7.0 |
+| pa | 15 | 0.05 | 27 | 6.8 |
+| bursts | 8 | 0.034 | 44 | 5.9 |
+| no_carrier | 13 | 0 | 15 | 3.3 |
+| off | 5 | 0.1 | 21 | 1.7 |
+| band | 1 | 0.15 | 79 | 1.3 |
+| idle | 15 | 0 | 3 | 0.7 |
 | sleep | 5 | 0 | 1 | 0.1 |
 | loop | 5 | 0 | 1 | 0.0 |
 
