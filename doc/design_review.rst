@@ -345,10 +345,10 @@ One reviewer, who had no part in it, read the first cut of the idle guard and it
      - None needed.
      - gap_long's EN fall inside a gap; the first burst of each gap bench.
    * - G11
-     - A 1 ns gap fading over 0.1 to 0.2 ns (ss_cold, 1.3 V, VBAT 3.3 V or more), or EN through 1 kohm, puts M1 or EN's lv gates past the lv limit.
+     - A 1 ns gap fading over 0.1 to 0.2 ns at ss_cold, 1.3 V and VBAT 3.3 to 3.6 V, or EN through 1 kohm, overstresses lv devices.
      - medium
      - open.
-     - a92aeda, not in CI.
+     - No bench runs either case.
 
 Review of the hardened design
 -----------------------------

@@ -66,14 +66,14 @@ Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of c
 | vbat_carrier | at most 1 mA | 0.391761 mA | ff_cold | 0.15599 to 0.39176 mA | met, extracted core |
 | gap_recovery | at least -1 dB | -0.394995 dB | ss_hot | -0.39499 to -0.0026788 dB | met, extracted core |
 | idle_current | at most 10 uA of VDDPA current with EN high and no carrier | 0.0182319 uA | ff_hot | 2.3341e-05 to 0.018232 uA | met, extracted core |
-| idle_current_mismatch | at most 10 uA of VDDPA current with EN high and no carrier | 0.000103174 uA | tt sample 5 | 9.2637e-05 to 0.00010317 uA | met, extracted core |
+| idle_current_mismatch | at most 10 uA, as idle_current | 0.000103174 uA | tt sample 5 | 9.2637e-05 to 0.00010317 uA | met, extracted core |
 | sleep_current | at most 2 uA | 0.00226806 uA | ff_hot vbat=3.6 | 0.00018534 to 0.0022681 uA | met, extracted core |
 | stress_lv_sleep | at most 1.4 V | 0.1857 V | ss_cold vbat=3.6 | 0.0008 to 0.1857 V | met, extracted core |
 | stress_hv_sleep | at most 3.6 V | 3.6 V | tt vbat=3.6 | 3.6 to 3.6 V | met, extracted core |
 
 signoff/core.toml and signoff/belpae.toml both end SIGNOFF PASS. belpae.toml meets all 42 of its gating rows and catches all eleven of its planted faults, and core.toml its one. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.369 ohm (ss_hot, 4.5 ohm allowed).
 
-The stress rows leave 4.2 mV of margin to the lv limit, on the idle guard's MNC as it holds again after a 10 ns burst at ff_hot (stress_lv_burst), and 8.7 mV over carrier gaps (the guard's squarer MNS as the carrier returns after a 1 ns gap at ss_cold). They leave 0.28 V to the hv limit, on the bias cell's MNH after a 1 ns burst at ss_hot and VBAT 3.6 V. The gap rows hold for gaps whose carrier stops and starts within 20 ps, at each corner's own VBAT. A gap of about 1 ns whose carrier fades and returns over 0.1 to 0.2 ns, at ss_cold with both supplies at 1.3 V and VBAT at 3.3 V or more, is not caught by the guard and puts more than the lv limit across M1's drain and source. With EN rising and falling and RFIN silent, the largest lv pair is 1.3805 V (ss_cold, VBAT 3.6 V) and HOLDB stays below 2.9 mV. Into VSWR 3:1 the largest pairs are 1.3717 V (ss_cold) and 2.8788 V (ff_cold). The second harmonic is -36.97 dBc at worst (ss_cold). The carrier current at the VBAT pin is 0.16 to 0.39 mA peak. After a 5 ns gap the output is back within 1 dB of its level before the gap in 23 ns at ff_cold to 90 ns at ss_cold (gap_return's recover_ns), and gap_recovery reads it 80 to 100 ns after the carrier returns. Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
+The stress rows leave 4.2 mV of margin to the lv limit, on the idle guard's MNC as it holds again after a 10 ns burst at ff_hot (stress_lv_burst), and 8.7 mV over carrier gaps (the guard's squarer MNS as the carrier returns after a 1 ns gap at ss_cold). They leave 0.28 V to the hv limit, on the bias cell's MNH after a 1 ns burst at ss_hot and VBAT 3.6 V. The gap rows hold for gaps whose carrier stops and starts within 20 ps, at each corner's own VBAT. A gap of about 1 ns whose carrier fades and returns more slowly can pass the lv limit, as the datasheet states. With EN rising and falling and RFIN silent, the largest lv pair is 1.3805 V (ss_cold, VBAT 3.6 V) and HOLDB stays below 2.9 mV. Into VSWR 3:1 the largest pairs are 1.3717 V (ss_cold) and 2.8788 V (ff_cold). The second harmonic is -36.97 dBc at worst (ss_cold). The carrier current at the VBAT pin is 0.16 to 0.39 mA peak. After a 5 ns gap the output is back within 1 dB of its level before the gap in 23 ns at ff_cold to 90 ns at ss_cold (gap_return's recover_ns), and gap_recovery reads it 80 to 100 ns after the carrier returns. Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
 
 `make layout` prints each path's resistance and the current per via or contact that the pa bench's rms currents at ff_hot put through it. Each line is figured from the layers drawn over it, piece by piece between their ends, and M1's and M2's poly fingers count. The switch path from D to VSS is 0.246 ohm with contacts and Activ, above its 0.15 ohm limit, and stays in signoff/pending with three recorded attempts. M1's gate path is 0.930 ohm (1 allowed), of which the poly fingers take 0.175 ohm. Each decap bank's return to VSS's bus comes from a nodal solve of its plates' joins with an equal share in each tile, and the merged netlist carries it as a resistor under the bank: 0.132 ohm for VDDD, 0.066 ohm for VG2 and 0.182 ohm for VBAT. VG2's path from its decap to M2's gates is 0.228 ohm, and 0.294 ohm with its return (0.3 allowed). The last inverter's VDDD and VSS paths are 0.38 and 0.39 ohm, and the VDDD and VBAT decap straps 0.159 and 0.106 ohm (`make layout` at 8be73ec). RN's strap from the second VBAT tile to its head is 1.12 ohm, beside RN's 510 ohm. No cut of the paths that the script rates carries more than its rated current. The decap straps' via stacks are not rated yet.
 

@@ -108,7 +108,7 @@ Each rail reaches the macro through 1 nH and 0.1 ohm in every bench, and the fig
 | Mode | VDDPA | VDDD | VBAT | EN | Carrier | Behaviour |
 |---|---|---|---|---|---|---|
 | Enabled | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | 0 dBm | the table above |
-| Held | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | absent for more than about 1 ns, stopping and starting within 20 ps | the idle guard holds M1 open and VG2 at 0 and discharges X and Cb, and VDDD keeps drawing current while it holds. The output returns within 91 ns of the carrier. A gap of about 1 ns whose carrier fades over 0.1 to 0.2 ns escapes the guard, as the text below says |
+| Held | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | high | absent for more than about 1 ns, stopping and starting within 20 ps | the idle guard holds M1 open and VG2 at 0 and discharges X and Cb, and VDDD keeps drawing current while it holds. The output returns within 91 ns of the carrier |
 | Disabled | 1.1 to 1.3 V | 1.1 to 1.3 V | 3.0 to 3.6 V | low | any | at most 0.85 uA from all rails at 85 C |
 | Asleep | 0 | 0 | at most 3.6 V | low | absent | at most 2.3 nA from VBAT |
 

@@ -259,3 +259,11 @@ The run of 3415977, which changed documents alone, took 151.8 CPU minutes and 25
 With RN drawn, the planted fault vg2_single_via1_simulated stopped at Magic's path limit before KLayout marked RN's body for extraction, so its extracted core had no rppd against the schematic's one and extract-drawn failed. Fix: the Makefile runs KLayout on the GDS whatever Magic returns and then leaves with Magic's status, and the fault fails drain_efficiency again (34.1 % at ss_hot in the run of d71c94c).
 
 The sleep bench's battery current is about 0.2 nA at tt, and signoff took 0.00022 uA for a figure printed without its prefix and reported sleep_current as not measured. Fix: the bench's as_printed lists vbat_ua, as the tool asks, since the bench prints it in uA.
+
+## A faded 1 ns gap and EN through 1 kohm pass the lv limit
+
+Runs of a92aeda outside CI, with the extracted core and its path resistances, found two cases that no bench of the project meets. A single gap of about 1 ns whose carrier fades out and back over 0.1 to 0.2 ns, at ss and -20 C with both supplies at 1.3 V and VBAT at 3.3 V or more, puts more than the lv limit across M1's drain and source. EN driven through 1 kohm rises above VDDD as the guard holds and releases over carrier gaps and bursts, and the lv devices whose gates are on EN pass the lv limit.
+
+Cause: the faded gap is shorter than the guard's detection, so the guard never holds. rf_input's output drifts through the taper's trip point, M1 stays open while Ldc drives current through M2 into X and Cb charges, and when the carrier returns X rings up towards VG2, which is highest at the top of VBAT's range. The gap benches stop and start the carrier within 20 ps and run each corner's own VBAT, 3.0 V at ss. On EN, the bias cell's enable gate and the cells on EN couple charge into the pin as the guard acts, which 50 ohm holds near VDDD and 1 kohm does not.
+
+Fix: none in the circuit yet. The datasheet limits the gap rows to gaps that stop and start within 20 ps and asks for EN from 50 ohm or less, and review finding G11 keeps both cases open.
