@@ -22,7 +22,7 @@ doc/datasheet.md is the datasheet, with the block diagram, the ports, the electr
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 3415977 with an empty HOME, 25.2 minutes on 8 cores and 151.8 CPU minutes as .ci/run prints them (user 9,017 s and system 91 s, read by `/usr/bin/time` around .ci/run). They equal the figures of the run of a92aeda, which the datasheet names, except h2_typ, which read -50.1166 dBc there. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit ddbd6f6 with an empty HOME, and CI's cost below gives that run's time. The figures equal those of the run of a92aeda, which the datasheet names, except h2_typ, which read -50.1166 dBc there. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -98,21 +98,21 @@ The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, 
 
 A clean-clone `.ci/run` must stay within 150 CPU minutes, so that it also lands on a machine of 2 cores, and it prints its own CPU time at its end (ci_cpu_minutes). Each row runs its bench at each of its corners, once for each combination of its `at` values and once for each mismatch sample, and each planted fault runs its row again at that row's corners. At ff_cold and ff_hot the corner's own supplies are 1.3 V and VBAT 3.6 V, so there the enable and no_carrier benches run the same case twice.
 
-The clean-clone run of 3415977 named above took 151.8 CPU minutes and 25.2 minutes on 8 cores, above the 150 allowed, and signoff/pending lists it. The run of a92aeda made the same runs in 133.7 CPU minutes and 22.1 minutes, so the same work took 14 % more CPU time on this run's machine. The table lists each bench's runs in the run of 3415977, the carrier-on time of one run and the mean time of one run. Each run is one ngspice process of one thread, and with eight of them on eight cores its wall time, from its folder's first file to its last, stands in for its CPU time. The faults ran the pa bench 7 more times, gap_return 5 and no_carrier 5, which the table leaves out.
+The clean-clone run of ddbd6f6 named above took 159.6 CPU minutes and 26.0 minutes on 8 cores (user 9,489 s and system 90 s, read by `/usr/bin/time` around .ci/run), above the 150 allowed, and signoff/pending lists it. The same runs took 133.7 CPU minutes in the run of a92aeda and 151.8 in the run of 3415977, since the machine's speed varies from run to run. The table lists each bench's runs in the run of ddbd6f6, the carrier-on time of one run and the mean time of one run. Each run is one ngspice process of one thread, and with eight of them on eight cores its wall time, from its folder's first file to its last, stands in for its CPU time. The faults ran the pa bench 7 more times, gap_return 5 and no_carrier 5, which the table leaves out.
 
 | Bench | Runs | Carrier on a run (us) | Time a run (s) | Time in all (min) |
 |---|---|---|---|---|
-| gaps | 5 | 1.214 | 663 | 55.2 |
-| enable | 13 | 0.41 | 170 | 36.9 |
-| model | 5 | 0.182 | 124 | 10.3 |
-| vswr | 5 | 0.17 | 99 | 8.2 |
-| gap_return | 5 | 0.16 | 84 | 7.0 |
-| pa | 15 | 0.05 | 27 | 6.8 |
-| bursts | 8 | 0.034 | 44 | 5.9 |
-| no_carrier | 13 | 0 | 15 | 3.3 |
-| off | 5 | 0.1 | 21 | 1.7 |
-| band | 1 | 0.15 | 79 | 1.3 |
-| idle | 15 | 0 | 3 | 0.7 |
+| gaps | 5 | 1.214 | 706 | 58.8 |
+| enable | 13 | 0.41 | 176 | 38.1 |
+| model | 5 | 0.182 | 135 | 11.3 |
+| vswr | 5 | 0.17 | 115 | 9.5 |
+| pa | 15 | 0.05 | 30 | 7.5 |
+| gap_return | 5 | 0.16 | 77 | 6.4 |
+| bursts | 8 | 0.034 | 43 | 5.8 |
+| no_carrier | 13 | 0 | 18 | 3.9 |
+| off | 5 | 0.1 | 24 | 2.0 |
+| band | 1 | 0.15 | 88 | 1.5 |
+| idle | 15 | 0 | 2 | 0.6 |
 | sleep | 5 | 0 | 1 | 0.1 |
 | loop | 5 | 0 | 1 | 0.0 |
 
