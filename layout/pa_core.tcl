@@ -609,7 +609,10 @@ set y_column1 [expr {$y_r0 - $half_plate}]
 set y_column2 [expr {$y_r1 + $half_plate}]
 set x_vddd2 [expr {$x_bus_left - 0.6}]
 set x_up1 [expr {$x_vddd2 + 0.5}]
-set y_up2 [expr {$y_vss1 - 0.3}]
+# The rise stops 0.6 um below the inverter's VSS stripe, which it faces in Metal2 and Metal3, the kit's
+# space (Mn.f) beside metal wider than 10 um over a run of more than 10 um. The kit's KLayout deck does
+# not report a smaller gap here, where both sides are one VSS polygon.
+set y_up2 [expr {$y_vss1 - 0.6}]
 set column_bars [bars $x_column1 $x_column2]
 foreach layer {m2 m3 m4 m5} {
     foreach bar $column_bars {rect $layer [lindex $bar 0] $y_column1 [lindex $bar 1] $y_column2}
