@@ -494,3 +494,23 @@ One reviewer, who had no part in it, read the idle guard's wait after EN rises (
      - medium
      - A burst sweep at ss_cold and ss_hot at 1.3 V and VBAT 3.6 V broke no limit (lv 1.3804 V on MNC, and 3.36 V on the bias cell's MNH after a 1 ns burst), so CBLO's drive is unchanged. The bursts bench now runs bursts of 1, 3, 10 and 20 ns at every corner. Its worst lv pair is MNC after the 10 ns burst at ff_hot, 1.3958 V, which leaves little margin: driving CBLO from a gate, not through RC, is open.
      - bursts at every corner in CI, rows stress_lv_burst, stress_hv_burst, their VBAT 3.6 V rows and guard_hold_after_bursts.
+
+Wide-metal spaces of the drawn core
+-----------------------------------
+
+A run of the kit's rule Mn.f (0.6 um beside metal wider than 10 um over a run of more than 10 um) on the core of 9e912ad, outside CI, found one gap that the kit's KLayout deck does not report. Its finding is numbered L1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - VSS's rise faced the inverter's VSS stripe at 0.3 um over 12.4 um in Metal2 and Metal3, at (83.12, -14.29) um. Both sides are one VSS polygon.
+     - high
+     - The rise stops 0.6 um below the stripe (cfe38d9).
+     - A scratch KLayout space check of Metal1 to Metal5 on cfe38d9, notches included, finds no gap under 0.6 um beside metal wider than 10 um over a run of more than 10 um. No check in CI reports such a gap within one polygon.

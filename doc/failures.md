@@ -267,3 +267,9 @@ Runs of a92aeda outside CI, with the extracted core and its path resistances, fo
 Cause: the faded gap is shorter than the guard's detection, so the guard never holds. rf_input's output drifts through the taper's trip point, M1 stays open while Ldc drives current through M2 into X and Cb charges, and when the carrier returns X rings up towards VG2, which is highest at the top of VBAT's range. The gap benches stop and start the carrier within 20 ps and run each corner's own VBAT, 3.0 V at ss. On EN, the bias cell's enable gate and the cells on EN couple charge into the pin as the guard acts, which 50 ohm holds near VDDD and 1 kohm does not.
 
 Fix: none in the circuit yet. The datasheet limits the gap rows to gaps that stop and start within 20 ps and asks for EN from 50 ohm or less, and review finding G11 keeps both cases open.
+
+## VSS's rise 0.3 um from the inverter's VSS stripe
+
+The rise that carries the VG2 rows' return up to the riser is more than 10 um wide, and its top edge faced the inverter's VSS stripe in Metal2 and Metal3 at 0.3 um over a run of 12.4 um, where the kit's rule Mn.f asks for 0.6 um. Both sides are one VSS polygon, joined at the riser, and the kit's KLayout deck reports no error there, so `signoff run signoff/core.toml` passed drc on it.
+
+Fix: the rise stops 0.6 um below the stripe (cfe38d9). The path resistances that `make layout` writes are unchanged.
