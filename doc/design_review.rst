@@ -418,7 +418,7 @@ Four reviewers, who had no part in it, probed the design of 316e34e on copies of
      - CI costs 211 CPU minutes, past 105 minutes on 2 cores.
      - the landing on a smaller machine
      - .ci/run prints its own CPU time. The gap benches share one deck a corner with their stress kept apart by window, the enable bench saves only the devices' nodes and stops 100 ns after EN rises again, the pa, band, gap_return and vswr benches start from the guard's released state with VG2 held as the carrier starts, the off bench runs 100 ns, and the gaps and bursts benches cap their step at 20 ps. No row, corner or fault was dropped.
-     - The clean-clone run of a92aeda took 133.7 CPU minutes (22.1 minutes on 8 cores), against 178 for dcd792c. The same runs took 151.8 and 159.6 in the runs of 3415977 and ddbd6f6, so the budget is open again.
+     - The clean-clone run of a92aeda took 133.7 CPU minutes (22.1 minutes on 8 cores), against 178 for dcd792c. The same runs took 151.8, 159.6 and 142.9 in the runs of 3415977, ddbd6f6 and c81b1c4, so the budget is open again.
 
 Review of the third revision
 ----------------------------

@@ -22,56 +22,56 @@ doc/datasheet.md is the datasheet, with the block diagram, the ports, the electr
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit ddbd6f6 with an empty HOME, and CI's cost below gives that run's time. The figures equal those of the run of a92aeda, which the datasheet names, except h2_typ, which read -50.1166 dBc there. pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit c81b1c4 with an empty HOME, and CI's cost below gives that run's time. The datasheet names the run of a92aeda, whose VSS rise stopped 0.3 um closer to the inverter's VSS stripe, and every row of this run is within 0.03 % of that run's, apart from guard_hold_no_carrier (2.836 against 2.832 mV). pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
-| pout_typ | at least 10 dBm | 11.8172 dBm | tt | 11.8172 dBm | met, extracted core |
-| pout | at least 8 dBm | 9.6712 dBm | ss_hot | 9.6712 to 13.112 dBm | met, extracted core |
-| drain_efficiency | at least 40 % | 45.4945 % | ss_hot | 45.495 to 53.162 % | met, extracted core |
-| pae | at least 25 % | 31.5764 % | ss_hot | 31.576 to 40.383 % | met, extracted core |
+| pout_typ | at least 10 dBm | 11.8171 dBm | tt | 11.8171 dBm | met, extracted core |
+| pout | at least 8 dBm | 9.6711 dBm | ss_hot | 9.6711 to 13.112 dBm | met, extracted core |
+| drain_efficiency | at least 40 % | 45.495 % | ss_hot | 45.495 to 53.163 % | met, extracted core |
+| pae | at least 25 % | 31.5767 % | ss_hot | 31.577 to 40.384 % | met, extracted core |
 | stress_lv | at most 1.4 V | 1.3801 V | ss_cold vdd=1.3 | 1.3602 to 1.3801 V | met, extracted core |
 | stress_hv | at most 3.6 V | 2.89 V | ff_hot vdd=1.3 | 2.3132 to 2.89 V | met, extracted core |
 | band_flatness | at most 1 dB | 0.1129 dB | tt | 0.1129 dB | met, extracted core |
 | off_current | at most 2 uA | 0.853158 uA | ff_cold temp=85 | 0.015991 to 0.85316 uA | met, extracted core |
-| power_typ | at most 45 mW | 38.1375 mW | tt | 38.1375 mW | met, extracted core |
-| pae_typ | at least 40 % | 37.2221 % | tt | 37.2221 % | missed, extracted core (stretch) |
-| h2_typ | at most -30 dBc | -50.1169 dBc | tt | -50.1169 dBc | met, extracted core (stretch) |
+| power_typ | at most 45 mW | 38.1365 mW | tt | 38.1365 mW | met, extracted core |
+| pae_typ | at least 40 % | 37.2226 % | tt | 37.2226 % | missed, extracted core (stretch) |
+| h2_typ | at most -30 dBc | -50.1147 dBc | tt | -50.1147 dBc | met, extracted core (stretch) |
 | startup | at most 1000 ns | 150.779 ns | ss_cold | 51.835 to 150.78 ns | met, extracted core |
 | stability | at least 60 deg | 72.14 deg | ss_cold | 72.14 to 81.46 deg | met, extracted core |
-| pout_mismatch | at least 10 dBm | 11.7372 dBm | tt sample 1 | 11.737 to 11.857 dBm | met, extracted core |
+| pout_mismatch | at least 10 dBm | 11.7372 dBm | tt sample 1 | 11.737 to 11.856 dBm | met, extracted core |
 | model_agreement | at most 0.5 dB | 0.2394 dB | ff_hot | 0.0362 to 0.2394 dB | met, extracted core |
 | model_supply_range | at most 0.5 dB | 0.2394 dB | ff_hot | 0.0539 to 0.2394 dB | met, extracted core |
 | stress_lv_gap_long | at most 1.4 V | 1.3803 V | ss_cold vdd=1.3 | 1.3572 to 1.3803 V | met, extracted core |
 | stress_hv_gap_long | at most 3.6 V | 2.8831 V | ff_hot vdd=1.3 | 2.3025 to 2.8831 V | met, extracted core |
-| stress_lv_gap_enable | at most 1.4 V | 1.3806 V | ss_cold vdd=1.3 | 1.3588 to 1.3806 V | met, extracted core |
-| stress_hv_gap_enable | at most 3.6 V | 2.8834 V | ff_hot vdd=1.3 | 2.3025 to 2.8834 V | met, extracted core |
+| stress_lv_gap_enable | at most 1.4 V | 1.381 V | ss_cold vdd=1.3 | 1.3592 to 1.381 V | met, extracted core |
+| stress_hv_gap_enable | at most 3.6 V | 2.8833 V | ff_hot vdd=1.3 | 2.3026 to 2.8833 V | met, extracted core |
 | stress_lv_gap_short | at most 1.4 V | 1.3913 V | ss_cold vdd=1.3 | 1.3664 to 1.3913 V | met, extracted core |
-| stress_hv_gap_short | at most 3.6 V | 3.0929 V | ss_cold vdd=1.3 | 2.315 to 3.0929 V | met, extracted core |
-| stress_lv_no_carrier | at most 1.4 V | 1.3803 V | ss_cold vdd=1.3 | 1.3504 to 1.3803 V | met, extracted core |
+| stress_hv_gap_short | at most 3.6 V | 3.0927 V | ss_cold vdd=1.3 | 2.315 to 3.0927 V | met, extracted core |
+| stress_lv_no_carrier | at most 1.4 V | 1.3803 V | ss_cold vdd=1.3 | 1.3505 to 1.3803 V | met, extracted core |
 | stress_hv_no_carrier | at most 3.6 V | 2.3174 V | ff_hot vdd=1.3 | 1.7202 to 2.3174 V | met, extracted core |
-| stress_lv_no_carrier_vbat_max | at most 1.4 V | 1.3805 V | ss_cold vbat=3.6 vdd=1.3 | 1.361 to 1.3805 V | met, extracted core |
+| stress_lv_no_carrier_vbat_max | at most 1.4 V | 1.3805 V | ss_cold vbat=3.6 vdd=1.3 | 1.3611 to 1.3805 V | met, extracted core |
 | stress_hv_no_carrier_vbat_max | at most 3.6 V | 2.3219 V | ss_hot vbat=3.6 vdd=1.3 | 2.3195 to 2.3219 V | met, extracted core |
-| guard_hold_no_carrier | at most 0.1 V | 0.002831624 V | ss_hot | 0.0019371 to 0.0028316 V | met, extracted core |
+| guard_hold_no_carrier | at most 0.1 V | 0.002836069 V | ss_hot | 0.0019371 to 0.0028361 V | met, extracted core |
 | stress_lv_burst | at most 1.4 V | 1.3958 V | ff_hot vdd=1.3 | 1.3644 to 1.3958 V | met, extracted core |
-| stress_hv_burst | at most 3.6 V | 3.3207 V | ff_hot vdd=1.3 | 2.7223 to 3.3207 V | met, extracted core |
-| stress_lv_burst_vbat_max | at most 1.4 V | 1.3807 V | ss_cold vbat=3.6 vdd=1.3 | 1.3643 to 1.3807 V | met, extracted core |
-| stress_hv_burst_vbat_max | at most 3.6 V | 3.3225 V | ss_hot vbat=3.6 vdd=1.3 | 3.2985 to 3.3225 V | met, extracted core |
-| guard_hold_after_bursts | at most 0.1 V | 5.537386e-06 V | ff_hot vdd=1.3 | 8.1643e-08 to 5.5374e-06 V | met, extracted core |
+| stress_hv_burst | at most 3.6 V | 3.3207 V | ff_hot vdd=1.3 | 2.7224 to 3.3207 V | met, extracted core |
+| stress_lv_burst_vbat_max | at most 1.4 V | 1.3809 V | ss_cold vbat=3.6 vdd=1.3 | 1.3642 to 1.3809 V | met, extracted core |
+| stress_hv_burst_vbat_max | at most 3.6 V | 3.3226 V | ss_hot vbat=3.6 vdd=1.3 | 3.2985 to 3.3226 V | met, extracted core |
+| guard_hold_after_bursts | at most 0.1 V | 5.5374e-06 V | ff_hot vdd=1.3 | 8.1643e-08 to 5.5374e-06 V | met, extracted core |
 | stress_lv_vswr | at most 1.4 V | 1.3717 V | ss_cold vdd=1.3 | 1.3548 to 1.3717 V | met, extracted core |
 | stress_hv_vswr | at most 3.6 V | 2.8788 V | ff_cold vdd=1.3 | 2.3754 to 2.8788 V | met, extracted core |
 | stress_lv_vbat_max | at most 1.4 V | 1.3805 V | ss_cold vbat=3.6 vdd=1.3 | 1.3603 to 1.3805 V | met, extracted core |
-| stress_hv_vbat_max | at most 3.6 V | 2.9234 V | ss_hot vbat=3.6 vdd=1.3 | 2.8733 to 2.9234 V | met, extracted core |
-| h2 | at most -30 dBc | -36.9704 dBc | ss_cold | -50.117 to -36.97 dBc | met, extracted core |
-| vbat_carrier | at most 1 mA | 0.391761 mA | ff_cold | 0.15599 to 0.39176 mA | met, extracted core |
-| gap_recovery | at least -1 dB | -0.394995 dB | ss_hot | -0.39499 to -0.0026788 dB | met, extracted core |
+| stress_hv_vbat_max | at most 3.6 V | 2.9233 V | ss_hot vbat=3.6 vdd=1.3 | 2.8733 to 2.9233 V | met, extracted core |
+| h2 | at most -30 dBc | -36.9713 dBc | ss_cold | -50.115 to -36.971 dBc | met, extracted core |
+| vbat_carrier | at most 1 mA | 0.391815 mA | ff_cold | 0.15599 to 0.39182 mA | met, extracted core |
+| gap_recovery | at least -1 dB | -0.395002 dB | ss_hot | -0.395 to -0.0026788 dB | met, extracted core |
 | idle_current | at most 10 uA of VDDPA current with EN high and no carrier | 0.0182319 uA | ff_hot | 2.3341e-05 to 0.018232 uA | met, extracted core |
 | idle_current_mismatch | at most 10 uA, as idle_current | 0.000103174 uA | tt sample 5 | 9.2637e-05 to 0.00010317 uA | met, extracted core |
 | sleep_current | at most 2 uA | 0.00226806 uA | ff_hot vbat=3.6 | 0.00018534 to 0.0022681 uA | met, extracted core |
 | stress_lv_sleep | at most 1.4 V | 0.1857 V | ss_cold vbat=3.6 | 0.0008 to 0.1857 V | met, extracted core |
 | stress_hv_sleep | at most 3.6 V | 3.6 V | tt vbat=3.6 | 3.6 to 3.6 V | met, extracted core |
 
-signoff/core.toml and signoff/belpae.toml both end SIGNOFF PASS. belpae.toml meets all 42 of its gating rows and catches all eleven of its planted faults, and core.toml its one. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.369 ohm (ss_hot, 4.5 ohm allowed).
+signoff/core.toml and signoff/belpae.toml both end SIGNOFF PASS. belpae.toml meets all 42 of its gating rows and catches all eleven of its planted faults, and core.toml its one. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.370 ohm (ss_hot, 4.5 ohm allowed). The kit's KLayout deck that drc runs does not report a gap under 0.6 um beside metal wider than 10 um (Mn.f) where both sides are one polygon. Review finding L1 records the one such gap that the core had, and no check in CI covers that case.
 
 The stress rows leave 4.2 mV of margin to the lv limit, on the idle guard's MNC as it holds again after a 10 ns burst at ff_hot (stress_lv_burst), and 8.7 mV over carrier gaps (the guard's squarer MNS as the carrier returns after a 1 ns gap at ss_cold). They leave 0.28 V to the hv limit, on the bias cell's MNH after a 1 ns burst at ss_hot and VBAT 3.6 V. The gap rows hold for gaps whose carrier stops and starts within 20 ps, at each corner's own VBAT. A gap of about 1 ns whose carrier fades and returns more slowly can pass the lv limit, as the datasheet states. With EN rising and falling and RFIN silent, the largest lv pair is 1.3805 V (ss_cold, VBAT 3.6 V) and HOLDB stays below 2.9 mV. Into VSWR 3:1 the largest pairs are 1.3717 V (ss_cold) and 2.8788 V (ff_cold). The second harmonic is -36.97 dBc at worst (ss_cold). The carrier current at the VBAT pin is 0.16 to 0.39 mA peak. After a 5 ns gap the output is back within 1 dB of its level before the gap in 23 ns at ff_cold to 90 ns at ss_cold (gap_return's recover_ns), and gap_recovery reads it 80 to 100 ns after the carrier returns. Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
 
@@ -98,22 +98,22 @@ The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, 
 
 A clean-clone `.ci/run` must stay within 150 CPU minutes, so that it also lands on a machine of 2 cores, and it prints its own CPU time at its end (ci_cpu_minutes). Each row runs its bench at each of its corners, once for each combination of its `at` values and once for each mismatch sample, and each planted fault runs its row again at that row's corners. At ff_cold and ff_hot the corner's own supplies are 1.3 V and VBAT 3.6 V, so there the enable and no_carrier benches run the same case twice.
 
-The clean-clone run of ddbd6f6 named above took 159.6 CPU minutes and 26.0 minutes on 8 cores (user 9,489 s and system 90 s, read by `/usr/bin/time` around .ci/run), above the 150 allowed, and signoff/pending lists it. The same runs took 133.7 CPU minutes in the run of a92aeda and 151.8 in the run of 3415977, since the machine's speed varies from run to run. The table lists each bench's runs in the run of ddbd6f6, the carrier-on time of one run and the mean time of one run. Each run is one ngspice process of one thread, and with eight of them on eight cores its wall time, from its folder's first file to its last, stands in for its CPU time. The faults ran the pa bench 7 more times, gap_return 5 and no_carrier 5, which the table leaves out.
+The clean-clone run of c81b1c4 named above took 142.9 CPU minutes and 23.8 minutes on 8 cores (user 8,495 s and system 78 s, read by `/usr/bin/time` around .ci/run), within the 150 allowed. The same runs took 133.7, 151.8 and 159.6 CPU minutes in the runs of a92aeda, 3415977 and ddbd6f6, since the machine's speed varies from run to run, so signoff/pending keeps the budget open. The table lists each bench's runs in the run of c81b1c4, the carrier-on time of one run and the mean time of one run. Each run is one ngspice process of one thread, and with eight of them on eight cores its wall time, from its folder's first file to its last, stands in for its CPU time. The faults ran the pa bench 7 more times, gap_return 5 and no_carrier 5, which the table leaves out.
 
 | Bench | Runs | Carrier on a run (us) | Time a run (s) | Time in all (min) |
 |---|---|---|---|---|
-| gaps | 5 | 1.214 | 706 | 58.8 |
-| enable | 13 | 0.41 | 176 | 38.1 |
-| model | 5 | 0.182 | 135 | 11.3 |
-| vswr | 5 | 0.17 | 115 | 9.5 |
-| pa | 15 | 0.05 | 30 | 7.5 |
-| gap_return | 5 | 0.16 | 77 | 6.4 |
-| bursts | 8 | 0.034 | 43 | 5.8 |
-| no_carrier | 13 | 0 | 18 | 3.9 |
-| off | 5 | 0.1 | 24 | 2.0 |
-| band | 1 | 0.15 | 88 | 1.5 |
-| idle | 15 | 0 | 2 | 0.6 |
+| gaps | 5 | 1.214 | 612 | 51.0 |
+| enable | 13 | 0.41 | 163 | 35.4 |
+| model | 5 | 0.182 | 122 | 10.2 |
+| vswr | 5 | 0.17 | 101 | 8.4 |
+| pa | 15 | 0.05 | 28 | 7.1 |
+| gap_return | 5 | 0.16 | 69 | 5.8 |
+| bursts | 8 | 0.034 | 40 | 5.3 |
+| no_carrier | 13 | 0 | 13 | 2.9 |
+| off | 5 | 0.1 | 17 | 1.4 |
+| band | 1 | 0.15 | 79 | 1.3 |
+| idle | 15 | 0 | 2 | 0.5 |
 | sleep | 5 | 0 | 1 | 0.1 |
-| loop | 5 | 0 | 1 | 0.0 |
+| loop | 5 | 0 | 0 | 0.0 |
 
 The model bench's carrier is its three pa runs at VDDPA 1.1, 1.2 and 1.3 V and two driver runs of 40 cycles. In all, the benches of the table simulate 15.6 us of carrier, and the faults 1.2 us more. The run of dcd792c took 178 CPU minutes. One gaps deck a corner, the enable bench through the stress reader, settled starts of the pa, band, gap_return and vswr benches, the off bench over 100 ns and a 20 ps step cap in the gaps and bursts benches brought it down, while the no_carrier and bursts benches were added. doc/failures.md records the cuts that changed their figures and were not kept.
