@@ -498,7 +498,7 @@ One reviewer, who had no part in it, read the idle guard's wait after EN rises (
 Wide-metal spaces of the drawn core
 -----------------------------------
 
-A run of the kit's rule Mn.f (0.6 um beside metal wider than 10 um over a run of more than 10 um) on the core of 9e912ad, outside CI, found one gap that the kit's KLayout deck does not report. Its finding is numbered L1.
+A run of the kit's rule Mn.f (0.6 um beside metal wider than 10 um over a run of more than 10 um) on the core of 9e912ad, outside CI, found one gap. Its finding is numbered L1.
 
 .. list-table::
    :header-rows: 1

@@ -632,7 +632,8 @@ foreach {tile node} {"0 1" column1 "1 1" column1 "0 0" column0 "1 0" column0} {
 }
 lappend bottom_edges [list column0 column1 [expr {$sheet4 * ($y_r1 - $y_r0) / $column_width}]]
 set up_width [expr {$x_riser2 - $x_up1}]
-lappend bottom_edges [list column1 riser [expr {$sheet4 * ($y_vss1 - $y_r1) / $up_width}]]
+# up the rise to its top, then up the riser alone to the inverter's VSS stripe
+lappend bottom_edges [list column1 riser [expr {$sheet4 * (($y_up2 - $y_r1) / $up_width + ($y_vss1 - $y_up2) / $riser_width)}]]
 # Above the riser the joint and the strip are one plate. We count the current up the riser to the joint
 # and then across to the bus through a height that spreads at 45 degrees from the joint.
 set run_to_bus [expr {($x_riser1 + $x_riser2) / 2 - $x_bus_right}]

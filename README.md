@@ -71,11 +71,11 @@ Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of c
 | stress_lv_sleep | at most 1.4 V | 0.1857 V | ss_cold vbat=3.6 | 0.0008 to 0.1857 V | met, extracted core |
 | stress_hv_sleep | at most 3.6 V | 3.6 V | tt vbat=3.6 | 3.6 to 3.6 V | met, extracted core |
 
-signoff/core.toml and signoff/belpae.toml both end SIGNOFF PASS. belpae.toml meets all 42 of its gating rows and catches all eleven of its planted faults, and core.toml its one. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.370 ohm (ss_hot, 4.5 ohm allowed). The kit's KLayout deck that drc runs does not report a gap under 0.6 um beside metal wider than 10 um (Mn.f) where both sides are one polygon. Review finding L1 records the one such gap that the core had, and no check in CI covers that case.
+signoff/core.toml and signoff/belpae.toml both end SIGNOFF PASS. belpae.toml meets all 42 of its gating rows and catches all eleven of its planted faults, and core.toml its one. The merged fingers of the extracted core share one mismatch draw, so we expect the mismatch rows to overstate pa_core's part of the spread. signoff/core.toml passes drc, lvs and pex on the drawn pa_core and simulates the same netlist with its path resistors, with Ron of M1 plus M2 at most 4.370 ohm (ss_hot, 4.5 ohm allowed). Review finding L1 records a wide-metal gap (Mn.f) that this drc does not report.
 
 The stress rows leave 4.2 mV of margin to the lv limit, on the idle guard's MNC as it holds again after a 10 ns burst at ff_hot (stress_lv_burst), and 8.7 mV over carrier gaps (the guard's squarer MNS as the carrier returns after a 1 ns gap at ss_cold). They leave 0.28 V to the hv limit, on the bias cell's MNH after a 1 ns burst at ss_hot and VBAT 3.6 V. The gap rows hold for gaps whose carrier stops and starts within 20 ps, at each corner's own VBAT. A gap of about 1 ns whose carrier fades and returns more slowly can pass the lv limit, as the datasheet states. With EN rising and falling and RFIN silent, the largest lv pair is 1.3805 V (ss_cold, VBAT 3.6 V) and HOLDB stays below 2.9 mV. Into VSWR 3:1 the largest pairs are 1.3717 V (ss_cold) and 2.8788 V (ff_cold). The second harmonic is -36.97 dBc at worst (ss_cold). The carrier current at the VBAT pin is 0.16 to 0.39 mA peak. After a 5 ns gap the output is back within 1 dB of its level before the gap in 23 ns at ff_cold to 90 ns at ss_cold (gap_return's recover_ns), and gap_recovery reads it 80 to 100 ns after the carrier returns. Asleep at VBAT 3.6 V, the bias cell's MNH holds VBAT itself from drain to gate, exactly the hv limit, which the datasheet states.
 
-`make layout` prints each path's resistance and the current per via or contact that the pa bench's rms currents at ff_hot put through it. Each line is figured from the layers drawn over it, piece by piece between their ends, and M1's and M2's poly fingers count. The switch path from D to VSS is 0.246 ohm with contacts and Activ, above its 0.15 ohm limit, and stays in signoff/pending with three recorded attempts. M1's gate path is 0.930 ohm (1 allowed), of which the poly fingers take 0.175 ohm. Each decap bank's return to VSS's bus comes from a nodal solve of its plates' joins with an equal share in each tile, and the merged netlist carries it as a resistor under the bank: 0.132 ohm for VDDD, 0.066 ohm for VG2 and 0.182 ohm for VBAT. VG2's path from its decap to M2's gates is 0.228 ohm, and 0.294 ohm with its return (0.3 allowed). The last inverter's VDDD and VSS paths are 0.38 and 0.39 ohm, and the VDDD and VBAT decap straps 0.159 and 0.106 ohm (`make layout` at 8be73ec). RN's strap from the second VBAT tile to its head is 1.12 ohm, beside RN's 510 ohm. No cut of the paths that the script rates carries more than its rated current. The decap straps' via stacks are not rated yet.
+`make layout` prints each path's resistance and the current per via or contact that the pa bench's rms currents at ff_hot put through it. Each line is figured from the layers drawn over it, piece by piece between their ends, and M1's and M2's poly fingers count. The switch path from D to VSS is 0.246 ohm with contacts and Activ, above its 0.15 ohm limit, and stays in signoff/pending with three recorded attempts. M1's gate path is 0.930 ohm (1 allowed), of which the poly fingers take 0.175 ohm. Each decap bank's return to VSS's bus comes from a nodal solve of its plates' joins with an equal share in each tile, and the merged netlist carries it as a resistor under the bank: 0.132 ohm for VDDD, 0.066 ohm for VG2 and 0.183 ohm for VBAT. VG2's path from its decap to M2's gates is 0.228 ohm, and 0.294 ohm with its return (0.3 allowed). The last inverter's VDDD and VSS paths are 0.38 and 0.39 ohm, and the VDDD and VBAT decap straps 0.159 and 0.106 ohm, all from `make layout` in the run named above. RN's strap from the second VBAT tile to its head is 1.12 ohm, beside RN's 510 ohm. No cut of the paths that the script rates carries more than its rated current. The decap straps' via stacks are not rated yet.
 
 The planted faults are caught. The idle guard's wait after EN rises left out puts 1.5412 V on the guard's MNC at ss_cold with no carrier and fails stress_lv_no_carrier at four corners. Its discharge left out holds the output off after the gap and fails gap_recovery at every corner (-96.3 to -107.1 dB). The VG2 pull-down gated by EN and the series inductor Ls drawn ten times too large fail pout_typ, M2's body taps left out fail lvs, and VG2 drawn through one via1 cut fails `make layout` on the script's own limit and, drawn past that limit, fails drain_efficiency at four corners on the simulated resistance alone. The five changes of the model each fail tests/test_model.py.
 

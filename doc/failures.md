@@ -272,4 +272,4 @@ Fix: none in the circuit yet. The datasheet limits the gap rows to gaps that sto
 
 The rise that carries the VG2 rows' return up to the riser is more than 10 um wide, and its top edge faced the inverter's VSS stripe in Metal2 and Metal3 at 0.3 um over a run of 12.4 um, where the kit's rule Mn.f asks for 0.6 um. Both sides are one VSS polygon, joined at the riser, and the kit's KLayout deck reports no error there, so `signoff run signoff/core.toml` passed drc on it.
 
-Fix: the rise stops 0.6 um below the stripe (cfe38d9). The path resistances that `make layout` writes are unchanged.
+Fix: the rise stops 0.6 um below the stripe (cfe38d9), and the riser alone carries the VG2 rows' return over those 0.6 um, which the script now counts at the riser's width. The returns of the VDDD, VG2 and VBAT banks read 0.13201, 0.06613 and 0.18325 ohm, against 0.13194, 0.06598 and 0.18322 before.
