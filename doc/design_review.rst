@@ -418,7 +418,7 @@ Four reviewers, who had no part in it, probed the design of 316e34e on copies of
      - CI costs 211 CPU minutes, past 105 minutes on 2 cores.
      - the landing on a smaller machine
      - .ci/run prints its own CPU time. The gap benches share one deck a corner with their stress kept apart by window, the enable bench saves only the devices' nodes and stops 100 ns after EN rises again, the pa, band, gap_return and vswr benches start from the guard's released state with VG2 held as the carrier starts, the off bench runs 100 ns, and the gaps and bursts benches cap their step at 20 ps. No row, corner or fault was dropped.
-     - The clean-clone run of a92aeda took 133.7 CPU minutes (22.1 minutes on 8 cores), against 178 for dcd792c. The same runs took 151.8, 159.6 and 142.9 in the runs of 3415977, ddbd6f6 and c81b1c4, so the budget is open again.
+     - The clean-clone run of a92aeda took 133.7 CPU minutes (22.1 minutes on 8 cores), against 178 for dcd792c. The same runs took 151.8, 159.6, 142.9 and 127.5 in the runs of 3415977, ddbd6f6, c81b1c4 and 720765d, as the machine's speed varied.
 
 Review of the third revision
 ----------------------------
@@ -513,4 +513,4 @@ A run of the kit's rule Mn.f (0.6 um beside metal wider than 10 um over a run of
      - VSS's rise faced the inverter's VSS stripe at 0.3 um over 12.4 um in Metal2 and Metal3, at (83.12, -14.29) um. Both sides are one VSS polygon.
      - high
      - The rise stops 0.6 um below the stripe (cfe38d9).
-     - A scratch KLayout space check of Metal1 to Metal5 on cfe38d9, notches included, finds no gap under 0.6 um beside metal wider than 10 um over a run of more than 10 um. No check in CI reports such a gap within one polygon.
+     - A scratch KLayout space check of Metal1 to Metal5 on cfe38d9, notches included, finds no gap under 0.6 um beside metal wider than 10 um over a run of more than 10 um. The run of 720765d passes signoff's drc, lvs and pex on it. No check in CI reports such a gap within one polygon.

@@ -22,52 +22,52 @@ doc/datasheet.md is the datasheet, with the block diagram, the ports, the electr
 
 ## Results
 
-Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit c81b1c4 with an empty HOME, and CI's cost below gives that run's time. The datasheet names the run of a92aeda, whose VSS rise stopped 0.3 um closer to the inverter's VSS stripe, and every row of this run is within 0.03 % of that run's, apart from guard_hold_no_carrier (2.836 against 2.832 mV). pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
+Every figure below comes from `make test` (`bash .ci/run`) on a clean clone of commit 720765d with an empty HOME, and CI's cost below gives that run's time. The datasheet names the run of a92aeda, whose VSS rise stopped 0.3 um closer to the inverter's VSS stripe, and every row of this run is within 0.05 % of that run's, apart from guard_hold_no_carrier (2.835 against 2.832 mV). pa_core is its Magic layout, extracted with capacitance only, its parallel fingers merged and the layout script's path resistances added as lumped resistors, in every bench. The other cells are their schematics, so each row below is marked "extracted core". Every bench feeds VDDPA, VDDD and VBAT through 1 nH and 0.1 ohm. The corners are tt (1.2 V, 27 C), ss (1.1 V) and ff (1.3 V), each at -20 C and 85 C. The worst column names the corner of the worst value.
 
 | Row | Limit | Worst | Corner | Range over corners | Status |
 |---|---|---|---|---|---|
 | pout_typ | at least 10 dBm | 11.8171 dBm | tt | 11.8171 dBm | met, extracted core |
-| pout | at least 8 dBm | 9.6711 dBm | ss_hot | 9.6711 to 13.112 dBm | met, extracted core |
-| drain_efficiency | at least 40 % | 45.495 % | ss_hot | 45.495 to 53.163 % | met, extracted core |
-| pae | at least 25 % | 31.5767 % | ss_hot | 31.577 to 40.384 % | met, extracted core |
-| stress_lv | at most 1.4 V | 1.3801 V | ss_cold vdd=1.3 | 1.3602 to 1.3801 V | met, extracted core |
+| pout | at least 8 dBm | 9.671 dBm | ss_hot | 9.671 to 13.112 dBm | met, extracted core |
+| drain_efficiency | at least 40 % | 45.4945 % | ss_hot | 45.495 to 53.164 % | met, extracted core |
+| pae | at least 25 % | 31.5762 % | ss_hot | 31.576 to 40.384 % | met, extracted core |
+| stress_lv | at most 1.4 V | 1.3801 V | ss_cold vdd=1.3 | 1.3603 to 1.3801 V | met, extracted core |
 | stress_hv | at most 3.6 V | 2.89 V | ff_hot vdd=1.3 | 2.3132 to 2.89 V | met, extracted core |
 | band_flatness | at most 1 dB | 0.1129 dB | tt | 0.1129 dB | met, extracted core |
 | off_current | at most 2 uA | 0.853158 uA | ff_cold temp=85 | 0.015991 to 0.85316 uA | met, extracted core |
-| power_typ | at most 45 mW | 38.1365 mW | tt | 38.1365 mW | met, extracted core |
-| pae_typ | at least 40 % | 37.2226 % | tt | 37.2226 % | missed, extracted core (stretch) |
-| h2_typ | at most -30 dBc | -50.1147 dBc | tt | -50.1147 dBc | met, extracted core (stretch) |
+| power_typ | at most 45 mW | 38.1366 mW | tt | 38.1366 mW | met, extracted core |
+| pae_typ | at least 40 % | 37.2224 % | tt | 37.2224 % | missed, extracted core (stretch) |
+| h2_typ | at most -30 dBc | -50.1143 dBc | tt | -50.1143 dBc | met, extracted core (stretch) |
 | startup | at most 1000 ns | 150.779 ns | ss_cold | 51.835 to 150.78 ns | met, extracted core |
 | stability | at least 60 deg | 72.14 deg | ss_cold | 72.14 to 81.46 deg | met, extracted core |
-| pout_mismatch | at least 10 dBm | 11.7372 dBm | tt sample 1 | 11.737 to 11.856 dBm | met, extracted core |
-| model_agreement | at most 0.5 dB | 0.2394 dB | ff_hot | 0.0362 to 0.2394 dB | met, extracted core |
-| model_supply_range | at most 0.5 dB | 0.2394 dB | ff_hot | 0.0539 to 0.2394 dB | met, extracted core |
+| pout_mismatch | at least 10 dBm | 11.7372 dBm | tt sample 1 | 11.737 to 11.857 dBm | met, extracted core |
+| model_agreement | at most 0.5 dB | 0.2393 dB | ff_hot | 0.0361 to 0.2393 dB | met, extracted core |
+| model_supply_range | at most 0.5 dB | 0.2393 dB | ff_hot | 0.0539 to 0.2393 dB | met, extracted core |
 | stress_lv_gap_long | at most 1.4 V | 1.3803 V | ss_cold vdd=1.3 | 1.3572 to 1.3803 V | met, extracted core |
-| stress_hv_gap_long | at most 3.6 V | 2.8831 V | ff_hot vdd=1.3 | 2.3025 to 2.8831 V | met, extracted core |
-| stress_lv_gap_enable | at most 1.4 V | 1.381 V | ss_cold vdd=1.3 | 1.3592 to 1.381 V | met, extracted core |
-| stress_hv_gap_enable | at most 3.6 V | 2.8833 V | ff_hot vdd=1.3 | 2.3026 to 2.8833 V | met, extracted core |
+| stress_hv_gap_long | at most 3.6 V | 2.883 V | ff_hot vdd=1.3 | 2.3025 to 2.883 V | met, extracted core |
+| stress_lv_gap_enable | at most 1.4 V | 1.381 V | ss_cold vdd=1.3 | 1.3587 to 1.381 V | met, extracted core |
+| stress_hv_gap_enable | at most 3.6 V | 2.8834 V | ff_hot vdd=1.3 | 2.3026 to 2.8834 V | met, extracted core |
 | stress_lv_gap_short | at most 1.4 V | 1.3913 V | ss_cold vdd=1.3 | 1.3664 to 1.3913 V | met, extracted core |
 | stress_hv_gap_short | at most 3.6 V | 3.0927 V | ss_cold vdd=1.3 | 2.315 to 3.0927 V | met, extracted core |
 | stress_lv_no_carrier | at most 1.4 V | 1.3803 V | ss_cold vdd=1.3 | 1.3505 to 1.3803 V | met, extracted core |
 | stress_hv_no_carrier | at most 3.6 V | 2.3174 V | ff_hot vdd=1.3 | 1.7202 to 2.3174 V | met, extracted core |
-| stress_lv_no_carrier_vbat_max | at most 1.4 V | 1.3805 V | ss_cold vbat=3.6 vdd=1.3 | 1.3611 to 1.3805 V | met, extracted core |
+| stress_lv_no_carrier_vbat_max | at most 1.4 V | 1.3805 V | ss_cold vbat=3.6 vdd=1.3 | 1.361 to 1.3805 V | met, extracted core |
 | stress_hv_no_carrier_vbat_max | at most 3.6 V | 2.3219 V | ss_hot vbat=3.6 vdd=1.3 | 2.3195 to 2.3219 V | met, extracted core |
-| guard_hold_no_carrier | at most 0.1 V | 0.002836069 V | ss_hot | 0.0019371 to 0.0028361 V | met, extracted core |
+| guard_hold_no_carrier | at most 0.1 V | 0.002835488 V | ss_hot | 0.0019361 to 0.0028355 V | met, extracted core |
 | stress_lv_burst | at most 1.4 V | 1.3958 V | ff_hot vdd=1.3 | 1.3644 to 1.3958 V | met, extracted core |
 | stress_hv_burst | at most 3.6 V | 3.3207 V | ff_hot vdd=1.3 | 2.7224 to 3.3207 V | met, extracted core |
-| stress_lv_burst_vbat_max | at most 1.4 V | 1.3809 V | ss_cold vbat=3.6 vdd=1.3 | 1.3642 to 1.3809 V | met, extracted core |
+| stress_lv_burst_vbat_max | at most 1.4 V | 1.3809 V | ss_cold vbat=3.6 vdd=1.3 | 1.3639 to 1.3809 V | met, extracted core |
 | stress_hv_burst_vbat_max | at most 3.6 V | 3.3226 V | ss_hot vbat=3.6 vdd=1.3 | 3.2985 to 3.3226 V | met, extracted core |
-| guard_hold_after_bursts | at most 0.1 V | 5.5374e-06 V | ff_hot vdd=1.3 | 8.1643e-08 to 5.5374e-06 V | met, extracted core |
+| guard_hold_after_bursts | at most 0.1 V | 5.537404e-06 V | ff_hot vdd=1.3 | 8.1641e-08 to 5.5374e-06 V | met, extracted core |
 | stress_lv_vswr | at most 1.4 V | 1.3717 V | ss_cold vdd=1.3 | 1.3548 to 1.3717 V | met, extracted core |
 | stress_hv_vswr | at most 3.6 V | 2.8788 V | ff_cold vdd=1.3 | 2.3754 to 2.8788 V | met, extracted core |
 | stress_lv_vbat_max | at most 1.4 V | 1.3805 V | ss_cold vbat=3.6 vdd=1.3 | 1.3603 to 1.3805 V | met, extracted core |
-| stress_hv_vbat_max | at most 3.6 V | 2.9233 V | ss_hot vbat=3.6 vdd=1.3 | 2.8733 to 2.9233 V | met, extracted core |
-| h2 | at most -30 dBc | -36.9713 dBc | ss_cold | -50.115 to -36.971 dBc | met, extracted core |
-| vbat_carrier | at most 1 mA | 0.391815 mA | ff_cold | 0.15599 to 0.39182 mA | met, extracted core |
-| gap_recovery | at least -1 dB | -0.395002 dB | ss_hot | -0.395 to -0.0026788 dB | met, extracted core |
-| idle_current | at most 10 uA of VDDPA current with EN high and no carrier | 0.0182319 uA | ff_hot | 2.3341e-05 to 0.018232 uA | met, extracted core |
+| stress_hv_vbat_max | at most 3.6 V | 2.9234 V | ss_hot vbat=3.6 vdd=1.3 | 2.8733 to 2.9234 V | met, extracted core |
+| h2 | at most -30 dBc | -36.9729 dBc | ss_cold | -50.114 to -36.973 dBc | met, extracted core |
+| vbat_carrier | at most 1 mA | 0.391746 mA | ff_cold | 0.15586 to 0.39175 mA | met, extracted core |
+| gap_recovery | at least -1 dB | -0.394946 dB | ss_hot | -0.39495 to -0.0026854 dB | met, extracted core |
+| idle_current | at most 10 uA of VDDPA current with EN high and no carrier | 0.0182319 uA | ff_hot | 2.3342e-05 to 0.018232 uA | met, extracted core |
 | idle_current_mismatch | at most 10 uA, as idle_current | 0.000103174 uA | tt sample 5 | 9.2637e-05 to 0.00010317 uA | met, extracted core |
-| sleep_current | at most 2 uA | 0.00226806 uA | ff_hot vbat=3.6 | 0.00018534 to 0.0022681 uA | met, extracted core |
+| sleep_current | at most 2 uA | 0.00226804 uA | ff_hot vbat=3.6 | 0.00018535 to 0.002268 uA | met, extracted core |
 | stress_lv_sleep | at most 1.4 V | 0.1857 V | ss_cold vbat=3.6 | 0.0008 to 0.1857 V | met, extracted core |
 | stress_hv_sleep | at most 3.6 V | 3.6 V | tt vbat=3.6 | 3.6 to 3.6 V | met, extracted core |
 
@@ -98,20 +98,20 @@ The project needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, 
 
 A clean-clone `.ci/run` must stay within 150 CPU minutes, so that it also lands on a machine of 2 cores, and it prints its own CPU time at its end (ci_cpu_minutes). Each row runs its bench at each of its corners, once for each combination of its `at` values and once for each mismatch sample, and each planted fault runs its row again at that row's corners. At ff_cold and ff_hot the corner's own supplies are 1.3 V and VBAT 3.6 V, so there the enable and no_carrier benches run the same case twice.
 
-The clean-clone run of c81b1c4 named above took 142.9 CPU minutes and 23.8 minutes on 8 cores (user 8,495 s and system 78 s, read by `/usr/bin/time` around .ci/run), within the 150 allowed. The same runs took 133.7, 151.8 and 159.6 CPU minutes in the runs of a92aeda, 3415977 and ddbd6f6, since the machine's speed varies from run to run, so signoff/pending keeps the budget open. The table lists each bench's runs in the run of c81b1c4, the carrier-on time of one run and the mean time of one run. Each run is one ngspice process of one thread, and with eight of them on eight cores its wall time, from its folder's first file to its last, stands in for its CPU time. The faults ran the pa bench 7 more times, gap_return 5 and no_carrier 5, which the table leaves out.
+The clean-clone run of 720765d named above took 127.5 CPU minutes and 20.9 minutes on 8 cores (user 7,576 s and system 72 s, read by `/usr/bin/time` around .ci/run), within the 150 allowed. The same runs took 133.7, 151.8, 159.6 and 142.9 CPU minutes in the runs of a92aeda, 3415977, ddbd6f6 and c81b1c4, since the machine's speed varies from run to run. The table lists each bench's runs in the run of 720765d, the carrier-on time of one run and the mean time of one run. Each run is one ngspice process of one thread, and with eight of them on eight cores its wall time, from its folder's first file to its last, stands in for its CPU time. The faults ran the pa bench 7 more times, gap_return 5 and no_carrier 5, which the table leaves out.
 
 | Bench | Runs | Carrier on a run (us) | Time a run (s) | Time in all (min) |
 |---|---|---|---|---|
-| gaps | 5 | 1.214 | 612 | 51.0 |
-| enable | 13 | 0.41 | 163 | 35.4 |
-| model | 5 | 0.182 | 122 | 10.2 |
-| vswr | 5 | 0.17 | 101 | 8.4 |
-| pa | 15 | 0.05 | 28 | 7.1 |
-| gap_return | 5 | 0.16 | 69 | 5.8 |
-| bursts | 8 | 0.034 | 40 | 5.3 |
-| no_carrier | 13 | 0 | 13 | 2.9 |
-| off | 5 | 0.1 | 17 | 1.4 |
-| band | 1 | 0.15 | 79 | 1.3 |
+| gaps | 5 | 1.214 | 547 | 45.6 |
+| enable | 13 | 0.41 | 144 | 31.3 |
+| model | 5 | 0.182 | 113 | 9.4 |
+| vswr | 5 | 0.17 | 85 | 7.1 |
+| pa | 15 | 0.05 | 24 | 6.0 |
+| gap_return | 5 | 0.16 | 65 | 5.4 |
+| bursts | 8 | 0.034 | 34 | 4.6 |
+| no_carrier | 13 | 0 | 14 | 3.0 |
+| off | 5 | 0.1 | 21 | 1.7 |
+| band | 1 | 0.15 | 82 | 1.4 |
 | idle | 15 | 0 | 2 | 0.5 |
 | sleep | 5 | 0 | 1 | 0.1 |
 | loop | 5 | 0 | 0 | 0.0 |

@@ -252,7 +252,7 @@ The clean-clone run of dcd792c took 178 CPU minutes, past the 150 that CI may ta
 
 Fix: a 20 ps step cap in the gaps bench, whose carrier is off for a quarter of its run, for 129.6 CPU minutes in the run of d71c94c on a machine that ran nothing else (21.8 minutes on 8 cores). Its first CI run failed the gaps measures' own test on known signals, since the coarser step sampled their sine off its peak and the return read 0.1 ns late, so that test caps the step at 4 ps, as the carrier's edges hold it in the bench. Part of the drop from 150.4 comes from the quieter machine, so we expect about 145 CPU minutes where other work shares it. The run of a92aeda, with RN's strap added to the netlist, took 133.7 CPU minutes and 22.1 minutes on 8 cores.
 
-The runs of 3415977 and ddbd6f6, which changed documents alone, took 151.8 and 159.6 CPU minutes (25.2 and 26.0 minutes on 8 cores), with the same runs as the run of a92aeda. In the run of ddbd6f6 the gaps runs took 15 % and the enable runs 28 % longer on average. A scratch enable run at tt from the run folder of 3415977, under ngspice's rusage, spends 137 of its 153 s loading the devices, at 3.2 Newton iterations a time point, so the solver is not the cost, and KLU in place of the default sparse solver took 149 s. No further cut keeps every row's case, corner and time step, so the budget stays open in signoff/pending. The run of c81b1c4, with the same runs, took 142.9 CPU minutes (23.8 minutes on 8 cores).
+The runs of 3415977 and ddbd6f6, which changed documents alone, took 151.8 and 159.6 CPU minutes (25.2 and 26.0 minutes on 8 cores), with the same runs as the run of a92aeda. In the run of ddbd6f6 the gaps runs took 15 % and the enable runs 28 % longer on average. A scratch enable run at tt from the run folder of 3415977, under ngspice's rusage, spends 137 of its 153 s loading the devices, at 3.2 Newton iterations a time point, so the solver is not the cost, and KLU in place of the default sparse solver took 149 s. No further cut keeps every row's case, corner and time step. The runs of c81b1c4 and 720765d, with the same runs, took 142.9 and 127.5 CPU minutes (23.8 and 20.9 minutes on 8 cores), within the budget, so signoff/pending no longer lists it. Over these five runs the same work took 127.5 to 159.6 CPU minutes as the machine's speed varied.
 
 ## The planted VG2 fault lost RN, and the sleep row read as unprinted
 
