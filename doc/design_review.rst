@@ -510,7 +510,7 @@ A run of the kit's rule Mn.f (0.6 um beside metal wider than 10 um over a run of
      - Fix
      - Test or run
    * - L1
-     - VSS's rise faced the inverter's VSS stripe at 0.3 um over 12.4 um in Metal2 and Metal3, at (83.12, -14.29) um. Both sides are one VSS polygon.
+     - VSS's rise faced the inverter's VSS stripe at 0.3 um over 12.4 um in Metal2 and Metal3, at (83.12, -14.29) um.
      - high
      - The rise stops 0.6 um below the stripe (cfe38d9).
-     - A scratch KLayout space check of Metal1 to Metal5 on cfe38d9, notches included, finds no gap under 0.6 um beside metal wider than 10 um over a run of more than 10 um. The run of 720765d passes signoff's drc, lvs and pex on it. No check in CI reports such a gap within one polygon.
+     - A scratch KLayout space check of Metal1 to Metal5 on cfe38d9, notches included, finds no gap that breaks Mn.f. The run of 720765d passes signoff's drc, lvs and pex on it. No check in CI reports such a gap within one polygon.
